@@ -1,0 +1,78 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from . import ROOT
+from .draw import draw, draw_tap
+from .fold import fold
+from .netlist import SUPPLIES, read_cdl
+from .place import place
+from .route import route_cell
+from .template import load
+from .views import gds, lef, verilog
+
+CELLS = ROOT / "cells"
+BUILD = ROOT / "build"
+
+
+@dataclass(frozen=True)
+class Description:
+    name: str
+    text: str
+    kind: str
+    functions: dict
+
+
+def describe(name):
+    settings = yaml.safe_load((CELLS / name / f"{name}.yaml").read_text())
+    return Description(name, settings["description"], settings["class"], settings.get("function", {}))
+
+
+def library_cells():
+    return sorted(path.name for path in CELLS.iterdir() if (path / f"{path.name}.cdl").exists())
+
+
+def make_cell(name, template=None):
+    """Parse, fold, place, draw and route one cell."""
+    template = template or load()
+    description = describe(name)
+    netlist = read_cdl(CELLS / name / f"{name}.cdl")
+    if description.kind == "welltap":
+        return draw_tap(name, template), netlist
+    fingers = fold(netlist, template)
+    placement = place(fingers, gap=template.break_columns)
+    cell = draw(netlist, fingers, placement, template, description.kind)
+    route_cell(cell, template)
+    return cell, netlist
+
+
+def directions(netlist):
+    found = {port: "INOUT" for port in netlist.ports}
+    found |= {port: "INPUT" for port in netlist.inputs} | {port: "OUTPUT" for port in netlist.outputs}
+    return found
+
+
+def gate_areas(netlist):
+    areas = {}
+    for device in netlist.devices:
+        if device.gate in netlist.inputs:
+            areas[device.gate] = areas.get(device.gate, 0) + device.width * device.length / 1e6
+    return areas
+
+
+def build(name, out=BUILD, template=None):
+    template = template or load()
+    cell, netlist = make_cell(name, template)
+    description = describe(name)
+    gds.write_gds(cell, Path(out) / "gds" / f"{name}.gds")
+    lef.write(lef.cell_lef(cell, template, netlist.ports, directions(netlist), gate_areas(netlist)),
+              Path(out) / "lef" / f"{name}.lef")
+    lef.write(verilog.cell_verilog(name, f"{description.text} {name}", netlist.ports, directions(netlist),
+                                   description.functions), Path(out) / "verilog" / f"{name}.v")
+    return cell
+
+
+def build_site(out=BUILD, template=None):
+    template = template or load()
+    return lef.write(lef.site_lef(template), Path(out) / "lef" / "op12_site.lef")

@@ -1,0 +1,470 @@
+import heapq
+import itertools
+import math
+from dataclasses import dataclass, field
+
+from .geometry import Box, Shape
+
+
+class RouteError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Layers:
+    """Spacing and sizes in nm for the two routing layers and the via between them."""
+
+    li_width: int
+    li_space: int
+    m1_width: int
+    m1_space: int
+    via: int
+    via_space: int
+    pad_x: int  # half sizes of the met1 pad around a via
+    pad_y: int
+
+    @classmethod
+    def from_rules(cls, rules):
+        via = rules.nm("ct.1")
+        return cls(rules.nm("li.1"), rules.nm("li.3"), rules.nm("m1.1"), rules.nm("m1.2"), via, rules.nm("ct.2"),
+                   via // 2 + rules.nm("m1.4"), via // 2 + rules.nm("m1.5"))
+
+    def space(self, layer):
+        return {"li1": self.li_space, "met1": self.m1_space, "mcon": self.via_space}[layer]
+
+
+@dataclass(frozen=True)
+class Costs:
+    li_along: int = 1  # per nm, vertical li1
+    li_across: int = 2  # per nm, horizontal li1
+    m1_along: int = 3  # per nm, horizontal met1
+    m1_across: int = 4  # per nm, vertical met1 (a jumper)
+    via: int = 1500
+
+
+class Shapes:
+    """Shapes on one layer, bucketed for spacing look-ups."""
+
+    BUCKET = 500
+
+    def __init__(self):
+        self.buckets = {}
+
+    def _keys(self, box, reach):
+        step = self.BUCKET
+        for bx in range((box.x0 - reach) // step, (box.x1 + reach) // step + 1):
+            for by in range((box.y0 - reach) // step, (box.y1 + reach) // step + 1):
+                yield bx, by
+
+    def add(self, box, net, owner):
+        for key in self._keys(box, 0):
+            self.buckets.setdefault(key, []).append((box, net, owner))
+
+    def remove_owner(self, owner):
+        for key, entries in self.buckets.items():
+            self.buckets[key] = [entry for entry in entries if entry[2] != owner]
+
+    def near(self, box, reach):
+        seen = set()
+        for key in self._keys(box, reach):
+            for entry in self.buckets.get(key, ()):
+                if id(entry) not in seen:
+                    seen.add(id(entry))
+                    yield entry
+
+
+@dataclass
+class Problem:
+    """A routing problem on the half-site by track grid: fixed shapes by net, and the nets to join."""
+
+    columns: range  # usable column indices m, x = m * pitch_x
+    rows: range  # usable track indices j, y = first_y + j * pitch_y
+    pitch_x: int
+    pitch_y: int
+    first_y: int
+    layers: Layers
+    fixed: list  # Shape on li1, met1 or mcon, each with its net
+    nets: list  # nets to route, hardest first
+    met1_rows: range | None = None
+
+    def x(self, m):
+        return m * self.pitch_x
+
+    def rows_of(self, layer):
+        return self.met1_rows if layer == "met1" and self.met1_rows is not None else self.rows
+
+    def y(self, j):
+        return self.first_y + j * self.pitch_y
+
+
+@dataclass
+class Result:
+    wires: list  # Shape, each on a track
+    fills: list  # Shape, each closing a gap under the spacing between two shapes of one net
+    passes: int
+    jumpers: dict  # net: count of vertical met1 pieces
+
+
+def node_box(problem, layer, m, j):
+    half = (problem.layers.li_width if layer == "li1" else problem.layers.m1_width) // 2
+    return Box.around(problem.x(m), problem.y(j), half, half)
+
+
+def via_shapes(problem, m, j):
+    layers, x, y = problem.layers, problem.x(m), problem.y(j)
+    return [("mcon", Box.around(x, y, layers.via // 2, layers.via // 2)),
+            ("met1", Box.around(x, y, layers.pad_x, layers.pad_y)),
+            ("li1", node_box(problem, "li1", m, j))]
+
+
+def step_box(problem, layer, a, b):
+    first, second = node_box(problem, layer, *a), node_box(problem, layer, *b)
+    return first.union(second)
+
+
+class Router:
+    def __init__(self, problem, costs=Costs(), passes=8):
+        self.problem, self.costs, self.passes = problem, costs, passes
+        self.planes = {layer: Shapes() for layer in ("li1", "met1", "mcon")}
+        for shape in problem.fixed:
+            self.planes[shape.layer].add(shape.box, shape.net, None)
+        self.paths = {}
+
+    # LEGALITY
+    def clear(self, layer, box, net, ignore_routed=False):
+        space = self.problem.layers.space(layer)
+        for other, owner_net, owner in self.planes[layer].near(box, space):
+            if ignore_routed and owner is not None:
+                continue
+            if layer == "mcon":
+                if other != box and box.distance(other) < space:
+                    return False
+            elif owner_net != net and box.distance(other) < space:
+                return False
+        return True
+
+    def blockers(self, layer, box, net):
+        space = self.problem.layers.space(layer)
+        return {owner for other, owner_net, owner in self.planes[layer].near(box, space)
+                if owner is not None and owner != net and (layer == "mcon" and other != box or owner_net != net)
+                and box.distance(other) < space}
+
+    # SEARCH
+    def neighbours(self, node):
+        layer, m, j = node
+        problem, costs = self.problem, self.costs
+        rows = problem.rows_of(layer)
+        for dm, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            other = (layer, m + dm, j + dj)
+            if other[1] not in problem.columns or other[2] not in rows:
+                continue
+            if layer == "li1":
+                cost = problem.pitch_x * costs.li_across if dm else problem.pitch_y * costs.li_along
+            else:
+                cost = problem.pitch_x * costs.m1_along if dm else problem.pitch_y * costs.m1_across
+            yield other, cost, ("step", layer, (m, j), (m + dm, j + dj))
+        other_layer = "met1" if layer == "li1" else "li1"
+        other_rows = problem.rows_of(other_layer)
+        if j in other_rows:
+            yield (other_layer, m, j), costs.via, ("via", m, j)
+
+    def move_shapes(self, move):
+        if move[0] == "step":
+            _, layer, a, b = move
+            return [(layer, step_box(self.problem, layer, a, b))]
+        return via_shapes(self.problem, move[1], move[2])
+
+    def legal(self, net, move, ignore_routed=False):
+        return all(self.clear(layer, box, net, ignore_routed) for layer, box in self.move_shapes(move))
+
+    def node_legal(self, net, node, ignore_routed=False):
+        return self.clear(node[0], node_box(self.problem, *node), net, ignore_routed)
+
+    def terminals(self, net, tree_nodes=()):
+        """Groups of grid nodes that touch each separate piece of the net's fixed shapes."""
+        pieces = [shape for shape in self.problem.fixed if shape.net == net]
+        groups = _touching_groups(pieces)
+        found = []
+        for group in groups:
+            nodes = set()
+            for layer in ("li1", "met1"):
+                rows = self.problem.rows_of(layer)
+                for m in self.problem.columns:
+                    for j in rows:
+                        box = node_box(self.problem, layer, m, j)
+                        if any(shape.layer == layer and joins(box, shape.box) for shape in group) and self.node_legal(net, (layer, m, j)):
+                            nodes.add((layer, m, j))
+            found.append(nodes)
+        return found
+
+    def crowded(self, move, node, parents, laid):
+        """Whether a via comes within ct.2 of a via earlier on this path or of this net's tree."""
+        box = via_shapes(self.problem, move[1], move[2])[0][1]
+        space = self.problem.layers.via_space
+        earlier = list(laid)
+        while parents.get(node) is not None:
+            node, before = parents[node]
+            earlier.append(before)
+        return any(other[0] == "via" and (other[1], other[2]) != (move[1], move[2])
+                   and box.distance(via_shapes(self.problem, other[1], other[2])[0][1]) < space for other in earlier)
+
+    def search(self, net, sources, targets, ignore_routed=False, laid=()):
+        if not sources or not targets:
+            return None
+        target_points = [(self.problem.x(m), self.problem.y(j)) for _, m, j in targets]
+
+        def guess(node):
+            x, y = self.problem.x(node[1]), self.problem.y(node[2])
+            return min(abs(x - tx) + abs(y - ty) for tx, ty in target_points)
+
+        order = itertools.count()
+        frontier = [(guess(node), next(order), 0, node) for node in sorted(sources)]
+        heapq.heapify(frontier)
+        best, parents = {node: 0 for node in sources}, {node: None for node in sources}
+        while frontier:
+            _, _, cost, node = heapq.heappop(frontier)
+            if cost > best.get(node, math.inf):
+                continue
+            if node in targets:
+                path = []
+                while parents[node] is not None:
+                    node, move = parents[node]
+                    path.append(move)
+                return path[::-1]
+            for other, step, move in self.neighbours(node):
+                total = cost + step
+                if total >= best.get(other, math.inf):
+                    continue
+                if not self.node_legal(net, other, ignore_routed) or not self.legal(net, move, ignore_routed):
+                    continue
+                if move[0] == "via" and self.crowded(move, node, parents, laid):
+                    continue
+                best[other], parents[other] = total, (node, move)
+                heapq.heappush(frontier, (total + guess(other), next(order), total, other))
+        return None
+
+    # ONE NET
+    def route_net(self, net, ignore_routed=False):
+        groups = [group for group in self.terminals(net) if group]
+        pieces = [shape for shape in self.problem.fixed if shape.net == net]
+        if len(_touching_groups(pieces)) != len(groups):
+            return None
+        moves = []
+        if len(groups) <= 1:
+            return moves
+        tree, rest = set(groups[0]), groups[1:]
+        while rest:
+            targets = set().union(*rest)
+            path = self.search(net, tree, targets, ignore_routed, moves)
+            if path is None:
+                return None
+            moves += path
+            for move in path:
+                tree |= self.move_nodes(move)
+            reached = [group for group in rest if group & tree]
+            for group in reached:
+                tree |= group
+            rest = [group for group in rest if group not in reached]
+        return moves
+
+    def move_nodes(self, move):
+        if move[0] == "step":
+            return {(move[1], *move[2]), (move[1], *move[3])}
+        return {("li1", move[1], move[2]), ("met1", move[1], move[2])}
+
+    def commit(self, net, moves):
+        self.paths[net] = moves
+        for move in moves:
+            for layer, box in self.move_shapes(move):
+                self.planes[layer].add(box, net, net)
+
+    def rip(self, net):
+        for plane in self.planes.values():
+            plane.remove_owner(net)
+        self.paths.pop(net, None)
+
+    # ALL NETS
+    def run(self):
+        queue, ripped = list(self.problem.nets), 0
+        while queue:
+            net = queue.pop(0)
+            moves = self.route_net(net)
+            if moves is None:
+                free = self.route_net(net, ignore_routed=True)
+                if free is None:
+                    raise RouteError(f"net {net} cannot be routed even with every other wire removed")
+                victims = set()
+                for move in free:
+                    for layer, box in self.move_shapes(move):
+                        victims |= self.blockers(layer, box, net)
+                ripped += 1
+                if ripped > self.passes:
+                    raise RouteError(f"net {net} did not route within {self.passes} rip-up passes")
+                for victim in sorted(victims):
+                    self.rip(victim)
+                    queue.append(victim)
+                self.commit(net, free)
+                continue
+            self.commit(net, moves)
+        return self.result(ripped)
+
+    def result(self, ripped):
+        wires, fills, jumpers = [], [], {}
+        for net in sorted(self.paths):
+            boxes = {"li1": [], "met1": [], "mcon": []}
+            for move in self.paths[net]:
+                for layer, box in self.move_shapes(move):
+                    boxes[layer].append(box)
+                if move[0] == "step" and move[1] == "met1" and move[2][0] == move[3][0]:
+                    jumpers[net] = jumpers.get(net, 0) + 1
+            own = {layer: [shape.box for shape in self.problem.fixed if shape.net == net and shape.layer == layer]
+                   for layer in ("li1", "met1")}
+            for layer in ("li1", "met1"):
+                unique = list(dict.fromkeys(boxes[layer]))
+                wires += [Shape(layer, box, net) for box in unique]
+                bridges = fill_gaps(unique + own[layer], self.problem.layers.space(layer))
+                fills += [Shape(layer, box, net) for box in dict.fromkeys(bridges)
+                          if not any(_inside(box, other) for other in unique + own[layer])]
+            wires += [Shape("mcon", box, net) for box in dict.fromkeys(boxes["mcon"])]
+        return Result(wires, fills, ripped, jumpers)
+
+
+def joins(first, second):
+    """Whether two boxes on one layer share area or an edge of some length."""
+    dx = min(first.x1, second.x1) - max(first.x0, second.x0)
+    dy = min(first.y1, second.y1) - max(first.y0, second.y0)
+    return dx >= 0 and dy >= 0 and (dx > 0 or dy > 0)
+
+
+def connected(shape, other):
+    if shape.layer == other.layer:
+        return joins(shape.box, other.box)
+    if "mcon" in (shape.layer, other.layer):
+        return shape.box.overlaps(other.box)
+    return False
+
+
+def _touching_groups(shapes):
+    groups = []
+    for shape in shapes:
+        joined = [group for group in groups if any(connected(shape, other) for other in group)]
+        merged = [shape]
+        for group in joined:
+            merged += group
+            groups.remove(group)
+        groups.append(merged)
+    return groups
+
+
+def _inside(box, other):
+    return other.x0 <= box.x0 and other.y0 <= box.y0 and box.x1 <= other.x1 and box.y1 <= other.y1
+
+
+def fill_gaps(boxes, space):
+    """Boxes that close every gap narrower than space between two boxes of one net."""
+    fills = []
+    for first, second in itertools.combinations(boxes, 2):
+        gap = first.distance(second)
+        if gap == 0 or gap >= space:
+            continue
+        x0, x1 = max(first.x0, second.x0), min(first.x1, second.x1)
+        y0, y1 = max(first.y0, second.y0), min(first.y1, second.y1)
+        if x0 < x1:  # one above the other
+            fills.append(Box(x0, min(first.y1, second.y1), x1, max(first.y0, second.y0)))
+        elif y0 < y1:  # side by side
+            fills.append(Box(min(first.x1, second.x1), y0, max(first.x0, second.x0), y1))
+        else:
+            fills.append(Box(min(first.x1, second.x1), min(first.y1, second.y1),
+                             max(first.x0, second.x0), max(first.y0, second.y0)))
+    return fills
+
+
+# CELLS
+
+ROUTED_LAYERS = ("li1", "met1", "mcon")
+
+
+def cell_problem(cell, template, nets):
+    layers = Layers.from_rules(template.rules)
+    half_site = template.site_width // 2
+    columns = range(1, cell.width // half_site)
+    return Problem(columns=columns, rows=range(0, template.track_count), pitch_x=half_site,
+                   pitch_y=template.track_pitch, first_y=template.track_y(0), layers=layers,
+                   fixed=[shape for shape in cell.shapes if shape.layer in ROUTED_LAYERS and shape.net],
+                   nets=nets, met1_rows=range(1, template.track_count - 1))
+
+
+def pin_box(template, x, y):
+    """A pin of li.6 area, one landing long, centred on a track crossing."""
+    half_x, half_y = template.landing_half
+    return Box.around(x, y, half_x, half_y)
+
+
+def plan_pins(cell, template):
+    """Inputs land on a gate contact's crossing; outputs take the free crossing nearest their contacts."""
+    netlist, layers = cell.netlist, Layers.from_rules(template.rules)
+    pins, space = {}, layers.li_space
+    crossings = [(template.track_x(i), template.track_y(j)) for i in range(cell.width // template.site_width)
+                 for j in range(1, template.track_count - 1)]
+
+    def free(box, net):
+        taken = [shape for shape in cell.shapes if shape.layer == "li1" and shape.net != net]
+        taken += [Shape("li1", other, name) for name, others in pins.items() if name != net for other in others]
+        return all(box.distance(shape.box) >= space for shape in taken)
+
+    for net in netlist.inputs:
+        landings = [shape.box for shape in cell.net_shapes(net, "li1")]
+        if not landings:
+            raise RouteError(f"input {net} drives no gate contact")
+        first = min(landings, key=lambda box: (box.x0, box.y0))
+        x, y = first.centre
+        track = min(range(template.track_count), key=lambda j: abs(template.track_y(j) - y))
+        pins[net] = [pin_box(template, round(x), template.track_y(track))]
+    for net in netlist.outputs:
+        contacts = [shape.box.centre for shape in cell.net_shapes(net, "li1")]
+        options = sorted((sum(abs(x - cx) + abs(y - cy) for cx, cy in contacts), x, y) for x, y in crossings
+                         if free(pin_box(template, x, y), net))
+        if not options:
+            raise RouteError(f"no free track crossing for output {net}")
+        pins[net] = [pin_box(template, x, y) for _, x, y in options[:6]]
+    return pins
+
+
+def route_cell(cell, template, passes=8):
+    """Place the pins, route every net of the cell on li1 and met1, and add wires, pins and labels."""
+    pins = plan_pins(cell, template)
+    outputs = set(cell.netlist.outputs)
+    chosen = {net: boxes[0] for net, boxes in pins.items() if net not in outputs}
+    placed = [Shape("li1", box, net) for net, box in chosen.items()]
+    cell.shapes += placed
+    nets = sorted({shape.net for shape in cell.shapes if shape.net and shape.layer in ROUTED_LAYERS},
+                  key=lambda net: (-len(cell.net_shapes(net, "li1")), net))
+    last_error = None
+    for attempt in itertools.product(*(pins[net] for net in sorted(outputs))):
+        trial = dict(zip(sorted(outputs), attempt))
+        extra = [Shape("li1", box, net) for net, box in trial.items()]
+        cell.shapes += extra
+        try:
+            result = Router(cell_problem(cell, template, nets), passes=passes).run()
+        except RouteError as error:
+            last_error = error
+            for shape in extra:
+                cell.shapes.remove(shape)
+            continue
+        chosen |= trial
+        placed += extra
+        break
+    else:
+        raise RouteError(f"{cell.name}: {last_error}")
+    for shape in placed:
+        cell.shapes.remove(shape)
+    for shape in placed + result.wires + result.fills:
+        cell.add(shape.layer, shape.box, shape.net)
+    cell.fills = result.fills
+    cell.pins = {net: [box] for net, box in chosen.items()}
+    for net, box in chosen.items():
+        x, y = box.centre
+        cell.label("li1", net, round(x), round(y))
+    cell.met1_jumpers = sum(result.jumpers.values())
+    cell.route_passes = result.passes
+    return cell

@@ -1,0 +1,216 @@
+import functools
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from . import ROOT
+from .tech import Rules, read_rules, to_nm
+
+TEMPLATE = ROOT / "tech" / "op12_template.yaml"
+
+
+def snap_down(value, grid):
+    return value // grid * grid
+
+
+def snap_up(value, grid):
+    return -(-value // grid) * grid
+
+
+@dataclass(frozen=True)
+class Template:
+    """The row template in nm. Band edges and contact rows are derived from the rule table."""
+
+    settings: dict
+    rules: Rules
+
+    # FIXED VALUES
+    @property
+    def grid(self):
+        return to_nm(self.settings["grid"])
+
+    @property
+    def site_width(self):
+        return to_nm(self.settings["site"]["width"])
+
+    @property
+    def height(self):
+        return to_nm(self.settings["site"]["height"])
+
+    @property
+    def track_pitch(self):
+        return to_nm(self.settings["tracks"]["pitch"])
+
+    @property
+    def rail_width(self):
+        return to_nm(self.settings["rails"]["width"])
+
+    def widest(self, polarity):
+        return to_nm(self.settings["widest_finger"][polarity])
+
+    @property
+    def min_length(self):
+        return to_nm(self.settings["min_length"])
+
+    def min_width(self, model):
+        return to_nm(self.settings["min_width"][model])
+
+    def polarity(self, model):
+        for polarity, models in self.settings["devices"].items():
+            if model in models:
+                return polarity
+        raise KeyError(model)
+
+    # TRACKS
+    def track_x(self, index):
+        return to_nm(self.settings["tracks"]["first_x"]) + index * self.site_width
+
+    def track_y(self, index):
+        return to_nm(self.settings["tracks"]["first_y"]) + index * self.track_pitch
+
+    @property
+    def track_count(self):
+        return self.settings["tracks"]["count"]
+
+    # DERIVED BANDS
+    @property
+    def strap_half(self):
+        return self.rules.nm("li.1") // 2
+
+    @property
+    def n_bottom(self):
+        # a drain strap keeps li.3 from the rail strap; li1 ends li.5 past its last licon
+        return self.strap_half + self.rules.nm("li.3") + self.rules.nm("li.5") - self.rules.nm("licon.5c")
+
+    @property
+    def p_top(self):
+        return self.height - self.n_bottom
+
+    @property
+    def n_top(self):
+        return self.n_bottom + self.widest("n")
+
+    @property
+    def p_bottom(self):
+        return self.p_top - self.widest("p")
+
+    @property
+    def licon(self):
+        return self.rules.nm("licon.1")
+
+    @property
+    def gate_rows(self):
+        """Centres of the two staggered rows of gate contacts: (near the n band, near the p band)."""
+        reach = self.rules.nm("licon.14") + self.licon // 2
+        return self.n_top + reach, self.p_bottom - reach
+
+    @property
+    def pad_half(self):
+        """Half size of a gate contact's poly pad (x, y)."""
+        return self.licon // 2 + self.rules.nm("licon.8"), self.licon // 2 + self.rules.nm("licon.8a")
+
+    @property
+    def landing_half(self):
+        """Half size of a gate contact's li1 landing (x, y)."""
+        return self.licon // 2, self.licon // 2 + self.rules.nm("li.5")
+
+    @property
+    def well_edge(self):
+        """Bottom of the nwell and the border between nsdm and psdm."""
+        low = self.n_top + self.rules.nm("difftap.9")
+        high = self.p_bottom - self.rules.nm("difftap.8")
+        return snap_down((low + high) // 2, self.grid)
+
+    @property
+    def implant_overhang(self):
+        """Implants and nwell run past the top and bottom edges, so mirrored rows merge them."""
+        return self.rules.nm("nsdm.2") // 2
+
+    @property
+    def npc_band(self):
+        low, high = self.gate_rows
+        margin = self.licon // 2 + self.rules.nm("licon.15")
+        return low - margin, high + margin
+
+    @property
+    def gate_to_contact(self):
+        return self.site_width // 2
+
+    @property
+    def contact_reach(self):
+        """From a contact centre to the end of its diffusion."""
+        return self.licon // 2 + self.rules.nm("licon.5a")
+
+    @property
+    def edge_to_gate(self):
+        """Least distance from the cell edge to a gate centre."""
+        rules = self.rules
+        return (rules.nm("difftap.3") // 2 + rules.nm("licon.5a") + rules.nm("licon.1")
+                + rules.nm("licon.11a") + rules.nm("poly.1a") // 2)
+
+    @property
+    def first_gate_x(self):
+        return self.track_x(1)
+
+    @property
+    def break_columns(self):
+        """Extra columns that a diffusion break costs between two contacted columns."""
+        least = 2 * (self.gate_to_contact + self.contact_reach) + self.rules.nm("difftap.3")
+        return math.ceil(least / self.site_width) - 1
+
+    @property
+    def contact_pitch(self):
+        return self.rules.nm("licon.1") + self.rules.nm("licon.2")
+
+    def contacts(self, bottom, width):
+        """Centres of the licons stacked on a finger from bottom to bottom + width."""
+        inner = width - 2 * self.rules.nm("licon.5c")
+        count = max(0, (inner - self.licon) // self.contact_pitch + 1)
+        span = self.licon + (count - 1) * self.contact_pitch
+        start = snap_up(bottom + (width - span) // 2, self.grid) + self.licon // 2
+        return [start + index * self.contact_pitch for index in range(count)]
+
+    @property
+    def tap_pitch(self):
+        return self.rules.nm("op12.tap_pitch")
+
+    def width_of(self, columns):
+        return (columns + 2) * self.site_width
+
+
+@functools.cache
+def load(path=TEMPLATE, rules_path=None):
+    settings = yaml.safe_load(Path(path).read_text())
+    return Template(settings, read_rules(rules_path) if rules_path else read_rules())
+
+
+class TemplateError(ValueError):
+    pass
+
+
+def check(template):
+    """Refuse a template whose derived bands break a rule of the table."""
+    rules, faults = template.rules, []
+    low, high = template.gate_rows
+    pad_x, pad_y = template.pad_half
+    if (high - pad_y) - (low + pad_y) < rules.nm("poly.2"):
+        faults.append(f"gate pads {(high - pad_y) - (low + pad_y)} nm apart, under poly.2")
+    land_y = template.landing_half[1]
+    if (high - land_y) - (low + land_y) < rules.nm("li.3"):
+        faults.append(f"gate landings {(high - land_y) - (low + land_y)} nm apart, under li.3")
+    if template.site_width - 2 * pad_x < rules.nm("poly.2") and template.gate_rows[0] == template.gate_rows[1]:
+        faults.append("neighbouring gate pads in one row break poly.2")
+    if template.n_top + rules.nm("difftap.9") > template.p_bottom - rules.nm("difftap.8"):
+        faults.append("no room for the nwell edge between the diffusion bands")
+    if template.first_gate_x < template.edge_to_gate:
+        faults.append(f"first gate at {template.first_gate_x} nm, under {template.edge_to_gate} nm from the edge")
+    if template.n_bottom - template.strap_half < rules.nm("li.3"):
+        faults.append("drain straps come within li.3 of the rail strap")
+    npc_low, npc_high = template.npc_band
+    if npc_high - npc_low < rules.nm("npc.1"):
+        faults.append("npc band under npc.1")
+    if faults:
+        raise TemplateError("; ".join(faults))
+    return template

@@ -1,0 +1,26 @@
+import re
+
+HEADER = "// {description}, written by optal.views.verilog.\n"
+
+
+def to_verilog(expression):
+    if not re.fullmatch(r"[\w\s!&|^()]+", expression):
+        raise ValueError(f"function {expression!r} uses an operator other than ! & | ^")
+    return expression.replace("!", "~")
+
+
+def cell_verilog(name, description, ports, directions, functions):
+    signals = [port for port in ports if port not in ("VPWR", "VGND", "VPB", "VNB")]
+    supplies = [port for port in ports if port in ("VPWR", "VGND", "VPB", "VNB")]
+    lines = [HEADER.format(description=description).rstrip(), "", "`celldefine", f"module {name} ("]
+    if signals:
+        lines.append("    " + ", ".join(signals))
+    lines += ["`ifdef USE_POWER_PINS", "    " + (", " if signals else "") + ", ".join(supplies), "`endif", ");"]
+    for port in signals:
+        lines.append(f"  {directions[port].lower()} {port};")
+    lines += ["`ifdef USE_POWER_PINS"] + [f"  inout {port};" for port in supplies] + ["`endif"]
+    if functions:
+        lines.append("")
+        lines += [f"  assign {output} = {to_verilog(expression)};" for output, expression in functions.items()]
+    lines += ["endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)

@@ -1,0 +1,5 @@
+.SUBCKT nfet_body A Y VPWR VGND VPB VNB
+*.PININFO A:I Y:O VPWR:P VGND:G VPB:P VNB:G
+MMN0 Y A VGND VGND nfet_01v8 w=0.65 l=0.15
+MMP0 Y A VPWR VPB pfet_01v8 m=1 w=1.0 l=0.15
+.ENDS nfet_body

@@ -1,0 +1,16 @@
+// Well tap op12_tap_1, written by optal.views.verilog.
+
+`celldefine
+module op12_tap_1 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VPWR;
+  inout VGND;
+  inout VPB;
+  inout VNB;
+`endif
+endmodule
+`endcelldefine
