@@ -103,3 +103,11 @@ def test_refused(case, line, phrase):
 def test_missing_file(tmp_path):
     with pytest.raises(NetlistError, match="cannot read"):
         read_cdl(tmp_path / "absent.cdl")
+
+
+def test_reader_limits_agree_with_the_template(template):
+    from optal.netlist import LEAST_LENGTH, MODELS
+    assert LEAST_LENGTH == template.min_length
+    for model, (polarity, least) in MODELS.items():
+        assert template.polarity(model) == polarity
+        assert least == template.min_width(model)

@@ -1,0 +1,236 @@
+Design review
+=============
+
+The plan was reviewed before any cell was drawn. Three reviews each hunted
+one kind of failure across the whole design (ordinary operation, limits and
+errors and mode changes, budgets). Each was given only the specification and
+the plan, and worked concrete cases through the plan with numbers read from
+the kit and from ``signoff``. Where a case needed it, a small probe was run
+(Yosys and ABC on stand-in Liberty files, ngspice timing of kit cells,
+enumeration scripts). The plan was changed for findings 1 to 11 and no
+requirement was eased.
+
+A second review then read the plan against the specification and found cases
+S1 to S4 by reasoning alone, with nothing simulated. Their fixes are proposals
+that the plan does not carry yet.
+
+The first landing builds only op12_inv_1 and op12_tap_1, so most rows wait for
+a part that is not built yet. Such a row names its entry in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 1
+     - ABC cannot map stage 2 onto the library. There is no two-input
+       single-output gate and ABC ignores the two-output cells, so
+       ``abc -liberty`` stops on an assertion and no chain netlist exists.
+     - blocking
+     - Yosys and ABC map to generic NAND, NOR, XOR and NOT gates. A techmap
+       puts these on op12_a21oi_1 (B1 tied low or A2 tied high), the SUM of
+       op12_ha_1 and op12_inv_1. The ties come from op12_conb_1, which is
+       built before the block.
+     - ``make proof`` on the central cells and op12_conb_1; a pytest that
+       maps a three-input XOR and finds only op12 cells
+     - not built yet (release1:proof_block)
+   * - 2
+     - A contact on the li1 track at x = 0.23 um leaves diffusion 0.105 um
+       from the edge. Two abutted op12_inv_1 then have 0.21 um between
+       diffusions, short of difftap.3 (0.27 um).
+     - blocking
+     - Gate columns start at x = 0.69 um and contacts sit on site boundaries.
+       Each gate centre keeps 0.47 um from the edge, the sum of terms from
+       difftap.3, licon.5a, licon.3, licon.11 and poly.1a, so g gates take
+       g + 2 sites.
+     - ``tests/test_template.py`` derives 0.47 um from ``tech/rules.csv``;
+       ``signoff run`` drc and abutment on op12_inv_1 and op12_tap_1
+     - built
+   * - 3
+     - With pass-through bits a stage-1 output can go unread (op12_a21oi_1
+       beside a, b and c, or fa_1 COUT beside a and b). The proof then fails
+       on a correct block, and a wrong cell is never seen.
+     - blocking
+     - W must be injective and irredundant (S1 proposes dropping
+       irredundancy). Stage 2 is fully specified: every unreachable code one
+       bit from W(x) gets an Out other than x. z3 proves Out = In and that
+       one wrong bit of W changes Out.
+     - a pytest over every generated block; ``make proof``
+     - not built yet (release1:proof_block)
+   * - 4
+     - A small stage-2 cover can map the W of the planted op12_pri_1 fault
+       (kill_in on the req gate) back to In. 64 of 256 don't-care fills do
+       so, and the fault would escape the chain.
+     - major
+     - The stage-2 rule of finding 3. S2 shows that this rule alone is not
+       enough.
+     - the fault copy gives vectors_missed above 0 at ss_125C_1v60; z3 on
+       the patched function
+     - not built yet (release1:proof_block, release1:fault:kill_in_to_req)
+   * - 5
+     - A fault build that runs ``signoff extract`` fails, because extract
+       exits 1 when LVS fails, and a failed build is no catch. The chain also
+       read ``build/extracted``, which such a build removes.
+     - major
+     - Fault builds remake only the GDS with ``make cells``. The chain deck
+       instantiates cells by name, so ``signoff`` supplies its own
+       extraction, which it writes even when LVS fails.
+     - ``signoff run --only faults -v`` shows every fault caught
+     - not built yet (release1:fault:a21oi_swap,
+       release1:fault:narrow_finger)
+   * - 6
+     - A pending row under ``op12:`` for a part not built yet matches no
+       failing item, and the verdict becomes FAIL in place of OPEN.
+     - major
+     - Rows for parts not built yet use the key ``release1:``. Rows under
+       ``op12:`` name only items that fail now.
+     - the CI run, which ends in SIGNOFF OPEN with the release1 rows printed
+     - built
+   * - 7
+     - Characterisation was budgeted at 1,100 transients. Counting every
+       sensitising side state gives 42 arc and state pairs, 2,058 transients
+       a corner, and at about 9 s of model loading for each ngspice run some
+       19,000 s of CPU a corner.
+     - blocking
+     - One ngspice session for each cell and corner, stepped with alterparam
+       and reset at a 5 ps maximum step. Three corners take about 16 minutes
+       on 2 cores, and CI about 50 minutes in all.
+     - CI prints the time of each corner's ``make lib``; the README budget
+       table names the run
+     - not built yet (release1:liberty_tt_027C_1v80,
+       release1:liberty_ss_125C_1v60, release1:liberty_ff_n40C_1v95)
+   * - 8
+     - A li1 strap cannot cross the gate contact channel beside a gate
+       contact (0.06 um to its landing, li.3 asks 0.17 um). Y of a two-site
+       op12_inv_1 and several nets of op12_fa_1 cannot be routed.
+     - major
+     - The placer scores columns plus met1 jumpers and leaves a crossing for
+       every net that joins the rows. The router may add short vertical met1
+       jumpers, all under OBS.
+     - op12_inv_1 routed and checked by ``signoff run`` drc, lvs and lef; a
+       pytest that routes op12_maj3_1 and op12_fa_1 to closure
+     - built for op12_inv_1; not built yet for the rest
+       (release1:op12_maj3_1, release1:op12_fa_1)
+   * - 9
+     - The build wrote the committed views in place, so ``[[rebuilt]]``
+       compared a file with itself.
+     - blocking
+     - Every generated view goes under ``build/``, and ``make views`` copies
+       the views into ``lef/`` and ``verilog/``.
+     - ``[[rebuilt]]`` compares the committed and built copies in
+       ``signoff run``
+     - built
+   * - 10
+     - Magic extracts an nfet under 0.42 um as special_nfet_01v8, and
+       nfet_01v8 has no model there. A CDL that names nfet_01v8 at 0.36 um
+       fails LVS or simulation.
+     - major
+     - Nfets stay at 0.42 um or wider. A cell that needs a narrower one names
+       special_nfet_01v8 in its CDL, as the kit does.
+     - the CDL reader refuses nfet_01v8 under 0.42 um;
+       ``tests/test_netlist.py``
+     - built
+   * - 11
+     - Chain size and sequence were left open. At 8 to 13 us for each device
+       and time point, all 56 ordered transitions on a large chain take most
+       of an hour a corner.
+     - major
+     - About 60 instances and 16 fixed transitions that reach every vector,
+       toggle every bit both ways and include the STA-critical one.
+     - the chain bench's run time at each corner, printed by CI
+     - not built yet (release1:chain_simulation)
+   * - S1
+     - The irredundancy rule keeps op12_fa_1 out of every stage-1 group.
+       COUT is irredundant only if two inputs give words that differ in COUT
+       alone, and monotone outputs cannot separate the middle words. The
+       central adder never enters the chain, yet the routed block must use
+       every cell.
+     - blocking
+     - Proposed: drop the irredundancy rule. Keep the rule for unreachable
+       codes one bit from a reachable code, and the z3 proof of single-bit
+       flips.
+     - ``make proof`` on a block with op12_fa_1 in stage 1
+     - not built yet (release1:proof_block)
+   * - S2
+     - Stage 2 can correct a double error, so the op12_pri_1 fault can
+       escape. With W = (grant, kill_out, req, c) at req = 1 and
+       kill_in = 0, the fault gives 001c in place of 111c, two bits away.
+       The single-bit rule keeps Out off 00c and 11c only, and allows the
+       correct 10c.
+     - major
+     - Proposed: Out must differ from x for every wrong combination of one
+       stage-1 cell's outputs, both in the stage-2 specification and in the
+       z3 proof.
+     - ``make proof``; the fault copy of the kill_in fault
+     - not built yet (release1:proof_block, release1:fault:kill_in_to_req)
+   * - S3
+     - The same cell fault in two blocks can cancel before Out of the last
+       block, the only word checked. Stage 2 may return the right req and
+       kill bits with c inverted, and the next block inverts c again.
+     - major
+     - Proposed: at the end of each step, compare Out of every block with
+       its In.
+     - ``make proof``; the chain bench, checking every block at each step
+     - not built yet (release1:proof_block, release1:chain_simulation)
+   * - S4
+     - OpenSTA's longest chain path may be one that no input transition can
+       sensitise (an invalid-code term that settles at 0 in a correct
+       chain). The 10 % STA error limit can then fail with perfect cells.
+     - major
+     - Proposed: test with z3 whether the longest path can be sensitised.
+       Paths that cannot are declared false in OpenSTA with a written
+       reason, and the chain simulates the transition of the longest path
+       that remains.
+     - the chain bench's sta_error_pct at ss_125C_1v60 and ff_n40C_1v95
+     - not built yet (release1:chain_simulation)
+
+Two more faults of the plan were found when the first cells went through
+``signoff``. They are kept in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - B1
+     - The plan lets the fingers of a device differ by one grid step. Two
+       fingers of 0.870 and 0.865 um sharing a diffusion at the 0.46 um
+       pitch leave a 5 nm step that Magic flags as poly.4 (30 nm from the
+       next gate) or, with the step at the contact, as poly.7 (155 nm of
+       overhang). No step position between gates 0.46 um apart keeps both.
+     - major
+     - Fingers of a device have one width: the folder takes the fewest
+       equal fingers on the grid and refuses a width with no such split.
+       The placer shares a diffusion only between fingers of equal width.
+     - ``tests/test_fold.py``; ``signoff run`` drc once a folded cell is in
+       the library (op12_inv_4)
+     - built
+   * - B2
+     - A tap cell whose psdm and nsdm change over at the row's implant
+       border meets each neighbour's nsdm and psdm corner to corner, which
+       the KLayout deck flags as nsdm.1, nsdm.2, psdm.1 and psdm.2.
+     - major
+     - The tap's implants stop one implant spacing (0.38 um) short of the
+       border on each side, so no implant corner meets another diagonally.
+     - ``signoff run`` drc and abutment on op12_tap_1
+     - built
+
+
+The review also measured one case that is not a fault. Two kit fa_1 SUM arcs
+in series at ss 125 C simulate at 1,169 ps, against 1,235 ps from summing the
+worst table arcs. The 5.7 % gap is within the 10 % chain limit but leaves
+little margin for table interpolation.
+
+The review did not check the run time of ``signoff`` itself, OpenROAD pin
+access on li1 pins, the tap distance, or the hvtp rules at the cell edge.
