@@ -1,21 +1,26 @@
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
+RUN := PYTHONPATH=$(CURDIR) $(PY)
 CELLS := $(patsubst cells/%/,%,$(sort $(dir $(wildcard cells/*/*.cdl))))
 SIGNOFF := signoff run signoff/op12.toml
 
-.PHONY: all cells views signoff test clean
+.PHONY: all venv cells views signoff test clean
 
 all: cells signoff
 
-$(PY): pyproject.toml
+# The venv holds the pinned packages only; the project runs from this tree, so that a copy of the tree runs
+# its own code with the same venv.
+$(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
-	$(PY) -m pip install --quiet -e '.[test]'
+	$(PY) -m pip install --quiet -r requirements.txt
 	touch $(PY)
 
-cells: $(PY)
-	$(PY) -m optal build $(CELLS)
+venv: $(PY)
+
+cells: | $(PY)
+	$(RUN) -m optal build $(CELLS)
 
 # Committed views are refreshed only here, so that signoff's rebuilt check compares two files.
 views: cells
@@ -25,8 +30,8 @@ views: cells
 signoff:
 	$(SIGNOFF)
 
-test: $(PY)
-	$(PY) -m pytest -q
+test: | $(PY)
+	$(RUN) -m pytest -q
 
 clean:
 	rm -rf build

@@ -81,9 +81,11 @@ a part that is not built yet. Such a row names its entry in
      - Fault builds remake only the GDS with ``make cells``. The chain deck
        instantiates cells by name, so ``signoff`` supplies its own
        extraction, which it writes even when LVS fails.
-     - ``signoff run --only faults -v`` shows every fault caught
-     - not built yet (release1:fault:a21oi_swap,
-       release1:fault:narrow_finger)
+     - ``signoff run`` faults: a21oi_swap and narrow_finger are caught by
+       lvs with ``make cells`` as their build
+     - built for the placement and folding faults; the others wait for
+       their parts (release1:fault:kill_in_to_req,
+       release1:fault:drop_stage2_bit)
    * - 6
      - A pending row under ``op12:`` for a part not built yet matches no
        failing item, and the verdict becomes FAIL in place of OPEN.
@@ -113,10 +115,11 @@ a part that is not built yet. Such a row names its entry in
      - The placer scores columns plus met1 jumpers and leaves a crossing for
        every net that joins the rows. The router may add short vertical met1
        jumpers, all under OBS.
-     - op12_inv_1 routed and checked by ``signoff run`` drc, lvs and lef; a
-       pytest that routes op12_maj3_1 and op12_fa_1 to closure
-     - built for op12_inv_1; not built yet for the rest
-       (release1:op12_maj3_1, release1:op12_fa_1)
+     - ``tests/test_route.py`` routes op12_inv_1, op12_a21oi_1 and
+       op12_maj3_1 to closure and prints their met1 use; ``signoff run``
+       drc, lvs and lef on them
+     - built for these three; not built yet for op12_fa_1
+       (release1:op12_fa_1)
    * - 9
      - The build wrote the committed views in place, so ``[[rebuilt]]``
        compared a file with itself.

@@ -8,11 +8,12 @@ from .draw import draw, draw_tap
 from .fold import fold
 from .netlist import SUPPLIES, read_cdl
 from .place import place
-from .route import route_cell
+from .route import RouteError, route_cell
 from .template import load
 from .views import gds, lef, verilog
 
 CELLS = ROOT / "cells"
+PLACEMENTS_TRIED = 4  # placements of the best score that are routed to compare their met1 jumpers
 BUILD = ROOT / "build"
 
 
@@ -41,10 +42,21 @@ def make_cell(name, template=None):
     if description.kind == "welltap":
         return draw_tap(name, template), netlist
     fingers = fold(netlist, template)
-    placement = place(fingers, gap=template.break_columns)
-    cell = draw(netlist, fingers, placement, template, description.kind)
-    route_cell(cell, template)
-    return cell, netlist
+    routed, failures = [], []
+    for placement in place(fingers, gap=template.break_columns, ties=PLACEMENTS_TRIED):
+        cell = draw(netlist, fingers, placement, template, description.kind)
+        try:
+            routed.append(route_cell(cell, template))
+        except RouteError as error:
+            failures.append(str(error))
+    if not routed:
+        raise RouteError(f"{name}: no placement routed: {'; '.join(failures)}")
+    return best_routed(routed), netlist
+
+
+def best_routed(cells):
+    """The routed cell with the fewest breaks, then the fewest columns plus met1 jumpers; ties keep the first."""
+    return min(cells, key=lambda cell: (cell.placement.breaks, cell.placement.width + cell.met1_jumpers))
 
 
 def directions(netlist):

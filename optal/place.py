@@ -50,24 +50,32 @@ class Placement:
     def order(self):
         return [column.gate for column in self.columns]
 
-    def row_order(self, polarity):
-        return [column.gate for column in self.columns if column.row(polarity)]
+    @property
+    def score(self):
+        return self.breaks, self.width
+
+    def key(self):
+        return tuple((column.position, column.gate, column.n and (column.n.finger.device, column.n.flipped),
+                      column.p and (column.p.finger.device, column.p.flipped)) for column in self.columns)
 
 
-def network(fingers, polarity):
-    """Multigraph of one network: nets are nodes, fingers are edges labelled with their gate."""
+def network(fingers, polarity, by_width=False):
+    """Multigraph of one network: nets are nodes, fingers are edges labelled with their gate. With by_width a node
+    is a net at one finger width, since only fingers of equal width share a diffusion."""
     graph = nx.MultiGraph()
     for finger in fingers:
         if finger.polarity == polarity:
-            graph.add_edge(finger.source, finger.drain, gate=finger.gate, key=(finger.device, finger.index))
+            ends = [(net, finger.width) if by_width else net for net in (finger.source, finger.drain)]
+            graph.add_edge(*ends, key=(finger.device, finger.index), gate=finger.gate, finger=finger)
     return graph
 
 
 def least_breaks(fingers):
-    """A lower bound on diffusion breaks: each network needs one trail per pair of odd nodes in each component."""
+    """Euler's bound: a network whose components hold k odd nodes needs at least k / 2 trails, one per component
+    at least, so it breaks at least trails - 1 times."""
     bound = 0
     for polarity in "np":
-        graph = network(fingers, polarity)
+        graph = network(fingers, polarity, by_width=True)
         trails = 0
         for nodes in nx.connected_components(graph):
             odd = sum(1 for node in nodes if graph.degree(node) % 2)
@@ -76,110 +84,157 @@ def least_breaks(fingers):
     return bound
 
 
+def best_of(placements):
+    """The placement with the fewest breaks, then the fewest columns; ties keep the first given."""
+    if not placements:
+        raise PlaceError("no placement to choose from")
+    return min(placements, key=lambda placement: placement.score)
+
+
 @dataclass
-class _Row:
-    net: str | None = None
+class _Walk:
+    """Where one network's trail stands: the node it ends on, the finger width there, its column, and the finger
+    that must follow (the next finger of a folded device)."""
+
+    node: str | None = None
     width: int = 0
     position: int = -10
-    device: tuple | None = None  # (device, next finger index) still to be laid
+    follows: int | None = None
 
 
 @dataclass
 class _Search:
     fingers: list
+    starts: dict  # polarity: ids of fingers that start a device
+    following: dict  # id: id of the next finger of its device
     gap: int
     limit: int
-    best: Placement | None = None
+    ties: int
+    breaks: int = 0  # budget of this pass
+    width: int = 0  # budget of this pass
+    found: list = field(default_factory=list)
+    failed: set = field(default_factory=set)
     visited: int = 0
     stopped: bool = False
-    lower: int = 0
-    queues: dict = field(default_factory=dict)
+
+    @property
+    def everything(self):
+        return (1 << len(self.fingers)) - 1
 
 
-def _choices(search, laid, rows):
-    """Next columns: a pair of fingers on one gate, or a lone finger, each in both orientations."""
-    heads = {}
-    for polarity in "np":
-        pending = rows[polarity].device
-        if pending:
-            heads[polarity] = [finger for finger in search.queues[pending[0]] if finger.index == pending[1]]
-        else:
-            heads[polarity] = [finger for device, queue in search.queues.items()
-                               for finger in queue[:1] if finger.polarity == polarity and finger not in laid]
-    options = []
-    for n in heads["n"] + [None]:
-        for p in heads["p"] + [None]:
-            if (n is None and p is None) or (n and p and n.gate != p.gate):
-                continue
-            if n is None and rows["n"].device or p is None and rows["p"].device:
-                continue
-            options.append((n, p))
-    return options
+def place(fingers, gap=2, limit=200_000, ties=1):
+    """Search for a common trail of the pull-down and pull-up multigraphs: one gate order that both networks can
+    follow, after Uehara and van Cleemput. Where a network cannot continue its trail, the next finger starts a new
+    one across a virtual edge, which is drawn as a diffusion break of gap columns.
+
+    Budgets of breaks and then of columns rise from Euler's lower bound, and each budget is searched depth first
+    with the trail's own edges tried first and failed states remembered. limit bounds the states searched over all
+    passes. Up to ties placements of the best score are returned."""
+    if not fingers:
+        empty = Placement([], 0, 0)
+        return [empty] if ties > 1 else empty
+    fingers = list(fingers)
+    ids = {(finger.device, finger.index): number for number, finger in enumerate(fingers)}
+    starts = {polarity: [number for number, finger in enumerate(fingers)
+                         if finger.polarity == polarity and finger.index == 0] for polarity in "np"}
+    following = {number: ids[finger.device, finger.index + 1] for number, finger in enumerate(fingers)
+                 if finger.index + 1 < finger.count}
+    search = _Search(fingers, starts, following, gap, limit, ties)
+    narrowest = max(sum(1 for finger in fingers if finger.polarity == polarity) for polarity in "np")
+    for breaks in range(least_breaks(fingers), len(fingers)):
+        for width in range(narrowest + gap * breaks, len(fingers) * (1 + gap) + 1):
+            search.breaks, search.width, search.failed = breaks, width, set()
+            _extend(search, [], 0, {"n": _Walk(), "p": _Walk()}, 0)
+            if search.found or search.stopped:
+                break
+        if search.found or search.stopped:
+            break
+    if not search.found:
+        # Past the limit, the first leaf of an unbounded pass is kept: the trail's own edges come first, so it is a
+        # fair order, though not a proven best.
+        search.breaks, search.width, search.failed, search.stopped = len(fingers), len(fingers) * (1 + gap), set(), False
+        search.limit = search.visited + len(fingers) + 1
+        _extend(search, [], 0, {"n": _Walk(), "p": _Walk()}, 0)
+        search.stopped = True
+    if not search.found:
+        raise PlaceError(f"no placement was found within {limit} states")
+    for placement in search.found:
+        placement.searched, placement.complete = search.visited, not search.stopped
+    return search.found if ties > 1 else search.found[0]
 
 
-def _flips(finger, row):
+def _edges(search, polarity, walk, used):
+    """Fingers that may come next in one network: the following finger of a folded device, else the first finger
+    of every device not yet laid, edges from the trail's end node first."""
+    if walk.follows is not None:
+        return [walk.follows]
+    free = [number for number in search.starts[polarity] if not used >> number & 1]
+    fingers = search.fingers
+    return sorted(free, key=lambda number: walk.node not in (fingers[number].source, fingers[number].drain))
+
+
+def _flips(finger, walk):
     if finger is None:
         return [None]
-    if finger.index > 0 and row.device:
-        return [flip for flip in (False, True) if Placed(finger, flip).left == row.net]
-    return [False, True]
+    if finger.index > 0:
+        return [flip for flip in (False, True) if Placed(finger, flip).left == walk.node]
+    return sorted((False, True), key=lambda flip: Placed(finger, flip).left != walk.node)
 
 
-def place(fingers, gap=2, limit=200_000):
-    """Order the fingers into columns with the fewest diffusion breaks, then the fewest columns.
-
-    gap is the count of extra columns that a break costs; limit bounds the candidate orders searched."""
-    if not fingers:
-        return Placement([], 0, 0)
-    queues = {}
-    for finger in fingers:
-        queues.setdefault(finger.device, []).append(finger)
-    for queue in queues.values():
-        queue.sort(key=lambda finger: finger.index)
-    search = _Search(fingers, gap, limit, queues=queues, lower=least_breaks(fingers))
-    _extend(search, [], set(), {"n": _Row(), "p": _Row()}, 0)
-    if search.best is None:
-        raise PlaceError("no placement was found within the search limit")
-    search.best.searched, search.best.complete = search.visited, not search.stopped
-    return search.best
-
-
-def _score(breaks, width):
-    return breaks, width
-
-
-def _extend(search, columns, laid, rows, breaks):
-    if search.stopped:
+def _extend(search, columns, used, walks, breaks):
+    if search.stopped or len(search.found) >= search.ties:
+        return
+    position = columns[-1].position if columns else -1
+    left = {polarity: sum(1 for number, finger in enumerate(search.fingers)
+                          if finger.polarity == polarity and not used >> number & 1) for polarity in "np"}
+    if breaks > search.breaks or position + 1 + max(left.values()) > search.width:
+        return
+    if used == search.everything:
+        search.found.append(Placement(list(columns), breaks, position + 1))
+        return
+    key = (used, breaks, position, *((walk.node, walk.width, position - walk.position, walk.follows)
+                                     for walk in walks.values()))
+    if key in search.failed:
         return
     search.visited += 1
     if search.visited > search.limit:
         search.stopped = True
         return
-    width = columns[-1].position + 1 if columns else 0
-    if search.best and _score(max(breaks, search.lower), width) >= _score(search.best.breaks, search.best.width):
-        return
-    if len(laid) == len(search.fingers):
-        search.best = Placement(list(columns), breaks, width)
-        return
-    for n, p in _choices(search, laid, rows):
-        for n_flip in _flips(n, rows["n"]):
-            for p_flip in _flips(p, rows["p"]):
-                column_rows = {"n": n and Placed(n, n_flip), "p": p and Placed(p, p_flip)}
-                position, broke = (columns[-1].position + 1 if columns else 0), False
-                for polarity, placed in column_rows.items():
-                    row = rows[polarity]
-                    if placed and row.net is not None and (placed.left != row.net or placed.finger.width != row.width):
-                        position, broke = max(position, row.position + 1 + search.gap), True
-                column = Column(position, (n or p).gate, column_rows["n"], column_rows["p"])
-                saved = {polarity: rows[polarity] for polarity in "np"}
-                for polarity, placed in column_rows.items():
-                    if placed:
-                        finger = placed.finger
-                        more = (finger.device, finger.index + 1) if finger.index + 1 < finger.count else None
-                        rows[polarity] = _Row(placed.right, finger.width, position, more)
-                columns.append(column)
-                laid.update(finger for finger in (n, p) if finger)
-                _extend(search, columns, laid, rows, breaks + broke)
-                columns.pop()
-                laid.difference_update(finger for finger in (n, p) if finger)
-                rows.update(saved)
+    before = len(search.found)
+    fingers, options = search.fingers, []
+    for n in _edges(search, "n", walks["n"], used) + [None]:
+        for p in _edges(search, "p", walks["p"], used) + [None]:
+            if (n is None and p is None) or (n is not None and p is not None and fingers[n].gate != fingers[p].gate):
+                continue
+            if n is None and walks["n"].follows is not None or p is None and walks["p"].follows is not None:
+                continue
+            options.append((n, p))
+    options.sort(key=lambda pair: pair[0] is None or pair[1] is None)
+    for n, p in options:
+        n_finger = None if n is None else fingers[n]
+        p_finger = None if p is None else fingers[p]
+        for n_flip in _flips(n_finger, walks["n"]):
+            for p_flip in _flips(p_finger, walks["p"]):
+                rows = {"n": n_finger and Placed(n_finger, n_flip), "p": p_finger and Placed(p_finger, p_flip)}
+                _try(search, columns, used | (0 if n is None else 1 << n) | (0 if p is None else 1 << p), walks,
+                     breaks, rows, {"n": n, "p": p})
+    if len(search.found) == before and not search.stopped:
+        search.failed.add(key)
+
+
+def _try(search, columns, used, walks, breaks, rows, numbers):
+    position, broke = (columns[-1].position + 1 if columns else 0), False
+    for polarity, placed in rows.items():
+        walk = walks[polarity]
+        if placed and walk.node is not None and (placed.left != walk.node or placed.finger.width != walk.width):
+            position, broke = max(position, walk.position + 1 + search.gap), True
+    gate = (rows["n"] or rows["p"]).finger.gate
+    saved = dict(walks)
+    for polarity, placed in rows.items():
+        if placed:
+            walks[polarity] = _Walk(placed.right, placed.finger.width, position,
+                                    search.following.get(numbers[polarity]))
+    columns.append(Column(position, gate, rows["n"], rows["p"]))
+    _extend(search, columns, used, walks, breaks + broke)
+    columns.pop()
+    walks.update(saved)

@@ -40,6 +40,8 @@ class Costs:
     m1_along: int = 3  # per nm, horizontal met1
     m1_across: int = 4  # per nm, vertical met1 (a jumper)
     via: int = 1500
+    present: int = 1000  # first penalty for sharing room with another net, doubled every pass
+    history: int = 400  # added for every pass in which a move was in conflict
 
 
 class Shapes:
@@ -129,6 +131,8 @@ class Router:
         for shape in problem.fixed:
             self.planes[shape.layer].add(shape.box, shape.net, None)
         self.paths = {}
+        self.history = {}
+        self._shapes, self._boxes, self._fixed_ok, self._terminals = {}, {}, {}, {}
 
     # LEGALITY
     def clear(self, layer, box, net, ignore_routed=False):
@@ -169,19 +173,46 @@ class Router:
             yield (other_layer, m, j), costs.via, ("via", m, j)
 
     def move_shapes(self, move):
-        if move[0] == "step":
-            _, layer, a, b = move
-            return [(layer, step_box(self.problem, layer, a, b))]
-        return via_shapes(self.problem, move[1], move[2])
+        shapes = self._shapes.get(move)
+        if shapes is None:
+            if move[0] == "step":
+                _, layer, a, b = move
+                shapes = [(layer, step_box(self.problem, layer, a, b))]
+            else:
+                shapes = via_shapes(self.problem, move[1], move[2])
+            self._shapes[move] = shapes
+        return shapes
+
+    def box_of(self, node):
+        box = self._boxes.get(node)
+        if box is None:
+            box = self._boxes[node] = node_box(self.problem, *node)
+        return box
 
     def legal(self, net, move, ignore_routed=False):
-        return all(self.clear(layer, box, net, ignore_routed) for layer, box in self.move_shapes(move))
+        if ignore_routed:
+            known = self._fixed_ok.get((net, move))
+            if known is None:
+                known = self._fixed_ok[net, move] = all(self.clear(layer, box, net, True)
+                                                        for layer, box in self.move_shapes(move))
+            return known
+        return all(self.clear(layer, box, net) for layer, box in self.move_shapes(move))
 
     def node_legal(self, net, node, ignore_routed=False):
-        return self.clear(node[0], node_box(self.problem, *node), net, ignore_routed)
+        if ignore_routed:
+            known = self._fixed_ok.get((net, node))
+            if known is None:
+                known = self._fixed_ok[net, node] = self.clear(node[0], self.box_of(node), net, True)
+            return known
+        return self.clear(node[0], self.box_of(node), net)
 
-    def terminals(self, net, tree_nodes=()):
+    def terminals(self, net):
         """Groups of grid nodes that touch each separate piece of the net's fixed shapes."""
+        if net not in self._terminals:
+            self._terminals[net] = self._find_terminals(net)
+        return self._terminals[net]
+
+    def _find_terminals(self, net):
         pieces = [shape for shape in self.problem.fixed if shape.net == net]
         groups = _touching_groups(pieces)
         found = []
@@ -191,8 +222,9 @@ class Router:
                 rows = self.problem.rows_of(layer)
                 for m in self.problem.columns:
                     for j in rows:
-                        box = node_box(self.problem, layer, m, j)
-                        if any(shape.layer == layer and joins(box, shape.box) for shape in group) and self.node_legal(net, (layer, m, j)):
+                        box = self.box_of((layer, m, j))
+                        if any(shape.layer == layer and joins(box, shape.box) for shape in group) \
+                                and self.node_legal(net, (layer, m, j), True):
                             nodes.add((layer, m, j))
             found.append(nodes)
         return found
@@ -208,7 +240,14 @@ class Router:
         return any(other[0] == "via" and (other[1], other[2]) != (move[1], move[2])
                    and box.distance(via_shapes(self.problem, other[1], other[2])[0][1]) < space for other in earlier)
 
-    def search(self, net, sources, targets, ignore_routed=False, laid=()):
+    def penalty(self, net, move, present):
+        """Cost of the other nets' routed wires that a move would crowd, and of its past conflicts."""
+        crowded = set()
+        for layer, box in self.move_shapes(move):
+            crowded |= self.blockers(layer, box, net)
+        return present * len(crowded) + self.costs.history * self.history.get(move, 0)
+
+    def search(self, net, sources, targets, present, laid=()):
         if not sources or not targets:
             return None
         target_points = [(self.problem.x(m), self.problem.y(j)) for _, m, j in targets]
@@ -235,16 +274,19 @@ class Router:
                 total = cost + step
                 if total >= best.get(other, math.inf):
                     continue
-                if not self.node_legal(net, other, ignore_routed) or not self.legal(net, move, ignore_routed):
+                if not self.node_legal(net, other, True) or not self.legal(net, move, True):
                     continue
                 if move[0] == "via" and self.crowded(move, node, parents, laid):
+                    continue
+                total += self.penalty(net, move, present)
+                if total >= best.get(other, math.inf):
                     continue
                 best[other], parents[other] = total, (node, move)
                 heapq.heappush(frontier, (total + guess(other), next(order), total, other))
         return None
 
     # ONE NET
-    def route_net(self, net, ignore_routed=False):
+    def route_net(self, net, present):
         groups = [group for group in self.terminals(net) if group]
         pieces = [shape for shape in self.problem.fixed if shape.net == net]
         if len(_touching_groups(pieces)) != len(groups):
@@ -255,7 +297,7 @@ class Router:
         tree, rest = set(groups[0]), groups[1:]
         while rest:
             targets = set().union(*rest)
-            path = self.search(net, tree, targets, ignore_routed, moves)
+            path = self.search(net, tree, targets, present, moves)
             if path is None:
                 return None
             moves += path
@@ -284,29 +326,33 @@ class Router:
         self.paths.pop(net, None)
 
     # ALL NETS
+    def conflicts(self):
+        found = set()
+        for net, moves in self.paths.items():
+            for move in moves:
+                if any(self.blockers(layer, box, net) for layer, box in self.move_shapes(move)):
+                    found.add((net, move))
+        return found
+
     def run(self):
-        queue, ripped = list(self.problem.nets), 0
-        while queue:
-            net = queue.pop(0)
-            moves = self.route_net(net)
-            if moves is None:
-                free = self.route_net(net, ignore_routed=True)
-                if free is None:
+        """Negotiated congestion: every pass reroutes each net against the others' wires at a rising price, and
+        moves that were in conflict grow dearer for good, until no two nets crowd each other."""
+        present = self.costs.present
+        for rerouted in range(self.passes + 1):
+            for net in self.problem.nets:
+                self.rip(net)
+                moves = self.route_net(net, present)
+                if moves is None:
                     raise RouteError(f"net {net} cannot be routed even with every other wire removed")
-                victims = set()
-                for move in free:
-                    for layer, box in self.move_shapes(move):
-                        victims |= self.blockers(layer, box, net)
-                ripped += 1
-                if ripped > self.passes:
-                    raise RouteError(f"net {net} did not route within {self.passes} rip-up passes")
-                for victim in sorted(victims):
-                    self.rip(victim)
-                    queue.append(victim)
-                self.commit(net, free)
-                continue
-            self.commit(net, moves)
-        return self.result(ripped)
+                self.commit(net, moves)
+            crowded = self.conflicts()
+            if not crowded:
+                return self.result(rerouted)
+            for _, move in crowded:
+                self.history[move] = self.history.get(move, 0) + 1
+            present *= 2
+        nets = sorted({net for net, _ in crowded})
+        raise RouteError(f"nets {', '.join(nets)} still crowd each other after {self.passes} rip-up passes")
 
     def result(self, ripped):
         wires, fills, jumpers = [], [], {}

@@ -14,6 +14,10 @@ CASE_FUNCTIONS = {
     "a21oi": {"Y": "!((A1&A2)|B1)"},
     "inv_wide": {"Y": "!A"},
     "buf": {"X": "A"},
+    "aoi22": {"Y": "!((A1&A2)|(B1&B2))"},
+    "nand3": {"Y": "!(A&B&C)"},
+    "and2": {"X": "A&B"},
+    "xor2": {"X": "A^B"},
 }
 
 

@@ -25,7 +25,7 @@ def test_crossing_needs_one_rip_up():
 
 
 def test_crossing_just_past_the_pass_limit_fails_cleanly():
-    with pytest.raises(RouteError, match="within 0 rip-up passes"):
+    with pytest.raises(RouteError, match="after 0 rip-up passes"):
         Router(crossing_problem(), passes=0).run()
 
 
@@ -37,7 +37,7 @@ def test_a_net_walled_in_fails_cleanly():
         Router(problem, passes=5).run()
 
 
-@pytest.mark.parametrize("name", ["op12_inv_1"])
+@pytest.mark.parametrize("name", ["op12_inv_1", "op12_a21oi_1", "op12_maj3_1"])
 def test_library_cell_routes_to_closure(name, template, capsys):
     cell, netlist = make_cell(name, template)
     met1 = [shape for shape in cell.shapes if shape.layer == "met1" and shape.box.width != cell.width]

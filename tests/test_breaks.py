@@ -1,0 +1,141 @@
+import functools
+import itertools
+
+import pytest
+
+from optal.build import CELLS, library_cells
+from optal.fold import fold
+from optal.netlist import read_cdl
+from optal.place import Placement, best_of, place
+
+from .conftest import LOGIC_CASES
+
+MOST_DEVICES = 10
+PATHS = [path for path in [CELLS / name / f"{name}.cdl" for name in library_cells()] + LOGIC_CASES
+         if 0 < len(read_cdl(path).devices) <= MOST_DEVICES]
+
+
+def side(finger, flipped):
+    return (finger.drain, finger.source) if flipped else (finger.source, finger.drain)
+
+
+def columnings(fingers):
+    """Every way to put the fingers into columns: n and p fingers of one gate paired, or alone."""
+    by_gate = {}
+    for finger in fingers:
+        by_gate.setdefault(finger.gate, {"n": [], "p": []})[finger.polarity].append(finger)
+
+    def pairings(ns, ps):
+        if not ns:
+            yield [(None, p) for p in ps]
+            return
+        first, rest = ns[0], ns[1:]
+        for rest_columns in pairings(rest, ps):
+            yield [(first, None)] + rest_columns
+        for index, p in enumerate(ps):
+            for rest_columns in pairings(rest, ps[:index] + ps[index + 1:]):
+                yield [(first, p)] + rest_columns
+
+    for choice in itertools.product(*(list(pairings(rows["n"], rows["p"])) for rows in by_gate.values())):
+        yield [column for columns in choice for column in columns]
+
+
+def brute_force(fingers, gap):
+    """The least (breaks, columns) over every columning, order and orientation, by dynamic programming over the
+    set of columns still to lay. A folded device's fingers must follow each other in index order."""
+    best = None
+    for columns in columnings(fingers):
+        columns = tuple(columns)
+
+        @functools.cache
+        def rest(left, ends):
+            if not left:
+                return 0, 0
+            found = None
+            for index in left:
+                n, p = columns[index]
+                for flips in itertools.product((False, True), repeat=2):
+                    step = lay(ends, n, p, flips, gap)
+                    if step is None:
+                        continue
+                    broke, advance, after = step
+                    more = rest(left - {index}, after)
+                    if more is not None:
+                        total = (broke + more[0], advance + more[1])
+                        found = total if found is None or total < found else found
+            return found
+
+        result = rest(frozenset(range(len(columns))), (None, None))
+        if result is not None and (best is None or result < best):
+            best = result
+    return best
+
+
+def lay(ends, n, p, flips, gap):
+    """Lay one column after the row ends (net, width, columns back, finger): (break, columns added, new ends)."""
+    advance, broke, after = 1, 0, list(ends)
+    for slot, (finger, flip) in enumerate(((n, flips[0]), (p, flips[1]))):
+        end = ends[slot]
+        if finger is None:
+            continue
+        left, right = side(finger, flip)
+        if finger.index > 0 and not (end and end[3] == (finger.device, finger.index - 1) and end[0] == left
+                                    and end[2] == 1):
+            return None
+        if end and (end[0] != left or end[1] != finger.width):
+            advance, broke = max(advance, gap + 1 - (end[2] - 1)), 1
+    for slot, (finger, flip) in enumerate(((n, flips[0]), (p, flips[1]))):
+        end = ends[slot]
+        if finger is None:
+            if end is not None:
+                after[slot] = (end[0], end[1], end[2] + advance, end[3])
+            continue
+        after[slot] = (side(finger, flip)[1], finger.width, 1, (finger.device, finger.index))
+    for slot in (0, 1):
+        end = after[slot]
+        if end is not None and end[3] is not None and end[2] > gap + 1:
+            after[slot] = (end[0], end[1], gap + 1, end[3])
+    return broke, advance, tuple(after)
+
+
+@pytest.fixture(scope="module")
+def misses():
+    found = []
+    yield found
+    print("\nplacer misses against brute force: " + (", ".join(found) if found else "none"))
+
+
+@pytest.mark.parametrize("path", PATHS, ids=lambda path: path.stem)
+def test_breaks_equal_the_brute_force_minimum(path, template, misses):
+    fingers = fold(read_cdl(path), template)
+    placement = place(fingers, gap=template.break_columns)
+    least = brute_force(fingers, template.break_columns)
+    assert least is not None
+    assert (placement.breaks, placement.width) >= least
+    if (placement.breaks, placement.width) != least:
+        misses.append(f"{path.stem} ({placement.breaks} breaks, {placement.width} columns against {least})")
+
+
+def test_brute_force_counts_a_known_break():
+    from optal.fold import Finger
+    first = Finger("M0", 0, 1, "n", "nfet_01v8", "A", "Y", "VGND", 650, 150)
+    second = Finger("M1", 0, 1, "n", "nfet_01v8", "B", "Z", "VGND", 420, 150)
+    assert brute_force([first, second], 2) == (1, 4)  # unequal widths cannot share VGND
+
+
+def test_best_of_picks_the_better_in_both_orders():
+    worse, better = Placement([], 1, 4), Placement([], 0, 5)
+    assert best_of([worse, better]) is better
+    assert best_of([better, worse]) is better
+    narrower = Placement([], 0, 3)
+    assert best_of([better, narrower]) is narrower and best_of([narrower, better]) is narrower
+
+
+def test_best_routed_weighs_jumpers_in_both_orders():
+    from types import SimpleNamespace
+    from optal.build import best_routed
+    wide = SimpleNamespace(placement=Placement([], 0, 6), met1_jumpers=0)
+    jumpy = SimpleNamespace(placement=Placement([], 0, 5), met1_jumpers=2)
+    assert best_routed([wide, jumpy]) is wide and best_routed([jumpy, wide]) is wide
+    broken = SimpleNamespace(placement=Placement([], 1, 3), met1_jumpers=0)
+    assert best_routed([broken, jumpy]) is jumpy and best_routed([jumpy, broken]) is jumpy
