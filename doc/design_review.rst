@@ -230,6 +230,92 @@ Two more faults of the plan were found when the first cells went through
      - built
 
 
+The changes above, together with the placer's search and the negotiated
+router that op12_fa_1 needed, were reviewed in the same way before the
+next cells were built. The review had only the specification, the plan and
+a description of the changes, and ran Magic DRC and OpenROAD's tapcell on
+small cases of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R1
+     - Magic keeps a poly contact 0.235 um from p diffusion (licon.9 with
+       psdm.5a), which the rule table lacked. The upper gate contact row
+       at 2.13 um left 0.19 um to a 1.4 um p finger.
+     - blocking
+     - licon.9 is in the rule table and the upper row is derived from it,
+       now at 2.085 um. Pads of neighbouring columns stay 0.279 um apart
+       corner to corner, over poly.2.
+     - ``tests/test_template.py``; ``signoff run`` drc once a cell has a
+       1.4 um p finger (release1:op12_inv_4)
+     - built
+   * - R2
+     - A gate landing is 0.06 um from the straps on both sides, so a strap
+       needs 0.16 um of vertical clearance. A 1.0 um n finger's strap ended
+       0.09 um below the lower landings.
+     - major
+     - The template derives the highest n strap top (1.205 um) and the
+       lowest p strap bottom (2.535 um) from the landings and input pins,
+       and the contact stacks stop there.
+     - ``tests/test_template.py``; ``signoff run`` drc
+     - built
+   * - R3
+     - The block router reaches a li1 pin through an mcon and a met1 pad on
+       it. A met1 jumper on the next site boundary leaves 0.045 um to that
+       pad, under m1.2, and a jumper across the channel covers both pin
+       tracks.
+     - major
+     - Every pin gets an mcon and a 0.29 by 0.23 um met1 pad of keep-out
+       that other nets must clear.
+     - ``tests/test_route.py`` checks the keep-outs in every library cell;
+       ``signoff run`` routed once the block exists
+       (release1:routed_block)
+     - built
+   * - R4
+     - mcon vias of different nets on vertically adjacent crossings are
+       0.17 um apart, under ct.2, and nothing said that a cell with
+       conflicts left after the last pass fails.
+     - major
+     - Already so: the router checks mcon spacing across all nets and
+       raises an error while any conflict remains.
+     - ``tests/test_route.py``; ``signoff run`` drc
+     - built
+   * - R5
+     - OpenROAD's ``tapcell -distance d`` puts a tap every 2d in a
+       checkerboard and the first at d. Passing the 30 um pitch leaves
+       diffusion 15.13 um from a tap at a row start, over LU.2.
+     - major
+     - The block will pass a distance of 14 um, under LU.2's 15 um, and
+       keep the 30 um pitch for single rows only.
+     - ``signoff run`` routed and drc on the block
+     - not built yet (release1:routed_block)
+   * - R6
+     - A width step on one net is charged as a full break of two columns,
+       though one empty column gives room for the step. op12_fa_1 pays one
+       column for it between its stages and its inverters.
+     - minor
+     - None yet. The placer and the brute-force test share the rule, so a
+       change must move both.
+     - the area of op12_fa_1 in the closing table
+     - open
+   * - R7
+     - The equal-width rule refuses some widths (n 2.05 um, p 2.81 um) and
+       folds others into many fingers (p 3.01 um into seven), and the n
+       and p fingers of one gate are counted apart.
+     - minor
+     - None yet. Cells are written with widths that fold well, and a
+       refusal names the device.
+     - ``tests/test_fold.py``
+     - open
+
 The review also measured one case that is not a fault. Two kit fa_1 SUM arcs
 in series at ss 125 C simulate at 1,169 ps, against 1,235 ps from summing the
 worst table arcs. The 5.7 % gap is within the 10 % chain limit but leaves

@@ -24,7 +24,7 @@ MACRO op12_a21oi_1
     ANTENNAGATEAREA 0.247500 ;
     PORT
       LAYER li1 ;
-        RECT 1.065 1.965 1.235 2.375 ;
+        RECT 1.065 1.920 1.235 2.375 ;
     END
   END A2
   PIN B1
@@ -42,7 +42,7 @@ MACRO op12_a21oi_1
     PORT
       LAYER li1 ;
         POLYGON 1.005 0.935 0.375 0.935 0.375 0.265 0.545 0.265 0.545 0.765 1.005 0.765 ;
-        POLYGON 2.155 2.975 1.925 2.975 1.925 3.810 1.755 3.810 1.755 2.800 1.985 2.800 1.985 0.935 1.755 0.935 1.755 0.265 1.925 0.265 1.925 0.685 2.155 0.685 ;
+        POLYGON 1.925 2.805 1.925 3.810 1.755 3.810 1.755 2.635 1.985 2.635 1.985 0.935 1.755 0.935 1.755 0.265 1.925 0.265 1.925 0.595 2.155 0.595 2.155 2.805 ;
     END
   END Y
   PIN VPWR
@@ -87,7 +87,7 @@ MACRO op12_a21oi_1
         RECT 1.295 2.800 1.465 3.810 ;
       LAYER met1 ;
         POLYGON 1.265 2.745 1.495 2.745 1.495 3.035 1.265 3.035 1.265 2.960 0.575 2.960 0.575 3.035 0.345 3.035 0.345 2.745 0.575 2.745 0.575 2.820 1.265 2.820 ;
-        POLYGON 1.725 0.705 1.955 0.705 1.955 0.995 1.725 0.995 1.725 0.920 1.035 0.920 1.035 0.995 0.805 0.995 0.805 0.705 1.035 0.705 1.035 0.780 1.725 0.780 ;
+        POLYGON 1.955 0.705 2.185 0.705 2.185 0.995 1.955 0.995 1.955 0.920 1.035 0.920 1.035 0.995 0.805 0.995 0.805 0.705 1.035 0.705 1.035 0.780 1.955 0.780 ;
   END
 END op12_a21oi_1
 

@@ -23,7 +23,7 @@ MACRO op12_inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 1.005 2.295 1.005 3.810 0.835 3.810 0.835 2.465 0.775 2.465 0.775 2.375 0.605 2.375 0.605 2.045 0.775 2.045 0.775 2.125 1.065 2.125 1.065 0.935 0.835 0.935 0.835 0.265 1.005 0.265 1.005 0.765 1.235 0.765 1.235 2.295 ;
+        POLYGON 1.005 2.125 1.005 3.810 0.835 3.810 0.835 2.465 0.775 2.465 0.775 2.375 0.605 2.375 0.605 1.955 1.065 1.955 1.065 1.105 0.835 1.105 0.835 0.265 1.005 0.265 1.005 0.935 1.235 0.935 1.235 2.125 ;
     END
   END Y
   PIN VPWR

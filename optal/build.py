@@ -13,7 +13,8 @@ from .template import load
 from .views import gds, lef, verilog
 
 CELLS = ROOT / "cells"
-PLACEMENTS_TRIED = 4  # placements of the best score that are routed to compare their met1 jumpers
+PLACEMENTS_SEARCHED = 64  # placements of the best score that are collected
+PLACEMENTS_TRIED = 4  # the ones of least spread among them that are routed, to compare their met1 jumpers
 BUILD = ROOT / "build"
 
 
@@ -23,11 +24,13 @@ class Description:
     text: str
     kind: str
     functions: dict
+    start: dict
 
 
 def describe(name):
     settings = yaml.safe_load((CELLS / name / f"{name}.yaml").read_text())
-    return Description(name, settings["description"], settings["class"], settings.get("function", {}))
+    return Description(name, settings["description"], settings["class"], settings.get("function", {}),
+                       settings.get("start", {}))
 
 
 def library_cells():
@@ -42,16 +45,30 @@ def make_cell(name, template=None):
     if description.kind == "welltap":
         return draw_tap(name, template), netlist
     fingers = fold(netlist, template)
+    placements = place(fingers, gap=template.break_columns, ties=PLACEMENTS_SEARCHED)
+    placements = sorted(placements, key=lambda placement: placement.spread())[:PLACEMENTS_TRIED]
     routed, failures = [], []
-    for placement in place(fingers, gap=template.break_columns, ties=PLACEMENTS_TRIED):
-        cell = draw(netlist, fingers, placement, template, description.kind)
+    for placement in placements:
         try:
-            routed.append(route_cell(cell, template))
+            routed.append(route_cell(draw(netlist, fingers, placement, template, description.kind), template))
+        except RouteError as error:
+            failures.append(str(error))
+    for placement in [] if routed else crossing_candidates(placements[0]):
+        try:
+            routed.append(route_cell(draw(netlist, fingers, placement, template, description.kind), template))
+            break
         except RouteError as error:
             failures.append(str(error))
     if not routed:
-        raise RouteError(f"{name}: no placement routed: {'; '.join(failures)}")
+        raise RouteError(f"{name}: no placement routed: {'; '.join(failures[-3:])}")
     return best_routed(routed), netlist
+
+
+def crossing_candidates(placement):
+    """The placement with one empty crossing column, tried from the middle of the row outwards."""
+    middle = placement.width / 2
+    for position in sorted(range(1, placement.width), key=lambda position: abs(position - middle)):
+        yield placement.widened(position)
 
 
 def best_routed(cells):

@@ -57,7 +57,9 @@ def grids(template):
                               hgrid=OneDimGrid(name="row", scope=[0, height], elements=[0]))
     columns = OneDimGrid(name="half_sites", scope=[0, site // 2], elements=[0])
     tracks = OneDimGrid(name="tracks", scope=[0, template.track_pitch], elements=[template.track_y(0)])
-    return {"placement": placement, "li1": Grid(name="op12_li1", vgrid=columns, hgrid=tracks),
+    half = template.track_pitch // 2
+    half_tracks = OneDimGrid(name="half_tracks", scope=[0, half], elements=[template.track_y(0) % half])
+    return {"placement": placement, "li1": Grid(name="op12_li1", vgrid=columns, hgrid=half_tracks),
             "met1": Grid(name="op12_met1", vgrid=columns, hgrid=tracks)}
 
 

@@ -6,9 +6,11 @@ class LogicError(ValueError):
     pass
 
 
-def switch_level(netlist, inputs):
-    """Settle a static CMOS netlist for one input vector: {net: 0, 1, 'X' (fight) or 'Z' (floating)}."""
-    values = dict(inputs) | {"VPWR": 1, "VGND": 0}
+def switch_level(netlist, inputs, start=None):
+    """Settle a static CMOS netlist for one input vector: {net: 0, 1, 'X' (fight) or 'Z' (floating)}.
+
+    start gives inner nets a value at power-up, for a cell that holds a state of its own."""
+    values = dict(start or {}) | dict(inputs) | {"VPWR": 1, "VGND": 0}
     for _ in range(len(netlist.devices) + 2):
         parent = {net: net for net in netlist.nets}
 
@@ -93,8 +95,8 @@ def evaluate(expression, inputs):
     return value
 
 
-def truth_table(netlist):
+def truth_table(netlist, start=None):
     inputs = netlist.inputs
     for bits in itertools.product((0, 1), repeat=len(inputs)):
         vector = dict(zip(inputs, bits))
-        yield vector, switch_level(netlist, vector)
+        yield vector, switch_level(netlist, vector, start)

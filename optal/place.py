@@ -45,6 +45,7 @@ class Placement:
     width: int  # gate columns, breaks included
     searched: int = 0
     complete: bool = True
+    crossings: int = 0  # empty columns inserted for the router
 
     @property
     def order(self):
@@ -53,6 +54,25 @@ class Placement:
     @property
     def score(self):
         return self.breaks, self.width
+
+    def spread(self, supplies=("VPWR", "VGND")):
+        """Sum over the nets of the columns that each spans, from its leftmost to its rightmost terminal: a gate,
+        or a diffusion side."""
+        places = {}
+        for column in self.columns:
+            places.setdefault(column.gate, []).append(2 * column.position + 1)
+            for placed in (column.n, column.p):
+                if placed:
+                    places.setdefault(placed.left, []).append(2 * column.position)
+                    places.setdefault(placed.right, []).append(2 * column.position + 2)
+        return sum(max(found) - min(found) for net, found in places.items() if net not in supplies) / 2
+
+    def widened(self, position):
+        """The same order with an empty column before position: a channel crossing for li1, where every diffusion
+        that runs past it is bridged."""
+        columns = [column if column.position < position else
+                   Column(column.position + 1, column.gate, column.n, column.p) for column in self.columns]
+        return Placement(columns, self.breaks, self.width + 1, self.searched, self.complete, self.crossings + 1)
 
     def key(self):
         return tuple((column.position, column.gate, column.n and (column.n.finger.device, column.n.flipped),
@@ -107,6 +127,8 @@ class _Search:
     fingers: list
     starts: dict  # polarity: ids of fingers that start a device
     following: dict  # id: id of the next finger of its device
+    ends: list  # id: the (net, width) nodes at its two ends
+    masks: dict  # polarity: mask of its fingers
     gap: int
     limit: int
     ties: int
@@ -139,7 +161,10 @@ def place(fingers, gap=2, limit=200_000, ties=1):
                          if finger.polarity == polarity and finger.index == 0] for polarity in "np"}
     following = {number: ids[finger.device, finger.index + 1] for number, finger in enumerate(fingers)
                  if finger.index + 1 < finger.count}
-    search = _Search(fingers, starts, following, gap, limit, ties)
+    ends = [((finger.source, finger.width), (finger.drain, finger.width)) for finger in fingers]
+    masks = {polarity: sum(1 << number for number, finger in enumerate(fingers) if finger.polarity == polarity)
+             for polarity in "np"}
+    search = _Search(fingers, starts, following, ends, masks, gap, limit, ties)
     narrowest = max(sum(1 for finger in fingers if finger.polarity == polarity) for polarity in "np")
     for breaks in range(least_breaks(fingers), len(fingers)):
         for width in range(narrowest + gap * breaks, len(fingers) * (1 + gap) + 1):
@@ -161,6 +186,42 @@ def place(fingers, gap=2, limit=200_000, ties=1):
     for placement in search.found:
         placement.searched, placement.complete = search.visited, not search.stopped
     return search.found if ties > 1 else search.found[0]
+
+
+def _breaks_ahead(search, polarity, used, walk):
+    """Euler's bound on the breaks that the fingers not yet laid still force in one network, given the node that
+    its trail now ends on."""
+    left = search.masks[polarity] & ~used
+    if not left:
+        return 0
+    parent, degree = {}, {}
+
+    def find(node):
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    number = 0
+    while left:
+        if left & 1:
+            first, second = search.ends[number]
+            for node in (first, second):
+                parent.setdefault(node, node)
+                degree[node] = degree.get(node, 0) + 1
+            parent[find(first)] = find(second)
+        left >>= 1
+        number += 1
+    odd, components = {}, set()
+    for node, count in degree.items():
+        root = find(node)
+        components.add(root)
+        odd[root] = odd.get(root, 0) + count % 2
+    trails = sum(max(1, odd.get(root, 0) // 2) for root in components)
+    end = (walk.node, walk.width)
+    if walk.node is None or end in degree and (degree[end] % 2 or not odd.get(find(end), 0)):
+        trails -= 1  # the first trail starts here, or the trail goes on from its end, without a break
+    return trails
 
 
 def _edges(search, polarity, walk, used):
@@ -185,8 +246,7 @@ def _extend(search, columns, used, walks, breaks):
     if search.stopped or len(search.found) >= search.ties:
         return
     position = columns[-1].position if columns else -1
-    left = {polarity: sum(1 for number, finger in enumerate(search.fingers)
-                          if finger.polarity == polarity and not used >> number & 1) for polarity in "np"}
+    left = {polarity: (search.masks[polarity] & ~used).bit_count() for polarity in "np"}
     if breaks > search.breaks or position + 1 + max(left.values()) > search.width:
         return
     if used == search.everything:
@@ -195,6 +255,9 @@ def _extend(search, columns, used, walks, breaks):
     key = (used, breaks, position, *((walk.node, walk.width, position - walk.position, walk.follows)
                                      for walk in walks.values()))
     if key in search.failed:
+        return
+    if breaks + max(_breaks_ahead(search, polarity, used, walks[polarity]) for polarity in "np") > search.breaks:
+        search.failed.add(key)
         return
     search.visited += 1
     if search.visited > search.limit:

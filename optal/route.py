@@ -80,14 +80,15 @@ class Problem:
     """A routing problem on the half-site by track grid: fixed shapes by net, and the nets to join."""
 
     columns: range  # usable column indices m, x = m * pitch_x
-    rows: range  # usable track indices j, y = first_y + j * pitch_y
+    rows: range  # usable row indices j of li1, y = first_y + j * pitch_y
     pitch_x: int
     pitch_y: int
     first_y: int
     layers: Layers
     fixed: list  # Shape on li1, met1 or mcon, each with its net
     nets: list  # nets to route, hardest first
-    met1_rows: range | None = None
+    met1_rows: range | None = None  # rows of met1, a subset of those of li1
+    keepouts: list = field(default_factory=list)  # Shape that other nets keep clear of, joining nothing
 
     def x(self, m):
         return m * self.pitch_x
@@ -128,7 +129,7 @@ class Router:
     def __init__(self, problem, costs=Costs(), passes=8):
         self.problem, self.costs, self.passes = problem, costs, passes
         self.planes = {layer: Shapes() for layer in ("li1", "met1", "mcon")}
-        for shape in problem.fixed:
+        for shape in problem.fixed + problem.keepouts:
             self.planes[shape.layer].add(shape.box, shape.net, None)
         self.paths = {}
         self.history = {}
@@ -158,14 +159,15 @@ class Router:
         layer, m, j = node
         problem, costs = self.problem, self.costs
         rows = problem.rows_of(layer)
-        for dm, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+        for dm, dj in ((1, 0), (-1, 0), (0, rows.step), (0, -rows.step)):
             other = (layer, m + dm, j + dj)
             if other[1] not in problem.columns or other[2] not in rows:
                 continue
+            rise = problem.pitch_y * rows.step
             if layer == "li1":
-                cost = problem.pitch_x * costs.li_across if dm else problem.pitch_y * costs.li_along
+                cost = problem.pitch_x * costs.li_across if dm else rise * costs.li_along
             else:
-                cost = problem.pitch_x * costs.m1_along if dm else problem.pitch_y * costs.m1_across
+                cost = problem.pitch_x * costs.m1_along if dm else rise * costs.m1_across
             yield other, cost, ("step", layer, (m, j), (m + dm, j + dj))
         other_layer = "met1" if layer == "li1" else "li1"
         other_rows = problem.rows_of(other_layer)
@@ -428,16 +430,31 @@ def fill_gaps(boxes, space):
 # CELLS
 
 ROUTED_LAYERS = ("li1", "met1", "mcon")
+PIN_ATTEMPTS = 3  # sets of output pin crossings tried, nearest first
 
 
-def cell_problem(cell, template, nets):
+def access_keepouts(template, pins):
+    """Room for the block router's via onto each pin: an mcon on the pin's crossing and its met1 pad, long in x."""
+    rules, keepouts = template.rules, []
+    half = rules.nm("ct.1") // 2
+    for net, box in pins.items():
+        x, y = (round(value) for value in box.centre)
+        keepouts.append(Shape("mcon", Box.around(x, y, half, half), net))
+        keepouts.append(Shape("met1", Box.around(x, y, half + rules.nm("m1.5"), half + rules.nm("m1.4")), net))
+    return keepouts
+
+
+def cell_problem(cell, template, nets, pins=None):
     layers = Layers.from_rules(template.rules)
     half_site = template.site_width // 2
     columns = range(1, cell.width // half_site)
-    return Problem(columns=columns, rows=range(0, template.track_count), pitch_x=half_site,
-                   pitch_y=template.track_pitch, first_y=template.track_y(0), layers=layers,
+    # li1 may use half tracks, where it clears the strap ends that the tracks do not; met1 keeps to the tracks
+    # that the block router uses.
+    return Problem(columns=columns, rows=range(0, 2 * template.track_count - 1), pitch_x=half_site,
+                   pitch_y=template.track_pitch // 2, first_y=template.track_y(0), layers=layers,
                    fixed=[shape for shape in cell.shapes if shape.layer in ROUTED_LAYERS and shape.net],
-                   nets=nets, met1_rows=range(1, template.track_count - 1))
+                   nets=nets, met1_rows=range(2, 2 * template.track_count - 2, 2),
+                   keepouts=access_keepouts(template, pins or {}))
 
 
 def pin_box(template, x, y):
@@ -486,12 +503,14 @@ def route_cell(cell, template, passes=8):
     nets = sorted({shape.net for shape in cell.shapes if shape.net and shape.layer in ROUTED_LAYERS},
                   key=lambda net: (-len(cell.net_shapes(net, "li1")), net))
     last_error = None
-    for attempt in itertools.product(*(pins[net] for net in sorted(outputs))):
+    ranked = sorted(itertools.product(*(range(len(pins[net])) for net in sorted(outputs))), key=sum)
+    for ranks in ranked[:PIN_ATTEMPTS]:
+        attempt = [pins[net][rank] for net, rank in zip(sorted(outputs), ranks)]
         trial = dict(zip(sorted(outputs), attempt))
         extra = [Shape("li1", box, net) for net, box in trial.items()]
         cell.shapes += extra
         try:
-            result = Router(cell_problem(cell, template, nets), passes=passes).run()
+            result = Router(cell_problem(cell, template, nets, chosen | trial), passes=passes).run()
         except RouteError as error:
             last_error = error
             for shape in extra:

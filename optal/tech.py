@@ -65,5 +65,7 @@ def read_layermap(path=LAYERMAP):
         words = line.split()
         if len(words) != 4 or not words[2].isdigit() or not words[3].isdigit():
             raise TechError(f"{path}:{number}: expected 'name purpose layer datatype'")
+        if (words[0], words[1]) in layers:
+            raise TechError(f"{path}:{number}: {words[0]} {words[1]} is listed twice")
         layers[words[0], words[1]] = (int(words[2]), int(words[3]))
     return layers

@@ -102,9 +102,34 @@ class Template:
 
     @property
     def gate_rows(self):
-        """Centres of the two staggered rows of gate contacts: (near the n band, near the p band)."""
-        reach = self.rules.nm("licon.14") + self.licon // 2
-        return self.n_top + reach, self.p_bottom - reach
+        """Centres of the two staggered rows of gate contacts: (near the n band, near the p band). A poly contact
+        keeps licon.14 from any diffusion, and licon.9 from p diffusion, which its psdm must clear."""
+        half = self.licon // 2
+        p_reach = max(self.rules.nm("licon.14"), self.rules.nm("licon.9"))
+        return self.n_top + self.rules.nm("licon.14") + half, self.p_bottom - p_reach - half
+
+    @property
+    def strap_clearance(self):
+        """Least vertical gap between a gate landing or input pin and a strap on the next site boundary, which
+        is diagonal to it."""
+        across = self.gate_to_contact - self.licon // 2 - self.landing_half[0]
+        space = self.rules.nm("li.3")
+        return snap_up(math.ceil(math.sqrt(max(0, space * space - across * across))), self.grid)
+
+    def pin_track(self, row):
+        """The horizontal track that an input pin on gate row 0 or 1 is centred on."""
+        centre = self.gate_rows[row]
+        return min(range(self.track_count), key=lambda index: abs(self.track_y(index) - centre))
+
+    @property
+    def strap_limits(self):
+        """(highest top of an n strap, lowest bottom of a p strap), clear of every gate landing and input pin."""
+        low, high = self.gate_rows
+        land = self.landing_half[1]
+        pin_low, pin_high = (self.track_y(self.pin_track(row)) for row in (0, 1))
+        bottom = min(low - land, pin_low - land)
+        top = max(high + land, pin_high + land)
+        return bottom - self.strap_clearance, top + self.strap_clearance
 
     @property
     def pad_half(self):
@@ -165,11 +190,18 @@ class Template:
         return self.rules.nm("licon.1") + self.rules.nm("licon.2")
 
     def contacts(self, bottom, width):
-        """Centres of the licons stacked on a finger from bottom to bottom + width."""
-        inner = width - 2 * self.rules.nm("licon.5c")
-        count = max(0, (inner - self.licon) // self.contact_pitch + 1)
+        """Centres of the licons stacked on a finger from bottom to bottom + width, kept where their li1 strap
+        clears the gate landings."""
+        enclosure, reach = self.rules.nm("licon.5c"), self.rules.nm("li.5")
+        highest, lowest = self.strap_limits
+        low, high = bottom + enclosure, bottom + width - enclosure
+        if bottom < self.height // 2:
+            high = min(high, highest - reach)
+        else:
+            low = max(low, lowest + reach)
+        count = max(0, (high - low - self.licon) // self.contact_pitch + 1)
         span = self.licon + (count - 1) * self.contact_pitch
-        start = snap_up(bottom + (width - span) // 2, self.grid) + self.licon // 2
+        start = snap_up(low + (high - low - span) // 2, self.grid) + self.licon // 2
         return [start + index * self.contact_pitch for index in range(count)]
 
     @property
@@ -195,8 +227,9 @@ def check(template):
     rules, faults = template.rules, []
     low, high = template.gate_rows
     pad_x, pad_y = template.pad_half
-    if (high - pad_y) - (low + pad_y) < rules.nm("poly.2"):
-        faults.append(f"gate pads {(high - pad_y) - (low + pad_y)} nm apart, under poly.2")
+    across, up = template.site_width - 2 * pad_x, (high - pad_y) - (low + pad_y)
+    if math.hypot(across, max(0, up)) < rules.nm("poly.2"):
+        faults.append(f"gate pads of neighbouring columns {math.hypot(across, max(0, up)):.0f} nm apart, under poly.2")
     land_y = template.landing_half[1]
     if (high - land_y) - (low + land_y) < rules.nm("li.3"):
         faults.append(f"gate landings {(high - land_y) - (low + land_y)} nm apart, under li.3")

@@ -1,7 +1,6 @@
 import pytest
 from laygo2.object.physical import Rect, VirtualInstance
 
-from optal.build import library_cells, make_cell
 from optal.draw import draw
 from optal.fold import fold
 from optal.geometry import Box, Shape
@@ -14,9 +13,9 @@ from .conftest import LOGIC_CASES
 ROUTING = ("li1", "met1", "mcon", "licon")
 
 
-def built(template):
-    for name in library_cells():
-        yield make_cell(name, template)[0]
+def built(template, library):
+    for cell, _ in library.values():
+        yield cell
     for path in LOGIC_CASES:
         netlist = read_cdl(path)
         fingers = fold(netlist, template)
@@ -26,7 +25,7 @@ def built(template):
 
 def off_grid(cell, template):
     """Shapes that lie on no laygo2 grid point or track, and coordinates off the manufacturing grid."""
-    placement, tracks = cell.grids["placement"], cell.grids["li1"]
+    placement = cell.grids["placement"]
     faults = []
     for name, element in cell.design.elements.items():
         if isinstance(element, VirtualInstance):
@@ -42,9 +41,11 @@ def off_grid(cell, template):
         if shape.layer not in ROUTING or (shape.layer, box) in fills:
             continue
         centre_x, centre_y = box.centre
+        grid = cell.grids["met1" if shape.layer == "met1" else "li1"]
+        columns, rows = grid.vgrid, grid.hgrid
         full_width = box.x0 <= 0 and box.x1 >= cell.width and centre_y in (0, cell.height)
-        on_vertical = centre_x == int(centre_x) and int(centre_x) % (template.site_width // 2) == 0
-        on_horizontal = centre_y == int(centre_y) and (int(centre_y) - template.track_y(0)) % template.track_pitch == 0
+        on_vertical = centre_x == int(centre_x) and (int(centre_x) - columns.elements[0]) % columns.width == 0
+        on_horizontal = centre_y == int(centre_y) and (int(centre_y) - rows.elements[0]) % rows.width == 0
         if not (full_width or on_vertical or on_horizontal):
             faults.append(f"{shape} lies on no track")
     for fill in cell.fills:
@@ -56,8 +57,8 @@ def off_grid(cell, template):
 
 
 @pytest.fixture(scope="module")
-def cells(template):
-    return list(built(template))
+def cells(template, library):
+    return list(built(template, library))
 
 
 def test_every_shape_lies_on_the_grids(cells, template):

@@ -27,6 +27,10 @@ def functions_of(path):
     return CASE_FUNCTIONS[path.stem]
 
 
+def start_of(path):
+    return describe(path.stem).start if path.parent.parent == CELLS else {}
+
+
 PATHS = [CELLS / name / f"{name}.cdl" for name in library_cells()] + sorted((CASES / "logic").glob("*.cdl"))
 
 
@@ -34,7 +38,7 @@ PATHS = [CELLS / name / f"{name}.cdl" for name in library_cells()] + sorted((CAS
 def test_transistors_do_what_the_function_says(path):
     netlist, functions = read_cdl(path), functions_of(path)
     assert set(functions) == set(netlist.outputs)
-    for vector, values in truth_table(netlist):
+    for vector, values in truth_table(netlist, start_of(path)):
         for output, expression in functions.items():
             assert values[output] == evaluate(expression, vector), (vector, output)
 
@@ -52,6 +56,12 @@ def test_precedence_and_brackets():
 def test_garbled_functions_are_refused(garbled):
     with pytest.raises(LogicError):
         evaluate(garbled, {"A": 1, "B": 0})
+
+
+def test_a_tie_needs_its_start_state():
+    netlist = read_cdl(CELLS / "op12_conb_1" / "op12_conb_1.cdl")
+    assert switch_level(netlist, {})["HI"] == "Z"
+    assert switch_level(netlist, {}, {"HI": 1, "LO": 0})["HI"] == 1
 
 
 def test_a_fight_and_a_float_are_seen():

@@ -1,6 +1,5 @@
 import pytest
 
-from optal.build import make_cell
 from optal.geometry import Shape
 from optal.route import Layers, Problem, RouteError, Router, fill_gaps, node_box
 from optal.geometry import Box
@@ -37,12 +36,16 @@ def test_a_net_walled_in_fails_cleanly():
         Router(problem, passes=5).run()
 
 
-@pytest.mark.parametrize("name", ["op12_inv_1", "op12_a21oi_1", "op12_maj3_1"])
-def test_library_cell_routes_to_closure(name, template, capsys):
-    cell, netlist = make_cell(name, template)
+@pytest.mark.parametrize("name", ["op12_inv_1", "op12_a21oi_1", "op12_maj3_1", "op12_fa_1", "op12_conb_1"])
+def test_library_cell_routes_to_closure(name, library, capsys):
+    cell, netlist = library[name]
     met1 = [shape for shape in cell.shapes if shape.layer == "met1" and shape.box.width != cell.width]
+    tracks = [template_track for template_track in range(1, 11)
+              if not any(shape.box.y0 < 170 + 340 * template_track + 70 and shape.box.y1 > 170 + 340 * template_track - 70
+                         for shape in met1)]
     with capsys.disabled():
-        print(f"\n{name}: {cell.met1_jumpers} met1 jumpers, {len(met1)} met1 shapes besides the rails")
+        print(f"\n{name}: {cell.met1_jumpers} met1 jumpers, {len(met1)} met1 shapes besides the rails; "
+              f"met1 tracks left free over the whole cell: {tracks}")
     for net in netlist.signals:
         assert cell.net_shapes(net, "li1")
 
@@ -63,3 +66,13 @@ def test_fill_gaps_leaves_wide_gaps_and_touching_boxes():
     assert fill_gaps([Box(0, 0, 170, 500), Box(340, 0, 510, 500)], 170) == []
     assert fill_gaps([Box(0, 0, 170, 500), Box(170, 0, 340, 500)], 170) == []
     assert len(fill_gaps([Box(0, 0, 170, 500), Box(339, 0, 509, 500)], 170)) == 1
+
+
+def test_pins_keep_room_for_the_block_routers_via(library, template):
+    from optal.route import access_keepouts
+    for name, (cell, _) in library.items():
+        for keepout in access_keepouts(template, {net: boxes[0] for net, boxes in cell.pins.items()}):
+            space = {"met1": 140, "mcon": 190}[keepout.layer]
+            crowding = [shape for shape in cell.shapes if shape.layer == keepout.layer and shape.net != keepout.net
+                        and shape.box.distance(keepout.box) < space]
+            assert crowding == [], (name, keepout)

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from optal import tech
+
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "tech" / "rules.csv"
 LAYERMAP = ROOT / "tech" / "sky130.layermap"
@@ -55,32 +57,12 @@ def kit(name="sky130A"):
 
 
 def read_rules(path):
-    with open(path, newline="") as handle:
-        rows = list(csv.reader(handle))
-    if not rows or rows[0] != HEADER:
-        raise ValueError(f"{path}: header is not {','.join(HEADER)}")
-    rules = {}
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != 3 or not row[0] or not row[2]:
-            raise ValueError(f"{path}:{number}: expected rule,value_um,source")
-        if row[0] in rules:
-            raise ValueError(f"{path}:{number}: {row[0]} is listed twice")
-        rules[row[0]] = (float(row[1]), row[2])
-    return rules
+    """{rule: (value, source)} through the package's reader."""
+    rules = tech.read_rules(path)
+    return {name: (rules.values[name], rules.sources[name]) for name in rules.values}
 
 
-def read_layermap(path):
-    layers = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        words = line.split()
-        if len(words) != 4 or not (words[2].isdigit() and words[3].isdigit()):
-            raise ValueError(f"{path}:{number}: expected 'name purpose layer datatype'")
-        if (words[0], words[1]) in layers:
-            raise ValueError(f"{path}:{number}: {words[0]} {words[1]} is listed twice")
-        layers[words[0], words[1]] = (int(words[2]), int(words[3]))
-    return layers
+read_layermap = tech.read_layermap
 
 
 def deck_value(deck, rule):
@@ -115,7 +97,7 @@ def test_sources_name_kit_rules():
         found = SOURCE.fullmatch(source)
         assert found, f"{rule}: source {source!r}"
         text = (kit() / found[2]).read_text()
-        named = f'output("{found[3]}"' if found[1] == "KLayout deck" else f"({found[3]})"
+        named = f'output("{found[3]}"' if found[1] == "KLayout deck" else f"({found[3]}"
         assert named in text, f"{rule}: {found[2]} has no rule {found[3]}"
 
 

@@ -50,7 +50,8 @@ def test_bands_from_rules(template):
     assert template.n_bottom == 275
     assert template.p_top == template.height - 275
     low, high = template.gate_rows
-    assert (low, high) == (1550, 2130)
+    assert (low, high) == (1550, 2085)
+    assert template.strap_limits == (1205, 2535)
     assert template.n_top + 340 <= template.well_edge <= template.p_bottom - 180
     assert template.break_columns == 2
     check(template)
@@ -66,8 +67,8 @@ def with_rule(template, name, value):
 
 
 @pytest.mark.parametrize("rule, fits, breaks", [
-    ("poly.2", 0.25, 0.255),  # gate pads are 250 nm apart
-    ("li.3", 0.19, 0.195),  # li.3 moves both bands inward, so the pads meet poly.2 first
+    ("poly.2", 0.275, 0.28),  # pads of neighbouring columns are 279 nm apart, corner to corner
+    ("li.3", 0.18, 0.185),  # li.3 moves both bands inward, so the landings meet it at 0.183 um
     ("difftap.9", 0.95, 0.955),  # room for the nwell edge in the gate channel
 ])
 def test_check_refuses_just_past_each_limit(template, rule, fits, breaks):

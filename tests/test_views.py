@@ -2,13 +2,13 @@ import re
 
 import pytest
 
-from optal.build import directions, gate_areas, library_cells, make_cell
+from optal.build import directions, gate_areas
 from optal.views import lef, verilog
 
 
 @pytest.fixture(scope="module")
-def built(template):
-    return {name: make_cell(name, template) for name in library_cells()}
+def built(library):
+    return library
 
 
 def test_lef_pins_follow_the_cdl_port_order(built, template):
