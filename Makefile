@@ -3,11 +3,13 @@ VENV := .venv
 PY := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PY)
 CELLS := $(patsubst cells/%/,%,$(sort $(dir $(wildcard cells/*/*.cdl))))
-SIGNOFF := signoff run signoff/op12.toml
+CONFIG := signoff/op12.toml
+WORKERS ?= $(shell nproc)
+TYPICAL := build/lib/op12_tt_027C_1v80.lib
 
-.PHONY: all venv cells views signoff test clean
+.PHONY: all venv cells extract lib lib-ff verilog views signoff datasheets test clean
 
-all: cells signoff
+all: cells extract lib lib-ff verilog signoff
 
 # The venv holds the pinned packages only; the project runs from this tree, so that a copy of the tree runs
 # its own code with the same venv.
@@ -22,15 +24,38 @@ venv: $(PY)
 cells: | $(PY)
 	$(RUN) -m optal build $(CELLS)
 
+extract:
+	signoff extract $(CONFIG)
+
+lib: | $(PY)
+	@start=$$(date +%s); $(RUN) -m optal lib tt_027C_1v80 ss_125C_1v60 --workers $(WORKERS) && \
+	echo "make lib took $$(( $$(date +%s) - start )) s"
+
+lib-ff: | $(PY)
+	@start=$$(date +%s); $(RUN) -m optal lib ff_n40C_1v95 --workers $(WORKERS) && \
+	echo "make lib-ff took $$(( $$(date +%s) - start )) s"
+
+verilog: | $(PY)
+	$(RUN) -m optal verilog --liberty $(TYPICAL)
+
 # Committed views are refreshed only here, so that signoff's rebuilt check compares two files.
-views: cells
+views:
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
+	cp build/lib/*.lib lib/
+
+# Datasheets simulate each cell beside the nearest kit cell, both extracted, in one run.
+datasheets: | $(PY)
+	signoff extract $(CONFIG) $$($(RUN) -m optal.report.datasheet --kit-names) --to build/extracted/kit \
+		--out build/report/extract
+	$(RUN) -m optal.report.datasheet
 
 signoff:
-	$(SIGNOFF)
+	@start=$$(date +%s); signoff run $(CONFIG); status=$$?; \
+	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 
-test: | $(PY)
+# Some tests simulate the extracted cells, so the test command makes them first.
+test: cells extract
 	$(RUN) -m pytest -q
 
 clean:

@@ -97,9 +97,25 @@ def build(name, out=BUILD, template=None):
     gds.write_gds(cell, Path(out) / "gds" / f"{name}.gds")
     lef.write(lef.cell_lef(cell, template, netlist.ports, directions(netlist), gate_areas(netlist)),
               Path(out) / "lef" / f"{name}.lef")
-    lef.write(verilog.cell_verilog(name, f"{description.text} {name}", netlist.ports, directions(netlist),
-                                   description.functions), Path(out) / "verilog" / f"{name}.v")
     return cell
+
+
+def write_verilog(name, liberty, out=BUILD):
+    """The cell's Verilog model, with specify delays taken from the typical Liberty at one table point."""
+    from .char.arcs import arcs
+    from .char.liberty import LibertyError, delays, senses
+    description = describe(name)
+    netlist = read_cdl(CELLS / name / f"{name}.cdl")
+    found = delays(liberty, *verilog.SPECIFY_POINT)
+    if name not in found:
+        raise LibertyError(f"{liberty} has no cell {name}")
+    found = found[name]
+    wanted = {(arc.related, arc.pin) for arc in arcs(list(netlist.inputs), description.functions)}
+    if missing := sorted(wanted - set(found)):
+        raise LibertyError(f"{liberty} has no arc from {missing[0][0]} to {missing[0][1]} of {name}")
+    return lef.write(verilog.cell_verilog(name, f"{description.text} {name}", netlist.ports, directions(netlist),
+                                          description.functions, found, senses(liberty).get(name, {})),
+                     Path(out) / "verilog" / f"{name}.v")
 
 
 def build_site(out=BUILD, template=None):

@@ -1,5 +1,6 @@
 // 2-input AND into 2-input NOR op12_a21oi_1, written by optal.views.verilog.
 
+`timescale 1ns / 1ps
 `celldefine
 module op12_a21oi_1 (
     A1, A2, B1, Y
@@ -19,5 +20,11 @@ module op12_a21oi_1 (
 `endif
 
   assign Y = ~((A1&A2)|B1);
+
+  specify
+    (A1 -=> Y) = (0.1111, 0.0671);
+    (A2 -=> Y) = (0.1264, 0.0703);
+    (B1 -=> Y) = (0.1082, 0.0435);
+  endspecify
 endmodule
 `endcelldefine

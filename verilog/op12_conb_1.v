@@ -1,5 +1,6 @@
 // Constant high and low op12_conb_1, written by optal.views.verilog.
 
+`timescale 1ns / 1ps
 `celldefine
 module op12_conb_1 (
     HI, LO

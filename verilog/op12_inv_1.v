@@ -1,5 +1,6 @@
 // Inverter op12_inv_1, written by optal.views.verilog.
 
+`timescale 1ns / 1ps
 `celldefine
 module op12_inv_1 (
     A, Y
@@ -17,5 +18,9 @@ module op12_inv_1 (
 `endif
 
   assign Y = ~A;
+
+  specify
+    (A -=> Y) = (0.0535, 0.0400);
+  endspecify
 endmodule
 `endcelldefine

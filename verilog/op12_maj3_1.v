@@ -1,5 +1,6 @@
 // 3-input majority op12_maj3_1, written by optal.views.verilog.
 
+`timescale 1ns / 1ps
 `celldefine
 module op12_maj3_1 (
     A, B, C, X
@@ -19,5 +20,11 @@ module op12_maj3_1 (
 `endif
 
   assign X = (A&B)|(B&C)|(A&C);
+
+  specify
+    (A +=> X) = (0.1221, 0.1673);
+    (B +=> X) = (0.1219, 0.1747);
+    (C +=> X) = (0.1130, 0.1494);
+  endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,6 @@
 // Well tap op12_tap_1, written by optal.views.verilog.
 
+`timescale 1ns / 1ps
 `celldefine
 module op12_tap_1 (
 `ifdef USE_POWER_PINS

@@ -9,10 +9,14 @@ def to_verilog(expression):
     return expression.replace("!", "~")
 
 
-def cell_verilog(name, description, ports, directions, functions):
+SPECIFY_POINT = (2, 2)  # slew and load indices of the typical Liberty whose delays the specify block takes
+
+
+def cell_verilog(name, description, ports, directions, functions, delays=None, senses=None):
     signals = [port for port in ports if port not in ("VPWR", "VGND", "VPB", "VNB")]
     supplies = [port for port in ports if port in ("VPWR", "VGND", "VPB", "VNB")]
-    lines = [HEADER.format(description=description).rstrip(), "", "`celldefine", f"module {name} ("]
+    lines = [HEADER.format(description=description).rstrip(), "", "`timescale 1ns / 1ps", "`celldefine",
+             f"module {name} ("]
     if signals:
         lines.append("    " + ", ".join(signals))
     lines += ["`ifdef USE_POWER_PINS", "    " + (", " if signals else "") + ", ".join(supplies), "`endif", ");"]
@@ -22,5 +26,11 @@ def cell_verilog(name, description, ports, directions, functions):
     if functions:
         lines.append("")
         lines += [f"  assign {output} = {to_verilog(expression)};" for output, expression in functions.items()]
+    if delays:
+        lines += ["", "  specify"]
+        for (source, target), (rise, fall) in delays.items():
+            arrow = {"positive_unate": "+=>", "negative_unate": "-=>"}.get((senses or {}).get((source, target)), "*>")
+            lines.append(f"    ({source} {arrow} {target}) = ({rise:.4f}, {fall:.4f});")
+        lines.append("  endspecify")
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)

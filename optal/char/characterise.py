@@ -1,0 +1,141 @@
+import concurrent.futures
+import dataclasses
+import itertools
+import time as clock
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import ROOT
+from ..build import describe
+from ..netlist import read_cdl
+from .arcs import arcs
+from .measure import Unsettled, edges
+from .simulate import PULL, CharError, Trial, corners, deck, read_leakage, read_trial, run
+
+SLEWS = (0.01e-9, 0.023e-9, 0.0531e-9, 0.1224e-9, 0.2823e-9, 0.6514e-9, 1.5e-9)
+LOADS = (0.0005e-12, 0.0013e-12, 0.0035e-12, 0.0094e-12, 0.0249e-12, 0.0662e-12, 0.176e-12)
+CAPACITANCE_POINT = (2, 0)  # slew and load indices at which pin capacitance is read
+EXTRACTED = ROOT / "build" / "extracted"
+RETRIES, WIDER = 2, 3  # trials whose outputs have not settled run again with windows this much longer
+
+
+@dataclass
+class Timing:
+    """The slowest side state's figures of one arc and output edge, on the slew by load grid."""
+
+    delay: dict = field(default_factory=dict)  # (slew index, load index): seconds
+    slew: dict = field(default_factory=dict)
+    energy: dict = field(default_factory=dict)  # joules
+    state: dict = field(default_factory=dict)  # the side state that set each entry
+
+
+@dataclass
+class CellResult:
+    name: str
+    corner: str
+    arcs: list
+    timing: dict  # (output, input, edge): Timing
+    capacitance: dict  # input: {"rise": F, "fall": F}
+    leakage: dict  # vector as a tuple of (input, level): W
+    transients: int = 0
+    seconds: float = 0.0
+
+
+def plan(name, corner):
+    description = describe(name)
+    netlist = read_cdl(ROOT / "cells" / name / f"{name}.cdl")
+    found = arcs(list(netlist.inputs), description.functions)
+    pull = PULL[corner.process]
+    trials = [Trial(arc.related, tuple(sorted(state.items())), slew, load, pull)
+              for arc in found for state in arc.states for slew in SLEWS for load in LOADS]
+    trials = list(dict.fromkeys(trials))
+    vectors = [dict(zip(netlist.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(netlist.inputs))]
+    return netlist, description, found, trials, vectors
+
+
+def slowest(timings, key, edge, delay, slew, energy, state):
+    entry = timings.setdefault(key, Timing())
+    if delay > entry.delay.get(edge, -1.0):
+        entry.delay[edge], entry.slew[edge], entry.energy[edge], entry.state[edge] = delay, slew, energy, state
+
+
+def simulate_part(name, corner, folder, trials, vectors, netlist_path=None):
+    """One ngspice session over some of a cell's trials: [(trial, edges)] and the leakage of the vectors."""
+    netlist, description, *_ = plan(name, corner)
+    netlist_path = Path(netlist_path or EXTRACTED / f"{name}.spice")
+    if not netlist_path.exists():
+        raise CharError(f"{netlist_path} is missing: run signoff extract first")
+    measured, leaks, waiting = [], None, list(trials)
+    for attempt in range(RETRIES + 1):
+        path, probes = deck(name, list(netlist.ports), list(netlist.inputs), list(netlist.outputs), netlist_path,
+                            corner, waiting, Path(folder) / f"attempt{attempt}", description.start,
+                            vectors if leaks is None else [])
+        log = run(path, len(waiting))
+        if leaks is None:
+            leaks = read_leakage(log, len(vectors))
+        unsettled = []
+        for index, trial in enumerate(waiting):
+            time, waves = read_trial(path.parent, index, probes)
+            try:
+                measured.append((trial, edges(trial, time, waves, corner.vdd, description.functions, netlist.inputs)))
+            except Unsettled as error:
+                if attempt == RETRIES:
+                    raise CharError(f"{name} at {corner.name}: {error}") from None
+                unsettled.append(dataclasses.replace(trial, pull=trial.pull * WIDER))
+        if not unsettled:
+            break
+        waiting = unsettled
+    return measured, leaks
+
+
+def gather(name, corner, parts, seconds):
+    """Keep, for every arc and table point, the slowest side state."""
+    netlist, _, found, trials, vectors = plan(name, corner)
+    timing, capacitance = {}, {pin: {"rise": [], "fall": []} for pin in netlist.inputs}
+    leakage = {}
+    for measured, leaks in parts:
+        for trial, results in measured:
+            spot = (SLEWS.index(trial.slew), LOADS.index(trial.load))
+            for (switching, drawn), direction in zip(results, ("rise", "fall")):
+                for pin, (edge, delay, slew, energy) in switching.items():
+                    slowest(timing, (pin, trial.related, edge), spot, delay, slew, energy, dict(trial.side))
+                if spot == CAPACITANCE_POINT:
+                    capacitance[trial.related][direction].append(drawn)
+        if leaks:
+            leakage = {tuple(vector.items()): watts for vector, watts in zip(vectors, leaks)}
+    if any(not found_edges["rise"] or not found_edges["fall"] for found_edges in capacitance.values()):
+        raise CharError(f"{name}: no trial at the capacitance point {CAPACITANCE_POINT} of the grid")
+    return CellResult(name, corner.name, found, timing,
+                      {pin: {edge: sum(values) / len(values) for edge, values in edges_.items() if values}
+                       for pin, edges_ in capacitance.items()}, leakage, len(trials), seconds)
+
+
+def characterise(name, corner, folder, netlist_path=None):
+    """Simulate one cell at one corner in one ngspice session and keep, for every arc, the slowest side state."""
+    started = clock.monotonic()
+    _, _, _, trials, vectors = plan(name, corner)
+    part = simulate_part(name, corner, folder, trials, vectors, netlist_path)
+    return gather(name, corner, [part], clock.monotonic() - started)
+
+
+def characterise_all(names, corner_names, out, workers=1, part_size=120):
+    """Every cell at every corner. A cell's trials are split into sessions of up to part_size, each in a folder
+    of its own, so that the workers share the long cells."""
+    every = corners()
+    started = clock.monotonic()
+    jobs = []
+    for corner_name in corner_names:
+        corner = every[corner_name]
+        for name in names:
+            _, _, _, trials, vectors = plan(name, corner)
+            for start in range(0, max(1, len(trials)), part_size):
+                folder = Path(out) / "char" / corner_name / f"{name}.{start // part_size}"
+                jobs.append((corner_name, name, folder, trials[start:start + part_size], vectors if start == 0 else []))
+    jobs.sort(key=lambda job: -len(job[3]))
+    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [(job, pool.submit(simulate_part, job[1], every[job[0]], job[2], job[3], job[4])) for job in jobs]
+        parts = {}
+        for (corner_name, name, *_), future in futures:
+            parts.setdefault((corner_name, name), []).append(future.result())
+    seconds = clock.monotonic() - started
+    return {key: gather(key[1], every[key[0]], found, seconds) for key, found in parts.items()}

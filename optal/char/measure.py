@@ -1,0 +1,68 @@
+import numpy as np
+
+from ..logic import evaluate
+from .simulate import CharError
+
+LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8  # slew and delay thresholds, as shares of the swing
+SETTLED = 0.02  # share of the swing that an output may still lack at the end of its window
+
+
+class Unsettled(CharError):
+    pass
+
+
+def crossing(time, values, level, rising, start, stop):
+    """The last time in [start, stop] at which values cross level in the given sense."""
+    low, high = values[:-1], values[1:]
+    sense = (low < level) & (high >= level) if rising else (low > level) & (high <= level)
+    found = np.nonzero(sense)[0]
+    share = (level - low[found]) / (high[found] - low[found])
+    moments = time[found] + share * (time[found + 1] - time[found])
+    moments = moments[(moments >= start) & (moments <= stop)]
+    return float(moments[-1]) if len(moments) else None
+
+
+def charge(time, current, start, stop):
+    inside = (time >= start) & (time <= stop)
+    return float(np.trapezoid(current[inside], time[inside])) if inside.sum() > 1 else 0.0
+
+
+def level_at(time, values, moment):
+    return float(np.interp(moment, time, values))
+
+
+def edges(trial, time, waves, vdd, functions, inputs):
+    """For both edges of the related input: {output: (edge, delay, slew, internal energy)} of each output that
+    switches, and the input's charge over swing."""
+    ramp, (first, second, end) = trial.ramp, trial.times
+    side = dict(trial.side)
+    results = []
+    for index, (at, stop, level) in enumerate(((first, second - ramp / 2, 1), (second, end, 0))):
+        start = at - ramp / 2
+        before = side | {trial.related: 1 - level}
+        after = side | {trial.related: level}
+        switching = {pin: evaluate(expression, after) for pin, expression in functions.items()
+                     if evaluate(expression, before) != evaluate(expression, after)}
+        if not switching:
+            raise CharError(f"{trial.related} moves no output from {before}")
+        found = {}
+        supply = -(waves["i(vVPWR)"] + waves["i(vVPB)"]) * vdd
+        span = stop - start
+        leakage = (level_at(time, supply, start - 0.01e-9) + level_at(time, supply, stop)) / 2
+        energy = charge(time, supply, start, stop) - leakage * span
+        energy -= sum(trial.load * vdd * vdd for pin, value in switching.items() if value == 1)
+        for pin, value in switching.items():
+            volts = waves[f"v({pin})"]
+            rising = value == 1
+            middle = crossing(time, volts, MIDDLE * vdd, rising, start, stop)
+            lower = crossing(time, volts, LOWER * vdd, rising, start, stop)
+            upper = crossing(time, volts, UPPER * vdd, rising, start, stop)
+            if None in (middle, lower, upper):
+                raise Unsettled(f"{pin} does not cross its thresholds after {trial.related} moves from {before}")
+            settled = level_at(time, volts, stop)
+            if abs(settled - value * vdd) > SETTLED * vdd:
+                raise Unsettled(f"{pin} settles at {settled:.3f} V after {trial.related} moves from {before}")
+            found[pin] = ("rise" if rising else "fall", middle - at, abs(upper - lower), energy / len(switching))
+        drawn = -charge(time, waves[f"i(v{trial.related})"], start, stop)
+        results.append((found, abs(drawn) / vdd))
+    return results

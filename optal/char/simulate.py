@@ -1,0 +1,178 @@
+import math
+import os
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import ROOT
+from ..netlist import SUPPLIES
+
+LIMITS = ROOT / "signoff" / "op12.limits.toml"
+SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
+OPTIONS = ".option klu method=gear reltol=1e-4 chgtol=1e-16"
+MAX_STEP = 5e-12
+STEPS_PER_RAMP = 50  # a slow input edge lets the step grow to this share of its ramp
+SETTLE = 0.3e-9
+PULL = {"tt": 25e3, "ss": 45e3, "ff": 18e3}  # ohms; how long an edge is given to settle against its load
+
+
+class CharError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(path=LIMITS):
+    found = tomllib.loads(Path(path).read_text()).get("corner", [])
+    if not found:
+        raise CharError(f"{path} names no corner")
+    return {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+            for entry in found}
+
+
+@dataclass(frozen=True)
+class Trial:
+    """One transient: the related input rises at t1 and falls at t2 while the others hold."""
+
+    related: str
+    side: tuple  # ((input, level), ...)
+    slew: float  # s, 20 % to 80 %
+    load: float  # F, on every output
+    pull: float = 25e3  # ohms
+
+    @property
+    def ramp(self):
+        return self.slew / 0.6
+
+    @property
+    def window(self):
+        return 0.5e-9 + 2 * self.ramp + self.pull * (self.load + 5e-15)
+
+    @property
+    def times(self):
+        first = SETTLE + self.ramp
+        return first, first + self.window, first + 2 * self.window
+
+    @property
+    def step(self):
+        """The largest time step: 5 ps, or a fiftieth of a slower input ramp."""
+        return max(MAX_STEP, self.ramp / STEPS_PER_RAMP)
+
+
+def kit_models(corner):
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.exists():
+        raise CharError(f"no model library at {path}")
+    return f'.lib "{path}" {corner.process}'
+
+
+def deck(name, ports, inputs, outputs, netlist, corner, trials, folder, start=None, vectors=()):
+    """An ngspice deck that runs every trial in one session, stepping parameters with alterparam and reset, then
+    the DC operating point of every input vector."""
+    lines = [f"* {name} characterisation at {corner.name}", kit_models(corner), f'.include "{netlist}"',
+             f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ".param ramp=1e-10 t1=1e-9 t2=2e-9 cl=1e-15"]
+    lines += [f".param low_{pin}=0 high_{pin}=0" for pin in inputs]
+    lines.append(f"xdut {' '.join(ports)} {name}")
+    for supply in SUPPLIES:
+        lines.append(f"v{supply} {supply} 0 {{{'vdd' if supply in ('VPWR', 'VPB') else 0}}}")
+    for pin in inputs:
+        lines.append(f"v{pin} {pin} 0 pwl(0 {{low_{pin}}} {{t1-ramp/2}} {{low_{pin}}} {{t1+ramp/2}} {{high_{pin}}} "
+                     f"{{t2-ramp/2}} {{high_{pin}}} {{t2+ramp/2}} {{low_{pin}}})")
+    lines += [f"c{pin} {pin} 0 {{cl}}" for pin in outputs]
+    for net, level in (start or {}).items():
+        lines.append(f".nodeset v({net if net in ports else 'xdut.' + net})={level * corner.vdd:g}")
+    probes = [f"v({pin})" for pin in inputs + outputs] + [f"i(v{supply})" for supply in SUPPLIES]
+    probes += [f"i(v{pin})" for pin in inputs]
+    lines += [OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, trial in enumerate(trials):
+        first, second, end = trial.times
+        levels = dict(trial.side)
+        settings = {"ramp": trial.ramp, "t1": first, "t2": second, "cl": trial.load}
+        for pin in inputs:
+            low = 0 if pin == trial.related else levels[pin] * corner.vdd
+            high = corner.vdd if pin == trial.related else low
+            settings |= {f"low_{pin}": low, f"high_{pin}": high}
+        lines += [f"alterparam {key}={value:.6g}" for key, value in settings.items()]
+        lines += ["reset", f"tran 1e-12 {end:.6g} 0 {trial.step:.4g}", f"wrdata trial{index}.txt {' '.join(probes)}",
+                  "destroy all"]
+    for index, vector in enumerate(vectors):
+        lines += [f"alterparam low_{pin}={level * corner.vdd:g}" for pin, level in vector.items()]
+        lines += [f"alterparam high_{pin}={level * corner.vdd:g}" for pin, level in vector.items()]
+        lines += ["alterparam cl=1e-15", "reset", "op"]
+        terms = " + ".join([f"{corner.vdd:g} * i(v{supply})" for supply in ("VPWR", "VPB")]
+                           + [f"v({pin}) * i(v{pin})" for pin in vector])
+        lines += [f"let leak{index} = -({terms})", f"print leak{index}", "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "char.sp").write_text("\n".join(lines))
+    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    return folder / "char.sp", probes
+
+
+def run(path, count, timeout_per_trial=60):
+    """Run a deck in its own folder with one thread; refuse a run whose output is missing or garbled."""
+    folder = Path(path).parent
+    for old in folder.glob("trial*.txt"):
+        old.unlink()
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=env,
+                              timeout=120 + timeout_per_trial * max(1, count))
+    except FileNotFoundError:
+        raise CharError("ngspice is not on this machine") from None
+    except subprocess.TimeoutExpired:
+        raise CharError(f"ngspice did not finish {path}") from None
+    log = done.stdout + done.stderr
+    (folder / "char.log").write_text(log)
+    if done.returncode != 0:
+        raise CharError(f"ngspice exited with {done.returncode} on {path}; see char.log")
+    bad = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()
+           or "timestep too small" in line.lower()]
+    if bad:
+        raise CharError(f"ngspice reported '{bad[0].strip()}' on {path}")
+    return log
+
+
+def read_trial(folder, index, probes):
+    """(time, {probe: values}) from a trial's wrdata file, refusing a missing, short or garbled one."""
+    path = Path(folder) / f"trial{index}.txt"
+    if not path.exists():
+        raise CharError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if [name.lower() for name in names] != ["time"] + [probe.lower() for probe in probes]:
+        raise CharError(f"{path} has the columns {names[:6]}, not time and the {len(probes)} probes in order")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise CharError(f"{path} holds a line that is no row of numbers") from None
+    if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] != len(names) or not np.isfinite(data).all():
+        raise CharError(f"{path} is cut off or holds no finite numbers")
+    return data[:, 0], dict(zip(probes, data[:, 1:].T))
+
+
+def read_leakage(log, count):
+    """Leakage in W of each DC vector, in order, from the printed leak lines."""
+    found = {}
+    for line in log.splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) == 3 and words[0].startswith("leak") and words[1] == "=":
+            try:
+                found[int(words[0][4:])] = float(words[2])
+            except ValueError:
+                raise CharError(f"unreadable leakage line '{line.strip()}'") from None
+    missing = [index for index in range(count) if index not in found or not math.isfinite(found[index])]
+    if missing:
+        raise CharError(f"no leakage printed for vectors {missing}")
+    return [found[index] for index in range(count)]

@@ -1,0 +1,513 @@
+import argparse
+import bisect
+import concurrent.futures
+import datetime
+import itertools
+import json
+import math
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import ROOT
+from ..build import describe, library_cells
+from ..char.arcs import arcs
+from ..char.characterise import LOADS
+from ..char.liberty import LibertyError, children, parse, table_values
+from ..char.measure import edges
+from ..char.simulate import MAX_STEP, PULL, CharError, Corner, Trial, deck, read_leakage, read_trial, run
+from ..netlist import read_cdl
+
+COMMAND = "python -m optal.report.datasheet"
+KIT = "sky130_fd_sc_hd"
+KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / KIT / "lef" / f"{KIT}.lef"
+OURS_EXTRACTED = ROOT / "build" / "extracted"
+KIT_EXTRACTED = OURS_EXTRACTED / "kit"
+RUNS = ROOT / "build" / "report"
+DATASHEETS = ROOT / "doc" / "datasheets"
+TYPICAL = "op12_tt_027C_1v80.lib"
+LIBERTIES = (ROOT / "lib" / TYPICAL, ROOT / "build" / "lib" / TYPICAL)
+LEF_FOLDERS = (ROOT / "build" / "lef", ROOT / "lef")
+
+TIMING = Corner("tt_027C_1v80", "tt", 1.8, 27)
+HOT = Corner("tt_125C_1v80", "tt", 1.8, 125)
+SLEW = 50e-12  # s, 20 % to 80 %
+FANOUT = 4
+PROBE_LOAD = LOADS[0]  # F; the typical Liberty reads pin capacitance at this load
+MOST_STATES = 4  # side states tried for each arc
+LEAST_CAPACITANCE = 0.1e-15  # F; a gate input under this is a floating or misread pin
+LEAKAGE_FLOOR = -1e-12  # W; solver noise on a cell with no DC path stays well above this
+DIRECTIONS = {"VPWR": "power", "VGND": "ground", "VPB": "n-well", "VNB": "p-well"}
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Side:
+    """One cell as simulated: ours or the kit's, with the port order of its extracted netlist."""
+
+    name: str
+    netlist: Path
+    ports: tuple
+    inputs: tuple
+    outputs: tuple
+    functions: dict = field(hash=False)
+    start: dict = field(hash=False, default_factory=dict)
+
+
+@dataclass
+class Figures:
+    capacitance: dict = field(default_factory=dict)  # input: F, on this bench
+    load: dict = field(default_factory=dict)  # input: F, on every output
+    delay: dict = field(default_factory=dict)  # (output, input, edge): (s, side state)
+    leakage: float | None = None  # W, mean over input vectors
+    vectors: int = 0
+    error: str | None = None
+
+
+# NETLISTS AND VIEWS
+
+def subckt_ports(path, name):
+    text = Path(path).read_text().replace("\n+", " ")
+    found = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.I | re.M)
+    if not found:
+        raise ReportError(f"{path} holds no .subckt {name}")
+    ports = tuple(word for word in found[1].split() if "=" not in word)
+    if not ports:
+        raise ReportError(f"{path}: .subckt {name} has no ports")
+    return ports
+
+
+def lef_size(text, macro):
+    body = re.search(rf"^\s*(?:MACRO|SITE)\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$", text,
+                     re.M | re.S)
+    size = body and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body[1])
+    if not size:
+        raise ReportError(f"no SIZE for {macro} in the LEF")
+    return float(size[1]), float(size[2])
+
+
+def our_lef(name):
+    for folder in LEF_FOLDERS:
+        if (folder / f"{name}.lef").exists():
+            return folder / f"{name}.lef"
+    raise ReportError(f"no LEF for {name} in build/lef or lef")
+
+
+def nearest_kit(name, kit_text):
+    candidate = f"{KIT}__{name.removeprefix('op12_')}"
+    return candidate if re.search(rf"^MACRO {re.escape(candidate)}\s*$", kit_text, re.M) else None
+
+
+def datasheet_cells():
+    return [name for name in library_cells() if read_cdl(ROOT / "cells" / name / f"{name}.cdl").devices]
+
+
+def typical_liberty():
+    for path in LIBERTIES:
+        if path.exists():
+            return path
+    raise ReportError("no typical Liberty in lib/ or build/lib/")
+
+
+# LIBERTY
+
+def liberty_cell(library, name):
+    found = [cell for cell in children(library, "cell") if cell["name"] == name]
+    if len(found) != 1:
+        raise LibertyError(f"the Liberty has no single cell {name}")
+    return found[0]
+
+
+def liberty_capacitance(library, name):
+    """{input: F} from the pin capacitance of one cell."""
+    found = {}
+    for pin in children(liberty_cell(library, name), "pin"):
+        if pin["attributes"].get("direction") == "input":
+            found[pin["name"]] = float(pin["attributes"]["capacitance"]) * 1e-12
+    return found
+
+
+def interpolate(slews, loads, rows, slew, load):
+    """Bilinear look-up in a Liberty table (ns, pF), refusing a point outside it."""
+    if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
+        raise LibertyError(f"slew {slew:g} ns and load {load:g} pF lie outside the table")
+    row = min(max(bisect.bisect_right(slews, slew) - 1, 0), len(slews) - 2)
+    column = min(max(bisect.bisect_right(loads, load) - 1, 0), len(loads) - 2)
+    across = (slew - slews[row]) / (slews[row + 1] - slews[row])
+    down = (load - loads[column]) / (loads[column + 1] - loads[column])
+    low = rows[row][column] + down * (rows[row][column + 1] - rows[row][column])
+    high = rows[row + 1][column] + down * (rows[row + 1][column + 1] - rows[row + 1][column])
+    return low + across * (high - low)
+
+
+def liberty_delay(library, name, related, output, edge, slew, load):
+    """Delay in s of one arc at a slew (s) and load (F)."""
+    for pin in children(liberty_cell(library, name), "pin"):
+        if pin["name"] != output:
+            continue
+        for timing in children(pin, "timing"):
+            if timing["attributes"].get("related_pin") == related:
+                tables = children(timing, f"cell_{edge}")
+                if len(tables) != 1:
+                    raise LibertyError(f"{name} {related} to {output}: no single cell_{edge}")
+                slews, loads, rows = table_values(tables[0])
+                return interpolate(slews, loads, rows, slew * 1e9, load * 1e12) * 1e-9
+    raise LibertyError(f"{name} has no arc from {related} to {output}")
+
+
+# MEASUREMENT
+
+def our_side(name):
+    description = describe(name)
+    netlist = read_cdl(ROOT / "cells" / name / f"{name}.cdl")
+    path = OURS_EXTRACTED / f"{name}.spice"
+    if not path.exists():
+        raise ReportError(f"{path.relative_to(ROOT)} is missing: run signoff extract signoff/op12.toml")
+    ports = subckt_ports(path, name)
+    if set(ports) != set(netlist.ports):
+        raise ReportError(f"{path.relative_to(ROOT)} has the ports {ports}, not those of the CDL")
+    return Side(name, path, ports, netlist.inputs, netlist.outputs, description.functions, description.start)
+
+
+def kit_side(kit, ours):
+    """The kit cell on our pin names, or the reason it cannot be simulated."""
+    path = KIT_EXTRACTED / f"{kit}.spice"
+    if not path.exists():
+        return None, f"no extracted netlist of {kit} was found in build/extracted/kit"
+    ports = subckt_ports(path, kit)
+    if set(ports) != set(ours.ports):
+        return None, f"{kit} has the ports {' '.join(ports)}, which differ from ours"
+    return Side(kit, path, ports, ours.inputs, ours.outputs, ours.functions), None
+
+
+def sensitising(arc, limit=MOST_STATES):
+    return arc.states[:limit]
+
+
+def check_step(trial):
+    if trial.step > MAX_STEP * (1 + 1e-9):
+        raise ReportError(f"a {trial.slew * 1e12:g} ps input would let the time step grow past 5 ps")
+    return trial
+
+
+def plan(side, loads=None):
+    """Trials at the bench slew: at the probe load when loads is None, else at each input's own load."""
+    found = arcs(list(side.inputs), side.functions)
+    trials = [check_step(Trial(arc.related, tuple(sorted(state.items())), SLEW,
+                               PROBE_LOAD if loads is None else loads[arc.related], PULL[TIMING.process]))
+              for arc in found for state in sensitising(arc)]
+    return list(dict.fromkeys(trials))
+
+
+def vectors(side):
+    return [dict(zip(side.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(side.inputs))]
+
+
+def read_session(folder, log, side, corner, trials, probes, count):
+    """Measured edges of every trial and the leakage of count vectors, refusing missing or garbled output."""
+    measured = []
+    for index, trial in enumerate(trials):
+        time, waves = read_trial(folder, index, probes)
+        measured.append((trial, edges(trial, time, waves, corner.vdd, side.functions, list(side.inputs))))
+    return measured, read_leakage(log, count) if count else []
+
+
+def session(side, corner, trials, folder, count=0):
+    path, probes = deck(side.name, list(side.ports), list(side.inputs), list(side.outputs), side.netlist, corner,
+                        trials, folder, side.start, vectors(side) if count else ())
+    log = run(path, max(1, len(trials)))
+    return read_session(folder, log, side, corner, trials, probes, count)
+
+
+def pin_capacitance(measured):
+    """{input: F}: charge over swing, averaged over trials for each input edge, the larger edge kept."""
+    drawn = {}
+    for trial, results in measured:
+        for direction, (_, charge) in zip(("rise", "fall"), results):
+            drawn.setdefault(trial.related, {}).setdefault(direction, []).append(charge)
+    found = {}
+    for pin, by_edge in drawn.items():
+        value = max(sum(values) / len(values) for values in by_edge.values())
+        if not math.isfinite(value) or value < LEAST_CAPACITANCE:
+            raise ReportError(f"input {pin} draws {value * 1e15:.3g} fF, under the {LEAST_CAPACITANCE * 1e15:g} fF "
+                              "of any gate")
+        found[pin] = value
+    return found
+
+
+def fanout_loads(capacitance):
+    return {pin: FANOUT * value for pin, value in capacitance.items()}
+
+
+def slowest(measured):
+    """{(output, input, edge): (delay, side state)}, the slowest state kept for every arc and output edge."""
+    found = {}
+    for trial, results in measured:
+        for switching, _ in results:
+            for output, (edge, delay, *_) in switching.items():
+                if not math.isfinite(delay) or delay <= 0:
+                    raise ReportError(f"{trial.related} to {output} {edge} gives a delay of {delay * 1e12:.3g} ps")
+                key = (output, trial.related, edge)
+                if key not in found or delay > found[key][0]:
+                    found[key] = (delay, dict(trial.side))
+    return found
+
+
+def mean_leakage(values):
+    if not values:
+        raise ReportError("no leakage figures")
+    bad = [value for value in values if not math.isfinite(value) or value < LEAKAGE_FLOOR]
+    if bad:
+        raise ReportError(f"leakage {bad[0]:.3g} W is no reading of a cell")
+    return sum(values) / len(values)
+
+
+def measure_timing(side, folder):
+    """Pin capacitance on the bench, then delays into four times that load."""
+    figures = Figures()
+    if not side.inputs:
+        return figures
+    figures.capacitance = pin_capacitance(session(side, TIMING, plan(side), Path(folder) / "capacitance")[0])
+    figures.load = fanout_loads(figures.capacitance)
+    figures.delay = slowest(session(side, TIMING, plan(side, figures.load), Path(folder) / "delay")[0])
+    return figures
+
+
+def measure_leakage(side, folder):
+    count = len(vectors(side))
+    return mean_leakage(session(side, HOT, [], Path(folder) / "leakage", count)[1]), count
+
+
+def measure_all(sides, workers):
+    """Every side's timing and leakage, each ngspice session in a folder of its own under build/report."""
+    timing, leakage, errors = {}, {}, {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        jobs = {}
+        for side in sides:
+            jobs[pool.submit(measure_timing, side, RUNS / side.name)] = (side.name, timing)
+            jobs[pool.submit(measure_leakage, side, RUNS / side.name)] = (side.name, leakage)
+        for future in concurrent.futures.as_completed(jobs):
+            name, found = jobs[future]
+            try:
+                found[name] = future.result()
+            except (CharError, ReportError) as error:
+                errors.setdefault(name, str(error))
+    results = {}
+    for side in sides:
+        results[side.name] = timing.get(side.name, Figures())
+        results[side.name].leakage, results[side.name].vectors = leakage.get(side.name, (None, 0))
+        results[side.name].error = errors.get(side.name)
+    return results
+
+
+# WRITING
+
+def corner_text(corner):
+    return f"{corner.process}, {corner.vdd:.2f} V, {corner.temp:g} C"
+
+
+def state_text(state):
+    return " ".join(f"{pin}={level}" for pin, level in sorted(state.items())) or "none"
+
+
+def number(value, scale, digits=1):
+    return "n/a" if value is None else f"{value * scale:.{digits}f}"
+
+
+def watts(value):
+    if value is None:
+        return "n/a"
+    nanowatts = value * 1e9
+    return "< 0.001" if abs(nanowatts) < 1e-3 else f"{nanowatts:.3g}"
+
+
+def ratio(ours, kit):
+    if ours is None or kit is None or abs(kit) < 1e-15:
+        return ""
+    return f"{ours / kit:.2f}" if abs(ours / kit) < 100 else f"{ours / kit:.0f}"
+
+
+def models(path):
+    found = re.findall(r"^X\S*\s.*?\bsky130_fd_pr__(\w+)", Path(path).read_text(), re.M)
+    return sorted(set(found))
+
+
+def arc_order(side):
+    return lambda key: (side.inputs.index(key[1]), side.outputs.index(key[0]), key[2] == "fall")
+
+
+def pins_table(netlist, liberty_caps):
+    rows = ["| pin | direction | capacitance (fF) |", "|---|---|---|"]
+    for port in netlist.ports:
+        if port in netlist.inputs:
+            rows.append(f"| {port} | input | {liberty_caps[port] * 1e15:.2f} |")
+        elif port in netlist.outputs:
+            rows.append(f"| {port} | output | |")
+        else:
+            rows.append(f"| {port} | {DIRECTIONS.get(port, 'inout')} | |")
+    return rows
+
+
+def comparison(ours, kit, our_figures, kit_figures, our_area, kit_area, run_text):
+    rows = [f"| figure | corner | {ours.name} | {kit or 'kit'} | ratio |", "|---|---|---|---|---|",
+            f"| area (um2) | LEF | {our_area:.2f} | {number(kit_area, 1, 2)} | {ratio(our_area, kit_area)} |"]
+    timing = corner_text(TIMING)
+    for pin in ours.inputs:
+        mine, theirs = our_figures.load.get(pin), kit_figures.load.get(pin)
+        rows.append(f"| FO4 load, 4 x C({pin}) (fF) | {timing} | {number(mine, 1e15, 2)} | "
+                    f"{number(theirs, 1e15, 2)} | |")
+    for key in sorted(our_figures.delay, key=arc_order(ours)):
+        output, pin, edge = key
+        mine, theirs = our_figures.delay[key][0], (kit_figures.delay.get(key) or (None,))[0]
+        rows.append(f"| delay {pin} to {output} {edge} (ps) | {timing} | {number(mine, 1e12)} | "
+                    f"{number(theirs, 1e12)} | {ratio(mine, theirs)} |")
+    states = f", mean of {our_figures.vectors} input states" if ours.inputs else ""
+    rows.append(f"| leakage{states} (nW) | {corner_text(HOT)} | {watts(our_figures.leakage)} | "
+                f"{watts(kit_figures.leakage)} | {ratio(our_figures.leakage, kit_figures.leakage)} |")
+    return rows + ["", f"Every figure in this table comes from the run `{run_text}`, at the corner in its row. "
+                       "Areas are read from the LEF views in the same run."]
+
+
+def state_table(ours, kit, our_figures, kit_figures):
+    rows = [f"| arc | {ours.name} | {kit or 'kit'} |", "|---|---|---|"]
+    for key in sorted(our_figures.delay, key=arc_order(ours)):
+        theirs = kit_figures.delay.get(key)
+        rows.append(f"| {key[1]} to {key[0]} {key[2]} | {state_text(our_figures.delay[key][1])} | "
+                    f"{state_text(theirs[1]) if theirs else 'n/a'} |")
+    return rows
+
+
+def bench(ours, kit_cell, timing):
+    netlists = f"{ours.netlist.relative_to(ROOT)}" + (f" and {kit_cell.netlist.relative_to(ROOT)}" if kit_cell else "")
+    lines = [f"- Every cell is simulated from its extracted netlist ({netlists}), written by "
+             "`signoff extract signoff/op12.toml`, with the tt section of the kit's combined model library."]
+    if timing:
+        lines += ["- The input is a straight ramp of 50 ps from 20 % to 80 % of the supply, and delay is taken from "
+                  "the input's 50 % crossing to the output's.",
+                  "- Each output is loaded with four times the capacitance of the switching input of the same cell. "
+                  "That capacitance is measured on this bench as charge over swing at a 0.5 fF load, as the "
+                  "Liberty does.",
+                  f"- Up to {MOST_STATES} side states are tried for each arc, and the slowest is kept.",
+                  "- The time step is at most 5 ps."]
+    lines += ["- Leakage is the supply power at the DC operating point of every input state, averaged." if timing
+              else "- Leakage is the supply power at the DC operating point.",
+              "- Each ngspice session runs on one thread in a folder of its own under build/report/."]
+    return lines
+
+
+def datasheet(name, ours, kit, kit_cell, our_figures, kit_figures, kit_note, liberty, library, run_text, site):
+    description = describe(name)
+    netlist = read_cdl(ROOT / "cells" / name / f"{name}.cdl")
+    lef = our_lef(name)
+    width, height = lef_size(lef.read_text(), name)
+    kit_area = None
+    if kit:
+        kit_width, kit_height = lef_size(KIT_LEF.read_text(), kit)
+        kit_area = kit_width * kit_height
+    functions = ", ".join(f"{pin} = {expression}" for pin, expression in description.functions.items())
+    lines = [f"<!-- written by {run_text} -->", f"# {name}", "", f"{description.text}: {functions}."
+             + (f" We compare it with {kit}, the kit cell of the same name." if kit else
+                f" The kit has no cell of the same name, so only our own figures are given."), "", "## Pins", ""]
+    lines += pins_table(netlist, liberty_capacitance(library, name) if netlist.inputs else {})
+    if netlist.inputs:
+        written = datetime.datetime.fromtimestamp(liberty.stat().st_mtime, datetime.timezone.utc)
+        lines += ["", f"Input capacitance is read from the typical Liberty ({liberty.relative_to(ROOT)}, "
+                      f"{corner_text(TIMING)}), written by `python -m optal lib` in a file dated {written:%Y-%m-%d}."]
+    lines += ["", "## Size", "", "| width (um) | height (um) | sites | area (um2) |", "|---|---|---|---|",
+              f"| {width:.2f} | {height:.2f} | {round(width / site)} | {width * height:.2f} |", "",
+              f"Read from the LEF view ({lef.relative_to(ROOT)}) in the run `{run_text}`.", "",
+              f"## Beside {kit or 'the kit'}", ""]
+    if kit and kit_note:
+        lines += [f"The kit cell was not simulated because {kit_note}.", ""]
+    if not ours.inputs:
+        lines += ["The cell has no inputs, so only its area and leakage are compared.", ""]
+    lines += comparison(ours, kit, our_figures, kit_figures, width * height, kit_area, run_text)
+    if kit_cell:
+        mine, theirs = models(ours.netlist), models(kit_cell.netlist)
+        if mine != theirs:
+            lines += ["", f"Our cell is built from {' and '.join(mine)} devices, the kit cell from "
+                          f"{' and '.join(theirs) or 'no devices'} (sky130_fd_pr models)."]
+    if any(state for _, state in our_figures.delay.values()):
+        lines += ["", "The slowest side state of each arc, which sets its delay:", ""]
+        lines += state_table(ours, kit, our_figures, kit_figures)
+    for side, figures in ((ours.name, our_figures), (kit, kit_figures)):
+        if side and figures.error:
+            lines += ["", f"The simulation of {side} failed, so its figures are given as n/a: {figures.error}"]
+    lines += ["", "## Bench", ""] + bench(ours, kit_cell, bool(ours.inputs))
+    return "\n".join(lines) + "\n"
+
+
+def index(entries, run_text):
+    lines = [f"<!-- written by {run_text} -->", "# Datasheets", "",
+             f"One page for each OPTAL cell with devices, beside the nearest {KIT} cell. "
+             f"The figures come from the run `{run_text}`.", "",
+             "| cell | function | kit cell |", "|---|---|---|"]
+    for name, kit in entries:
+        lines.append(f"| [{name}]({name}.md) | {describe(name).text} | {kit or 'none'} |")
+    return "\n".join(lines) + "\n"
+
+
+# COMMAND
+
+def summary(figures):
+    return {"capacitance_fF": {pin: value * 1e15 for pin, value in figures.capacitance.items()},
+            "delay_ps": {" ".join(key): value[0] * 1e12 for key, value in figures.delay.items()},
+            "leakage_nW": None if figures.leakage is None else figures.leakage * 1e9, "error": figures.error}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND)
+    parser.add_argument("cells", nargs="*", help="cells of cells/ (default: every one with devices)")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--kit-names", action="store_true", help="print the kit cells to extract, and stop")
+    options = parser.parse_args(argv)
+    names = options.cells or datasheet_cells()
+    kit_text = KIT_LEF.read_text()
+    pairs = [(name, nearest_kit(name, kit_text)) for name in names]
+    if options.kit_names:
+        print(" ".join(kit for _, kit in pairs if kit))
+        return 0
+
+    date = datetime.datetime.now(datetime.timezone.utc)
+    run_text = f"{COMMAND}, run on {date:%Y-%m-%d}"
+    liberty = typical_liberty()
+    library = parse(liberty.read_text())
+    site = lef_size(next(folder / "op12_site.lef" for folder in LEF_FOLDERS if (folder / "op12_site.lef").exists())
+                    .read_text(), "op12")[0]
+
+    sides, kits, notes = {}, {}, {}
+    for name, kit in pairs:
+        sides[name] = our_side(name)
+        if kit:
+            kits[name], notes[name] = kit_side(kit, sides[name])
+        else:
+            kits[name], notes[name] = None, f"the kit has no cell named {KIT}__{name.removeprefix('op12_')}"
+    simulated = [sides[name] for name in names] + [side for side in kits.values() if side]
+    figures = measure_all(simulated, options.workers)
+    failed = [name for name in names if figures[name].error]
+    if failed:
+        raise ReportError("; ".join(f"{name}: {figures[name].error}" for name in failed))
+
+    DATASHEETS.mkdir(parents=True, exist_ok=True)
+    record = {"command": COMMAND, "date": f"{date:%Y-%m-%d %H:%M} UTC", "liberty": str(liberty.relative_to(ROOT)),
+              "cells": {}}
+    for name, kit in pairs:
+        kit_figures = figures[kits[name].name] if kits[name] else Figures()
+        text = datasheet(name, sides[name], kit, kits[name], figures[name], kit_figures, notes[name], liberty,
+                         library, run_text, site)
+        (DATASHEETS / f"{name}.md").write_text(text)
+        record["cells"][name] = {name: summary(figures[name]), kit or "kit": summary(kit_figures)}
+    (DATASHEETS / "README.md").write_text(index(pairs, run_text))
+    RUNS.mkdir(parents=True, exist_ok=True)
+    (RUNS / "datasheets.json").write_text(json.dumps(record, indent=1) + "\n")
+    for name, kit in pairs:
+        print(f"{name}: written" + (f", beside {kit}" if kit else "") + (f" ({notes[name]})" if notes[name] else ""))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,577 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import optal.char.characterise as characteriser
+from optal import ROOT
+from optal.build import describe
+from optal.char import liberty
+from optal.char.arcs import arcs
+from optal.char.characterise import CellResult, Timing, slowest
+from optal.char.measure import crossing
+from optal.char.simulate import CharError, corners, read_leakage, read_trial
+
+PROBES = ["v(A)", "v(Y)", "i(vVPWR)", "i(vVGND)", "i(vVPB)", "i(vVNB)", "i(vA)"]
+TYPICAL = "tt_027C_1v80"
+VDD = 1.8
+EPSILON_OX = 3.9 * 8.854e-12  # F/m
+
+# Oxide thickness of the sky130 1.8 V devices, read from the kit's model cards (toxe under the subcircuits
+# sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 in the continuous FET models of the combined library).
+TOX = {"nfet": 4.148e-9, "pfet": 4.23e-9}
+
+# Grid cut to 2 x 2 so that one characterisation run takes seconds. The capacitance point keeps the
+# product's slew and load (0.0531 ns, 0.0005 pF).
+SLEWS = (0.01e-9, 0.0531e-9)
+LOADS = (0.0005e-12, 0.0249e-12)
+CAPACITANCE_POINT = (1, 0)
+
+
+# CROSSING
+def ramp(rising=True):
+    time = np.linspace(0.0, 10.0, 11)
+    values = time / 10.0
+    return time, values if rising else 1.0 - values
+
+
+def test_crossing_of_a_ramp():
+    time, values = ramp()
+    assert crossing(time, values, 0.5, True, 0.0, 10.0) == pytest.approx(5.0)
+    assert crossing(time, values, 0.25, True, 0.0, 10.0) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("level, expected", [(0.001, 0.01), (0.999, 9.99), (-0.001, None), (1.001, None)])
+def test_crossing_level_inside_and_outside_the_values(level, expected):
+    time, values = ramp()
+    found = crossing(time, values, level, True, 0.0, 10.0)
+    assert found == (None if expected is None else pytest.approx(expected))
+
+
+def test_crossing_sense():
+    time, rising = ramp()
+    _, falling = ramp(rising=False)
+    assert crossing(time, rising, 0.3, False, 0.0, 10.0) is None
+    assert crossing(time, falling, 0.3, True, 0.0, 10.0) is None
+    assert crossing(time, falling, 0.3, False, 0.0, 10.0) == pytest.approx(7.0)
+
+
+@pytest.mark.parametrize("start, stop, expected", [
+    (0.0, 10.0, 4.5),
+    (4.0, 5.0, 4.5),  # bracketing samples on the window edges
+    (5.0, 10.0, None),  # crossing before the window
+    (0.0, 4.0, None),  # crossing after the window
+    (4.6, 10.0, None),
+    (0.0, 4.4, None),
+])
+def test_crossing_window_edges(start, stop, expected):
+    time, values = ramp()
+    found = crossing(time, values, 0.45, True, start, stop)
+    assert found == (None if expected is None else pytest.approx(expected))
+
+
+def test_crossing_inside_the_window_next_to_its_start():
+    time, values = ramp()
+    assert crossing(time, values, 0.45, True, 4.2, 10.0) == pytest.approx(4.5)
+
+
+GLITCHES = {
+    "high first": [0.0, 0.0, 1.0, 1.0, 0.2, 0.2, 0.7, 0.7, 0.7],
+    "low first": [0.0, 0.0, 0.7, 0.7, 0.2, 0.2, 1.0, 1.0, 1.0],
+}
+
+
+@pytest.mark.parametrize("name", GLITCHES)
+def test_crossing_takes_the_last_of_several(name):
+    time = np.arange(9.0)
+    values = np.array(GLITCHES[name])
+    high = max(values[2], values[6])
+    assert crossing(time, values, 0.5, True, 0.0, 8.0) == pytest.approx(5.0 + 0.3 / (values[6] - 0.2))
+    assert crossing(time, values, 0.5, False, 0.0, 8.0) == pytest.approx(3.0 + (values[3] - 0.5) / (values[3] - 0.2))
+    assert crossing(time, values, 0.5, True, 0.0, 4.0) == pytest.approx(1.0 + 0.5 / values[2])
+    assert crossing(time, values, 0.9, True, 0.0, 8.0) == pytest.approx(1.0 + 0.9 / high if values[2] == high
+                                                                        else 5.0 + 0.7 / 0.8)
+
+
+# SLOWEST SIDE STATE
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_keeps_the_slower_state_with_its_figures(order):
+    entries = [(2e-11, 1e-11, 3e-15, {"A2": 1, "B1": 0}), (5e-11, 4e-11, 7e-15, {"A2": 0, "B1": 0})]
+    timings = {}
+    for index in order:
+        slowest(timings, ("Y", "A1", "fall"), (0, 0), *entries[index])
+    entry = timings["Y", "A1", "fall"]
+    assert (entry.delay[0, 0], entry.slew[0, 0], entry.energy[0, 0], entry.state[0, 0]) == entries[1]
+
+
+def test_slowest_keeps_table_points_apart():
+    timings = {}
+    slowest(timings, ("Y", "A", "rise"), (0, 0), 5e-11, 1e-11, 1e-15, {})
+    slowest(timings, ("Y", "A", "rise"), (0, 1), 2e-11, 2e-11, 2e-15, {})
+    slowest(timings, ("Y", "A", "fall"), (0, 0), 1e-11, 3e-11, 3e-15, {})
+    assert timings["Y", "A", "rise"].delay == {(0, 0): 5e-11, (0, 1): 2e-11}
+    assert timings["Y", "A", "fall"].slew == {(0, 0): 3e-11}
+
+
+# TRIAL FILES
+def trial_text(rows=12, header=None, bad_row=None):
+    lines = [" ".join(header or ["time"] + PROBES)]
+    for row in range(rows):
+        lines.append(" ".join(f"{value:.8e}" for value in [row * 1e-12] + [row * 0.1 + column for column in range(7)]))
+    if bad_row is not None:
+        lines[3] = bad_row
+    return "\n".join(lines) + "\n"
+
+
+def test_read_trial(tmp_path):
+    (tmp_path / "trial3.txt").write_text(trial_text())
+    time, waves = read_trial(tmp_path, 3, PROBES)
+    assert list(waves) == PROBES
+    assert time[-1] == pytest.approx(11e-12)
+    assert waves["v(Y)"][2] == pytest.approx(1.2)
+    assert waves["i(vA)"][0] == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("text", [
+    trial_text(header=["time"] + PROBES[:-1]),
+    trial_text(header=["time"] + PROBES + ["i(vB)"]),
+    trial_text(header=["v(A)"] + PROBES),
+    trial_text(bad_row="2e-12 0.2 1.2 2.2 3.2 4.2 5.2 oops"),
+    trial_text(bad_row="2e-12 0.2 1.2 2.2 3.2 4.2 5.2"),
+    trial_text(bad_row="2e-12 0.2 nan 2.2 3.2 4.2 5.2 6.2"),
+    trial_text(bad_row="2e-12 0.2 inf 2.2 3.2 4.2 5.2 6.2"),
+    trial_text(rows=9),
+    "",
+], ids=["short header", "long header", "no time", "word", "short row", "nan", "inf", "nine rows", "empty"])
+def test_read_trial_refuses(tmp_path, text):
+    (tmp_path / "trial0.txt").write_text(text)
+    with pytest.raises(CharError):
+        read_trial(tmp_path, 0, PROBES)
+
+
+def test_read_trial_refuses_a_missing_file(tmp_path):
+    with pytest.raises(CharError):
+        read_trial(tmp_path, 0, PROBES)
+
+
+def test_read_trial_refuses_other_column_names(tmp_path):
+    (tmp_path / "trial0.txt").write_text(trial_text(header=["time", "v(Y)", "v(A)"] + PROBES[2:]))
+    with pytest.raises(CharError):
+        read_trial(tmp_path, 0, PROBES)
+
+
+# LEAKAGE LINES
+def test_read_leakage():
+    log = "Circuit: op12_inv_1\nleak1 = 5.758342e-10\nnoise line = 3\nleak0=3.4766e-12\n"
+    assert read_leakage(log, 2) == [3.4766e-12, 5.758342e-10]
+
+
+@pytest.mark.parametrize("log", [
+    "leak0 = 3e-12\nleak2 = 1e-12\n",
+    "leak0 = 3e-12\n",
+    "leak0 = 3e-12\nleak1 = 1.2.3\n",
+    "leak0 = 3e-12\nleak1 = nan\n",
+    "leak0 = 3e-12\nleakx = 1e-12\n",
+    "",
+], ids=["gap", "one short", "garbled", "nan", "no index", "empty"])
+def test_read_leakage_refuses(log):
+    with pytest.raises(CharError):
+        read_leakage(log, 2)
+
+
+# CORNERS
+def test_corners():
+    found = corners()
+    assert {name: (corner.process, corner.vdd, corner.temp) for name, corner in found.items()} == {
+        "tt_027C_1v80": ("tt", 1.8, 27.0),
+        "ss_125C_1v60": ("ss", 1.6, 125.0),
+        "ff_n40C_1v95": ("ff", 1.95, -40.0),
+    }
+
+
+def test_corners_refuses_a_file_without_corner(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "cells"\nkit = "sky130"\n')
+    with pytest.raises(CharError):
+        corners(path)
+
+
+def test_corners_refuses_a_corner_without_supply(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt_027C_1v80"\nprocess = "tt"\ntemp = 27\n')
+    with pytest.raises((CharError, KeyError)):
+        corners(path)
+
+
+# ARCS
+def test_inverter_arc():
+    (arc,) = arcs(["A"], {"Y": "!A"})
+    assert (arc.pin, arc.related, arc.states, arc.sense) == ("Y", "A", ({},), "negative_unate")
+
+
+def test_a21oi_arcs():
+    found = {arc.related: arc for arc in arcs(["A1", "A2", "B1"], describe("op12_a21oi_1").functions)}
+    assert list(found) == ["A1", "A2", "B1"]
+    assert found["A1"].states == ({"A2": 1, "B1": 0},)
+    assert sorted(tuple(sorted(state.items())) for state in found["B1"].states) == [
+        (("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0))]
+    assert {arc.sense for arc in found.values()} == {"negative_unate"}
+
+
+def test_full_adder_arcs():
+    found = {(arc.pin, arc.related): arc for arc in arcs(["A", "B", "CIN"], describe("op12_fa_1").functions)}
+    assert len(found["SUM", "A"].states) == 4
+    assert found["SUM", "A"].sense == "non_unate"
+    assert sorted(found["SUM", "A"].senses) == ["negative", "negative", "positive", "positive"]
+    assert found["COUT", "A"].sense == "positive_unate"
+    assert sorted(tuple(sorted(state.items())) for state in found["COUT", "A"].states) == [
+        (("B", 0), ("CIN", 1)), (("B", 1), ("CIN", 0))]
+    assert len(found) == 6
+
+
+def test_constant_output_has_no_arc():
+    assert arcs(["A"], {"HI": "1", "Y": "!A"}) == arcs(["A"], {"Y": "!A"})
+    assert arcs(["A", "B"], {"LO": "0", "X": "A|!A"}) == []
+
+
+# LIBERTY
+def grid(scale, offset):
+    return {(slew, load): (offset + slew + 10 * load) * scale
+            for slew in range(len(liberty.SLEWS)) for load in range(len(liberty.LOADS))}
+
+
+def fake_inverter():
+    timing = {("Y", "A", "rise"): Timing(grid(1e-12, 100), grid(1e-12, 300), grid(1e-15, 500)),
+              ("Y", "A", "fall"): Timing(grid(1e-12, 200), grid(1e-12, 400), grid(1e-15, 600))}
+    result = CellResult("op12_inv_1", TYPICAL, arcs(["A"], {"Y": "!A"}), timing,
+                        {"A": {"rise": 2.5e-15, "fall": 2.25e-15}}, {(("A", 0),): 3e-12, (("A", 1),): 5e-10})
+    return ("op12_inv_1", 1.25, ["A", "Y", "VPWR", "VGND", "VPB", "VNB"], ["A"], ["Y"], {"Y": "!A"}, result, "core")
+
+
+@pytest.fixture
+def written(tmp_path):
+    return liberty.write(corners()[TYPICAL], [fake_inverter()], tmp_path / "fake.lib")
+
+
+def only(group, kind, name=None):
+    (found,) = [child for child in liberty.children(group, kind) if name is None or child["name"] == name]
+    return found
+
+
+def test_liberty_round_trip(written):
+    library = liberty.parse(written.read_text())
+    assert library["name"] == f"op12_{TYPICAL}"
+    cell = only(library, "cell", "op12_inv_1")
+    assert float(cell["attributes"]["cell_leakage_power"]) == pytest.approx((3e-12 + 5e-10) / 2 * 1e9)
+    leaks = {group["attributes"]["when"]: float(group["attributes"]["value"])
+             for group in liberty.children(cell, "leakage_power")}
+    assert leaks == {"!A": pytest.approx(0.003), "A": pytest.approx(0.5)}
+    pin = only(cell, "pin", "A")
+    assert float(pin["attributes"]["rise_capacitance"]) == pytest.approx(0.0025)
+    assert float(pin["attributes"]["fall_capacitance"]) == pytest.approx(0.00225)
+    assert float(pin["attributes"]["capacitance"]) == pytest.approx(0.0025)
+    timing = only(only(cell, "pin", "Y"), "timing")
+    slews, loads, rows = liberty.table_values(only(timing, "fall_transition"))
+    assert slews == pytest.approx([slew * 1e9 for slew in liberty.SLEWS])
+    assert loads == pytest.approx([load * 1e12 for load in liberty.LOADS])
+    assert rows[2][5] == pytest.approx((400 + 2 + 50) * 1e-3)
+    power = only(only(cell, "pin", "Y"), "internal_power")
+    assert liberty.table_values(only(power, "rise_power"))[2][1][6] == pytest.approx((500 + 1 + 60) * 1e-3)
+    assert liberty.table_values(only(power, "fall_power"))[2][6][1] == pytest.approx((600 + 6 + 10) * 1e-3)
+    assert liberty.senses(written) == {"op12_inv_1": {("A", "Y"): "negative_unate"}}
+
+
+@pytest.mark.parametrize("spot", [(0, 0), (6, 0), (0, 6), (3, 5), (5, 3), (6, 6)])
+def test_liberty_delays(written, spot):
+    slew, load = spot
+    rise, fall = liberty.delays(written, slew, load)["op12_inv_1"]["A", "Y"]
+    assert rise == pytest.approx((100 + slew + 10 * load) * 1e-3)
+    assert fall == pytest.approx((200 + slew + 10 * load) * 1e-3)
+
+
+@pytest.mark.parametrize("spot", [(7, 0), (0, 7), (-1, 0), (0, -1)])
+def test_liberty_delays_outside_the_table(written, spot):
+    with pytest.raises(liberty.LibertyError):
+        liberty.delays(written, *spot)
+
+
+def garble(text, old, new):
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+GARBLED = {
+    "unclosed group": lambda text: text.rstrip().removesuffix("}"),
+    "attribute without semicolon": lambda text: garble(text, "area : 1.2500;", "area : 1.2500"),
+    "group without brace": lambda text: garble(text, "pin (A) {", "pin (A)"),
+    "text after library": lambda text: text + "cell (extra) { }\n",
+    "no library": lambda text: "",
+}
+
+
+@pytest.mark.parametrize("name", GARBLED)
+def test_liberty_parse_refuses(written, name):
+    with pytest.raises(liberty.LibertyError):
+        liberty.parse(GARBLED[name](written.read_text()))
+
+
+def short_row(text):
+    start = text.index('"', text.index("values", text.index("cell_rise (delay_7x7)")))
+    end = text.index('"', start + 1)
+    return text[:start + 1] + text[start + 1:end].rsplit(",", 1)[0] + text[end:]
+
+
+def no_index(text):
+    start = text.index("index_1", text.index("cell_rise (delay_7x7)"))
+    return text[:start] + "nothing" + text[start + len("index_1"):]
+
+
+@pytest.mark.parametrize("change", [
+    short_row,
+    no_index,
+    lambda text: garble(text, "cell_fall (delay_7x7) {", "cell_fall (delay_7x7) {\n  values (\"1, x\");"),
+], ids=["short row", "no index", "word in table"])
+def test_liberty_delays_refuse_bad_tables(tmp_path, written, change):
+    path = tmp_path / "bad.lib"
+    path.write_text(change(written.read_text()))
+    with pytest.raises(liberty.LibertyError):
+        liberty.delays(path, 0, 0)
+
+
+@pytest.mark.parametrize("text", ["library (x) { cell (a { } }", "library (x)", "library (x) { area ("],
+                         ids=["unclosed bracket", "bare head", "bracket at end"])
+def test_liberty_parse_refuses_unclosed_brackets(text):
+    with pytest.raises(liberty.LibertyError):
+        liberty.parse(text)
+
+
+def test_liberty_table_with_empty_index():
+    library = liberty.parse('library (x) { cell_rise (t) { index_1 (); index_2 ("1"); values ("1"); } }')
+    with pytest.raises(liberty.LibertyError):
+        liberty.table_values(library["groups"][0])
+
+
+# SIMULATED INVERTER
+def extracted(name):
+    path = characteriser.EXTRACTED / f"{name}.spice"
+    if not path.exists():
+        if not shutil.which("signoff"):
+            pytest.skip("no signoff on this machine to extract the cell")
+        subprocess.run(["signoff", "extract", "signoff/op12.toml"], cwd=ROOT, check=True, capture_output=True,
+                       timeout=300)
+    return path
+
+
+def wire_capacitance(netlist, net):
+    total = 0.0
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].upper().startswith("C") and net in words[1:3]:
+            total += float(words[3])
+    return total
+
+
+def gate_areas(netlist):
+    """{'nfet' or 'pfet': W * L in m2} of the extracted devices"""
+    areas = {"nfet": 0.0, "pfet": 0.0}
+    for line in netlist.read_text().splitlines():
+        found = re.search(r"sky130_fd_pr__([np]fet)_01v8 .*\bw=([\d.e-]+) l=([\d.e-]+)", line)
+        if found:
+            areas[found[1]] += float(found[2]) * float(found[3]) * 1e-12
+    return areas
+
+
+def reference_deck(netlist, load, slew):
+    """Our own runs: nfet on-current at two drain levels, a swept drain for the fall time, leakage of both
+    input levels, and one full output cycle for the switched charge."""
+    ramp = slew / 0.6
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    return f"""* op12_inv_1 reference runs
+.lib "{models}" tt
+.include "{netlist}"
+.temp 27
+
+* ON CURRENT
+xfull afull yfull pfull 0 pfull 0 op12_inv_1
+vpfull pfull 0 {VDD}
+vafull afull 0 {VDD}
+vyfull yfull 0 {VDD}
+xhalf ahalf yhalf phalf 0 phalf 0 op12_inv_1
+vphalf phalf 0 {VDD}
+vahalf ahalf 0 {VDD}
+vyhalf yhalf 0 {VDD / 2}
+
+* LEAKAGE
+xlow alow ylow plow 0 wlow 0 op12_inv_1
+vplow plow 0 {VDD}
+vwlow wlow 0 {VDD}
+valow alow 0 0
+xhigh ahigh yhigh phigh 0 whigh 0 op12_inv_1
+vphigh phigh 0 {VDD}
+vwhigh whigh 0 {VDD}
+vahigh ahigh 0 {VDD}
+
+* CYCLE
+xcycle acycle ycycle pcycle 0 wcycle 0 op12_inv_1
+vpcycle pcycle 0 {VDD}
+vwcycle wcycle 0 {VDD}
+vacycle acycle 0 pwl(0 0 0.2n 0 {0.2e-9 + ramp:.6g} {VDD} 1.2n {VDD} {1.2e-9 + ramp:.6g} 0)
+ccycle ycycle 0 {load:.6g}
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let on_full = -i(vyfull)
+let on_half = -i(vyhalf)
+let leak_low = -{VDD} * (i(vplow) + i(vwlow))
+let leak_high = -{VDD} * (i(vphigh) + i(vwhigh) + i(vahigh))
+print on_full on_half leak_low leak_high
+dc vyhalf 0 {VDD} 0.01
+wrdata sweep.txt i(vyhalf)
+tran 1p 2.4n 0 2p
+meas tran power_first integ i(vpcycle) from=0 to=1.2n
+meas tran well_first integ i(vwcycle) from=0 to=1.2n
+meas tran power_second integ i(vpcycle) from=1.2n to=2.4n
+meas tran well_second integ i(vwcycle) from=1.2n to=2.4n
+quit
+.endc
+.end
+"""
+
+
+def printed(log):
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                pass
+    return found
+
+
+@pytest.fixture(scope="module")
+def inverter(tmp_path_factory):
+    """The characteriser's figures and our reference figures, the two ngspice runs going side by side."""
+    if not shutil.which("ngspice"):
+        pytest.skip("no ngspice on this machine")
+    netlist = extracted("op12_inv_1")
+    corner = corners()[TYPICAL]
+    assert corner.vdd == VDD and corner.process == "tt"
+    folder = tmp_path_factory.mktemp("reference")
+    (folder / "reference.sp").write_text(reference_deck(netlist, LOADS[0], SLEWS[0]))
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    process = subprocess.Popen(["ngspice", "-b", "reference.sp"], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    try:
+        with pytest.MonkeyPatch.context() as patch:
+            patch.setattr(characteriser, "SLEWS", SLEWS)
+            patch.setattr(characteriser, "LOADS", LOADS)
+            patch.setattr(characteriser, "CAPACITANCE_POINT", CAPACITANCE_POINT)
+            result = characteriser.characterise("op12_inv_1", corner, tmp_path_factory.mktemp("char"))
+        log, _ = process.communicate(timeout=240)
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.communicate()
+    assert process.returncode == 0, log[-2000:]
+    reference = printed(log)
+    sweep = np.loadtxt(folder / "sweep.txt", skiprows=1)
+    reference["sweep"] = (sweep[:, 0], -sweep[:, 1])
+    return result, reference, netlist
+
+
+def test_inverter_fall_delay_against_rc(inverter):
+    result, reference, netlist = inverter
+    # Effective resistance of the nfet over the first half of the fall, as the mean of V/I at the two ends
+    # (Y at vdd and at vdd/2, A at vdd), and the step response t = 0.69 R C. We read the smallest slew.
+    resistance = (VDD / reference["on_full"] + (VDD / 2) / reference["on_half"]) / 2
+    capacitance = LOADS[-1] + wire_capacitance(netlist, "Y")
+    estimate = 0.69 * resistance * capacitance
+    delay = result.timing["Y", "A", "fall"].delay[0, 1]
+    assert estimate / 1.5 < delay < estimate * 1.5, (delay, estimate)
+
+
+def test_inverter_rise_is_slower_than_fall(inverter):
+    timing = inverter[0].timing
+    for spot in [(0, 0), (0, 1), (1, 0), (1, 1)]:
+        assert timing["Y", "A", "rise"].delay[spot] > timing["Y", "A", "fall"].delay[spot] > 0
+    assert timing["Y", "A", "rise"].delay[0, 1] > timing["Y", "A", "rise"].delay[0, 0]
+    assert timing["Y", "A", "fall"].delay[1, 1] > timing["Y", "A", "fall"].delay[0, 1]
+
+
+def test_inverter_fall_slew_against_swept_current(inverter):
+    result, reference, netlist = inverter
+    # A step into the gate leaves the nfet to discharge C from 0.8 vdd to 0.2 vdd, so t = C * integral of dV / I
+    # over the swept on-current.
+    volts, current = reference["sweep"]
+    inside = (volts >= 0.2 * VDD - 1e-9) & (volts <= 0.8 * VDD + 1e-9)
+    capacitance = LOADS[-1] + wire_capacitance(netlist, "Y")
+    estimate = capacitance * np.trapezoid(1 / current[inside], volts[inside])
+    slew = result.timing["Y", "A", "fall"].slew[0, 1]
+    assert estimate / 1.5 < slew < estimate * 1.5, (slew, estimate)
+
+
+def test_inverter_pin_capacitance_against_gate_area(inverter):
+    result, _, netlist = inverter
+    areas = gate_areas(netlist)
+    assert areas["nfet"] == pytest.approx(0.65e-6 * 0.15e-6) and areas["pfet"] == pytest.approx(1e-6 * 0.15e-6)
+    estimate = sum(EPSILON_OX / TOX[kind] * area for kind, area in areas.items()) + wire_capacitance(netlist, "A")
+    for edge in ("rise", "fall"):
+        figure = result.capacitance["A"][edge]
+        assert estimate / 1.5 < figure < estimate * 1.5, (edge, figure, estimate)
+
+
+def test_inverter_leakage_against_own_run(inverter):
+    result, reference, _ = inverter
+    low, high = result.leakage[("A", 0),], result.leakage[("A", 1),]
+    assert low == pytest.approx(reference["leak_low"], rel=0.05)
+    assert high == pytest.approx(reference["leak_high"], rel=0.05)
+    assert (high > low) == (reference["leak_high"] > reference["leak_low"])
+    assert min(low, high) > 0
+
+
+def cycle_energy(reference):
+    """(Y falling, Y rising) internal energy of our own cycle: supply energy less leakage (A high for 1 ns of the
+    first 1.2 ns, low for the second 1.2 ns) and less the energy that charges the load as Y rises."""
+    falling = -(reference["power_first"] + reference["well_first"]) * VDD
+    falling -= reference["leak_high"] * 1e-9 + reference["leak_low"] * 0.2e-9
+    rising = -(reference["power_second"] + reference["well_second"]) * VDD
+    rising -= reference["leak_low"] * 1.2e-9 + LOADS[0] * VDD ** 2
+    return falling, rising
+
+
+def test_inverter_energy_against_own_cycle(inverter):
+    result, reference, _ = inverter
+    estimate = sum(cycle_energy(reference))
+    timing = result.timing
+    figure = timing["Y", "A", "rise"].energy[0, 0] + timing["Y", "A", "fall"].energy[0, 0]
+    assert estimate > 0 and figure > 0
+    assert estimate / 1.5 < figure < estimate * 1.5, (figure, estimate)
+
+
+def test_inverter_energy_of_each_edge(inverter):
+    result, reference, _ = inverter
+    # Coupling from A into the supplies makes the falling edge's share negative, so each edge is held to an
+    # absolute margin of a fifth of the load's C vdd^2, the amount a load charged on the wrong edge would move.
+    margin = 0.2 * LOADS[0] * VDD ** 2
+    falling, rising = cycle_energy(reference)
+    assert result.timing["Y", "A", "fall"].energy[0, 0] == pytest.approx(falling, abs=margin)
+    assert result.timing["Y", "A", "rise"].energy[0, 0] == pytest.approx(rising, abs=margin)
+
+
+def test_inverter_result_shape(inverter):
+    result = inverter[0]
+    assert [arc.sense for arc in result.arcs] == ["negative_unate"]
+    assert set(result.timing) == {("Y", "A", "rise"), ("Y", "A", "fall")}
+    assert set(result.leakage) == {(("A", 0),), (("A", 1),)}
+    assert result.transients == len(SLEWS) * len(LOADS)
+    assert all(math.isfinite(value) for timing in result.timing.values() for table in (timing.delay, timing.slew,
+               timing.energy) for value in table.values())

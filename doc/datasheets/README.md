@@ -1,0 +1,12 @@
+<!-- written by python -m optal.report.datasheet, run on 2026-12-19 -->
+# Datasheets
+
+One page for each OPTAL cell with devices, beside the nearest sky130_fd_sc_hd cell. The figures come from the run `python -m optal.report.datasheet, run on 2026-12-19`.
+
+| cell | function | kit cell |
+|---|---|---|
+| [op12_a21oi_1](op12_a21oi_1.md) | 2-input AND into 2-input NOR | sky130_fd_sc_hd__a21oi_1 |
+| [op12_conb_1](op12_conb_1.md) | Constant high and low | sky130_fd_sc_hd__conb_1 |
+| [op12_fa_1](op12_fa_1.md) | Full adder (mirror) | sky130_fd_sc_hd__fa_1 |
+| [op12_inv_1](op12_inv_1.md) | Inverter | sky130_fd_sc_hd__inv_1 |
+| [op12_maj3_1](op12_maj3_1.md) | 3-input majority | sky130_fd_sc_hd__maj3_1 |

@@ -1,0 +1,68 @@
+<!-- written by python -m optal.report.datasheet, run on 2026-12-19 -->
+# op12_a21oi_1
+
+2-input AND into 2-input NOR: Y = !((A1&A2)|B1). We compare it with sky130_fd_sc_hd__a21oi_1, the kit cell of the same name.
+
+## Pins
+
+| pin | direction | capacitance (fF) |
+|---|---|---|
+| A1 | input | 2.62 |
+| A2 | input | 2.64 |
+| B1 | input | 2.69 |
+| Y | output | |
+| VPWR | power | |
+| VGND | ground | |
+| VPB | n-well | |
+| VNB | p-well | |
+
+Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, tt, 1.80 V, 27 C), written by `python -m optal lib` in a file dated 2026-12-19.
+
+## Size
+
+| width (um) | height (um) | sites | area (um2) |
+|---|---|---|---|
+| 2.30 | 4.08 | 5 | 9.38 |
+
+Read from the LEF view (build/lef/op12_a21oi_1.lef) in the run `python -m optal.report.datasheet, run on 2026-12-19`.
+
+## Beside sky130_fd_sc_hd__a21oi_1
+
+| figure | corner | op12_a21oi_1 | sky130_fd_sc_hd__a21oi_1 | ratio |
+|---|---|---|---|---|
+| area (um2) | LEF | 9.38 | 5.00 | 1.87 |
+| FO4 load, 4 x C(A1) (fF) | tt, 1.80 V, 27 C | 10.49 | 10.39 | |
+| FO4 load, 4 x C(A2) (fF) | tt, 1.80 V, 27 C | 10.57 | 9.46 | |
+| FO4 load, 4 x C(B1) (fF) | tt, 1.80 V, 27 C | 10.76 | 10.27 | |
+| delay A1 to Y rise (ps) | tt, 1.80 V, 27 C | 192.3 | 239.1 | 0.80 |
+| delay A1 to Y fall (ps) | tt, 1.80 V, 27 C | 105.3 | 101.0 | 1.04 |
+| delay A2 to Y rise (ps) | tt, 1.80 V, 27 C | 207.6 | 242.0 | 0.86 |
+| delay A2 to Y fall (ps) | tt, 1.80 V, 27 C | 109.1 | 98.4 | 1.11 |
+| delay B1 to Y rise (ps) | tt, 1.80 V, 27 C | 192.4 | 236.6 | 0.81 |
+| delay B1 to Y fall (ps) | tt, 1.80 V, 27 C | 66.1 | 62.8 | 1.05 |
+| leakage, mean of 8 input states (nW) | tt, 1.80 V, 125 C | 27.4 | 0.0965 | 284 |
+
+Every figure in this table comes from the run `python -m optal.report.datasheet, run on 2026-12-19`, at the corner in its row. Areas are read from the LEF views in the same run.
+
+Our cell is built from nfet_01v8 and pfet_01v8 devices, the kit cell from nfet_01v8 and pfet_01v8_hvt (sky130_fd_pr models).
+
+The slowest side state of each arc, which sets its delay:
+
+| arc | op12_a21oi_1 | sky130_fd_sc_hd__a21oi_1 |
+|---|---|---|
+| A1 to Y rise | A2=1 B1=0 | A2=1 B1=0 |
+| A1 to Y fall | A2=1 B1=0 | A2=1 B1=0 |
+| A2 to Y rise | A1=1 B1=0 | A1=1 B1=0 |
+| A2 to Y fall | A1=1 B1=0 | A1=1 B1=0 |
+| B1 to Y rise | A1=1 A2=0 | A1=1 A2=0 |
+| B1 to Y fall | A1=1 A2=0 | A1=1 A2=0 |
+
+## Bench
+
+- Every cell is simulated from its extracted netlist (build/extracted/op12_a21oi_1.spice and build/extracted/kit/sky130_fd_sc_hd__a21oi_1.spice), written by `signoff extract signoff/op12.toml`, with the tt section of the kit's combined model library.
+- The input is a straight ramp of 50 ps from 20 % to 80 % of the supply, and delay is taken from the input's 50 % crossing to the output's.
+- Each output is loaded with four times the capacitance of the switching input of the same cell. That capacitance is measured on this bench as charge over swing at a 0.5 fF load, as the Liberty does.
+- Up to 4 side states are tried for each arc, and the slowest is kept.
+- The time step is at most 5 ps.
+- Leakage is the supply power at the DC operating point of every input state, averaged.
+- Each ngspice session runs on one thread in a folder of its own under build/report/.

@@ -1,0 +1,42 @@
+<!-- written by python -m optal.report.datasheet, run on 2026-12-19 -->
+# op12_conb_1
+
+Constant high and low: HI = 1, LO = 0. We compare it with sky130_fd_sc_hd__conb_1, the kit cell of the same name.
+
+## Pins
+
+| pin | direction | capacitance (fF) |
+|---|---|---|
+| HI | output | |
+| LO | output | |
+| VPWR | power | |
+| VGND | ground | |
+| VPB | n-well | |
+| VNB | p-well | |
+
+## Size
+
+| width (um) | height (um) | sites | area (um2) |
+|---|---|---|---|
+| 1.84 | 4.08 | 4 | 7.51 |
+
+Read from the LEF view (build/lef/op12_conb_1.lef) in the run `python -m optal.report.datasheet, run on 2026-12-19`.
+
+## Beside sky130_fd_sc_hd__conb_1
+
+The cell has no inputs, so only its area and leakage are compared.
+
+| figure | corner | op12_conb_1 | sky130_fd_sc_hd__conb_1 | ratio |
+|---|---|---|---|---|
+| area (um2) | LEF | 7.51 | 3.75 | 2.00 |
+| leakage (nW) | tt, 1.80 V, 125 C | < 0.001 | < 0.001 |  |
+
+Every figure in this table comes from the run `python -m optal.report.datasheet, run on 2026-12-19`, at the corner in its row. Areas are read from the LEF views in the same run.
+
+Our cell is built from nfet_01v8 and pfet_01v8 devices, the kit cell from res_generic_po (sky130_fd_pr models).
+
+## Bench
+
+- Every cell is simulated from its extracted netlist (build/extracted/op12_conb_1.spice and build/extracted/kit/sky130_fd_sc_hd__conb_1.spice), written by `signoff extract signoff/op12.toml`, with the tt section of the kit's combined model library.
+- Leakage is the supply power at the DC operating point.
+- Each ngspice session runs on one thread in a folder of its own under build/report/.

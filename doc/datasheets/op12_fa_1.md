@@ -1,0 +1,81 @@
+<!-- written by python -m optal.report.datasheet, run on 2026-12-19 -->
+# op12_fa_1
+
+Full adder (mirror): COUT = (A&B)|(A&CIN)|(B&CIN), SUM = A^B^CIN. We compare it with sky130_fd_sc_hd__fa_1, the kit cell of the same name.
+
+## Pins
+
+| pin | direction | capacitance (fF) |
+|---|---|---|
+| A | input | 6.81 |
+| B | input | 7.86 |
+| CIN | input | 5.77 |
+| COUT | output | |
+| SUM | output | |
+| VPWR | power | |
+| VGND | ground | |
+| VPB | n-well | |
+| VNB | p-well | |
+
+Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, tt, 1.80 V, 27 C), written by `python -m optal lib` in a file dated 2026-12-19.
+
+## Size
+
+| width (um) | height (um) | sites | area (um2) |
+|---|---|---|---|
+| 8.28 | 4.08 | 18 | 33.78 |
+
+Read from the LEF view (build/lef/op12_fa_1.lef) in the run `python -m optal.report.datasheet, run on 2026-12-19`.
+
+## Beside sky130_fd_sc_hd__fa_1
+
+| figure | corner | op12_fa_1 | sky130_fd_sc_hd__fa_1 | ratio |
+|---|---|---|---|---|
+| area (um2) | LEF | 33.78 | 20.02 | 1.69 |
+| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 27.26 | 29.46 | |
+| FO4 load, 4 x C(B) (fF) | tt, 1.80 V, 27 C | 31.43 | 25.54 | |
+| FO4 load, 4 x C(CIN) (fF) | tt, 1.80 V, 27 C | 23.11 | 19.58 | |
+| delay A to COUT rise (ps) | tt, 1.80 V, 27 C | 317.0 | 380.9 | 0.83 |
+| delay A to COUT fall (ps) | tt, 1.80 V, 27 C | 545.9 | 609.0 | 0.90 |
+| delay A to SUM rise (ps) | tt, 1.80 V, 27 C | 680.7 | 778.4 | 0.87 |
+| delay A to SUM fall (ps) | tt, 1.80 V, 27 C | 552.9 | 649.9 | 0.85 |
+| delay B to COUT rise (ps) | tt, 1.80 V, 27 C | 345.7 | 342.9 | 1.01 |
+| delay B to COUT fall (ps) | tt, 1.80 V, 27 C | 569.9 | 561.2 | 1.02 |
+| delay B to SUM rise (ps) | tt, 1.80 V, 27 C | 709.6 | 719.7 | 0.99 |
+| delay B to SUM fall (ps) | tt, 1.80 V, 27 C | 582.3 | 612.2 | 0.95 |
+| delay CIN to COUT rise (ps) | tt, 1.80 V, 27 C | 275.8 | 293.5 | 0.94 |
+| delay CIN to COUT fall (ps) | tt, 1.80 V, 27 C | 454.8 | 499.7 | 0.91 |
+| delay CIN to SUM rise (ps) | tt, 1.80 V, 27 C | 577.2 | 644.7 | 0.90 |
+| delay CIN to SUM fall (ps) | tt, 1.80 V, 27 C | 550.2 | 579.9 | 0.95 |
+| leakage, mean of 8 input states (nW) | tt, 1.80 V, 125 C | 60.9 | 0.276 | 220 |
+
+Every figure in this table comes from the run `python -m optal.report.datasheet, run on 2026-12-19`, at the corner in its row. Areas are read from the LEF views in the same run.
+
+Our cell is built from nfet_01v8 and pfet_01v8 devices, the kit cell from nfet_01v8 and pfet_01v8_hvt (sky130_fd_pr models).
+
+The slowest side state of each arc, which sets its delay:
+
+| arc | op12_fa_1 | sky130_fd_sc_hd__fa_1 |
+|---|---|---|
+| A to COUT rise | B=0 CIN=1 | B=0 CIN=1 |
+| A to COUT fall | B=0 CIN=1 | B=0 CIN=1 |
+| A to SUM rise | B=0 CIN=1 | B=0 CIN=1 |
+| A to SUM fall | B=0 CIN=0 | B=0 CIN=0 |
+| B to COUT rise | A=0 CIN=1 | A=1 CIN=0 |
+| B to COUT fall | A=0 CIN=1 | A=0 CIN=1 |
+| B to SUM rise | A=0 CIN=1 | A=0 CIN=1 |
+| B to SUM fall | A=0 CIN=0 | A=0 CIN=0 |
+| CIN to COUT rise | A=0 B=1 | A=0 B=1 |
+| CIN to COUT fall | A=1 B=0 | A=0 B=1 |
+| CIN to SUM rise | A=1 B=0 | A=0 B=1 |
+| CIN to SUM fall | A=0 B=0 | A=0 B=0 |
+
+## Bench
+
+- Every cell is simulated from its extracted netlist (build/extracted/op12_fa_1.spice and build/extracted/kit/sky130_fd_sc_hd__fa_1.spice), written by `signoff extract signoff/op12.toml`, with the tt section of the kit's combined model library.
+- The input is a straight ramp of 50 ps from 20 % to 80 % of the supply, and delay is taken from the input's 50 % crossing to the output's.
+- Each output is loaded with four times the capacitance of the switching input of the same cell. That capacitance is measured on this bench as charge over swing at a 0.5 fF load, as the Liberty does.
+- Up to 4 side states are tried for each arc, and the slowest is kept.
+- The time step is at most 5 ps.
+- Leakage is the supply power at the DC operating point of every input state, averaged.
+- Each ngspice session runs on one thread in a folder of its own under build/report/.

@@ -1,0 +1,49 @@
+<!-- written by python -m optal.report.datasheet, run on 2026-12-19 -->
+# op12_inv_1
+
+Inverter: Y = !A. We compare it with sky130_fd_sc_hd__inv_1, the kit cell of the same name.
+
+## Pins
+
+| pin | direction | capacitance (fF) |
+|---|---|---|
+| A | input | 2.68 |
+| Y | output | |
+| VPWR | power | |
+| VGND | ground | |
+| VPB | n-well | |
+| VNB | p-well | |
+
+Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, tt, 1.80 V, 27 C), written by `python -m optal lib` in a file dated 2026-12-19.
+
+## Size
+
+| width (um) | height (um) | sites | area (um2) |
+|---|---|---|---|
+| 1.38 | 4.08 | 3 | 5.63 |
+
+Read from the LEF view (build/lef/op12_inv_1.lef) in the run `python -m optal.report.datasheet, run on 2026-12-19`.
+
+## Beside sky130_fd_sc_hd__inv_1
+
+| figure | corner | op12_inv_1 | sky130_fd_sc_hd__inv_1 | ratio |
+|---|---|---|---|---|
+| area (um2) | LEF | 5.63 | 3.75 | 1.50 |
+| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 10.71 | 9.70 | |
+| delay A to Y rise (ps) | tt, 1.80 V, 27 C | 92.5 | 111.7 | 0.83 |
+| delay A to Y fall (ps) | tt, 1.80 V, 27 C | 62.8 | 58.8 | 1.07 |
+| leakage, mean of 2 input states (nW) | tt, 1.80 V, 125 C | 25.9 | 0.0757 | 342 |
+
+Every figure in this table comes from the run `python -m optal.report.datasheet, run on 2026-12-19`, at the corner in its row. Areas are read from the LEF views in the same run.
+
+Our cell is built from nfet_01v8 and pfet_01v8 devices, the kit cell from nfet_01v8 and pfet_01v8_hvt (sky130_fd_pr models).
+
+## Bench
+
+- Every cell is simulated from its extracted netlist (build/extracted/op12_inv_1.spice and build/extracted/kit/sky130_fd_sc_hd__inv_1.spice), written by `signoff extract signoff/op12.toml`, with the tt section of the kit's combined model library.
+- The input is a straight ramp of 50 ps from 20 % to 80 % of the supply, and delay is taken from the input's 50 % crossing to the output's.
+- Each output is loaded with four times the capacitance of the switching input of the same cell. That capacitance is measured on this bench as charge over swing at a 0.5 fF load, as the Liberty does.
+- Up to 4 side states are tried for each arc, and the slowest is kept.
+- The time step is at most 5 ps.
+- Leakage is the supply power at the DC operating point of every input state, averaged.
+- Each ngspice session runs on one thread in a folder of its own under build/report/.

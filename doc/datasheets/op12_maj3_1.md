@@ -1,0 +1,68 @@
+<!-- written by python -m optal.report.datasheet, run on 2026-12-19 -->
+# op12_maj3_1
+
+3-input majority: X = (A&B)|(B&C)|(A&C). We compare it with sky130_fd_sc_hd__maj3_1, the kit cell of the same name.
+
+## Pins
+
+| pin | direction | capacitance (fF) |
+|---|---|---|
+| A | input | 5.38 |
+| B | input | 5.65 |
+| C | input | 2.71 |
+| X | output | |
+| VPWR | power | |
+| VGND | ground | |
+| VPB | n-well | |
+| VNB | p-well | |
+
+Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, tt, 1.80 V, 27 C), written by `python -m optal lib` in a file dated 2026-12-19.
+
+## Size
+
+| width (um) | height (um) | sites | area (um2) |
+|---|---|---|---|
+| 3.68 | 4.08 | 8 | 15.01 |
+
+Read from the LEF view (build/lef/op12_maj3_1.lef) in the run `python -m optal.report.datasheet, run on 2026-12-19`.
+
+## Beside sky130_fd_sc_hd__maj3_1
+
+| figure | corner | op12_maj3_1 | sky130_fd_sc_hd__maj3_1 | ratio |
+|---|---|---|---|---|
+| area (um2) | LEF | 15.01 | 10.01 | 1.50 |
+| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 21.54 | 11.86 | |
+| FO4 load, 4 x C(B) (fF) | tt, 1.80 V, 27 C | 22.60 | 11.99 | |
+| FO4 load, 4 x C(C) (fF) | tt, 1.80 V, 27 C | 10.85 | 13.98 | |
+| delay A to X rise (ps) | tt, 1.80 V, 27 C | 224.1 | 222.5 | 1.01 |
+| delay A to X fall (ps) | tt, 1.80 V, 27 C | 241.7 | 427.7 | 0.57 |
+| delay B to X rise (ps) | tt, 1.80 V, 27 C | 229.4 | 224.5 | 1.02 |
+| delay B to X fall (ps) | tt, 1.80 V, 27 C | 252.9 | 393.6 | 0.64 |
+| delay C to X rise (ps) | tt, 1.80 V, 27 C | 154.8 | 239.6 | 0.65 |
+| delay C to X fall (ps) | tt, 1.80 V, 27 C | 183.2 | 447.7 | 0.41 |
+| leakage, mean of 8 input states (nW) | tt, 1.80 V, 125 C | 57.9 | 0.154 | 376 |
+
+Every figure in this table comes from the run `python -m optal.report.datasheet, run on 2026-12-19`, at the corner in its row. Areas are read from the LEF views in the same run.
+
+Our cell is built from nfet_01v8 and pfet_01v8 devices, the kit cell from nfet_01v8 and pfet_01v8_hvt (sky130_fd_pr models).
+
+The slowest side state of each arc, which sets its delay:
+
+| arc | op12_maj3_1 | sky130_fd_sc_hd__maj3_1 |
+|---|---|---|
+| A to X rise | B=1 C=0 | B=1 C=0 |
+| A to X fall | B=0 C=1 | B=1 C=0 |
+| B to X rise | A=1 C=0 | A=0 C=1 |
+| B to X fall | A=0 C=1 | A=0 C=1 |
+| C to X rise | A=0 B=1 | A=0 B=1 |
+| C to X fall | A=1 B=0 | A=0 B=1 |
+
+## Bench
+
+- Every cell is simulated from its extracted netlist (build/extracted/op12_maj3_1.spice and build/extracted/kit/sky130_fd_sc_hd__maj3_1.spice), written by `signoff extract signoff/op12.toml`, with the tt section of the kit's combined model library.
+- The input is a straight ramp of 50 ps from 20 % to 80 % of the supply, and delay is taken from the input's 50 % crossing to the output's.
+- Each output is loaded with four times the capacitance of the switching input of the same cell. That capacitance is measured on this bench as charge over swing at a 0.5 fF load, as the Liberty does.
+- Up to 4 side states are tried for each arc, and the slowest is kept.
+- The time step is at most 5 ps.
+- Leakage is the supply power at the DC operating point of every input state, averaged.
+- Each ngspice session runs on one thread in a folder of its own under build/report/.
