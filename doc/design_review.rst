@@ -316,6 +316,53 @@ small cases of its own.
      - ``tests/test_fold.py``
      - open
 
+Characterisation and the first library comparison brought three more
+changes, each measured before it was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - C1
+     - With a 5 ps step everywhere and windows sized for the slowest pull,
+       one corner took 764 s on 8 workers (1,176 transients), most of it in
+       op12_fa_1's single session. Three corners on 2 cores would not fit
+       the CI budget.
+     - major
+     - The step is 5 ps or a fiftieth of the input ramp, whichever is
+       longer, windows follow the corner's pull, and a cell's trials run in
+       sessions of up to 120 transients. Against the 5 ps run every delay
+       and slew entry of the typical library agrees within 1.7 % (2.2 ps,
+       op12_fa_1 SUM fall slew at the 1.5 ns input), measured on
+       2026-12-19 with both libraries built from commit 0b26e0f's cells.
+     - ``signoff run`` arcs at all three corners; ``tests/test_char.py``
+     - built
+   * - C2
+     - A window too short for a slow corner left an output short of its
+       rail, and the run stopped after 6 minutes with nothing written.
+     - minor
+     - A trial whose output has not settled within 2 % of its rail runs
+       again with a window three times longer, twice at most, before the
+       run fails.
+     - ``tests/test_char.py``; ``make lib`` in CI
+     - built
+   * - C3
+     - With pfet_01v8 pull-ups the cells leak 220 to 380 times more than
+       their kit neighbours at 125 C (op12_inv_1 25.9 nW against 0.076 nW),
+       almost all through the off pfets.
+     - major
+     - Pull-ups are pfet_01v8_hvt under an hvtp band over the whole p half
+       of every cell and the tap. The leakage study gives the figures of
+       both kinds.
+     - ``doc/leakage_study.rst``; ``signoff run`` drc, lvs and arcs
+     - built
+
 The review also measured one case that is not a fault. Two kit fa_1 SUM arcs
 in series at ss 125 C simulate at 1,169 ps, against 1,235 ps from summing the
 worst table arcs. The 5.7 % gap is within the 10 % chain limit but leaves

@@ -32,8 +32,9 @@ def make_libraries(corner_names, names, out, workers):
             entries.append((name, cell_area(out, name), netlist.ports, netlist.inputs, netlist.outputs,
                             description.functions, results.get((corner_name, name)), description.kind))
         path = liberty.write(every[corner_name], entries, Path(out) / "lib" / f"op12_{corner_name}.lib")
-        count = sum(result.transients for key, result in results.items() if key[0] == corner_name)
-        print(f"{path}: {count} transients")
+        found = [result for key, result in results.items() if key[0] == corner_name]
+        print(f"{path}: {sum(result.transients for result in found)} transients, "
+              f"{sum(result.seconds for result in found):.0f} s of ngspice sessions")
     print(f"characterised {', '.join(corner_names)} in {time.monotonic() - started:.0f} s on {workers} workers")
 
 

@@ -177,9 +177,11 @@ def draw_contacts(cell, template, placement, needed):
 
 # WHOLE CELL
 
-def full_width_layers(cell, template, tap=False):
+def full_width_layers(cell, template, tap=False, high_threshold=False):
     width, height, overhang, edge = cell.width, cell.height, template.implant_overhang, template.well_edge
     cell.add("nwell", Box(-overhang if tap else 0, edge, width + overhang if tap else width, height + overhang))
+    if high_threshold or tap:
+        cell.add("hvtp", Box(0, edge, width, height))
     if tap:
         # The tap's implants stop an implant spacing short of the row's border, so that no two corners of one
         # implant meet diagonally across a neighbour's.
@@ -226,10 +228,23 @@ def draw(netlist, fingers, placement, template, kind="core"):
     npc = template.npc_band
     if placement.columns:
         cell.add("npc", Box(0, npc[0], width, npc[1]))
-    full_width_layers(cell, template)
+    full_width_layers(cell, template, high_threshold=high_threshold(netlist))
     rails(cell, template)
     body_labels(cell, template)
     return cell
+
+
+class DrawError(ValueError):
+    pass
+
+
+def high_threshold(netlist):
+    """Whether the cell's pull-ups are pfet_01v8_hvt. One hvtp band covers the whole p half, so a cell takes one
+    kind of pfet only."""
+    models = {device.model for device in netlist.devices if device.polarity == "p"}
+    if len(models) > 1:
+        raise DrawError(f"{netlist.name} mixes {' and '.join(sorted(models))}, and its hvtp band covers every pfet")
+    return models == {"pfet_01v8_hvt"}
 
 
 def body_labels(cell, template):

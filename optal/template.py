@@ -241,6 +241,8 @@ def check(template):
         faults.append(f"first gate at {template.first_gate_x} nm, under {template.edge_to_gate} nm from the edge")
     if template.n_bottom - template.strap_half < rules.nm("li.3"):
         faults.append("drain straps come within li.3 of the rail strap")
+    if min(template.p_bottom - template.well_edge, template.height - template.p_top) < rules.nm("hvtp.3"):
+        faults.append("the hvtp band encloses the p gates by less than hvtp.3")
     npc_low, npc_high = template.npc_band
     if npc_high - npc_low < rules.nm("npc.1"):
         faults.append("npc band under npc.1")

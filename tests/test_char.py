@@ -23,7 +23,8 @@ VDD = 1.8
 EPSILON_OX = 3.9 * 8.854e-12  # F/m
 
 # Oxide thickness of the sky130 1.8 V devices, read from the kit's model cards (toxe under the subcircuits
-# sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 in the continuous FET models of the combined library).
+# sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__pfet_01v8_hvt, which has the same 4.23 nm,
+# in the continuous FET models of the combined library).
 TOX = {"nfet": 4.148e-9, "pfet": 4.23e-9}
 
 # Grid cut to 2 x 2 so that one characterisation run takes seconds. The capacitance point keeps the
@@ -380,7 +381,7 @@ def gate_areas(netlist):
     """{'nfet' or 'pfet': W * L in m2} of the extracted devices"""
     areas = {"nfet": 0.0, "pfet": 0.0}
     for line in netlist.read_text().splitlines():
-        found = re.search(r"sky130_fd_pr__([np]fet)_01v8 .*\bw=([\d.e-]+) l=([\d.e-]+)", line)
+        found = re.search(r"sky130_fd_pr__([np]fet)_01v8(?:_hvt)? .*\bw=([\d.e-]+) l=([\d.e-]+)", line)
         if found:
             areas[found[1]] += float(found[2]) * float(found[3]) * 1e-12
     return areas
@@ -522,7 +523,8 @@ def test_inverter_fall_slew_against_swept_current(inverter):
 def test_inverter_pin_capacitance_against_gate_area(inverter):
     result, _, netlist = inverter
     areas = gate_areas(netlist)
-    assert areas["nfet"] == pytest.approx(0.65e-6 * 0.15e-6) and areas["pfet"] == pytest.approx(1e-6 * 0.15e-6)
+    assert areas["nfet"] == pytest.approx(0.65e-6 * 0.15e-6, abs=0)
+    assert areas["pfet"] == pytest.approx(1e-6 * 0.15e-6, abs=0)
     estimate = sum(EPSILON_OX / TOX[kind] * area for kind, area in areas.items()) + wire_capacitance(netlist, "A")
     for edge in ("rise", "fall"):
         figure = result.capacitance["A"][edge]
@@ -575,3 +577,67 @@ def test_inverter_result_shape(inverter):
     assert result.transients == len(SLEWS) * len(LOADS)
     assert all(math.isfinite(value) for timing in result.timing.values() for table in (timing.delay, timing.slew,
                timing.energy) for value in table.values())
+
+
+# MAX_CAPACITANCE AND SPECIFY
+def fake_result(worst_slews):
+    from optal.char.characterise import CellResult, Timing
+    grid = {(slew, load): worst_slews[load] * (0.5 if slew else 1.0)
+            for slew in range(len(characteriser.SLEWS)) for load in range(len(characteriser.LOADS))}
+    timing = {("Y", "A", "rise"): Timing(slew=grid), ("Y", "A", "fall"): Timing(slew={key: value / 2 for key, value in grid.items()})}
+    return CellResult("cell", "tt", [], timing, {}, {})
+
+
+def test_heaviest_interpolates_just_past_the_transition():
+    loads = characteriser.LOADS
+    worst = [0.2e-9, 1.0e-9, 2.0e-9, 3e-9, 4e-9, 5e-9, 6e-9]
+    found = fake_result(worst).heaviest("Y", 1.5e-9)
+    assert found == pytest.approx(loads[1] + 0.5 * (loads[2] - loads[1]))
+    assert fake_result(worst).heaviest("Y", 0.1e-9) == loads[0]
+    assert fake_result(worst).heaviest("Y", 7e-9) == loads[-1]
+    assert fake_result(worst).heaviest("Y", 1.0e-9) == pytest.approx(loads[1])
+
+
+def test_heaviest_takes_the_slower_edge_in_both_orders():
+    from optal.char.characterise import CellResult, Timing
+    loads = characteriser.LOADS
+    fast = {(slew, load): 0.1e-9 for slew in range(7) for load in range(7)}
+    slow = {(slew, load): (2e-9 if load >= 3 else 0.1e-9) for slew in range(7) for load in range(7)}
+    for first, second in ((fast, slow), (slow, fast)):
+        result = CellResult("cell", "tt", [], {("Y", "A", "rise"): Timing(slew=first),
+                                               ("Y", "A", "fall"): Timing(slew=second)}, {}, {})
+        assert loads[2] < result.heaviest("Y", 1.5e-9) < loads[3]
+
+
+def committed_library():
+    path = ROOT / "lib" / "op12_tt_027C_1v80.lib"
+    assert path.exists(), "the typical Liberty is not committed"
+    return path
+
+
+def test_max_capacitance_meets_the_max_transition_in_the_table():
+    lib = liberty.parse(committed_library().read_text())
+    limit = float(lib["attributes"]["default_max_transition"])
+    for cell in liberty.children(lib, "cell"):
+        for pin in liberty.children(cell, "pin"):
+            timings = liberty.children(pin, "timing")
+            if not timings:
+                continue
+            heaviest = float(pin["attributes"]["max_capacitance"])
+            worst = 0.0
+            for timing in timings:
+                for kind in ("rise_transition", "fall_transition"):
+                    slews, loads, rows = liberty.table_values(liberty.children(timing, kind)[0])
+                    worst = max(worst, max(float(np.interp(heaviest, loads, row)) for row in rows))
+            assert worst == pytest.approx(limit, rel=0.02) or (worst < limit and heaviest == loads[-1]), (cell["name"], pin["name"])
+
+
+def test_specify_delays_are_the_stated_table_entry():
+    from optal.views.verilog import SPECIFY_POINT
+    delays = liberty.delays(committed_library(), *SPECIFY_POINT)
+    for cell, arcs in delays.items():
+        text = (ROOT / "verilog" / f"{cell}.v").read_text()
+        for (source, target), (rise, fall) in arcs.items():
+            found = re.search(rf"\({source} \S+ {target}\) = \(([\d.]+), ([\d.]+)\);", text)
+            assert found, (cell, source, target)
+            assert (float(found[1]), float(found[2])) == (round(rise, 4), round(fall, 4))

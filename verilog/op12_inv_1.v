@@ -20,7 +20,7 @@ module op12_inv_1 (
   assign Y = ~A;
 
   specify
-    (A -=> Y) = (0.0535, 0.0400);
+    (A -=> Y) = (0.0680, 0.0401);
   endspecify
 endmodule
 `endcelldefine

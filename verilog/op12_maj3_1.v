@@ -22,9 +22,9 @@ module op12_maj3_1 (
   assign X = (A&B)|(B&C)|(A&C);
 
   specify
-    (A +=> X) = (0.1221, 0.1673);
-    (B +=> X) = (0.1219, 0.1747);
-    (C +=> X) = (0.1130, 0.1494);
+    (A +=> X) = (0.1353, 0.2067);
+    (B +=> X) = (0.1360, 0.2144);
+    (C +=> X) = (0.1267, 0.1829);
   endspecify
 endmodule
 `endcelldefine

@@ -4,7 +4,7 @@
 MMNA1 Y A1 sn VNB nfet_01v8 m=1 w=0.65 l=0.15
 MMNA2 sn A2 VGND VNB nfet_01v8 m=1 w=0.65 l=0.15
 MMNB1 Y B1 VGND VNB nfet_01v8 m=1 w=0.65 l=0.15
-MMPA1 sp A1 VPWR VPB pfet_01v8 m=1 w=1.0 l=0.15
-MMPA2 sp A2 VPWR VPB pfet_01v8 m=1 w=1.0 l=0.15
-MMPB1 Y B1 sp VPB pfet_01v8 m=1 w=1.0 l=0.15
+MMPA1 sp A1 VPWR VPB pfet_01v8_hvt m=1 w=1.0 l=0.15
+MMPA2 sp A2 VPWR VPB pfet_01v8_hvt m=1 w=1.0 l=0.15
+MMPB1 Y B1 sp VPB pfet_01v8_hvt m=1 w=1.0 l=0.15
 .ENDS op12_a21oi_1

@@ -38,7 +38,20 @@ class CellResult:
     capacitance: dict  # input: {"rise": F, "fall": F}
     leakage: dict  # vector as a tuple of (input, level): W
     transients: int = 0
-    seconds: float = 0.0
+    seconds: float = 0.0  # of ngspice sessions, added up
+
+    def heaviest(self, pin, transition):
+        """The largest load at which no arc into pin, from any input slew, gives a slower output slew than
+        transition: linear between table loads, and the least table load where even that one is too slow."""
+        worst = [max(found.slew[slew, load] for (output, _, _), found in self.timing.items() if output == pin
+                     for slew in range(len(SLEWS))) for load in range(len(LOADS))]
+        if worst[0] > transition:
+            return LOADS[0]
+        for load in range(1, len(LOADS)):
+            if worst[load] > transition:
+                share = (transition - worst[load - 1]) / (worst[load] - worst[load - 1])
+                return LOADS[load - 1] + share * (LOADS[load] - LOADS[load - 1])
+        return LOADS[-1]
 
 
 def plan(name, corner):
@@ -65,7 +78,7 @@ def simulate_part(name, corner, folder, trials, vectors, netlist_path=None):
     netlist_path = Path(netlist_path or EXTRACTED / f"{name}.spice")
     if not netlist_path.exists():
         raise CharError(f"{netlist_path} is missing: run signoff extract first")
-    measured, leaks, waiting = [], None, list(trials)
+    started, measured, leaks, waiting = clock.monotonic(), [], None, list(trials)
     for attempt in range(RETRIES + 1):
         path, probes = deck(name, list(netlist.ports), list(netlist.inputs), list(netlist.outputs), netlist_path,
                             corner, waiting, Path(folder) / f"attempt{attempt}", description.start,
@@ -85,15 +98,15 @@ def simulate_part(name, corner, folder, trials, vectors, netlist_path=None):
         if not unsettled:
             break
         waiting = unsettled
-    return measured, leaks
+    return measured, leaks, clock.monotonic() - started
 
 
-def gather(name, corner, parts, seconds):
+def gather(name, corner, parts):
     """Keep, for every arc and table point, the slowest side state."""
     netlist, _, found, trials, vectors = plan(name, corner)
     timing, capacitance = {}, {pin: {"rise": [], "fall": []} for pin in netlist.inputs}
-    leakage = {}
-    for measured, leaks in parts:
+    leakage, seconds = {}, sum(part[2] for part in parts)
+    for measured, leaks, _ in parts:
         for trial, results in measured:
             spot = (SLEWS.index(trial.slew), LOADS.index(trial.load))
             for (switching, drawn), direction in zip(results, ("rise", "fall")):
@@ -112,17 +125,15 @@ def gather(name, corner, parts, seconds):
 
 def characterise(name, corner, folder, netlist_path=None):
     """Simulate one cell at one corner in one ngspice session and keep, for every arc, the slowest side state."""
-    started = clock.monotonic()
     _, _, _, trials, vectors = plan(name, corner)
     part = simulate_part(name, corner, folder, trials, vectors, netlist_path)
-    return gather(name, corner, [part], clock.monotonic() - started)
+    return gather(name, corner, [part])
 
 
 def characterise_all(names, corner_names, out, workers=1, part_size=120):
     """Every cell at every corner. A cell's trials are split into sessions of up to part_size, each in a folder
     of its own, so that the workers share the long cells."""
     every = corners()
-    started = clock.monotonic()
     jobs = []
     for corner_name in corner_names:
         corner = every[corner_name]
@@ -137,5 +148,4 @@ def characterise_all(names, corner_names, out, workers=1, part_size=120):
         parts = {}
         for (corner_name, name, *_), future in futures:
             parts.setdefault((corner_name, name), []).append(future.result())
-    seconds = clock.monotonic() - started
-    return {key: gather(key[1], every[key[0]], found, seconds) for key, found in parts.items()}
+    return {key: gather(key[1], every[key[0]], found) for key, found in parts.items()}

@@ -49,6 +49,11 @@ def library_head(corner):
     return lines
 
 
+def heaviest(result, pin):
+    """A pin's max_capacitance: the load at which its slowest output slew reaches default_max_transition."""
+    return result.heaviest(pin, SLEWS[-1]) if result and result.timing else LOADS[-1]
+
+
 def condition(vector):
     return "&".join(pin if level else f"!{pin}" for pin, level in vector) or "1"
 
@@ -75,7 +80,7 @@ def cell_group(name, area, ports, inputs, outputs, functions, result, kind):
                   '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";', "    }"]
     for pin in outputs:
         lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{functions[pin]}";',
-                  f"      max_capacitance : {LOADS[-1] * 1e12:g};", '      related_power_pin : "VPWR";',
+                  f"      max_capacitance : {heaviest(result, pin) * 1e12:.6g};", '      related_power_pin : "VPWR";',
                   '      related_ground_pin : "VGND";']
         for arc in (arc for arc in (result.arcs if result else []) if arc.pin == pin):
             rise, fall = result.timing.get((pin, arc.related, "rise")), result.timing.get((pin, arc.related, "fall"))

@@ -1,0 +1,61 @@
+Leakage at 125 C
+================
+
+The specification allows pfet_01v8_hvt pull-ups where the 125 C leakage report justifies them. We measured
+every logic cell twice with the datasheet bench, once with pfet_01v8 pull-ups and once with pfet_01v8_hvt, and
+the nearest sky130_fd_sc_hd cell beside it each time. Leakage is the mean over input states of the DC operating
+point at tt, 1.80 V and 125 C. Delay is the slowest arc into a fanout-of-4 load of the cell's own input, at tt,
+1.80 V and 27 C, with a 50 ps input slew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - leakage, pfet_01v8 (nW)
+     - leakage, pfet_01v8_hvt (nW)
+     - leakage, kit (nW)
+     - slowest delay, pfet_01v8 (ps)
+     - slowest delay, pfet_01v8_hvt (ps)
+     - slowest delay, kit (ps)
+   * - op12_inv_1
+     - 25.9
+     - 0.076
+     - 0.076
+     - 92.5
+     - 118.0
+     - 111.7
+   * - op12_a21oi_1
+     - 27.4
+     - 0.105
+     - 0.097
+     - 207.6
+     - 263.2
+     - 242.0
+   * - op12_maj3_1
+     - 57.9
+     - 0.192
+     - 0.154
+     - 252.9
+     - 293.1
+     - 447.7
+   * - op12_fa_1
+     - 60.9
+     - 0.281
+     - 0.276
+     - 709.6
+     - 893.6
+     - 778.4
+
+The pfet_01v8 figures come from the run of ``python -m optal.report.datasheet`` on 2026-12-19 at 21:47 UTC,
+on the cells of commit 11f03f3. The pfet_01v8_hvt figures come from the run of the same command on 2026-12-19 at
+22:07 UTC, on the cells that followed it. Both runs used extracted netlists of our cells and of the kit's.
+
+Almost all of the pfet_01v8 leakage flows through the off pull-ups: in op12_inv_1 the state with the nfet off
+leaks 64.5 pW, against 51.7 nW with the pfet off. The hvt pull-ups remove a factor of 220 to 340 and bring every
+cell to within 25 % of its kit neighbour, at a cost of 16 to 28 % in the slowest delay. We therefore use
+pfet_01v8_hvt for every pull-up. An hvtp band covers the whole p half of each cell and of the tap, so that cells
+abut with one band along the row.
+
+op12_conb_1 is left out of the table because its two devices both conduct. Its leakage is under 1e-17 W in
+either form, below what the DC solution resolves, and the Liberty files give it as measured, which at ss is a
+small negative number.

@@ -11,11 +11,47 @@ Both commands start from a clean clone and need no set-up beyond the tools below
 
 | command | what it does |
 |---|---|
-| `make` | creates `.venv`, builds every cell under `build/` and runs `signoff run signoff/op12.toml`; fails when sign-off fails |
-| `make test` | creates `.venv` if needed and runs the pytest suite |
+| `make` | creates `.venv`, builds every cell, extracts it with `signoff extract`, characterises it at the three corners, writes the Verilog models and runs `signoff run signoff/op12.toml`; fails when sign-off fails |
+| `make test` | creates `.venv` if needed, builds and extracts the cells, and runs the pytest suite |
 
-`make views` copies the LEF and Verilog just built into the committed folders `lef/` and `verilog/`. Sign-off's
-rebuilt check compares those committed copies with `build/`, so run it after any change that alters a view.
+The steps of `make` can be run alone:
+
+| target | writes |
+|---|---|
+| `make cells` | `build/gds/`, `build/lef/` |
+| `make extract` | `build/extracted/NAME.spice`, the netlists that sign-off also simulates |
+| `make lib` | `build/lib/op12_tt_027C_1v80.lib`, `build/lib/op12_ss_125C_1v60.lib` |
+| `make lib-ff` | `build/lib/op12_ff_n40C_1v95.lib` |
+| `make verilog` | `build/verilog/`, with specify delays from the typical Liberty |
+| `make datasheets` | `doc/datasheets/`, each cell beside the nearest sky130_fd_sc_hd cell |
+| `make views` | copies LEF, Verilog and Liberty into the committed `lef/`, `verilog/` and `lib/` |
+
+Sign-off's rebuilt check compares the committed views with `build/`, so `make views` follows any change that
+alters a view.
+
+## Characterisation
+
+Every cell is simulated by ngspice on the netlist that `signoff extract` writes, with the kit's
+`libs.tech/combined` models. Each corner is a section of the specification's table.
+
+| corner | process | VPWR | temperature |
+|---|---|---|---|
+| tt_027C_1v80 | tt | 1.80 V | 27 C |
+| ss_125C_1v60 | ss | 1.60 V | 125 C |
+| ff_n40C_1v95 | ff | 1.95 V | -40 C |
+
+The input is a straight ramp. Delays are taken at 50 % and slews from 20 % to 80 %, on 7 slews (0.01 to 1.5 ns)
+by 7 loads (0.0005 to 0.176 pF). Every side state that lets an input through to an output is simulated, and the
+slowest one is written, so no arc needs a `when`. In each transient the input rises and then falls, and every
+output carries the same load. Internal energy is the supply energy of an edge less leakage and less the load's
+CV2 where the output rises. Pin capacitance is charge over swing at 0.0531 ns and 0.0005 pF. Leakage is the DC
+operating point of every input vector. The Verilog specify delays are the typical table's entries at 0.0531 ns
+and 0.0035 pF.
+
+A cell's trials run in ngspice sessions of up to 120 transients, each session in its own folder with one
+thread, stepped with `alterparam` and `reset`. The largest time step is 5 ps, or a fiftieth of the input ramp
+where that is longer. A window whose output has not settled within 2 % of its rail runs again three times
+longer, twice at most, and then fails.
 
 ## Sign-off
 
@@ -43,10 +79,10 @@ with gdstk.
 |---|---|
 | `cells/NAME/` | the hand-written CDL of each cell and a short description with its logic function |
 | `tech/` | the row template, the design-rule table read from the kit, and the layer map |
-| `optal/` | netlist reader, folder, placer, drawing, router and view writers |
-| `lef/`, `verilog/` | committed views, each naming its generator on its first line |
+| `optal/` | netlist reader, folder, placer, drawing, router, view writers, characteriser (`optal.char`) and datasheets (`optal.report`) |
+| `lef/`, `verilog/`, `lib/` | committed views, each naming its generator on its first line |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review table and the index of references |
+| `doc/` | design review table, datasheets and the index of references |
 | `tests/` | pytest files; `cases/` holds inputs we wrote |
 
 ## CI

@@ -7,9 +7,9 @@
 
 | pin | direction | capacitance (fF) |
 |---|---|---|
-| A1 | input | 2.62 |
-| A2 | input | 2.64 |
-| B1 | input | 2.69 |
+| A1 | input | 2.52 |
+| A2 | input | 2.54 |
+| B1 | input | 2.60 |
 | Y | output | |
 | VPWR | power | |
 | VGND | ground | |
@@ -31,20 +31,18 @@ Read from the LEF view (build/lef/op12_a21oi_1.lef) in the run `python -m optal.
 | figure | corner | op12_a21oi_1 | sky130_fd_sc_hd__a21oi_1 | ratio |
 |---|---|---|---|---|
 | area (um2) | LEF | 9.38 | 5.00 | 1.87 |
-| FO4 load, 4 x C(A1) (fF) | tt, 1.80 V, 27 C | 10.49 | 10.39 | |
-| FO4 load, 4 x C(A2) (fF) | tt, 1.80 V, 27 C | 10.57 | 9.46 | |
-| FO4 load, 4 x C(B1) (fF) | tt, 1.80 V, 27 C | 10.76 | 10.27 | |
-| delay A1 to Y rise (ps) | tt, 1.80 V, 27 C | 192.3 | 239.1 | 0.80 |
-| delay A1 to Y fall (ps) | tt, 1.80 V, 27 C | 105.3 | 101.0 | 1.04 |
-| delay A2 to Y rise (ps) | tt, 1.80 V, 27 C | 207.6 | 242.0 | 0.86 |
-| delay A2 to Y fall (ps) | tt, 1.80 V, 27 C | 109.1 | 98.4 | 1.11 |
-| delay B1 to Y rise (ps) | tt, 1.80 V, 27 C | 192.4 | 236.6 | 0.81 |
-| delay B1 to Y fall (ps) | tt, 1.80 V, 27 C | 66.1 | 62.8 | 1.05 |
-| leakage, mean of 8 input states (nW) | tt, 1.80 V, 125 C | 27.4 | 0.0965 | 284 |
+| FO4 load, 4 x C(A1) (fF) | tt, 1.80 V, 27 C | 10.09 | 10.39 | |
+| FO4 load, 4 x C(A2) (fF) | tt, 1.80 V, 27 C | 10.19 | 9.46 | |
+| FO4 load, 4 x C(B1) (fF) | tt, 1.80 V, 27 C | 10.41 | 10.27 | |
+| delay A1 to Y rise (ps) | tt, 1.80 V, 27 C | 242.7 | 239.1 | 1.02 |
+| delay A1 to Y fall (ps) | tt, 1.80 V, 27 C | 102.0 | 101.0 | 1.01 |
+| delay A2 to Y rise (ps) | tt, 1.80 V, 27 C | 263.2 | 242.0 | 1.09 |
+| delay A2 to Y fall (ps) | tt, 1.80 V, 27 C | 105.9 | 98.4 | 1.08 |
+| delay B1 to Y rise (ps) | tt, 1.80 V, 27 C | 246.9 | 236.6 | 1.04 |
+| delay B1 to Y fall (ps) | tt, 1.80 V, 27 C | 64.9 | 62.8 | 1.03 |
+| leakage, mean of 8 input states (nW) | tt, 1.80 V, 125 C | 0.105 | 0.0965 | 1.09 |
 
 Every figure in this table comes from the run `python -m optal.report.datasheet, run on 2026-12-19`, at the corner in its row. Areas are read from the LEF views in the same run.
-
-Our cell is built from nfet_01v8 and pfet_01v8 devices, the kit cell from nfet_01v8 and pfet_01v8_hvt (sky130_fd_pr models).
 
 The slowest side state of each arc, which sets its delay:
 

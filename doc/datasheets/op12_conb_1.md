@@ -33,7 +33,7 @@ The cell has no inputs, so only its area and leakage are compared.
 
 Every figure in this table comes from the run `python -m optal.report.datasheet, run on 2026-12-19`, at the corner in its row. Areas are read from the LEF views in the same run.
 
-Our cell is built from nfet_01v8 and pfet_01v8 devices, the kit cell from res_generic_po (sky130_fd_pr models).
+Our cell is built from nfet_01v8 and pfet_01v8_hvt devices, the kit cell from res_generic_po (sky130_fd_pr models).
 
 ## Bench
 

@@ -7,9 +7,9 @@ Full adder (mirror): COUT = (A&B)|(A&CIN)|(B&CIN), SUM = A^B^CIN. We compare it 
 
 | pin | direction | capacitance (fF) |
 |---|---|---|
-| A | input | 6.81 |
-| B | input | 7.86 |
-| CIN | input | 5.77 |
+| A | input | 6.74 |
+| B | input | 7.78 |
+| CIN | input | 5.72 |
 | COUT | output | |
 | SUM | output | |
 | VPWR | power | |
@@ -32,26 +32,24 @@ Read from the LEF view (build/lef/op12_fa_1.lef) in the run `python -m optal.rep
 | figure | corner | op12_fa_1 | sky130_fd_sc_hd__fa_1 | ratio |
 |---|---|---|---|---|
 | area (um2) | LEF | 33.78 | 20.02 | 1.69 |
-| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 27.26 | 29.46 | |
-| FO4 load, 4 x C(B) (fF) | tt, 1.80 V, 27 C | 31.43 | 25.54 | |
-| FO4 load, 4 x C(CIN) (fF) | tt, 1.80 V, 27 C | 23.11 | 19.58 | |
-| delay A to COUT rise (ps) | tt, 1.80 V, 27 C | 317.0 | 380.9 | 0.83 |
-| delay A to COUT fall (ps) | tt, 1.80 V, 27 C | 545.9 | 609.0 | 0.90 |
-| delay A to SUM rise (ps) | tt, 1.80 V, 27 C | 680.7 | 778.4 | 0.87 |
-| delay A to SUM fall (ps) | tt, 1.80 V, 27 C | 552.9 | 649.9 | 0.85 |
-| delay B to COUT rise (ps) | tt, 1.80 V, 27 C | 345.7 | 342.9 | 1.01 |
-| delay B to COUT fall (ps) | tt, 1.80 V, 27 C | 569.9 | 561.2 | 1.02 |
-| delay B to SUM rise (ps) | tt, 1.80 V, 27 C | 709.6 | 719.7 | 0.99 |
-| delay B to SUM fall (ps) | tt, 1.80 V, 27 C | 582.3 | 612.2 | 0.95 |
-| delay CIN to COUT rise (ps) | tt, 1.80 V, 27 C | 275.8 | 293.5 | 0.94 |
-| delay CIN to COUT fall (ps) | tt, 1.80 V, 27 C | 454.8 | 499.7 | 0.91 |
-| delay CIN to SUM rise (ps) | tt, 1.80 V, 27 C | 577.2 | 644.7 | 0.90 |
-| delay CIN to SUM fall (ps) | tt, 1.80 V, 27 C | 550.2 | 579.9 | 0.95 |
-| leakage, mean of 8 input states (nW) | tt, 1.80 V, 125 C | 60.9 | 0.276 | 220 |
+| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 26.99 | 29.46 | |
+| FO4 load, 4 x C(B) (fF) | tt, 1.80 V, 27 C | 31.11 | 25.54 | |
+| FO4 load, 4 x C(CIN) (fF) | tt, 1.80 V, 27 C | 22.89 | 19.58 | |
+| delay A to COUT rise (ps) | tt, 1.80 V, 27 C | 377.7 | 380.9 | 0.99 |
+| delay A to COUT fall (ps) | tt, 1.80 V, 27 C | 667.5 | 609.0 | 1.10 |
+| delay A to SUM rise (ps) | tt, 1.80 V, 27 C | 856.8 | 778.4 | 1.10 |
+| delay A to SUM fall (ps) | tt, 1.80 V, 27 C | 672.3 | 649.9 | 1.03 |
+| delay B to COUT rise (ps) | tt, 1.80 V, 27 C | 412.6 | 342.9 | 1.20 |
+| delay B to COUT fall (ps) | tt, 1.80 V, 27 C | 693.7 | 561.2 | 1.24 |
+| delay B to SUM rise (ps) | tt, 1.80 V, 27 C | 893.6 | 719.7 | 1.24 |
+| delay B to SUM fall (ps) | tt, 1.80 V, 27 C | 703.5 | 612.2 | 1.15 |
+| delay CIN to COUT rise (ps) | tt, 1.80 V, 27 C | 328.9 | 293.5 | 1.12 |
+| delay CIN to COUT fall (ps) | tt, 1.80 V, 27 C | 550.6 | 499.7 | 1.10 |
+| delay CIN to SUM rise (ps) | tt, 1.80 V, 27 C | 723.7 | 644.7 | 1.12 |
+| delay CIN to SUM fall (ps) | tt, 1.80 V, 27 C | 670.2 | 579.9 | 1.16 |
+| leakage, mean of 8 input states (nW) | tt, 1.80 V, 125 C | 0.281 | 0.276 | 1.02 |
 
 Every figure in this table comes from the run `python -m optal.report.datasheet, run on 2026-12-19`, at the corner in its row. Areas are read from the LEF views in the same run.
-
-Our cell is built from nfet_01v8 and pfet_01v8 devices, the kit cell from nfet_01v8 and pfet_01v8_hvt (sky130_fd_pr models).
 
 The slowest side state of each arc, which sets its delay:
 
@@ -65,7 +63,7 @@ The slowest side state of each arc, which sets its delay:
 | B to COUT fall | A=0 CIN=1 | A=0 CIN=1 |
 | B to SUM rise | A=0 CIN=1 | A=0 CIN=1 |
 | B to SUM fall | A=0 CIN=0 | A=0 CIN=0 |
-| CIN to COUT rise | A=0 B=1 | A=0 B=1 |
+| CIN to COUT rise | A=1 B=0 | A=0 B=1 |
 | CIN to COUT fall | A=1 B=0 | A=0 B=1 |
 | CIN to SUM rise | A=1 B=0 | A=0 B=1 |
 | CIN to SUM fall | A=0 B=0 | A=0 B=0 |

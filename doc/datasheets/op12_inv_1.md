@@ -7,7 +7,7 @@ Inverter: Y = !A. We compare it with sky130_fd_sc_hd__inv_1, the kit cell of the
 
 | pin | direction | capacitance (fF) |
 |---|---|---|
-| A | input | 2.68 |
+| A | input | 2.59 |
 | Y | output | |
 | VPWR | power | |
 | VGND | ground | |
@@ -29,14 +29,12 @@ Read from the LEF view (build/lef/op12_inv_1.lef) in the run `python -m optal.re
 | figure | corner | op12_inv_1 | sky130_fd_sc_hd__inv_1 | ratio |
 |---|---|---|---|---|
 | area (um2) | LEF | 5.63 | 3.75 | 1.50 |
-| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 10.71 | 9.70 | |
-| delay A to Y rise (ps) | tt, 1.80 V, 27 C | 92.5 | 111.7 | 0.83 |
-| delay A to Y fall (ps) | tt, 1.80 V, 27 C | 62.8 | 58.8 | 1.07 |
-| leakage, mean of 2 input states (nW) | tt, 1.80 V, 125 C | 25.9 | 0.0757 | 342 |
+| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 10.37 | 9.70 | |
+| delay A to Y rise (ps) | tt, 1.80 V, 27 C | 118.0 | 111.7 | 1.06 |
+| delay A to Y fall (ps) | tt, 1.80 V, 27 C | 61.6 | 58.8 | 1.05 |
+| leakage, mean of 2 input states (nW) | tt, 1.80 V, 125 C | 0.0764 | 0.0757 | 1.01 |
 
 Every figure in this table comes from the run `python -m optal.report.datasheet, run on 2026-12-19`, at the corner in its row. Areas are read from the LEF views in the same run.
-
-Our cell is built from nfet_01v8 and pfet_01v8 devices, the kit cell from nfet_01v8 and pfet_01v8_hvt (sky130_fd_pr models).
 
 ## Bench
 

@@ -7,9 +7,9 @@
 
 | pin | direction | capacitance (fF) |
 |---|---|---|
-| A | input | 5.38 |
-| B | input | 5.65 |
-| C | input | 2.71 |
+| A | input | 5.21 |
+| B | input | 5.45 |
+| C | input | 2.62 |
 | X | output | |
 | VPWR | power | |
 | VGND | ground | |
@@ -31,20 +31,18 @@ Read from the LEF view (build/lef/op12_maj3_1.lef) in the run `python -m optal.r
 | figure | corner | op12_maj3_1 | sky130_fd_sc_hd__maj3_1 | ratio |
 |---|---|---|---|---|
 | area (um2) | LEF | 15.01 | 10.01 | 1.50 |
-| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 21.54 | 11.86 | |
-| FO4 load, 4 x C(B) (fF) | tt, 1.80 V, 27 C | 22.60 | 11.99 | |
-| FO4 load, 4 x C(C) (fF) | tt, 1.80 V, 27 C | 10.85 | 13.98 | |
-| delay A to X rise (ps) | tt, 1.80 V, 27 C | 224.1 | 222.5 | 1.01 |
-| delay A to X fall (ps) | tt, 1.80 V, 27 C | 241.7 | 427.7 | 0.57 |
-| delay B to X rise (ps) | tt, 1.80 V, 27 C | 229.4 | 224.5 | 1.02 |
-| delay B to X fall (ps) | tt, 1.80 V, 27 C | 252.9 | 393.6 | 0.64 |
-| delay C to X rise (ps) | tt, 1.80 V, 27 C | 154.8 | 239.6 | 0.65 |
-| delay C to X fall (ps) | tt, 1.80 V, 27 C | 183.2 | 447.7 | 0.41 |
-| leakage, mean of 8 input states (nW) | tt, 1.80 V, 125 C | 57.9 | 0.154 | 376 |
+| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 20.83 | 11.86 | |
+| FO4 load, 4 x C(B) (fF) | tt, 1.80 V, 27 C | 21.83 | 11.99 | |
+| FO4 load, 4 x C(C) (fF) | tt, 1.80 V, 27 C | 10.50 | 13.98 | |
+| delay A to X rise (ps) | tt, 1.80 V, 27 C | 265.3 | 222.5 | 1.19 |
+| delay A to X fall (ps) | tt, 1.80 V, 27 C | 281.7 | 427.7 | 0.66 |
+| delay B to X rise (ps) | tt, 1.80 V, 27 C | 273.1 | 224.5 | 1.22 |
+| delay B to X fall (ps) | tt, 1.80 V, 27 C | 293.1 | 393.6 | 0.74 |
+| delay C to X rise (ps) | tt, 1.80 V, 27 C | 179.3 | 239.6 | 0.75 |
+| delay C to X fall (ps) | tt, 1.80 V, 27 C | 216.8 | 447.7 | 0.48 |
+| leakage, mean of 8 input states (nW) | tt, 1.80 V, 125 C | 0.192 | 0.154 | 1.24 |
 
 Every figure in this table comes from the run `python -m optal.report.datasheet, run on 2026-12-19`, at the corner in its row. Areas are read from the LEF views in the same run.
-
-Our cell is built from nfet_01v8 and pfet_01v8 devices, the kit cell from nfet_01v8 and pfet_01v8_hvt (sky130_fd_pr models).
 
 The slowest side state of each arc, which sets its delay:
 
@@ -52,7 +50,7 @@ The slowest side state of each arc, which sets its delay:
 |---|---|---|
 | A to X rise | B=1 C=0 | B=1 C=0 |
 | A to X fall | B=0 C=1 | B=1 C=0 |
-| B to X rise | A=1 C=0 | A=0 C=1 |
+| B to X rise | A=0 C=1 | A=0 C=1 |
 | B to X fall | A=0 C=1 | A=0 C=1 |
 | C to X rise | A=0 B=1 | A=0 B=1 |
 | C to X fall | A=1 B=0 | A=0 B=1 |
