@@ -88,11 +88,18 @@ with gdstk.
 ## CI
 
 `.ci/run` installs what is missing, runs `make`, then `make test`, and prints `signoff/pending`. The times below
-are from one run of `.ci/run` on a clean clone with an empty HOME on an 8-core machine, at the commit that added
-this table.
+are from one run of `.ci/run` on a clean clone of commit ffaac60 with an empty HOME, on an 8-core machine, on
+2026-12-19.
 
 | step | time |
 |---|---|
-| setup (venv and pip) | 45 s |
-| `make` (2 cells and `signoff run`) | 16 s |
-| `make test` | 4 s |
+| setup (venv and pip) | 46 s |
+| `make`, all steps | 478 s |
+| of which `make lib` (tt and ss, 2,352 transients) | 205 s |
+| of which `make lib-ff` (1,176 transients) | 167 s |
+| of which `signoff run` | 72 s |
+| `make test` (323 tests, with cells and extraction) | 99 s |
+
+The characterisation took 2,592 s of single-threaded ngspice sessions over the three corners in that run (602 s
+at tt, 905 s at ss, 1,085 s at ff), so a 2-core machine needs about 22 minutes for it, and CI about 30 minutes in
+all against its 60.
