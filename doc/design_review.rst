@@ -363,6 +363,78 @@ changes, each measured before it was kept.
      - ``doc/leakage_study.rst``; ``signoff run`` drc, lvs and arcs
      - built
 
+The characterisation as built was then reviewed in the same way, with only the
+specification, the plan and a description of the method, and with probes of
+its own in ngspice on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - D1
+     - Taking the slew and energy of the slowest delay's side state makes a
+       table jump where two states nearly tie. The ss fa_1 SUM fall slew
+       from A read 0.087 and 0.096 ns at 0.5 and 1.3 fF in a row whose
+       neighbours read 0.120 and 0.131 ns, a sharp bend that sign-off
+       simulates.
+     - blocking
+     - Each entry is the envelope over side states: the largest delay, the
+       largest slew and the largest energy at each point, taken apart.
+     - ``tests/test_char.py``; ``signoff run`` arcs, which simulates every
+       sharp bend
+     - built
+   * - D2
+     - A window could end with the output 2 % short of its rail, and the
+       full C V2 of the load was taken off the supply energy. At 0.176 pF
+       that is 11 fJ, as much as a cell's internal energy, and inv_1 rise
+       energy read -8.9 fJ at tt.
+     - major
+     - The load's energy is C vdd times what the output gained in the
+       window, and a window must end within 0.5 % of the rail.
+     - ``tests/test_char.py``; ``signoff run`` arcs energy items
+     - built
+   * - D3
+     - An output 2 % short of its rail at the second edge starts that edge
+       early: a probe at ff gave a fall delay 3.2 % short.
+     - minor
+     - The same 0.5 % settling rule.
+     - ``signoff run`` arcs
+     - built
+   * - D4
+     - The rest of release 1 adds about 441 transients a corner. At the
+       present cost that takes characterisation to about 34 minutes on 2
+       cores and CI past its 60.
+     - major
+     - None yet. The present library takes about 30 minutes of CI on 2
+       cores (the README's table). Before the next cells, the ss and ff
+       corners should simulate only the side states within 10 % of the
+       slowest at tt, with a test of that screen.
+     - the CI time printed for ``make lib`` and ``make lib-ff``
+     - open
+   * - D5
+     - Pin capacitance taken over the input ramp alone misses the Miller
+       charge that flows after it (-14 % on a falling edge).
+     - minor
+     - Already so: the charge is taken over the whole window up to the next
+       edge, after the output has settled.
+     - ``tests/test_char.py`` against the gate area; ``signoff run`` arcs
+     - built
+   * - D6
+     - The max_capacitance rule is undefined where no load of the table
+       slows the output to the 1.5 ns maximum transition, as for a drive-4
+       cell.
+     - minor
+     - Already so: the pin then takes the table's largest load, 0.176 pF.
+       The README states it.
+     - ``tests/test_char.py``
+     - built
+
 The review also measured one case that is not a fault. Two kit fa_1 SUM arcs
 in series at ss 125 C simulate at 1,169 ps, against 1,235 ps from summing the
 worst table arcs. The 5.7 % gap is within the 10 % chain limit but leaves

@@ -101,13 +101,15 @@ def test_crossing_takes_the_last_of_several(name):
 
 # SLOWEST SIDE STATE
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_slowest_keeps_the_slower_state_with_its_figures(order):
-    entries = [(2e-11, 1e-11, 3e-15, {"A2": 1, "B1": 0}), (5e-11, 4e-11, 7e-15, {"A2": 0, "B1": 0})]
+def test_slowest_keeps_the_envelope_over_states(order):
+    # the slower state has the faster slew and the smaller energy, so each figure's largest is kept apart
+    entries = [(2e-11, 4e-11, 7e-15, {"A2": 1, "B1": 0}), (5e-11, 1e-11, 3e-15, {"A2": 0, "B1": 0})]
     timings = {}
     for index in order:
         slowest(timings, ("Y", "A1", "fall"), (0, 0), *entries[index])
     entry = timings["Y", "A1", "fall"]
-    assert (entry.delay[0, 0], entry.slew[0, 0], entry.energy[0, 0], entry.state[0, 0]) == entries[1]
+    assert (entry.delay[0, 0], entry.slew[0, 0], entry.energy[0, 0]) == (5e-11, 4e-11, 7e-15)
+    assert entry.state[0, 0] == {"A2": 0, "B1": 0}
 
 
 def test_slowest_keeps_table_points_apart():
@@ -641,3 +643,31 @@ def test_specify_delays_are_the_stated_table_entry():
             found = re.search(rf"\({source} \S+ {target}\) = \(([\d.]+), ([\d.]+)\);", text)
             assert found, (cell, source, target)
             assert (float(found[1]), float(found[2])) == (round(rise, 4), round(fall, 4))
+
+
+def test_energy_of_a_load_that_falls_short_of_its_rail_is_zero_inside():
+    """A supply that only charges the load gives no internal energy, even where the window ends 0.4 % short."""
+    from optal.char.measure import edges
+    from optal.char.simulate import Trial
+    trial = Trial("A", (), 0.05e-9, 20e-15)
+    first, second, end = trial.times
+    time = np.linspace(0, end, 20001)
+    rise = np.clip((time - first) / 0.3e-9, 0, 1) * 0.996 * VDD
+    fall = np.clip((time - second) / 0.3e-9, 0, 1) * 0.996 * VDD
+    output = np.where(time < second - trial.ramp / 2, VDD - rise, VDD * 0.004 + np.maximum(0, fall - VDD * 0.004))
+    output = np.where(time < first, VDD, output)
+    ramp_in = np.clip((time - first + trial.ramp / 2) / trial.ramp, 0, 1) - np.clip((time - second + trial.ramp / 2) / trial.ramp, 0, 1)
+    supply = -trial.load * np.gradient(np.maximum(output, 0), time)
+    supply = np.where(np.gradient(output, time) > 0, supply, 0.0)
+    waves = {"v(A)": ramp_in * VDD, "v(Y)": output, "i(vVPWR)": supply, "i(vVGND)": 0 * time,
+             "i(vVPB)": 0 * time, "i(vVNB)": 0 * time, "i(vA)": 0 * time}
+    standing = {(("A", 0),): 0.0, (("A", 1),): 0.0}
+    (falling, _), (rising, _) = edges(trial, time, waves, VDD, {"Y": "!A"}, ["A"], standing)
+    assert rising["Y"][0] == "rise" and falling["Y"][0] == "fall"
+    assert abs(rising["Y"][3]) < 0.001 * trial.load * VDD ** 2  # a full CV2 taken off would leave -0.8 %
+    leaky = {(("A", 0),): 1e-6, (("A", 1),): 3e-6}  # their mean, 2 uW over the window, comes off the energy
+    (_, _), (found, _) = edges(trial, time, waves, VDD, {"Y": "!A"}, ["A"], leaky)
+    span = trial.times[2] - (trial.times[1] - trial.ramp / 2)
+    assert found["Y"][3] == pytest.approx(rising["Y"][3] - 2e-6 * span, abs=1e-18)
+    with pytest.raises(CharError, match="no leakage"):
+        edges(trial, time, waves, VDD, {"Y": "!A"}, ["A"], {(("A", 0),): 0.0})

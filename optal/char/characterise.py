@@ -1,6 +1,7 @@
 import concurrent.futures
 import dataclasses
 import itertools
+import math
 import time as clock
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -21,12 +22,12 @@ RETRIES, WIDER = 2, 3  # trials whose outputs have not settled run again with wi
 
 @dataclass
 class Timing:
-    """The slowest side state's figures of one arc and output edge, on the slew by load grid."""
+    """The envelope over side states of one arc and output edge, on the slew by load grid."""
 
     delay: dict = field(default_factory=dict)  # (slew index, load index): seconds
     slew: dict = field(default_factory=dict)
     energy: dict = field(default_factory=dict)  # joules
-    state: dict = field(default_factory=dict)  # the side state that set each entry
+    state: dict = field(default_factory=dict)  # the side state that set each delay
 
 
 @dataclass
@@ -67,9 +68,13 @@ def plan(name, corner):
 
 
 def slowest(timings, key, edge, delay, slew, energy, state):
+    """Keep the envelope over side states: the largest delay, slew and energy at each table point, each taken
+    on its own, so that a near tie between two states cannot make a table jump from one point to the next."""
     entry = timings.setdefault(key, Timing())
-    if delay > entry.delay.get(edge, -1.0):
-        entry.delay[edge], entry.slew[edge], entry.energy[edge], entry.state[edge] = delay, slew, energy, state
+    if delay > entry.delay.get(edge, -math.inf):
+        entry.delay[edge], entry.state[edge] = delay, state
+    entry.slew[edge] = max(slew, entry.slew.get(edge, -math.inf))
+    entry.energy[edge] = max(energy, entry.energy.get(edge, -math.inf))
 
 
 def simulate_part(name, corner, folder, trials, vectors, netlist_path=None):
@@ -86,11 +91,13 @@ def simulate_part(name, corner, folder, trials, vectors, netlist_path=None):
         log = run(path, len(waiting))
         if leaks is None:
             leaks = read_leakage(log, len(vectors))
+            standing = {tuple(vector.items()): watts for vector, watts in zip(vectors, leaks)}
         unsettled = []
         for index, trial in enumerate(waiting):
             time, waves = read_trial(path.parent, index, probes)
             try:
-                measured.append((trial, edges(trial, time, waves, corner.vdd, description.functions, netlist.inputs)))
+                measured.append((trial, edges(trial, time, waves, corner.vdd, description.functions, netlist.inputs,
+                                              standing)))
             except Unsettled as error:
                 if attempt == RETRIES:
                     raise CharError(f"{name} at {corner.name}: {error}") from None
@@ -114,7 +121,7 @@ def gather(name, corner, parts):
                     slowest(timing, (pin, trial.related, edge), spot, delay, slew, energy, dict(trial.side))
                 if spot == CAPACITANCE_POINT:
                     capacitance[trial.related][direction].append(drawn)
-        if leaks:
+        if leaks and not leakage:
             leakage = {tuple(vector.items()): watts for vector, watts in zip(vectors, leaks)}
     if any(not found_edges["rise"] or not found_edges["fall"] for found_edges in capacitance.values()):
         raise CharError(f"{name}: no trial at the capacitance point {CAPACITANCE_POINT} of the grid")
@@ -141,7 +148,7 @@ def characterise_all(names, corner_names, out, workers=1, part_size=120):
             _, _, _, trials, vectors = plan(name, corner)
             for start in range(0, max(1, len(trials)), part_size):
                 folder = Path(out) / "char" / corner_name / f"{name}.{start // part_size}"
-                jobs.append((corner_name, name, folder, trials[start:start + part_size], vectors if start == 0 else []))
+                jobs.append((corner_name, name, folder, trials[start:start + part_size], vectors))
     jobs.sort(key=lambda job: -len(job[3]))
     with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, workers)) as pool:
         futures = [(job, pool.submit(simulate_part, job[1], every[job[0]], job[2], job[3], job[4])) for job in jobs]

@@ -4,7 +4,7 @@ from ..logic import evaluate
 from .simulate import CharError
 
 LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8  # slew and delay thresholds, as shares of the swing
-SETTLED = 0.02  # share of the swing that an output may still lack at the end of its window
+SETTLED = 0.005  # share of the swing that an output may still lack at the end of its window
 
 
 class Unsettled(CharError):
@@ -31,9 +31,11 @@ def level_at(time, values, moment):
     return float(np.interp(moment, time, values))
 
 
-def edges(trial, time, waves, vdd, functions, inputs):
+def edges(trial, time, waves, vdd, functions, inputs, leakage=None):
     """For both edges of the related input: {output: (edge, delay, slew, internal energy)} of each output that
-    switches, and the input's charge over swing."""
+    switches, and the input's charge over swing. leakage gives the DC power of each input vector, keyed as
+    ((input, level), ...) in input order; the mean of the vectors before and after an edge is taken off its
+    energy."""
     ramp, (first, second, end) = trial.ramp, trial.times
     side = dict(trial.side)
     results = []
@@ -47,10 +49,13 @@ def edges(trial, time, waves, vdd, functions, inputs):
             raise CharError(f"{trial.related} moves no output from {before}")
         found = {}
         supply = -(waves["i(vVPWR)"] + waves["i(vVPB)"]) * vdd
-        span = stop - start
-        leakage = (level_at(time, supply, start - 0.01e-9) + level_at(time, supply, stop)) / 2
-        energy = charge(time, supply, start, stop) - leakage * span
-        energy -= sum(trial.load * vdd * vdd for pin, value in switching.items() if value == 1)
+        standing = [(leakage or {}).get(tuple((pin, vector[pin]) for pin in inputs)) for vector in (before, after)]
+        if None in standing:
+            raise CharError(f"no leakage is known for the vectors around {trial.related} moving from {before}")
+        energy = charge(time, supply, start, stop) - sum(standing) / 2 * (stop - start)
+        # the supplies charge a rising load by what it gained in the window, which may fall short of a full swing
+        energy -= sum(trial.load * vdd * (level_at(time, waves[f"v({pin})"], stop) - level_at(time, waves[f"v({pin})"], start))
+                      for pin, value in switching.items() if value == 1)
         for pin, value in switching.items():
             volts = waves[f"v({pin})"]
             rising = value == 1

@@ -41,16 +41,18 @@ Every cell is simulated by ngspice on the netlist that `signoff extract` writes,
 | ff_n40C_1v95 | ff | 1.95 V | -40 C |
 
 The input is a straight ramp. Delays are taken at 50 % and slews from 20 % to 80 %, on 7 slews (0.01 to 1.5 ns)
-by 7 loads (0.0005 to 0.176 pF). Every side state that lets an input through to an output is simulated, and the
-slowest one is written, so no arc needs a `when`. In each transient the input rises and then falls, and every
-output carries the same load. Internal energy is the supply energy of an edge less leakage and less the load's
-CV2 where the output rises. Pin capacitance is charge over swing at 0.0531 ns and 0.0005 pF. Leakage is the DC
-operating point of every input vector. The Verilog specify delays are the typical table's entries at 0.0531 ns
-and 0.0035 pF.
+by 7 loads (0.0005 to 0.176 pF). Every side state that lets an input through to an output is simulated, and
+each figure of a table is the largest over those states, taken on its own, so no arc needs a `when`. In each
+transient the input rises and then falls, and every output carries the same load. Internal energy is the supply
+energy of an edge less leakage and less the energy the load gained where the output rises. Pin capacitance is
+the charge that the input draws up to the next edge, over its swing, at 0.0531 ns and 0.0005 pF. An output's
+max_capacitance is the load at which its slowest output slew reaches the 1.5 ns maximum transition, or the
+table's largest load where none does. Leakage is the DC operating point of every input vector. The Verilog
+specify delays are the typical table's entries at 0.0531 ns and 0.0035 pF.
 
 A cell's trials run in ngspice sessions of up to 120 transients, each session in its own folder with one
 thread, stepped with `alterparam` and `reset`. The largest time step is 5 ps, or a fiftieth of the input ramp
-where that is longer. A window whose output has not settled within 2 % of its rail runs again three times
+where that is longer. A window whose output has not settled within 0.5 % of its rail runs again three times
 longer, twice at most, and then fails.
 
 ## Sign-off
