@@ -31,15 +31,24 @@ def level_at(time, values, moment):
     return float(np.interp(moment, time, values))
 
 
+def internal_energy(time, waves, vdd, load, vectors, span, switching):
+    """Supply energy over a window less the mean DC power of the vectors around it and less what a rising load
+    gained, which may fall short of a full swing."""
+    start, stop = span
+    supply = -(waves["i(vVPWR)"] + waves["i(vVPB)"]) * vdd
+    energy = charge(time, supply, start, stop) - sum(vectors) / 2 * (stop - start)
+    return energy - sum(load * vdd * (level_at(time, waves[f"v({pin})"], stop) - level_at(time, waves[f"v({pin})"], start))
+                        for pin, value in switching.items() if value == 1)
+
+
 def edges(trial, time, waves, vdd, functions, inputs, leakage=None):
     """For both edges of the related input: {output: (edge, delay, slew, internal energy)} of each output that
     switches, and the input's charge over swing. leakage gives the DC power of each input vector, keyed as
-    ((input, level), ...) in input order; the mean of the vectors before and after an edge is taken off its
-    energy."""
+    ((input, level), ...) in input order; without it no energy is given."""
     ramp, (first, second, end) = trial.ramp, trial.times
     side = dict(trial.side)
     results = []
-    for index, (at, stop, level) in enumerate(((first, second - ramp / 2, 1), (second, end, 0))):
+    for at, stop, level in ((first, second - ramp / 2, 1), (second, end, 0)):
         start = at - ramp / 2
         before = side | {trial.related: 1 - level}
         after = side | {trial.related: level}
@@ -47,15 +56,13 @@ def edges(trial, time, waves, vdd, functions, inputs, leakage=None):
                      if evaluate(expression, before) != evaluate(expression, after)}
         if not switching:
             raise CharError(f"{trial.related} moves no output from {before}")
+        energy = None
+        if leakage is not None:
+            standing = [leakage.get(tuple((pin, vector[pin]) for pin in inputs)) for vector in (before, after)]
+            if None in standing:
+                raise CharError(f"no leakage is known for the vectors around {trial.related} moving from {before}")
+            energy = internal_energy(time, waves, vdd, trial.load, standing, (start, stop), switching) / len(switching)
         found = {}
-        supply = -(waves["i(vVPWR)"] + waves["i(vVPB)"]) * vdd
-        standing = [(leakage or {}).get(tuple((pin, vector[pin]) for pin in inputs)) for vector in (before, after)]
-        if None in standing:
-            raise CharError(f"no leakage is known for the vectors around {trial.related} moving from {before}")
-        energy = charge(time, supply, start, stop) - sum(standing) / 2 * (stop - start)
-        # the supplies charge a rising load by what it gained in the window, which may fall short of a full swing
-        energy -= sum(trial.load * vdd * (level_at(time, waves[f"v({pin})"], stop) - level_at(time, waves[f"v({pin})"], start))
-                      for pin, value in switching.items() if value == 1)
         for pin, value in switching.items():
             volts = waves[f"v({pin})"]
             rising = value == 1
@@ -67,7 +74,7 @@ def edges(trial, time, waves, vdd, functions, inputs, leakage=None):
             settled = level_at(time, volts, stop)
             if abs(settled - value * vdd) > SETTLED * vdd:
                 raise Unsettled(f"{pin} settles at {settled:.3f} V after {trial.related} moves from {before}")
-            found[pin] = ("rise" if rising else "fall", middle - at, abs(upper - lower), energy / len(switching))
+            found[pin] = ("rise" if rising else "fall", middle - at, abs(upper - lower), energy)
         drawn = -charge(time, waves[f"i(v{trial.related})"], start, stop)
         results.append((found, abs(drawn) / vdd))
     return results
