@@ -90,18 +90,18 @@ with gdstk.
 ## CI
 
 `.ci/run` installs what is missing, runs `make`, then `make test`, and prints `signoff/pending`. The times below
-are from one run of `.ci/run` on a clean clone of commit ffaac60 with an empty HOME, on an 8-core machine, on
+are from one run of `.ci/run` on a clean clone of commit de45f7b with an empty HOME, on an 8-core machine, on
 2026-12-19.
 
 | step | time |
 |---|---|
-| setup (venv and pip) | 46 s |
-| `make`, all steps | 478 s |
-| of which `make lib` (tt and ss, 2,352 transients) | 205 s |
-| of which `make lib-ff` (1,176 transients) | 167 s |
-| of which `signoff run` | 72 s |
-| `make test` (323 tests, with cells and extraction) | 99 s |
+| setup (venv and pip) | 33 s |
+| `make`, all steps | 414 s |
+| of which `make lib` (tt and ss, 2,352 transients) | 191 s |
+| of which `make lib-ff` (1,176 transients) | 115 s |
+| of which `signoff run` | 77 s |
+| `make test` (324 tests, with cells and extraction) | 139 s |
 
-The characterisation took 2,592 s of single-threaded ngspice sessions over the three corners in that run (602 s
-at tt, 905 s at ss, 1,085 s at ff), so a 2-core machine needs about 22 minutes for it, and CI about 30 minutes in
+The characterisation took 2,236 s of single-threaded ngspice sessions over the three corners in that run (785 s
+at tt, 671 s at ss, 780 s at ff), so a 2-core machine needs about 19 minutes for it, and CI about 30 minutes in
 all against its 60.
