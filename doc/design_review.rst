@@ -103,10 +103,10 @@ a part that is not built yet. Such a row names its entry in
      - One ngspice session for each cell and corner, stepped with alterparam
        and reset at a 5 ps maximum step. Three corners take about 16 minutes
        on 2 cores, and CI about 50 minutes in all.
-     - CI prints the time of each corner's ``make lib``; the README budget
-       table names the run
-     - not built yet (release1:liberty_tt_027C_1v80,
-       release1:liberty_ss_125C_1v60, release1:liberty_ff_n40C_1v95)
+     - CI prints the time of ``make lib`` and ``make lib-ff`` and the
+       ngspice time of each corner; the README's table names the run. The
+       step and the sessions were changed again, see C1 and D4
+     - built
    * - 8
      - A li1 strap cannot cross the gate contact channel beside a gate
        contact (0.06 um to its landing, li.3 asks 0.17 um). Y of a two-site
@@ -115,11 +115,11 @@ a part that is not built yet. Such a row names its entry in
      - The placer scores columns plus met1 jumpers and leaves a crossing for
        every net that joins the rows. The router may add short vertical met1
        jumpers, all under OBS.
-     - ``tests/test_route.py`` routes op12_inv_1, op12_a21oi_1 and
-       op12_maj3_1 to closure and prints their met1 use; ``signoff run``
-       drc, lvs and lef on them
-     - built for these three; not built yet for op12_fa_1
-       (release1:op12_fa_1)
+     - ``tests/test_route.py`` routes op12_inv_1, op12_a21oi_1,
+       op12_maj3_1, op12_fa_1 and op12_conb_1 to closure and prints their
+       met1 use and the met1 tracks left free; ``signoff run`` drc, lvs and
+       lef on them
+     - built
    * - 9
      - The build wrote the committed views in place, so ``[[rebuilt]]``
        compared a file with itself.
