@@ -1,19 +1,16 @@
 import argparse
 import os
-import re
 import sys
 import time
 from pathlib import Path
 
 from .build import BUILD, CELLS, build, build_site, describe, library_cells, write_verilog
+from .views.lef import macro_size
 
 
 def cell_area(out, name):
-    text = (Path(out) / "lef" / f"{name}.lef").read_text()
-    found = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", text)
-    if not found:
-        raise ValueError(f"{name}.lef has no SIZE")
-    return float(found[1]) * float(found[2])
+    width, height = macro_size((Path(out) / "lef" / f"{name}.lef").read_text(), name)
+    return width * height
 
 
 def make_libraries(corner_names, names, out, workers):

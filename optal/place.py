@@ -51,10 +51,6 @@ class Placement:
     def order(self):
         return [column.gate for column in self.columns]
 
-    @property
-    def score(self):
-        return self.breaks, self.width
-
     def spread(self, supplies=("VPWR", "VGND")):
         """Sum over the nets of the columns that each spans, from its leftmost to its rightmost terminal: a gate,
         or a diffusion side."""
@@ -74,18 +70,14 @@ class Placement:
                    Column(column.position + 1, column.gate, column.n, column.p) for column in self.columns]
         return Placement(columns, self.breaks, self.width + 1, self.searched, self.complete, self.crossings + 1)
 
-    def key(self):
-        return tuple((column.position, column.gate, column.n and (column.n.finger.device, column.n.flipped),
-                      column.p and (column.p.finger.device, column.p.flipped)) for column in self.columns)
 
-
-def network(fingers, polarity, by_width=False):
-    """Multigraph of one network: nets are nodes, fingers are edges labelled with their gate. With by_width a node
-    is a net at one finger width, since only fingers of equal width share a diffusion."""
+def network(fingers, polarity):
+    """Multigraph of one network: nets at one finger width are nodes, since only fingers of equal width share a
+    diffusion, and fingers are edges labelled with their gate."""
     graph = nx.MultiGraph()
     for finger in fingers:
         if finger.polarity == polarity:
-            ends = [(net, finger.width) if by_width else net for net in (finger.source, finger.drain)]
+            ends = [(net, finger.width) for net in (finger.source, finger.drain)]
             graph.add_edge(*ends, key=(finger.device, finger.index), gate=finger.gate, finger=finger)
     return graph
 
@@ -95,20 +87,13 @@ def least_breaks(fingers):
     at least, so it breaks at least trails - 1 times."""
     bound = 0
     for polarity in "np":
-        graph = network(fingers, polarity, by_width=True)
+        graph = network(fingers, polarity)
         trails = 0
         for nodes in nx.connected_components(graph):
             odd = sum(1 for node in nodes if graph.degree(node) % 2)
             trails += max(1, odd // 2)
         bound = max(bound, trails - 1)
     return bound
-
-
-def best_of(placements):
-    """The placement with the fewest breaks, then the fewest columns; ties keep the first given."""
-    if not placements:
-        raise PlaceError("no placement to choose from")
-    return min(placements, key=lambda placement: placement.score)
 
 
 @dataclass

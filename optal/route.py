@@ -136,10 +136,11 @@ class Router:
         self._shapes, self._boxes, self._fixed_ok, self._terminals = {}, {}, {}, {}
 
     # LEGALITY
-    def clear(self, layer, box, net, ignore_routed=False):
+    def clear(self, layer, box, net):
+        """Whether a shape keeps its spacing to every fixed shape; routed wires are priced, not forbidden."""
         space = self.problem.layers.space(layer)
         for other, owner_net, owner in self.planes[layer].near(box, space):
-            if ignore_routed and owner is not None:
+            if owner is not None:
                 continue
             if layer == "mcon":
                 if other != box and box.distance(other) < space:
@@ -191,22 +192,17 @@ class Router:
             box = self._boxes[node] = node_box(self.problem, *node)
         return box
 
-    def legal(self, net, move, ignore_routed=False):
-        if ignore_routed:
-            known = self._fixed_ok.get((net, move))
-            if known is None:
-                known = self._fixed_ok[net, move] = all(self.clear(layer, box, net, True)
-                                                        for layer, box in self.move_shapes(move))
-            return known
-        return all(self.clear(layer, box, net) for layer, box in self.move_shapes(move))
+    def legal(self, net, move):
+        known = self._fixed_ok.get((net, move))
+        if known is None:
+            known = self._fixed_ok[net, move] = all(self.clear(layer, box, net) for layer, box in self.move_shapes(move))
+        return known
 
-    def node_legal(self, net, node, ignore_routed=False):
-        if ignore_routed:
-            known = self._fixed_ok.get((net, node))
-            if known is None:
-                known = self._fixed_ok[net, node] = self.clear(node[0], self.box_of(node), net, True)
-            return known
-        return self.clear(node[0], self.box_of(node), net)
+    def node_legal(self, net, node):
+        known = self._fixed_ok.get((net, node))
+        if known is None:
+            known = self._fixed_ok[net, node] = self.clear(node[0], self.box_of(node), net)
+        return known
 
     def terminals(self, net):
         """Groups of grid nodes that touch each separate piece of the net's fixed shapes."""
@@ -226,7 +222,7 @@ class Router:
                     for j in rows:
                         box = self.box_of((layer, m, j))
                         if any(shape.layer == layer and joins(box, shape.box) for shape in group) \
-                                and self.node_legal(net, (layer, m, j), True):
+                                and self.node_legal(net, (layer, m, j)):
                             nodes.add((layer, m, j))
             found.append(nodes)
         return found
@@ -276,7 +272,7 @@ class Router:
                 total = cost + step
                 if total >= best.get(other, math.inf):
                     continue
-                if not self.node_legal(net, other, True) or not self.legal(net, move, True):
+                if not self.node_legal(net, other) or not self.legal(net, move):
                     continue
                 if move[0] == "via" and self.crowded(move, node, parents, laid):
                     continue

@@ -6,7 +6,7 @@ import pytest
 from optal.build import CELLS, library_cells
 from optal.fold import fold
 from optal.netlist import read_cdl
-from optal.place import Placement, best_of, place
+from optal.place import Placement, place
 
 from .conftest import LOGIC_CASES
 
@@ -121,14 +121,6 @@ def test_brute_force_counts_a_known_break():
     first = Finger("M0", 0, 1, "n", "nfet_01v8", "A", "Y", "VGND", 650, 150)
     second = Finger("M1", 0, 1, "n", "nfet_01v8", "B", "Z", "VGND", 420, 150)
     assert brute_force([first, second], 2) == (1, 4)  # unequal widths cannot share VGND
-
-
-def test_best_of_picks_the_better_in_both_orders():
-    worse, better = Placement([], 1, 4), Placement([], 0, 5)
-    assert best_of([worse, better]) is better
-    assert best_of([better, worse]) is better
-    narrower = Placement([], 0, 3)
-    assert best_of([better, narrower]) is narrower and best_of([narrower, better]) is narrower
 
 
 def test_best_routed_weighs_jumpers_in_both_orders():

@@ -176,14 +176,14 @@ def test_subckt_ports_follow_the_netlist(tmp_path):
     path = tmp_path / "cell.spice"
     path.write_text("* kit cell\n.subckt kit_inv_1 A VGND VNB\n+ VPB VPWR Y\nX0 Y A VGND VNB n w=1 l=0.15\n.ends\n")
     assert datasheet.subckt_ports(path, "kit_inv_1") == ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
-    with pytest.raises(ReportError):
+    with pytest.raises(CharError):
         datasheet.subckt_ports(path, "nokit_inv_1")
 
 
 def test_lef_size_of_one_macro():
     text = "MACRO a\n  SIZE 1.380 BY 2.720 ;\nEND a\nMACRO b\n  CLASS CORE ;\nEND b\n"
     assert datasheet.lef_size(text, "a") == (1.38, 2.72)
-    with pytest.raises(ReportError):
+    with pytest.raises(ValueError):
         datasheet.lef_size(text, "b")
 
 

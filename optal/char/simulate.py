@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import tomllib
 from dataclasses import dataclass
@@ -66,6 +67,18 @@ class Trial:
     def step(self):
         """The largest time step: 5 ps, or a fiftieth of a slower input ramp."""
         return max(MAX_STEP, self.ramp / STEPS_PER_RAMP)
+
+
+def subckt_ports(path, name):
+    """Port order of a .subckt in a netlist file, continuation lines included."""
+    text = Path(path).read_text().replace("\n+", " ")
+    found = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.I | re.M)
+    if not found:
+        raise CharError(f"{path} holds no .subckt {name}")
+    ports = tuple(word for word in found[1].split() if "=" not in word)
+    if not ports:
+        raise CharError(f"{path}: .subckt {name} has no ports")
+    return ports
 
 
 def kit_models(corner):

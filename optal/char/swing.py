@@ -10,7 +10,7 @@ from ..build import CELLS, describe
 from ..logic import evaluate
 from ..netlist import SUPPLIES, read_cdl
 from ..template import TEMPLATE
-from .simulate import OPTIONS, SPICE_INIT, CharError, kit_models, run
+from .simulate import OPTIONS, SPICE_INIT, CharError, kit_models, run, subckt_ports
 
 EXTRACTED = ROOT / "build" / "extracted"
 
@@ -51,15 +51,6 @@ def worst(levels):
     return max(levels, key=lambda level: level.share)
 
 
-def ports_of(path, name):
-    """Port order of the extracted subcircuit, which need not be the schematic's."""
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    raise CharError(f"{path} holds no subcircuit {name}")
-
-
 # DECK
 def plan(names, extracted):
     """One instance per cell and input vector: [(cell, vector, {port: node}, netlist path, start)]."""
@@ -75,7 +66,7 @@ def plan(names, extracted):
         path = Path(extracted) / f"{name}.spice"
         if not path.exists():
             raise CharError(f"{path} is missing: run signoff extract first")
-        ports = ports_of(path, name)
+        ports = list(subckt_ports(path, name))
         if sorted(ports) != sorted(netlist.ports):
             raise CharError(f"{path} has the ports {ports}, the schematic {list(netlist.ports)}")
         cells[name] = (netlist, description, path, ports)

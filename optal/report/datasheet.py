@@ -16,8 +16,10 @@ from ..char.arcs import arcs
 from ..char.characterise import LOADS
 from ..char.liberty import LibertyError, children, parse, table_values
 from ..char.measure import edges
-from ..char.simulate import MAX_STEP, PULL, CharError, Corner, Trial, deck, read_leakage, read_trial, run
+from ..char.simulate import (MAX_STEP, PULL, CharError, Corner, Trial, deck, read_leakage, read_trial, run,
+                             subckt_ports)
 from ..netlist import read_cdl
+from ..views.lef import macro_size as lef_size
 
 COMMAND = "python -m optal.report.datasheet"
 KIT = "sky130_fd_sc_hd"
@@ -69,26 +71,6 @@ class Figures:
 
 
 # NETLISTS AND VIEWS
-
-def subckt_ports(path, name):
-    text = Path(path).read_text().replace("\n+", " ")
-    found = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.I | re.M)
-    if not found:
-        raise ReportError(f"{path} holds no .subckt {name}")
-    ports = tuple(word for word in found[1].split() if "=" not in word)
-    if not ports:
-        raise ReportError(f"{path}: .subckt {name} has no ports")
-    return ports
-
-
-def lef_size(text, macro):
-    body = re.search(rf"^\s*(?:MACRO|SITE)\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$", text,
-                     re.M | re.S)
-    size = body and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body[1])
-    if not size:
-        raise ReportError(f"no SIZE for {macro} in the LEF")
-    return float(size[1]), float(size[2])
-
 
 def our_lef(name):
     for folder in LEF_FOLDERS:

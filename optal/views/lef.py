@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import gdstk
@@ -5,6 +6,16 @@ import gdstk
 from ..geometry import Box
 
 HEADER = "# written by optal.views.lef\n"
+
+
+def macro_size(text, macro):
+    """(width, height) in um of a MACRO or SITE of a LEF text."""
+    body = re.search(rf"^\s*(?:MACRO|SITE)\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$", text,
+                     re.M | re.S)
+    size = body and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body[1])
+    if not size:
+        raise ValueError(f"no SIZE for {macro} in the LEF")
+    return float(size[1]), float(size[2])
 
 
 def um(value):
