@@ -7,9 +7,9 @@ CONFIG := signoff/op12.toml
 WORKERS ?= $(shell nproc)
 TYPICAL := build/lib/op12_tt_027C_1v80.lib
 
-.PHONY: all venv cells extract kit-extract lib lib-ff verilog block proof block-routed views signoff datasheets test clean
+.PHONY: all venv cells extract kit-extract lib lib-ff verilog block proof block-routed chain views signoff datasheets test clean
 
-all: cells extract lib lib-ff verilog proof block-routed signoff
+all: cells extract lib lib-ff verilog proof block-routed chain signoff
 
 # The venv holds the pinned packages only; the project runs from this tree, so that a copy of the tree runs
 # its own code with the same venv.
@@ -51,6 +51,11 @@ block-routed: block
 	@start=$$(date +%s); openroad -no_init -exit flow/block.tcl && \
 	echo "make block-routed took $$(( $$(date +%s) - start )) s"
 
+# The chain bench: the routed block's SPEF, OpenSTA at every corner, and the ngspice deck that signoff runs.
+chain: block-routed | $(PY)
+	@start=$$(date +%s); openroad -no_init -exit flow/parasitics.tcl && $(RUN) -m optal.block.chain && \
+	echo "make chain took $$(( $$(date +%s) - start )) s"
+
 # Committed views are refreshed only here, so that signoff's rebuilt check compares two files.
 views:
 	cp build/lef/*.lef lef/
@@ -69,8 +74,9 @@ signoff:
 	@start=$$(date +%s); signoff run $(CONFIG); status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 
-# Some tests simulate the extracted cells and kit cells, so the test command makes them first.
-test: cells extract kit-extract
+# Some tests simulate the extracted cells and kit cells, or read the routed chain, so the test command makes them
+# first.
+test: cells extract kit-extract chain
 	$(RUN) -m pytest -q
 
 clean:

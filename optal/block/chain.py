@@ -1,0 +1,566 @@
+import argparse
+import itertools
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import z3
+
+from .. import ROOT
+from ..cells import CELLS, describe
+from ..char.grid import SLEWS
+from ..char.simulate import corners, kit_models, subckt_ports
+from .generate import CHAIN, WIDTH
+from .library import BlockError, cell_functions
+from .proof import Circuit, blocks_of, check, read_netlist
+
+BLOCK = ROOT / "build" / "block"
+OUT = ROOT / "build" / "chain"
+ROUTED = BLOCK / "6_final.v"
+SPEF = BLOCK / "6_final.spef"
+LIBERTY = ROOT / "lib" / "op12_{corner}.lib"
+EXTRACTED = ROOT / "build" / "extracted"
+SLEW = SLEWS[3]  # s, 20 % to 80 %, of every In bit in the deck and in OpenSTA
+HOLD = 2  # each step lasts this many times OpenSTA's chain delay at the corner
+STEP_GRAIN = 0.01e-9  # s; a step is rounded up to this
+STA_TIMEOUT = 300  # s
+MAX_STEP = 50e-12  # s; ngspice's time step is at most the print step, and the edges set smaller ones
+SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+
+
+# ROUTED NETLIST
+
+@dataclass
+class Routed:
+    top: str
+    ports: dict  # port: direction
+    instances: list = field(default_factory=list)  # (cell, instance, {pin: net})
+
+
+def _name(text):
+    """A Verilog identifier as OpenROAD writes it: '\\block0/W [0]' is block0/W[0]."""
+    text = text.strip()
+    if text.startswith("\\"):
+        head, _, rest = text[1:].partition(" ")
+        return head + rest.replace(" ", "")
+    return text.replace(" ", "")
+
+
+def read_routed(path=ROUTED):
+    """The flat netlist that OpenROAD writes after routing. A statement of another form fails."""
+    path = Path(path)
+    if not path.exists():
+        raise BlockError(f"no routed netlist at {path}; make block-routed writes it")
+    text = re.sub(r"//[^\n]*", "", path.read_text())
+    statements = [statement.strip() for statement in text.split(";")]
+    if not statements or not statements[0].startswith("module"):
+        raise BlockError(f"{path} does not begin with a module")
+    head = re.fullmatch(r"module\s+(\S+)\s*\((.*)\)", statements[0], re.S)
+    if not head:
+        raise BlockError(f"{path}: cannot read the module header")
+    routed = Routed(head.group(1), {})
+    for statement in statements[1:]:
+        if statement in ("", "endmodule"):
+            continue
+        if found := re.fullmatch(r"(input|output|inout)\s+(\[(\d+):(\d+)\]\s+)?(\S+)", statement):
+            direction, name = found.group(1), found.group(5)
+            if found.group(2):
+                high, low = int(found.group(3)), int(found.group(4))
+                for bit in range(min(high, low), max(high, low) + 1):
+                    routed.ports[f"{name}[{bit}]"] = direction
+            else:
+                routed.ports[name] = direction
+        elif re.fullmatch(r"wire\s+(\[\d+:\d+\]\s+)?.+", statement, re.S):
+            continue
+        elif found := re.fullmatch(r"(\w+)\s+(\\\S+|\w+)\s*\((.*)\)", statement, re.S):
+            wiring = {}
+            for pin, net in re.findall(r"\.(\w+)\s*\(([^()]*)\)", found.group(3)):
+                if net.strip():
+                    wiring[pin] = _name(net)
+            leftover = re.sub(r"\.(\w+)\s*\(([^()]*)\)|,|\s", "", found.group(3))
+            if leftover:
+                raise BlockError(f"{path}: cannot read the connections of {_name(found.group(2))}: '{leftover}'")
+            routed.instances.append((found.group(1), _name(found.group(2)), wiring))
+        elif statement.startswith("assign"):
+            raise BlockError(f"{path}: '{statement}': the routed netlist has an assign, which the deck cannot hold")
+        else:
+            raise BlockError(f"{path}: cannot read '{statement[:80]}'")
+    if not routed.instances:
+        raise BlockError(f"{path} holds no instance")
+    return routed
+
+
+def flatten(modules, top="op12_chain"):
+    """The chain as one level, named as OpenROAD names it after routing: block0/s2_3, block0/n10, link1[0]. A bit of
+    W passed from In is that In net."""
+    if top not in modules:
+        raise BlockError(f"the netlist has no module {top}")
+    routed = Routed(top, {f"{port}[{bit}]": direction for port, direction in (("In", "input"), ("Out", "output"))
+                          for bit in range(WIDTH)})
+    for cell, instance, wiring in modules[top].instances:
+        if cell not in modules:
+            raise BlockError(f"the chain's instance {instance} is a {cell}, which is no block")
+        module = modules[cell]
+        ends = {f"{port}[{bit}]": f"{wiring[port]}[{bit}]" for port in ("In", "Out") for bit in range(WIDTH)}
+
+        def outer(net, module=module, ends=ends, instance=instance):
+            while net in module.assigns:
+                net = module.assigns[net]
+            return ends.get(net, f"{instance}/{net}")
+
+        for inner_cell, inner, inner_wiring in module.instances:
+            routed.instances.append((inner_cell, f"{instance}/{inner}",
+                                     {pin: outer(net) for pin, net in inner_wiring.items()}))
+    return routed
+
+
+# SPEF
+
+def read_spef(path=SPEF):
+    """{net: total capacitance in F}, ground and coupling together, from the D_NET lines of a SPEF file."""
+    path = Path(path)
+    if not path.exists():
+        raise BlockError(f"no SPEF at {path}; make chain extracts it")
+    text = path.read_text()
+    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(FF|PF|NF|F)\s*$", text, re.M)
+    if not unit:
+        raise BlockError(f"{path} has no *C_UNIT line")
+    scale = float(unit.group(1)) * {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9, "F": 1.0}[unit.group(2)]
+    names = {}
+    mapping = re.search(r"^\*NAME_MAP\s*$(.*?)^\s*$", text, re.M | re.S)
+    if mapping:
+        for line in mapping.group(1).strip().splitlines():
+            found = re.fullmatch(r"(\*\d+)\s+(\S+)", line.strip())
+            if not found:
+                raise BlockError(f"{path}: cannot read the name map line '{line.strip()}'")
+            names[found.group(1)] = found.group(2).replace("\\", "")
+    capacitance = {}
+    for line in re.findall(r"^\*D_NET\b.*$", text, re.M):
+        found = re.fullmatch(r"\*D_NET\s+(\S+)\s+(\S+)", line.strip())
+        if not found:
+            raise BlockError(f"{path}: cannot read '{line.strip()}'")
+        key, value = found.groups()
+        if key.startswith("*") and key not in names:
+            raise BlockError(f"{path}: net {key} is not in the name map")
+        try:
+            farads = float(value) * scale
+        except ValueError:
+            raise BlockError(f"{path}: '{line.strip()}' has no number for its capacitance") from None
+        if not math.isfinite(farads) or farads < 0:
+            raise BlockError(f"{path}: '{line.strip()}' has no finite capacitance")
+        capacitance[names.get(key, key).replace("\\", "")] = farads
+    if not capacitance:
+        raise BlockError(f"{path} holds no D_NET")
+    return capacitance
+
+
+# FALSE NETS
+
+def stage2_nets(module, functions):
+    """{net: (instance, output pin)} of every stage-2 cell's outputs that drive a net, ties aside."""
+    found = {}
+    for cell, instance, wiring in module.instances:
+        if instance.startswith("s1_") or cell not in functions:
+            continue
+        for pin in functions[cell]:
+            if pin in wiring and functions[cell][pin] not in ("0", "1"):
+                found[wiring[pin]] = (instance, pin)
+    return found
+
+
+def unchanging_nets(module, functions, solver_factory=z3.Solver, bit=None):
+    """The stage-2 nets that no word between W(a) and W(b) sets to other than their level at W(a): [(net, instance,
+    pin)]. b is a with In[bit] inverted, or with bit None any other input. Each bit of W may have switched or not, in
+    any combination, since a pass-through bit is early and the stage-1 cells differ in delay. An undecided check
+    raises."""
+    circuit = Circuit(module, functions)
+    words = sorted({net for _, nets in circuit.units() for net in nets}, key=lambda net: int(net[2:-1]))
+    old = {f"In[{index}]": z3.BitVec(f"a{index}", 1) for index in range(WIDTH)}
+    if bit is None:
+        new = {f"In[{index}]": z3.BitVec(f"b{index}", 1) for index in range(WIDTH)}
+    else:
+        new = old | {f"In[{bit}]": ~old[f"In[{bit}]"]}
+    word_old = {net: _symbolic(circuit.value(net, old)) for net in words}
+    word_new = {net: _symbolic(circuit.value(net, new)) for net in words}
+    switched = {net: z3.BitVec(f"s_{net}", 1) for net in words}
+    between = {net: z3.If(switched[net] == 1, word_new[net], word_old[net]) for net in words}
+    found = []
+    for net, (instance, pin) in sorted(stage2_nets(module, functions).items()):
+        solver = solver_factory()
+        solver.add(z3.Or([old[index] != new[index] for index in old]))
+        solver.add(_symbolic(circuit.value(net, between)) != _symbolic(circuit.value(net, word_old)))
+        if check(solver) == z3.unsat:
+            found.append((net, instance, pin))
+    return found
+
+
+def _symbolic(value):
+    return z3.BitVecVal(value, 1) if isinstance(value, int) else value
+
+
+# PATHS
+
+def arcs(functions):
+    """{cell: {output: [inputs its function reads]}}"""
+    return {cell: {pin: sorted(set(re.findall(r"[A-Za-z_]\w*", function)))
+                   for pin, function in pins.items()} for cell, pins in functions.items()}
+
+
+def count_paths(routed, functions, cut=frozenset(), ends=None):
+    """The In-to-Out paths through the cells' arcs: (all, through a cut). A cut is (instance, output pin), or
+    (entry net, instance, output pin) for the paths that entered the instance's block at that net. ends gives each
+    block's entry nets as {instance prefix: [nets]}; without it the chain's In is the only entry."""
+    reads = arcs(functions)
+    drivers = {}
+    for cell, instance, wiring in routed.instances:
+        for output, inputs in reads.get(cell, {}).items():
+            if output in wiring:
+                drivers[wiring[output]] = (instance, output, [wiring[pin] for pin in inputs if pin in wiring])
+    inputs = {port for port, direction in routed.ports.items() if direction == "input"}
+
+    def entries_of(instance):
+        if ends is None:
+            return inputs
+        prefix = instance.split("/")[0]
+        return set(ends.get(prefix, ()))
+
+    memo = {}
+
+    def paths(net):
+        """{entry net: (paths from In to net, of which through a cut)}"""
+        if net in memo:
+            return memo[net]
+        found = {}
+        if net in inputs:
+            found = {net: (1, 0)}
+        elif net in drivers:
+            instance, output, sources = drivers[net]
+            entries = entries_of(instance)
+            for source in sources:
+                arriving = paths(source)
+                if source in entries:
+                    arriving = {source: tuple(map(sum, zip(*arriving.values())))} if arriving else {}
+                for entry, (count, through) in arriving.items():
+                    if (instance, output) in cut or (entry, instance, output) in cut:
+                        through = count
+                    total, old = found.get(entry, (0, 0))
+                    found[entry] = (total + count, old + through)
+        memo[net] = found
+        return found
+
+    counts = [pair for port, direction in routed.ports.items() if direction == "output"
+              for pair in paths(port).values()]
+    return sum(count for count, _ in counts), sum(through for _, through in counts)
+
+
+# OPENSTA
+
+@dataclass
+class Timing:
+    corner: str
+    delay: float  # s
+    path: list  # [(pin, edge, time in s)]
+    false: int  # set_false_path exceptions given
+
+
+def sta_script(corner, routed_path, spef_path, top, cuts):
+    lines = [f"read_liberty {LIBERTY.as_posix().format(corner=corner)}", f"read_verilog {routed_path}",
+             f"link_design {top}"]
+    if spef_path:
+        lines.append(f"read_spef {spef_path}")
+    lines.append(f"set_input_transition {SLEW * 1e9:.4f} [get_ports In*]")
+    # OpenSTA 3.1.0 crashes on -through a net of a hierarchical netlist, so every exception names pins
+    for entry_pins, pin, reason in cuts:
+        lines.append(f"# {reason}")
+        lines.append(f"set_false_path -through [get_pins {{{' '.join(entry_pins)}}}] -through [get_pins {{{pin}}}]")
+    lines.append("report_checks -unconstrained -path_delay max -from [get_ports In*] -to [get_ports Out*] "
+                 "-fields {slew cap} -digits 4")
+    return "\n".join(lines) + "\n"
+
+
+def read_report(text, corner, false):
+    """The longest path of an OpenSTA report_checks run. A warning or an unread report fails."""
+    problems = [line.strip() for line in text.splitlines() if re.match(r"\s*(Warning|Error)\b", line)]
+    if problems:
+        raise BlockError(f"OpenSTA at {corner}: {problems[0]}")
+    arrival = re.search(r"^\s*(\S+)\s+data arrival time\s*$", text, re.M)
+    if not arrival:
+        raise BlockError(f"OpenSTA at {corner} reported no data arrival time")
+    path = []
+    for found in re.finditer(r"^\s*(?:\S+\s+){1,3}?(\S+)\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$", text, re.M):
+        path.append((found.group(3), found.group(2), float(found.group(1)) * 1e-9))
+    if not path:
+        raise BlockError(f"OpenSTA at {corner} printed no path")
+    return Timing(corner, float(arrival.group(1)) * 1e-9, path, false)
+
+
+def run_sta(corner, routed_path, spef_path, top, cuts, folder):
+    if not shutil.which("sta"):
+        raise BlockError("OpenSTA (sta) is not on this machine")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / f"sta_{corner}.tcl"
+    script.write_text(sta_script(corner, routed_path, spef_path, top, cuts))
+    try:
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                              text=True, cwd=ROOT, timeout=STA_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise BlockError(f"OpenSTA did not finish {script} in {STA_TIMEOUT} s") from None
+    log = done.stdout + done.stderr
+    (folder / f"sta_{corner}.log").write_text(log)
+    if done.returncode != 0:
+        raise BlockError(f"OpenSTA exited with {done.returncode} on {script}; see sta_{corner}.log")
+    return read_report(log, corner, len(cuts))
+
+
+# STIMULUS
+
+def cube_walk(width=WIDTH):
+    """Input words from 0, one bit changed at each step, taking every single-bit transition once in each sense: an
+    Euler circuit of the width-cube with both senses of each edge, width * 2 ** width transitions."""
+    left = {value: [value ^ (1 << bit) for bit in range(width)] for value in range(1 << width)}
+    stack, walk = [0], []
+    while stack:
+        here = stack[-1]
+        if left[here]:
+            stack.append(left[here].pop(0))
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
+# DECK
+
+def node(net):
+    return re.sub(r"[^a-z0-9_]+", "_", net.lower()).strip("_")
+
+
+@dataclass
+class Plan:
+    steps: list  # input word of each step; the first is held from time 0
+    ramp: float  # s, 0 to 100 %
+    probes: list  # [(block, In nets, Out nets)], in the chain's order
+    timing: dict  # corner: Timing
+    vdd: dict  # corner: V
+
+    def step(self, corner):
+        return math.ceil(HOLD * self.timing[corner].delay / STEP_GRAIN - 1e-9) * STEP_GRAIN
+
+
+def block_ends(chain_module):
+    """[(block instance, [In nets], [Out nets])] from the chain's top module, in its order."""
+    found = []
+    for _, instance, wiring in chain_module.instances:
+        ends = []
+        for port in ("In", "Out"):
+            bus = wiring.get(port)
+            if not bus:
+                raise BlockError(f"block {instance} has no {port} connection")
+            ends.append([f"{bus}[{bit}]" for bit in range(WIDTH)])
+        found.append((instance, *ends))
+    return found
+
+
+def cell_ports(cell):
+    return subckt_ports(CELLS / cell / f"{cell}.cdl", cell)
+
+
+def logic_instances(routed):
+    return [(cell, instance, wiring) for cell, instance, wiring in routed.instances
+            if describe(cell).kind == "core"]
+
+
+def deck_text(routed, capacitance, plan, source):
+    """The bench's deck: no models and no cells, which signoff or our own header supply."""
+    used = {}
+    lines = [f"* Chain of proof blocks, extracted cells and routed net capacitance. Written by optal.block.chain "
+             f"from {source}.",
+             "* Each step of In lasts twice OpenSTA's chain delay at the corner, chosen here by the supply voltage.",
+             ".option klu"]
+    by_vdd = sorted(plan.vdd.items(), key=lambda item: item[1])
+    choice = f"{plan.step(by_vdd[-1][0]):.12g}"
+    for (corner, volts), (above_corner, above) in reversed(list(zip(by_vdd, by_vdd[1:]))):
+        middle = f"{(volts + above) / 2:.12g}"
+        if not volts < float(middle) < above:
+            raise BlockError(f"corners {corner} and {above_corner} are too near in supply ({volts} and {above} V) "
+                             f"for the deck to tell them apart")
+        choice = f"vdd < {middle} ? {plan.step(corner):.12g} : {choice}"
+    lines += [f".param t_step = {{{choice}}}", f".param t_ramp = {plan.ramp:.12g}",
+              f".param t_stop = {{{len(plan.steps)} * t_step}}", "vpwr vpwr 0 {vdd}"]
+    for bit in range(WIDTH):
+        points = [f"0 {{{plan.steps[0] >> bit & 1} * vdd}}"]
+        for index in range(1, len(plan.steps)):
+            before, after = plan.steps[index - 1] >> bit & 1, plan.steps[index] >> bit & 1
+            if before != after:
+                points.append(f"{{{index} * t_step}} {{{before} * vdd}}")
+                points.append(f"{{{index} * t_step + t_ramp}} {{{after} * vdd}}")
+        lines.append(f"vin{bit} {node(f'In[{bit}]')} 0 pwl({' '.join(points)})")
+    for cell, instance, wiring in logic_instances(routed):
+        nodes = []
+        for pin in cell_ports(cell):
+            if pin in SUPPLY_NODES:
+                nodes.append(SUPPLY_NODES[pin])
+            elif pin in wiring:
+                nodes.append(node(wiring[pin]))
+                used.setdefault(node(wiring[pin]), wiring[pin])
+            else:
+                nodes.append(node(f"nc_{instance}_{pin}"))
+        lines.append(f"x{node(instance)} {' '.join(nodes)} {cell}")
+    clash = [name for name, group in itertools.groupby(sorted(
+        (node(net), net) for net in {net for _, _, wiring in routed.instances for net in wiring.values()}),
+        key=lambda pair: pair[0]) if len(list(group)) > 1]
+    if clash:
+        raise BlockError(f"two nets share the deck node {clash[0]}")
+    for number, (net, farads) in enumerate(sorted(capacitance.items())):
+        if node(net) not in used:
+            raise BlockError(f"the SPEF net {net} reaches no cell of the routed netlist")
+        if farads > 0:
+            lines.append(f"cnet{number} {node(net)} 0 {farads:.4e}")
+    columns = probe_columns(plan)
+    lines += [f".save {' '.join(f'v({column})' for column in columns)}", f".tran {MAX_STEP:g} {{t_stop}}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata chain.dat {' '.join(f'v({column})' for column in columns)}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def probe_columns(plan):
+    columns = []
+    for _, ins, outs in plan.probes:
+        for net in ins + outs:
+            if node(net) not in columns:
+                columns.append(node(net))
+    return columns
+
+
+def plan_json(plan, false_nets, paths):
+    return {
+        "generator": "optal.block.chain",
+        "steps": plan.steps,
+        "ramp_s": plan.ramp,
+        "slew_s": SLEW,
+        "width": WIDTH,
+        "blocks": [{"name": name, "in": [node(net) for net in ins], "out": [node(net) for net in outs]}
+                   for name, ins, outs in plan.probes],
+        "columns": probe_columns(plan),
+        "corners": {corner: {"vdd": plan.vdd[corner], "step_s": plan.step(corner),
+                             "sta_delay_s": timing.delay, "sta_path": [list(item) for item in timing.path]}
+                    for corner, timing in plan.timing.items()},
+        "false_nets": [{"net": net, "reason": reason} for net, reason in false_nets],
+        "paths": {"in_to_out": paths[0], "declared_false": paths[1]},
+    }
+
+
+# OWN RUN
+
+def own_deck(deck, corner, cells):
+    """The bench's deck with the kit's models and our extraction of the cells, for a run outside signoff."""
+    header = [f"* chain bench at {corner.name}, run by optal.block.chain", kit_models(corner),
+              f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    header += [f'.include "{EXTRACTED / f"{cell}.spice"}"' for cell in sorted(cells)]
+    body = deck.split("\n", 1)[1]
+    return "\n".join(header) + "\n" + body
+
+
+def simulate_own(deck_path, corner_name, cells, folder, timeout=3600):
+    corner = corners()[corner_name]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        if not (EXTRACTED / f"{cell}.spice").exists():
+            raise BlockError(f"no extracted netlist of {cell}; make extract writes it")
+    (folder / "chain.sp").write_text(own_deck(Path(deck_path).read_text(), corner, cells))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+    (folder / "chain.dat").unlink(missing_ok=True)
+    started = time.monotonic()
+    try:
+        done = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except subprocess.TimeoutExpired:
+        raise BlockError(f"ngspice did not finish the chain at {corner_name} in {timeout} s") from None
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    bad = [line for line in (done.stdout + done.stderr).splitlines()
+           if re.match(r"\s*(error|fatal)", line, re.I) or "aborted" in line or "Timestep too small" in line]
+    if done.returncode != 0 or bad:
+        raise BlockError(f"ngspice failed on the chain at {corner_name}: {(bad or ['exit code'])[0].strip()}")
+    return time.monotonic() - started
+
+
+# MAIN
+
+def build(chain=CHAIN, routed_path=ROUTED, spef_path=SPEF, out=OUT, corner_names=None, steps=None):
+    """Write the deck and its plan; returns (deck path, plan, false nets, paths)."""
+    functions = cell_functions()
+    modules = read_netlist(chain)
+    if "op12_chain" not in modules:
+        raise BlockError(f"{chain} has no module op12_chain")
+    routed = read_routed(routed_path) if routed_path else flatten(modules)
+    capacitance = read_spef(spef_path) if spef_path else {}
+    blocks = {module.name: module for module in blocks_of(modules)}
+    ends = {instance: ins for instance, ins, _ in block_ends(modules["op12_chain"])}
+    false_nets, cuts, cut_keys = [], [], set()
+    for cell, instance, wiring in modules["op12_chain"].instances:
+        if cell not in blocks:
+            raise BlockError(f"the chain's instance {instance} is a {cell}, which is no block")
+        for bit in range(WIDTH):
+            entry = ends[instance][bit]
+            entry_pins = [f"{name}/{pin}" for _, name, pins in routed.instances if name.startswith(f"{instance}/")
+                          for pin, net in pins.items() if net == entry]
+            if not entry_pins:
+                continue
+            for net, inner, pin in unchanging_nets(blocks[cell], functions, bit=bit):
+                reason = (f"{instance}: no word between W(a) and W(b) of a transition of In[{bit}] alone sets {net} "
+                          f"off its level at W(a) (z3, unsat)")
+                false_nets.append((f"{instance}/{net} from {entry}", reason))
+                cuts.append((entry_pins, f"{instance}/{inner}/{pin}", reason))
+                cut_keys.add((entry, f"{instance}/{inner}", pin))
+    paths = count_paths(routed, functions, frozenset(cut_keys), ends)
+    every = corners()
+    corner_names = corner_names or list(every)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    timed = Path(routed_path or chain).resolve()
+    timing = {name: run_sta(name, timed, Path(spef_path).resolve() if spef_path else None, routed.top, cuts, out)
+              for name in corner_names}
+    plan = Plan(steps or cube_walk(), SLEW / 0.6, block_ends(modules["op12_chain"]), timing,
+                {name: every[name].vdd for name in corner_names})
+    deck = out / "chain.sp"
+    deck.write_text(deck_text(routed, capacitance, plan, f"{routed_path or chain} and {spef_path or 'no SPEF'}"))
+    (out / "chain.json").write_text(json.dumps(plan_json(plan, false_nets, paths), indent=1) + "\n")
+    return deck, plan, false_nets, paths, routed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="optal.block.chain")
+    parser.add_argument("--sim", nargs="*", metavar="CORNER", help="also run the deck with our own header")
+    args = parser.parse_args(argv)
+    started = time.monotonic()
+    try:
+        deck, plan, false_nets, paths, routed = build()
+        print(f"{deck}: {len(logic_instances(routed))} cells, {len(plan.steps) - 1} transitions of In after "
+              f"holding {plan.steps[0]:0{WIDTH}b}")
+        print(f"chain: {len(false_nets)} pairs of a block's In bit and a stage-2 net that no word between W(a) and "
+              f"W(b) of a transition of that bit alone changes; {paths[1]} of {paths[0]} In-to-Out paths run from "
+              f"such a bit through such a net and are declared false")
+        for corner, timing in plan.timing.items():
+            start, end = timing.path[0], timing.path[-1]
+            print(f"chain: OpenSTA at {corner}: {timing.delay * 1e9:.3f} ns from {start[0]} {start[1]} to "
+                  f"{end[0]} {end[1]}, through {len(timing.path)} pins; step {plan.step(corner) * 1e9:.2f} ns")
+        for corner in args.sim or []:
+            seconds = simulate_own(deck, corner, {cell for cell, _, _ in logic_instances(routed)},
+                                   deck.parent / f"sim_{corner}")
+            print(f"chain: own ngspice run at {corner} took {seconds:.0f} s")
+    except (BlockError, OSError) as error:
+        print(f"chain: {error}", file=sys.stderr)
+        return 1
+    print(f"chain: written in {time.monotonic() - started:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,210 @@
+import itertools
+import json
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from optal.block import chain, generate, post, proof
+from optal.block.generate import WIDTH
+from optal.block.library import cell_functions, read_library
+
+CORNERS = ["ss_125C_1v60", "ff_n40C_1v95"]
+BEFORE, AFTER = 0b010, 0b110  # c rises at a = 0, b = 1
+STEPS = [BEFORE, AFTER, BEFORE]
+RISING, FALLING = 1, 2
+CHANGED = "In[2]"
+SIMULATION_TIMEOUT = 600  # s
+
+
+# BENCH
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pulse")
+    library = read_library()
+    generate.check_gates(library)
+    block = generate.group("op12_block_0", library["op12_fa_1"])
+    block.table = generate.specify(block)
+    generate.map_stage2(block, generate.synthesise(block, block.table, folder / "yosys"))
+    path = folder / "chain.v"
+    path.write_text(generate.chain_verilog([block]))
+    deck, _, false_nets, _, _ = chain.build(chain=path, routed_path=None, spef_path=None, out=folder / "bench",
+                                            corner_names=CORNERS, steps=STEPS)
+    plan = json.loads((folder / "bench" / "chain.json").read_text())
+    module = proof.read_netlist(path)[block.name]
+    return {"folder": folder, "block": block, "module": module, "deck": deck, "false_nets": false_nets,
+            "plan": plan, "instance": "block0"}
+
+
+def words_between(block, before, after):
+    """Every mix of the two words' bits other than the two words: the words W passes through on the way."""
+    old, new = block.word(before), block.word(after)
+    changed = [index for index in range(len(old)) if old[index] != new[index]]
+    found = []
+    for count in range(1, len(changed)):
+        for switched in itertools.combinations(changed, count):
+            found.append(tuple(new[index] if index in switched else old[index] for index in range(len(old))))
+    return found
+
+
+def leaves(word):
+    return {f"W[{index}]": bit for index, bit in enumerate(word)}
+
+
+def out_value(circuit, word):
+    return sum(circuit.value(f"Out[{bit}]", leaves(word)) << bit for bit in range(WIDTH))
+
+
+def predicted_bits(bench):
+    """Out bits that hold their level across the step but leave it on some word in between."""
+    block = bench["block"]
+    circuit = proof.Circuit(bench["module"], cell_functions())
+    steady = [bit for bit in range(WIDTH) if (BEFORE ^ AFTER) >> bit & 1 == 0]
+    return {bit for word in words_between(block, BEFORE, AFTER) for bit in steady
+            if out_value(circuit, word) >> bit & 1 != BEFORE >> bit & 1}
+
+
+def pulse_nets(bench, bit):
+    """{net: (instance, pin)} of the stage-2 nets in Out[bit]'s fan-in that change level on the way from W(before)
+    to W(after) through a word in between that pulses Out[bit]."""
+    module, functions = bench["module"], cell_functions()
+    circuit = proof.Circuit(module, functions)
+    reads = chain.arcs(functions)
+    sources = {}
+    for cell, _, wiring in module.instances:
+        for output, inputs in reads[cell].items():
+            if output in wiring:
+                sources[wiring[output]] = [wiring[pin] for pin in inputs if pin in wiring]
+    cone, waiting = set(), [f"Out[{bit}]"]
+    while waiting:
+        net = waiting.pop()
+        if net not in cone:
+            cone.add(net)
+            waiting += sources.get(net, [])
+    stage2 = chain.stage2_nets(module, functions)
+    old, new = bench["block"].word(BEFORE), bench["block"].word(AFTER)
+    found = {}
+    for word in words_between(bench["block"], BEFORE, AFTER):
+        if out_value(circuit, word) >> bit & 1 == BEFORE >> bit & 1:
+            continue
+        for net in sorted(cone & set(stage2)):
+            if len({circuit.value(net, leaves(each)) for each in (old, word, new)}) > 1:
+                found[net] = stage2[net]
+    return found
+
+
+# NGSPICE RUN
+
+@pytest.fixture(scope="module", params=CORNERS)
+def run(request, bench):
+    corner = request.param
+    folder = bench["folder"] / f"sim_{corner}"
+    seconds = chain.simulate_own(bench["deck"], corner, set(generate.cells_of(bench["block"])), folder,
+                                 timeout=SIMULATION_TIMEOUT)
+    time, waves = post.read_waveforms(folder / "chain.dat", bench["plan"]["columns"])
+    settings = bench["plan"]["corners"][corner]
+    print(f"\n{corner}: ngspice ran {seconds:.1f} s, step {settings['step_s'] * 1e9:.2f} ns")
+    return {"corner": corner, "seconds": seconds, "time": time, "waves": waves, "vdd": settings["vdd"],
+            "step": settings["step_s"]}
+
+
+def pulses(bench, run, index):
+    """{Out bit: [crossings of vdd/2]} of the Out bits that hold their level across the step."""
+    time, waves, vdd, step = run["time"], run["waves"], run["vdd"], run["step"]
+    start, end = index * step, (index + 1) * step
+    found = {}
+    for bit, column in enumerate(bench["plan"]["blocks"][0]["out"]):
+        first, last = post.level(waves[column], time, start, vdd), post.level(waves[column], time, end, vdd)
+        assert first is not None and last is not None, f"Out[{bit}] is off the rails at a step edge"
+        if first == last:
+            found[bit] = post.crossings(waves[column], time, start, end, vdd / 2)
+    return found
+
+
+# LOGIC
+
+def test_the_full_adders_outputs_swap_and_the_word_between_is_wrong_against_both_inputs(bench):
+    block, plan = bench["block"], bench["plan"]
+    assert plan["steps"] == STEPS
+    assert [unit.name for unit in block.units] == ["s1_op12_fa_1", "pass0", "pass1"]
+    assert block.units[0].inputs == {"A": 0, "B": 1, "CIN": 2}
+    assert block.word(BEFORE) == (0, 1, 0, 1) and block.word(AFTER) == (1, 0, 0, 1)
+    between = words_between(block, BEFORE, AFTER)
+    assert sorted(between) == [(0, 0, 0, 1), (1, 1, 0, 1)]
+    circuit = proof.Circuit(bench["module"], cell_functions())
+    for word in between:
+        assert block.table[generate.code(word)] not in (BEFORE, AFTER), word
+        assert out_value(circuit, word) not in (BEFORE, AFTER), word
+    assert predicted_bits(bench)
+
+
+# PULSE IN NGSPICE
+
+def test_out_pulses_while_c_rises(bench, run):
+    found = pulses(bench, run, RISING)
+    pulsed = {bit: times for bit, times in found.items() if len(times) == 2}
+    for bit, times in sorted(pulsed.items()):
+        print(f"{run['corner']}: c rising, Out[{bit}] pulses {(times[1] - times[0]) * 1e9:.3f} ns")
+    assert pulsed, f"no steady Out bit crosses vdd/2 twice at {run['corner']}: {found}"
+    assert set(pulsed) & predicted_bits(bench)
+
+
+def test_a_pulse_while_c_falls_is_whole(bench, run):
+    found = pulses(bench, run, FALLING)
+    for bit, times in sorted(found.items()):
+        if len(times) == 2:
+            print(f"{run['corner']}: c falling, Out[{bit}] pulses {(times[1] - times[0]) * 1e9:.3f} ns")
+        assert len(times) % 2 == 0, f"Out[{bit}] ends the step away from its level"
+
+
+# PATH KEPT
+
+def pulsing_bit(bench, run):
+    pulsed = [bit for bit, times in pulses(bench, run, RISING).items() if len(times) == 2]
+    assert pulsed, f"no pulse at {run['corner']}"
+    return min(pulsed)
+
+
+def test_the_nets_of_the_pulse_are_not_declared_false(bench, run):
+    nets = pulse_nets(bench, pulsing_bit(bench, run))
+    assert nets
+    declared = {net for net, _ in bench["false_nets"]}
+    assert not {f"{bench['instance']}/{net} from {CHANGED}" for net in nets} & declared
+
+
+def test_opensta_times_a_path_from_c_to_the_pulsing_bit(bench, run):
+    assert shutil.which("sta"), "OpenSTA (sta) is not on this machine"
+    corner, bit = run["corner"], pulsing_bit(bench, run)
+    script = (bench["folder"] / "bench" / f"sta_{corner}.tcl").read_text()
+    reports = {"ports": f"-from [get_ports {{{CHANGED}}}] -to [get_ports {{Out[{bit}]}}]"}
+    # A hierarchical net given to -through crashes OpenSTA 3.1.0, so the path is asked through each net's driver pin.
+    for net, (instance, pin) in sorted(pulse_nets(bench, bit).items()):
+        if not net.startswith("Out["):
+            reports[net] = (f"-from [get_ports {{{CHANGED}}}] -through [get_pins {{{bench['instance']}/{instance}/"
+                            f"{pin}}}] -to [get_ports {{Out[{bit}]}}]")
+    lines = [script]
+    for name, selection in reports.items():
+        lines += [f"puts {{REPORT {name}}}", f"report_checks -unconstrained -path_delay max {selection} -digits 4"]
+    path = bench["folder"] / "bench" / f"pulse_{corner}.tcl"
+    path.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(path)], capture_output=True, text=True,
+                          timeout=chain.STA_TIMEOUT)
+    assert done.returncode == 0, done.stderr
+    sections = re.split(r"^REPORT (\S+)\s*$", done.stdout, flags=re.M)
+    found = dict(zip(sections[1::2], sections[2::2]))
+    assert set(found) == set(reports)
+    for name, text in found.items():
+        timing = chain.read_report(text, corner, 0)
+        assert timing.path[0][0] == CHANGED and timing.path[-1][0] == f"Out[{bit}]", name
+        assert timing.delay > 0, name
+    print(f"{corner}: OpenSTA {CHANGED} to Out[{bit}] "
+          f"{chain.read_report(found['ports'], corner, 0).delay * 1e9:.3f} ns")
+
+
+# POST
+
+def test_the_pulse_settles_within_its_step(bench, run):
+    values, missed, _ = post.figures(bench["plan"], run["corner"], run["time"], run["waves"], run["vdd"])
+    assert values["vectors_missed"] == 0, missed
