@@ -148,10 +148,14 @@ a part that is not built yet. Such a row names its entry in
        and time point, all 56 ordered transitions on a large chain take most
        of an hour a corner.
      - major
-     - About 60 instances and 16 fixed transitions that reach every vector,
-       toggle every bit both ways and include the STA-critical one.
-     - the chain bench's run time at each corner, printed by CI
-     - not built yet (release1:chain_simulation)
+     - About 60 instances (72 were built) and a fixed walk of In. The walk
+       built takes every single-bit transition once each way, 24 in all, in
+       place of the plan's 16, so that the transition of OpenSTA's longest
+       path is in it whatever the side inputs.
+     - the chain bench in ``signoff run``: 213 s at ss_125C_1v60 and 112 s at
+       ff_n40C_1v95, one thread each (run at b52649d's deck), listed in the
+       README's budget table
+     - built
    * - S1
      - The irredundancy rule keeps op12_fa_1 out of every stage-1 group.
        COUT is irredundant only if two inputs give words that differ in COUT
@@ -183,23 +187,58 @@ a part that is not built yet. Such a row names its entry in
        block, the only word checked. Stage 2 may return the right req and
        kill bits with c inverted, and the next block inverts c again.
      - major
-     - At the end of each step, Out of every block is compared with its In.
-       The plan now carries this fix.
-     - ``make proof``; the chain bench, checking every block at each step
-     - the proof takes every block apart; the chain bench is not built yet
-       (release1:chain_simulation)
+     - At the end of each step, Out of every block is compared with its In,
+       and the first block's In with the word applied.
+     - ``tests/test_chain_post.py``: two blocks that cancel at the last Out
+       still miss the vector; the chain bench's vectors_missed, 0 at both
+       corners
+     - built
    * - S4
      - OpenSTA's longest chain path may be one that no input transition can
        sensitise (an invalid-code term that settles at 0 in a correct
        chain). The 10 % STA error limit can then fail with perfect cells.
      - major
-     - A path is declared false in OpenSTA only where z3 shows that no
-       in-between word of a single input transition changes its end (P2),
-       with the reason beside the exception, and the chain simulates the
-       transition of the longest path that remains. The plan now carries
-       this fix.
-     - the chain bench's sta_error_pct at ss_125C_1v60 and ff_n40C_1v95
-     - not built yet (release1:chain_simulation)
+     - For each block, each In bit and each stage-2 net in its reach, z3 asks
+       for a word between W(a) and W(b), where b is a with that bit
+       inverted, that sets the net off its level at W(a). Where there is
+       none, every path from that bit through that net is declared false,
+       with the reason beside the exception. The routed chain has 7 such
+       pairs, and 4,422 of its 14,906 In-to-Out paths are declared false.
+     - ``tests/test_chain.py``: a net that is constant in stage 2, a net
+       false for one input bit only, a pulse net that is kept, an undecided
+       check that fails, and the exceptions of the built chain
+     - built; the STA error is still open, see H1
+   * - P2
+     - The stage-2 rule forces pulses. A single input transition passes
+       through words of W that are wrong for both the old and the new input,
+       so Out must leave both for a while. OpenSTA must keep the paths of
+       these pulses, and the simulated delay runs to their end.
+     - major
+     - Pulse paths stay in OpenSTA. A pulse that settles within its step is
+       no missed vector, and the simulated delay runs to the last Out
+       crossing, pulses included.
+     - ``tests/test_chain_pulse.py``: the op12_fa_1 block alone, c rising
+       and falling at a = 0 and b = 1. Out[0] pulses for 0.568 ns (rising)
+       and 0.316 ns (falling) at ss_125C_1v60, and 0.200 and 0.098 ns at
+       ff_n40C_1v95, OpenSTA times a path from In[2] to Out[0], and no
+       vector is missed
+     - built
+   * - H1
+     - OpenSTA's chain delay is far above the simulated one: 11.13 against
+       6.74 ns at ss_125C_1v60 (65.3 %) and 5.22 against 3.10 ns at
+       ff_n40C_1v95 (68.2 %). Two causes were measured on one-block chains.
+       The inverter block's n10 is the XOR of the inverter's output and its
+       own input, so it can only pulse, for the inverter's delay (0.11 to
+       0.19 ns at ss). A swept bench shows op12_fa_1's SUM needs 0.40 ns or
+       more to pass it, so the pulse dies in the first XOR, and OpenSTA
+       charges 2.73 ns for a block that takes 0.85 ns. op12_fa_1's SUM
+       tables also take the worst side state, CIN = 1 (about 1.2 ns at ss),
+       while stage 2 ties CIN low (0.31 ns).
+     - major
+     - Not fixed here. Neither cause may be declared false under S4's rule.
+       Stage 2's XOR2 moves onto op12_ha_1's SUM, which has no tied input.
+     - ``signoff run`` spec, chain_sta_error
+     - open (op12:spec:chain_sta_error)
 
 Two more faults of the plan were found when the first cells went through
 ``signoff``. They are kept in the same form.

@@ -318,6 +318,12 @@ def test_a_net_false_for_one_input_bit_only(hand_block, functions):
         assert {net for net, _, _ in chain.unchanging_nets(hand_block, functions, bit=bit)} == expected
 
 
+def test_a_net_out_of_an_input_bits_reach_is_no_exception(hand_block, functions):
+    assert chain.fanout(hand_block, functions, "In[1]") >= {"W[2]", "n1", "n2", "Out[1]"}
+    assert "n3" not in chain.fanout(hand_block, functions, "In[1]")
+    assert "n3" in chain.fanout(hand_block, functions, "In[0]")
+
+
 def test_the_chain_declares_false_only_per_entry_bit(tmp_path):
     _, _, false_nets, paths, _ = chain.build(out=tmp_path, corner_names=[CORNER])
     assert false_nets and all(" from " in name for name, _ in false_nets)

@@ -201,6 +201,25 @@ def unchanging_nets(module, functions, solver_factory=z3.Solver, bit=None):
     return found
 
 
+def fanout(module, functions, net):
+    """The nets of a block that a change of net can reach through its cells' functions and assigns."""
+    reads = arcs(functions)
+    reached, todo = {net}, [net]
+    while todo:
+        here = todo.pop()
+        for target, source in module.assigns.items():
+            if source == here and target not in reached:
+                reached.add(target)
+                todo.append(target)
+        for cell, _, wiring in module.instances:
+            for output, inputs in reads.get(cell, {}).items():
+                if output in wiring and wiring[output] not in reached and \
+                        any(wiring.get(pin) == here for pin in inputs):
+                    reached.add(wiring[output])
+                    todo.append(wiring[output])
+    return reached
+
+
 def _symbolic(value):
     return z3.BitVecVal(value, 1) if isinstance(value, int) else value
 
@@ -513,7 +532,10 @@ def build(chain=CHAIN, routed_path=ROUTED, spef_path=SPEF, out=OUT, corner_names
                           for pin, net in pins.items() if net == entry]
             if not entry_pins:
                 continue
+            reached = fanout(blocks[cell], functions, f"In[{bit}]")
             for net, inner, pin in unchanging_nets(blocks[cell], functions, bit=bit):
+                if net not in reached:
+                    continue
                 reason = (f"{instance}: no word between W(a) and W(b) of a transition of In[{bit}] alone sets {net} "
                           f"off its level at W(a) (z3, unsat)")
                 false_nets.append((f"{instance}/{net} from {entry}", reason))

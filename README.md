@@ -140,6 +140,42 @@ At the default 85 % the chain is 7 rows of 66 sites and routes with no violation
 routed clean was 94.3 %, and a denser one fails detailed placement, not routing, because op12_fa_1 needs 17 free
 sites in one row. `flow/README.md` gives the figures of each run.
 
+## Chain bench
+
+`make chain` extracts the routed block's wires with OpenRCX (`flow/parasitics.tcl`, the kit platform's rules from
+`$FLOW_HOME`) and runs `optal.block.chain`. That writes `build/chain/chain.sp`, an ngspice deck that instantiates
+every logic cell of the routed netlist by name, so that `signoff` supplies its own extracted cells, and gives each
+routed net its SPEF capacitance to ground. In walks through every single-bit transition once each way (24 steps
+after holding 000), with a 0.122 ns slew. Each step lasts twice OpenSTA's chain delay at the corner, which the deck
+picks by the supply voltage. OpenSTA times the same routed netlist with the corner's Liberty, the SPEF and the same
+input slew.
+
+A path is declared false in OpenSTA only where z3 shows that no word between W(a) and W(b) of a transition of one
+In bit changes a stage-2 net in that bit's reach. The exception then runs from that bit through that net, with the
+reason beside it. Pulse paths stay (design review P2 and S4).
+
+The `post` script (`optal.block.post`) reads the waveforms and prints these figures:
+
+| figure | meaning |
+|---|---|
+| `vectors_missed` | steps at whose end a bit of some block's In or Out is not within 10 % of a rail, or some block's Out differs from its In |
+| `sim_delay_ns` | the largest time over all transitions from the changed In bit's 50 % crossing to the last 50 % crossing of Out in the step, pulses included |
+| `sta_delay_ns` | OpenSTA's longest In-to-Out path at the corner |
+| `sta_error_pct` | 100 \|sta - sim\| / sim |
+
+A missing or garbled waveform file, or a run of another corner's schedule, makes the script fail. The figures
+below are from `signoff run signoff/op12.toml --only spec` on the deck of b52649d, on an 8-core machine, with each
+corner on one thread.
+
+| corner | vectors missed | ngspice delay | OpenSTA delay | error | time points | run time |
+|---|---|---|---|---|---|---|
+| ss_125C_1v60 | 0 | 6.74 ns | 11.13 ns | 65.3 % | 11,278 | 213 s |
+| ff_n40C_1v95 | 0 | 3.10 ns | 5.22 ns | 68.2 % | 5,377 | 112 s |
+
+The error is far over the specification's 10 % and stays open in `signoff/pending`. OpenSTA keeps pulse paths that
+die inside a slow op12_fa_1 XOR in ngspice, and op12_fa_1's SUM tables take the CIN = 1 state that stage 2 never
+uses (design review H1).
+
 ## Sign-off
 
 `signoff` is the project's sign-off tool, installed and tested on the machine (read `signoff help`). It is

@@ -38,7 +38,9 @@ Settings are environment variables:
 | `FLOW_OUT` | `build/block` | run folder |
 | `FLOW_GDS` | `build/gds` | folder of the cells' GDS |
 
-`openroad -no_init -exit flow/netlist.tcl` reads the netlist and stops there. A message beginning `flow:` and a
+`openroad -no_init -exit flow/parasitics.tcl` reads `6_final.odb`, extracts its wires with OpenRCX and the
+sky130hd platform's `rcx_patterns.rules` from `$FLOW_HOME` (or `FLOW_RCX_RULES`), and writes `6_final.spef` for
+the chain bench. `openroad -no_init -exit flow/netlist.tcl` reads the netlist and stops there. A message beginning `flow:` and a
 non-zero exit mean that the flow stopped.
 
 ## Steps
