@@ -72,11 +72,15 @@ a part that is not built yet. Such a row names its entry in
        so, and the fault would escape the chain.
      - major
      - The stage-2 rule of finding 3. S2 shows that this rule alone is not
-       enough.
-     - the fault copy gives vectors_missed above 0 at ss_125C_1v60; z3 on
-       the patched function
-     - stage-2 rule built; the fault waits for op12_pri_1
-       (release1:fault:kill_in_to_req)
+       enough. On the built cell the fault turns both outputs, not kill_out
+       alone: with REQ on KILL_IN's net, nk = !KILL_IN, so KILL_OUT =
+       KILL_IN and GRANT = 0, and at REQ = 1, KILL_IN = 0 both GRANT and
+       KILL_OUT are wrong (read from the faulty cell's Magic extraction and
+       an ngspice operating point at tt). That is the pair of S2, which the
+       z3 proof covers.
+     - ``signoff run`` faults: kill_in_to_req_chain is caught by
+       chain_vectors_missed (6 missed steps at ss_125C_1v60)
+     - built
    * - 5
      - A fault build that runs ``signoff extract`` fails, because extract
        exits 1 when LVS fails, and a failed build is no catch. The chain also
@@ -84,12 +88,13 @@ a part that is not built yet. Such a row names its entry in
      - major
      - Fault builds remake only the GDS with ``make cells``. The chain deck
        instantiates cells by name, so ``signoff`` supplies its own
-       extraction, which it writes even when LVS fails.
-     - ``signoff run`` faults: a21oi_swap and narrow_finger are caught by
-       lvs with ``make cells`` as their build
-     - built for the placement and folding faults; the others wait for
-       their parts (release1:fault:kill_in_to_req,
-       release1:fault:drop_stage2_bit)
+       extraction. ``signoff extract`` writes no netlist for a cell whose
+       LVS fails, but the chain bench under ``signoff run`` simulates the
+       faulty op12_pri_1 all the same.
+     - ``signoff run`` faults: a21oi_swap, narrow_finger and
+       kill_in_to_req_lvs are caught by lvs, and kill_in_to_req_chain by
+       the chain bench, all with ``make cells`` as their build
+     - built
    * - 6
      - A pending row under ``op12:`` for a part not built yet matches no
        failing item, and the verdict becomes FAIL in place of OPEN.
@@ -224,19 +229,30 @@ a part that is not built yet. Such a row names its entry in
        vector is missed
      - built
    * - H1
-     - OpenSTA's chain delay is far above the simulated one: 11.13 against
-       6.74 ns at ss_125C_1v60 (65.3 %) and 5.22 against 3.10 ns at
-       ff_n40C_1v95 (68.2 %). Two causes were measured on one-block chains.
-       The inverter block's n10 is the XOR of the inverter's output and its
-       own input, so it can only pulse, for the inverter's delay (0.11 to
-       0.19 ns at ss). A swept bench shows op12_fa_1's SUM needs 0.40 ns or
-       more to pass it, so the pulse dies in the first XOR, and OpenSTA
-       charges 2.73 ns for a block that takes 0.85 ns. op12_fa_1's SUM
-       tables also take the worst side state, CIN = 1 (about 1.2 ns at ss),
-       while stage 2 ties CIN low (0.31 ns).
+     - OpenSTA's chain delay is far above the simulated one. On the first
+       chain (four blocks, 72 instances) it was 11.13 against 6.74 ns at
+       ss_125C_1v60 (65.3 %) and 5.22 against 3.10 ns at ff_n40C_1v95
+       (68.2 %). Two causes were measured there on one-block chains. The
+       inverter block's n10, the XOR of the inverter's output and its own
+       input, could only pulse for the inverter's delay (0.11 to 0.19 ns at
+       ss), which died in op12_fa_1's SUM (a swept bench needs 0.40 ns or
+       more), yet OpenSTA charged 2.73 ns for a block that took 0.85 ns.
+       op12_fa_1's SUM tables also took CIN = 1 (about 1.2 ns at ss), while
+       stage 2 tied CIN low (0.31 ns). On the chain of all eight cells it is
+       10.01 against 7.66 ns at ss (30.7 %) and 4.88 against 3.62 ns at ff
+       (34.8 %). A study of that chain's 2.49 ns gap at ss found pulse
+       segments that never occur or die (0.43 ns), non-unate SUM arcs whose
+       tables take the side state where the output moves against the input
+       (0.52 ns), op12_a21oi_1 side states that the ties rule out
+       (0.12 ns), and arcs that are slow only in different input words,
+       which no one transition excites together (1.41 ns).
      - major
-     - Not fixed here. Neither cause may be declared false under S4's rule.
-       Stage 2's XOR2 moves onto op12_ha_1's SUM, which has no tied input.
+     - Stage 2's XOR2 moved onto op12_ha_1's SUM, and each block takes the
+       fewest pass-through bits, which removed the inverter block's XOR.
+       The rest is not fixed. None of it may be declared false under S4's
+       rule, and the largest part is OpenSTA's pessimism about input words.
+       Splitting non-unate arcs into positive and negative groups with
+       ``when`` conditions would take about 0.5 ns off and was not built.
      - ``signoff run`` spec, chain_sta_error
      - open (op12:spec:chain_sta_error)
 
@@ -360,9 +376,16 @@ small cases of its own.
        folds others into many fingers (p 3.01 um into seven), and the n
        and p fingers of one gate are counted apart.
      - minor
-     - None yet. Cells are written with widths that fold well, and a
-       refusal names the device.
-     - ``tests/test_fold.py``
+     - None in the rule. Cells are written with widths that fold well, and
+       a refusal names the device. The first folded cells were checked
+       against it: op12_inv_4's n 2.6 um cannot split into the least three
+       fingers on the grid and takes four of 0.65 um, and its p 4.0 um takes
+       four of 1.0 um for the same reason, so both sides fill the same four
+       gate columns and the extra finger costs no width. op12_buf_2's output
+       stage folds n 1.3 um and p 2.0 um into two fingers each, the least
+       count.
+     - ``tests/test_fold.py``; ``tests/test_drawn.py`` sums the drawn
+       fingers of op12_inv_4 and op12_buf_2 to their CDL widths
      - open
 
 Characterisation and the first library comparison brought three more
@@ -756,5 +779,68 @@ cells of the reviewer's own (F2 to F5).
      - minor
      - Already so: pin crossings exclude the cell sides.
      - ``tests/test_grid.py``
+     - built
+
+The chain bench and the four cells of the second part of the release were
+reviewed after they were built, with only the specification, the plan and a
+list of what had changed (the fewest pass-through bits, XOR2 on op12_ha_1, the
+24-step walk, false paths for one In bit, the vector check and the measured
+figures). The reviewer ran z3, OpenSTA and ngspice probes of its own on
+stage 2s that it wrote, since it did not see the built netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - V1
+     - If a block's Out bits at its pass-through positions were bare wires,
+       no stage 2 could meet the rule for op12_ha_1, op12_pri_1 or
+       op12_fa_1, and the op12_a21oi_1 and op12_maj3_1 blocks would test
+       nothing (their Y and X stuck at either level would escape all 24
+       steps).
+     - blocking, as stated
+     - None needed on the built chain. Stage 2 is specified and proved as
+       before, so an Out bit is a wire only where the rule allows it: the
+       op12_a21oi_1 and op12_maj3_1 blocks hold 12 and 18 stage-2 cells,
+       and only the inverter and buffer blocks pass bits straight on.
+       ``make proof`` finds every block unsat, so every wrong output of one
+       stage-1 unit changes Out at every input.
+     - ``make proof``; ``tests/test_block.py``
+     - no fault on the built chain
+   * - V2
+     - Stage 2 is built from the cells under test, so a design error that
+       sits in every instance of a cell can cancel inside its own block.
+     - minor
+     - None. The proof takes the library's functions as given, as the
+       cell-validation paper's structure does. Such an error is caught by
+       LVS against the CDL and by signoff's logic check on each cell.
+     - ``signoff run`` lvs and logic
+     - open
+   * - V3
+     - False paths are read for a change of one In bit. A block downstream
+       of a pulsing block can see a pulse on one bit while another changes,
+       a word that the rule does not try.
+     - minor
+     - None on the built chain: the reviewer's probes found no net of the
+       inverter, buffer, op12_ha_1, op12_pri_1 or op12_fa_1 blocks that the
+       rule cuts and such a word moves. A stage 2 with error flags on every
+       Out bit would need the wider box.
+     - ``tests/test_chain.py`` compares z3's false nets with a search of
+       every word, for one In bit
+     - open
+   * - V4
+     - The simulated delay of a step whose Out is still moving at the step's
+       end is capped at the step and printed as measured.
+     - minor
+     - Such a step gives no delay (nan), so the error row fails as well as
+       the vector row.
+     - ``tests/test_chain_post.py``: an Out still moving at the end of its
+       step gives no delay
      - built
 

@@ -77,8 +77,8 @@ def test_a_three_input_xor_maps_onto_library_cells_only(library, tmp_path):
     block = Block("op12_block_0", [passing(index) for index in range(WIDTH)])
     table = {word: bin(word).count("1") % 2 for word in range(1 << WIDTH)}  # Out[0] = In[0] ^ In[1] ^ In[2]
     module = build(block, table, tmp_path)
-    assert {cell for cell, _, _ in module.instances} <= {"op12_a21oi_1", "op12_fa_1", "op12_inv_1", "op12_conb_1"}
-    assert any(cell == "op12_fa_1" for cell, _, _ in block.stage2)
+    assert {cell for cell, _, _ in module.instances} <= {"op12_a21oi_1", "op12_ha_1", "op12_inv_1", "op12_conb_1"}
+    assert any(cell == "op12_ha_1" for cell, _, _ in block.stage2)
 
 
 # STAGE 2
@@ -197,10 +197,10 @@ def test_an_unended_module_fails(tmp_path):
 
 # HAND CHECK
 
-# The inverter's block worked out by hand: W = (!In[0], In[0], In[1], In[2]), and stage 2 must give In back.
+# The inverter's block worked out by hand: W = (!In[0], In[1], In[2]), and stage 2 must give In back.
 INVERTER_WORDS = {
-    0b000: (1, 0, 0, 0), 0b001: (0, 1, 0, 0), 0b010: (1, 0, 1, 0), 0b011: (0, 1, 1, 0),
-    0b100: (1, 0, 0, 1), 0b101: (0, 1, 0, 1), 0b110: (1, 0, 1, 1), 0b111: (0, 1, 1, 1),
+    0b000: (1, 0, 0), 0b001: (0, 0, 0), 0b010: (1, 1, 0), 0b011: (0, 1, 0),
+    0b100: (1, 0, 1), 0b101: (0, 0, 1), 0b110: (1, 1, 1), 0b111: (0, 1, 1),
 }
 
 
@@ -214,7 +214,7 @@ def test_the_inverter_block_against_a_table_written_by_hand(chain, functions):
     # one flipped bit of W, simulated on the netlist with the stage-1 output forced
     circuit = proof.Circuit(module, functions)
     for value, word in INVERTER_WORDS.items():
-        for flip in range(4):
-            leaves = {f"W[{bit}]": word[bit] ^ (bit == flip) for bit in range(4)}
+        for flip in range(3):
+            leaves = {f"W[{bit}]": word[bit] ^ (bit == flip) for bit in range(3)}
             out = sum(circuit.value(f"Out[{bit}]", leaves) << bit for bit in range(WIDTH))
             assert out != value, (value, flip)

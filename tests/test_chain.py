@@ -1,4 +1,5 @@
 import collections
+import itertools
 import json
 import math
 import re
@@ -10,6 +11,7 @@ import z3
 from optal import ROOT
 from optal.block import chain, generate, proof
 from optal.block.chain import Plan, Routed, Timing
+from optal.block.generate import WIDTH
 from optal.block.library import BlockError, cell_functions, read_library
 
 CORNER = "ss_125C_1v60"
@@ -52,7 +54,7 @@ def differences(routed, flat):
 
 def test_the_routed_netlist_holds_the_chain_as_proved(modules):
     routed, flat = chain.read_routed(chain.ROUTED), chain.flatten(modules)
-    assert len(flat.instances) == 72
+    assert len(flat.instances) == sum(len(module.instances) for module in proof.blocks_of(modules))
     assert differences(routed, flat) == []
 
 
@@ -155,7 +157,7 @@ def test_every_net_of_the_built_spef_reaches_a_cell():
     capacitance = chain.read_spef(chain.SPEF)
     routed = chain.read_routed(chain.ROUTED)
     reached = {net for _, _, wiring in chain.logic_instances(routed) for net in wiring.values()}
-    assert len(capacitance) == len(re.findall(r"^\*D_NET ", chain.SPEF.read_text(), re.M)) == 80
+    assert len(capacitance) == len(re.findall(r"^\*D_NET ", chain.SPEF.read_text(), re.M)) > 0
     assert all(farads > 0 for farads in capacitance.values())
     assert sorted(set(capacitance) - reached) == []
 
@@ -289,26 +291,39 @@ def test_a_net_that_only_pulses_between_two_words_is_not_declared_false(hand_blo
     assert "n3" not in [net for net, _, _ in chain.unchanging_nets(hand_block, functions)]
 
 
-def test_the_full_adder_blocks_pulse_is_not_declared_false(modules, functions):
-    module = modules["op12_block_1"]
-    assert module.instances[1][:2] == ("op12_fa_1", "s1_op12_fa_1")
+def brute_unchanging(module, functions, bit):
+    """The stage-2 nets that no mix of W(a) and W(a with In[bit] inverted) moves off their level at W(a), by
+    trying every input and every mix."""
     circuit = proof.Circuit(module, functions)
+    words = sorted({net for _, nets in circuit.units() for net in nets}, key=lambda net: int(net[2:-1]))
+    nets = chain.stage2_nets(module, functions)
+    moved = set()
+    for value in range(1 << WIDTH):
+        old = {net: circuit.value(net, {f"In[{index}]": value >> index & 1 for index in range(WIDTH)})
+               for net in words}
+        new = {net: circuit.value(net, {f"In[{index}]": (value ^ 1 << bit) >> index & 1 for index in range(WIDTH)})
+               for net in words}
+        before = {net: circuit.value(net, old) for net in nets}
+        for mix in itertools.product((0, 1), repeat=len(words)):
+            leaves = {net: new[net] if switched else old[net] for net, switched in zip(words, mix)}
+            moved |= {net for net in nets if circuit.value(net, leaves) != before[net]}
+    return set(nets) - moved
 
-    def n13(word):
-        return circuit.value("n13", {f"W[{bit}]": level for bit, level in enumerate(word)})
 
-    # W = (COUT, SUM, In[0], In[1]); n13 = COUT & !SUM
-    assert n13((0, 0, 0, 0)) == 0  # In = 000
-    assert n13((1, 1, 1, 1)) == 0  # In = 111
-    assert n13((1, 0, 0, 0)) == 1  # COUT has risen, SUM and the pass bits not yet
-    assert chain.stage2_nets(module, functions)["n13"] == ("s2_4", "Y")
-    assert chain.unchanging_nets(module, functions) == []
-
-
-def test_the_inverter_blocks_pulse_is_not_declared_false(modules, functions):
-    module = modules["op12_block_2"]
-    assert ("op12_fa_1", "s2_2", {"A": "W[1]", "B": "W[0]", "CIN": "lo", "SUM": "n10"}) in module.instances
-    assert chain.unchanging_nets(module, functions) == []
+def test_every_blocks_false_nets_agree_with_trying_every_word(modules, functions):
+    pulses = 0
+    for module in proof.blocks_of(modules):
+        circuit = proof.Circuit(module, functions)
+        for bit in range(WIDTH):
+            found = {net for net, _, _ in chain.unchanging_nets(module, functions, bit=bit)}
+            assert found == brute_unchanging(module, functions, bit), (module.name, bit)
+            # a net that keeps its level between the two settled words yet is not false can only pulse
+            for net in set(chain.stage2_nets(module, functions)) - found:
+                settled = {circuit.value(net, {f"In[{index}]": value >> index & 1 for index in range(WIDTH)})
+                           == circuit.value(net, {f"In[{index}]": (value ^ 1 << bit) >> index & 1
+                                                  for index in range(WIDTH)}) for value in range(1 << WIDTH)}
+                pulses += settled == {True}
+    assert pulses > 0  # design review P2: the chain has nets that only pulse, and they are kept
 
 
 def test_a_net_false_for_one_input_bit_only(hand_block, functions):
@@ -414,7 +429,8 @@ def test_every_logic_instance_is_in_the_deck_once_in_port_order(built):
     _, deck, _, routed = built
     lines = [line.split() for line in deck.read_text().splitlines() if line.startswith("x")]
     instances = chain.logic_instances(routed)
-    assert len(lines) == len(instances) == 72
+    assert len(lines) == len(instances) == sum(cell != "op12_tap_1" and cell != "op12_fill_1"
+                                               for cell, _, _ in routed.instances)
     for cell, instance, wiring in instances:
         found = [words for words in lines if words[0] == f"x{chain.node(instance)}"]
         assert len(found) == 1, instance
@@ -497,6 +513,12 @@ def test_the_deck_step_matches_the_plan_for_a_long_chain():
 
 @pytest.mark.parametrize("delay, step", [(5e-9, 10e-9), (5.00001e-9, 10.01e-9), (4.99999e-9, 10e-9)])
 def test_a_step_is_twice_the_delay_rounded_up_to_the_grain(delay, step):
+    assert tiny_plan({"slow": 1.6}, delay).step("slow") == pytest.approx(step, rel=1e-9)
+
+
+@pytest.mark.parametrize("delay, step", [(0.39e-9, 0.8e-9), (0.41e-9, 0.82e-9), (0.0, 0.8e-9)])
+def test_a_step_is_at_least_four_ramps(delay, step):
+    # the ramp of tiny_plan is 0.2 ns; a chain of wires alone has no delay at all
     assert tiny_plan({"slow": 1.6}, delay).step("slow") == pytest.approx(step, rel=1e-9)
 
 

@@ -165,6 +165,17 @@ def test_a_transition_whose_out_never_crosses_gives_no_delay(tmp_path, capsys):
     assert math.isnan(values["sim_delay_ns"]) and math.isnan(values["sta_error_pct"])
 
 
+def test_an_out_still_moving_at_the_end_of_its_step_gives_no_delay(tmp_path, capsys):
+    plan = make_plan(STEPS)
+    time, waves = ideal_waves(plan)
+    late = (time > 3 * STEP - 0.3e-9) & (time <= 3 * STEP)
+    waves["out_1"] = np.where(late, 0.5 * VDD, waves["out_1"])
+    write(tmp_path, plan, time, waves)
+    _, values, _ = run(tmp_path, capsys)
+    assert values["vectors_missed"] == 1
+    assert math.isnan(values["sim_delay_ns"]) and math.isnan(values["sta_error_pct"])
+
+
 # BAD INPUT
 
 def test_a_missing_waveform_file_fails(tmp_path, capsys):

@@ -3,6 +3,7 @@ import json
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 
 import pytest
 
@@ -11,31 +12,66 @@ from optal.block.generate import WIDTH
 from optal.block.library import cell_functions, read_library
 
 CORNERS = ["ss_125C_1v60", "ff_n40C_1v95"]
-BEFORE, AFTER = 0b010, 0b110  # c rises at a = 0, b = 1
-STEPS = [BEFORE, AFTER, BEFORE]
 RISING, FALLING = 1, 2
-CHANGED = "In[2]"
 SIMULATION_TIMEOUT = 600  # s
+
+
+@dataclass(frozen=True)
+class Case:
+    """One cell under test in a chain of one block, and the input bit stepped up and down with the others held."""
+
+    cell: str
+    before: int
+    after: int
+    units: tuple  # stage-1 unit names
+    inputs: dict  # pins of the cell under test: bit of In
+    words: tuple  # W(before), W(after)
+    between: tuple  # every word W passes through, sorted
+    wrong_against_both: dict  # word between with one unit wrong against each end: Out, from the netlist
+    pulsing: frozenset  # Out bits that hold across the step and leave their level on a word between
+
+    @property
+    def steps(self):
+        return [self.before, self.after, self.before]
+
+    @property
+    def changed(self):
+        return f"In[{(self.before ^ self.after).bit_length() - 1}]"
+
+
+CASES = [
+    # c rises at a = 0, b = 1, and the sum and carry swap
+    Case("op12_fa_1", 0b010, 0b110, ("s1_op12_fa_1", "pass0", "pass1"), {"A": 0, "B": 1, "CIN": 2},
+         ((0, 1, 0, 1), (1, 0, 0, 1)), ((0, 0, 0, 1), (1, 1, 0, 1)),
+         {(0, 0, 0, 1): 0b011, (1, 1, 0, 1): 0b011}, frozenset({0})),
+    # REQ rises at KILL_IN = 0 with In[2] = 0. W = (GRANT, KILL_OUT, REQ passed, In[2] passed), and the REQ pass bit
+    # switches before both outputs of the cell, giving (0, 0, 1, 0).
+    Case("op12_pri_1", 0b000, 0b001, ("s1_op12_pri_1", "pass0", "pass2"), {"REQ": 0, "KILL_IN": 1},
+         ((0, 0, 0, 0), (1, 1, 1, 0)),
+         ((0, 0, 1, 0), (0, 1, 0, 0), (0, 1, 1, 0), (1, 0, 0, 0), (1, 0, 1, 0), (1, 1, 0, 0)),
+         {(0, 0, 1, 0): 0b010, (1, 1, 0, 0): 0b011}, frozenset({1})),
+]
 
 
 # BENCH
 
-@pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("pulse")
+@pytest.fixture(scope="module", params=CASES, ids=[case.cell for case in CASES])
+def bench(request, tmp_path_factory):
+    case = request.param
+    folder = tmp_path_factory.mktemp(f"pulse_{case.cell}")
     library = read_library()
     generate.check_gates(library)
-    block = generate.group("op12_block_0", library["op12_fa_1"])
+    block = generate.group("op12_block_0", library[case.cell])
     block.table = generate.specify(block)
     generate.map_stage2(block, generate.synthesise(block, block.table, folder / "yosys"))
     path = folder / "chain.v"
     path.write_text(generate.chain_verilog([block]))
     deck, _, false_nets, _, _ = chain.build(chain=path, routed_path=None, spef_path=None, out=folder / "bench",
-                                            corner_names=CORNERS, steps=STEPS)
+                                            corner_names=CORNERS, steps=case.steps)
     plan = json.loads((folder / "bench" / "chain.json").read_text())
     module = proof.read_netlist(path)[block.name]
-    return {"folder": folder, "block": block, "module": module, "deck": deck, "false_nets": false_nets,
-            "plan": plan, "instance": "block0"}
+    return {"case": case, "folder": folder, "block": block, "module": module, "deck": deck,
+            "false_nets": false_nets, "plan": plan, "instance": "block0"}
 
 
 def words_between(block, before, after):
@@ -59,17 +95,17 @@ def out_value(circuit, word):
 
 def predicted_bits(bench):
     """Out bits that hold their level across the step but leave it on some word in between."""
-    block = bench["block"]
+    case, block = bench["case"], bench["block"]
     circuit = proof.Circuit(bench["module"], cell_functions())
-    steady = [bit for bit in range(WIDTH) if (BEFORE ^ AFTER) >> bit & 1 == 0]
-    return {bit for word in words_between(block, BEFORE, AFTER) for bit in steady
-            if out_value(circuit, word) >> bit & 1 != BEFORE >> bit & 1}
+    steady = [bit for bit in range(WIDTH) if (case.before ^ case.after) >> bit & 1 == 0]
+    return {bit for word in words_between(block, case.before, case.after) for bit in steady
+            if out_value(circuit, word) >> bit & 1 != case.before >> bit & 1}
 
 
 def pulse_nets(bench, bit):
     """{net: (instance, pin)} of the stage-2 nets in Out[bit]'s fan-in that change level on the way from W(before)
     to W(after) through a word in between that pulses Out[bit]."""
-    module, functions = bench["module"], cell_functions()
+    case, module, functions = bench["case"], bench["module"], cell_functions()
     circuit = proof.Circuit(module, functions)
     reads = chain.arcs(functions)
     sources = {}
@@ -84,10 +120,10 @@ def pulse_nets(bench, bit):
             cone.add(net)
             waiting += sources.get(net, [])
     stage2 = chain.stage2_nets(module, functions)
-    old, new = bench["block"].word(BEFORE), bench["block"].word(AFTER)
+    old, new = bench["block"].word(case.before), bench["block"].word(case.after)
     found = {}
-    for word in words_between(bench["block"], BEFORE, AFTER):
-        if out_value(circuit, word) >> bit & 1 == BEFORE >> bit & 1:
+    for word in words_between(bench["block"], case.before, case.after):
+        if out_value(circuit, word) >> bit & 1 == case.before >> bit & 1:
             continue
         for net in sorted(cone & set(stage2)):
             if len({circuit.value(net, leaves(each)) for each in (old, word, new)}) > 1:
@@ -105,7 +141,7 @@ def run(request, bench):
                                  timeout=SIMULATION_TIMEOUT)
     time, waves = post.read_waveforms(folder / "chain.dat", bench["plan"]["columns"])
     settings = bench["plan"]["corners"][corner]
-    print(f"\n{corner}: ngspice ran {seconds:.1f} s, step {settings['step_s'] * 1e9:.2f} ns")
+    print(f"\n{bench['case'].cell} at {corner}: ngspice ran {seconds:.1f} s, step {settings['step_s'] * 1e9:.2f} ns")
     return {"corner": corner, "seconds": seconds, "time": time, "waves": waves, "vdd": settings["vdd"],
             "step": settings["step_s"]}
 
@@ -123,39 +159,50 @@ def pulses(bench, run, index):
     return found
 
 
+def label(bench, run):
+    return f"{bench['case'].cell} at {run['corner']}"
+
+
 # LOGIC
 
-def test_the_full_adders_outputs_swap_and_the_word_between_is_wrong_against_both_inputs(bench):
-    block, plan = bench["block"], bench["plan"]
-    assert plan["steps"] == STEPS
-    assert [unit.name for unit in block.units] == ["s1_op12_fa_1", "pass0", "pass1"]
-    assert block.units[0].inputs == {"A": 0, "B": 1, "CIN": 2}
-    assert block.word(BEFORE) == (0, 1, 0, 1) and block.word(AFTER) == (1, 0, 0, 1)
-    between = words_between(block, BEFORE, AFTER)
-    assert sorted(between) == [(0, 0, 0, 1), (1, 1, 0, 1)]
+def test_the_words_between_are_wrong_against_both_inputs(bench):
+    case, block, plan = bench["case"], bench["block"], bench["plan"]
+    assert plan["steps"] == case.steps
+    assert tuple(unit.name for unit in block.units) == case.units
+    assert block.units[0].inputs == case.inputs
+    assert (block.word(case.before), block.word(case.after)) == case.words
+    between = words_between(block, case.before, case.after)
+    assert tuple(sorted(between)) == case.between
+
+    # one unit wrong against each end, so stage 2 is bound to give neither input
+    against = [{wrong for _, _, wrong in generate.wrong_words(block, value)} for value in (case.before, case.after)]
+    assert {word for word in between if word in against[0] & against[1]} == set(case.wrong_against_both)
     circuit = proof.Circuit(bench["module"], cell_functions())
-    for word in between:
-        assert block.table[generate.code(word)] not in (BEFORE, AFTER), word
-        assert out_value(circuit, word) not in (BEFORE, AFTER), word
-    assert predicted_bits(bench)
+    for word, out in case.wrong_against_both.items():
+        assert block.table[generate.code(word)] == out, word
+        assert out_value(circuit, word) == out, word
+        assert out not in (case.before, case.after), word
+    assert predicted_bits(bench) == case.pulsing
 
 
 # PULSE IN NGSPICE
 
-def test_out_pulses_while_c_rises(bench, run):
+def test_out_pulses_while_the_bit_rises(bench, run):
     found = pulses(bench, run, RISING)
     pulsed = {bit: times for bit, times in found.items() if len(times) == 2}
     for bit, times in sorted(pulsed.items()):
-        print(f"{run['corner']}: c rising, Out[{bit}] pulses {(times[1] - times[0]) * 1e9:.3f} ns")
+        print(f"{label(bench, run)}: {bench['case'].changed} rising, Out[{bit}] pulses "
+              f"{(times[1] - times[0]) * 1e9:.3f} ns")
     assert pulsed, f"no steady Out bit crosses vdd/2 twice at {run['corner']}: {found}"
     assert set(pulsed) & predicted_bits(bench)
 
 
-def test_a_pulse_while_c_falls_is_whole(bench, run):
+def test_a_pulse_while_the_bit_falls_is_whole(bench, run):
     found = pulses(bench, run, FALLING)
     for bit, times in sorted(found.items()):
         if len(times) == 2:
-            print(f"{run['corner']}: c falling, Out[{bit}] pulses {(times[1] - times[0]) * 1e9:.3f} ns")
+            print(f"{label(bench, run)}: {bench['case'].changed} falling, Out[{bit}] pulses "
+                  f"{(times[1] - times[0]) * 1e9:.3f} ns")
         assert len(times) % 2 == 0, f"Out[{bit}] ends the step away from its level"
 
 
@@ -171,18 +218,20 @@ def test_the_nets_of_the_pulse_are_not_declared_false(bench, run):
     nets = pulse_nets(bench, pulsing_bit(bench, run))
     assert nets
     declared = {net for net, _ in bench["false_nets"]}
-    assert not {f"{bench['instance']}/{net} from {CHANGED}" for net in nets} & declared
+    # a name of another form would never match below and pass unseen
+    assert all(re.fullmatch(rf"{bench['instance']}/\S+ from In\[\d\]", net) for net in declared), declared
+    assert not {f"{bench['instance']}/{net} from {bench['case'].changed}" for net in nets} & declared
 
 
-def test_opensta_times_a_path_from_c_to_the_pulsing_bit(bench, run):
+def test_opensta_times_a_path_from_the_bit_to_the_pulsing_bit(bench, run):
     assert shutil.which("sta"), "OpenSTA (sta) is not on this machine"
-    corner, bit = run["corner"], pulsing_bit(bench, run)
+    corner, bit, changed = run["corner"], pulsing_bit(bench, run), bench["case"].changed
     script = (bench["folder"] / "bench" / f"sta_{corner}.tcl").read_text()
-    reports = {"ports": f"-from [get_ports {{{CHANGED}}}] -to [get_ports {{Out[{bit}]}}]"}
+    reports = {"ports": f"-from [get_ports {{{changed}}}] -to [get_ports {{Out[{bit}]}}]"}
     # A hierarchical net given to -through crashes OpenSTA 3.1.0, so the path is asked through each net's driver pin.
     for net, (instance, pin) in sorted(pulse_nets(bench, bit).items()):
         if not net.startswith("Out["):
-            reports[net] = (f"-from [get_ports {{{CHANGED}}}] -through [get_pins {{{bench['instance']}/{instance}/"
+            reports[net] = (f"-from [get_ports {{{changed}}}] -through [get_pins {{{bench['instance']}/{instance}/"
                             f"{pin}}}] -to [get_ports {{Out[{bit}]}}]")
     lines = [script]
     for name, selection in reports.items():
@@ -197,9 +246,9 @@ def test_opensta_times_a_path_from_c_to_the_pulsing_bit(bench, run):
     assert set(found) == set(reports)
     for name, text in found.items():
         timing = chain.read_report(text, corner, 0)
-        assert timing.path[0][0] == CHANGED and timing.path[-1][0] == f"Out[{bit}]", name
+        assert timing.path[0][0] == changed and timing.path[-1][0] == f"Out[{bit}]", name
         assert timing.delay > 0, name
-    print(f"{corner}: OpenSTA {CHANGED} to Out[{bit}] "
+    print(f"{label(bench, run)}: OpenSTA {changed} to Out[{bit}] "
           f"{chain.read_report(found['ports'], corner, 0).delay * 1e9:.3f} ns")
 
 

@@ -1,5 +1,6 @@
 import dataclasses
 import datetime
+import itertools
 import math
 import os
 import re
@@ -10,8 +11,9 @@ import pytest
 
 from optal import ROOT
 from optal.char.arcs import Arc
-from optal.char.liberty import LibertyError, parse
+from optal.char.liberty import LibertyError, children, parse
 from optal.char.simulate import CharError, Trial
+from optal.logic import evaluate
 from optal.report import datasheet
 from optal.report.datasheet import Figures, ReportError, Side
 
@@ -290,8 +292,8 @@ def write_stub_datasheet(tmp_path, monkeypatch, share):
     """The command on op12_inv_1 with the simulations replaced by figures at share times the Liberty's FO4 load."""
     library = parse(datasheet.typical_liberty().read_text())
     load = datasheet.FANOUT * datasheet.liberty_capacitance(library, "op12_inv_1")["A"] * share
-    monkeypatch.setattr(datasheet, "measure_all", lambda sides, workers: {side.name: stub_figures(load)
-                                                                          for side in sides})
+    monkeypatch.setattr(datasheet, "measure_all", lambda sides, workers, runs: {side.name: stub_figures(load)
+                                                                                for side in sides})
     monkeypatch.setattr(datasheet, "run_name", lambda: STUB_RUN)
     monkeypatch.setattr(datasheet, "DATASHEETS", tmp_path / "datasheets")
     monkeypatch.setattr(datasheet, "RUNS", tmp_path / "runs")
@@ -331,8 +333,8 @@ def test_leakage_bench_runs_at_125_c(tmp_path, monkeypatch):
 
 
 def test_printed_leakage_says_125_c():
-    rows = datasheet.comparison(INVERTER, KIT_INVERTER, Figures(leakage=7.64e-11, vectors=2),
-                                Figures(leakage=7.57e-11), 5.63, 3.75, "run")
+    kit = datasheet.Neighbour(KIT_INVERTER, None, figures=Figures(leakage=7.57e-11), size=(1.38, 2.72))
+    rows = datasheet.comparison(INVERTER, [kit], Figures(leakage=7.64e-11, vectors=2), 5.63, "run")
     leakage = [row for row in rows if row.startswith("| leakage")]
     assert leakage == ["| leakage, mean of 2 input states (nW) | tt, 1.80 V, 125 C | 0.0764 | 0.0757 | 1.01 |"]
 
@@ -511,3 +513,182 @@ def test_kit_inverter_delay_matches_the_kit_liberty(tmp_path):
     KIT_MISSES.write_text("".join(f"{name} A to Y {edge}: {text}\n" for name, edge, text in sorted(misses)))
     print(KIT_MISSES.read_text())
     assert {(name, edge) for name, edge, _ in misses} == LISTED_MISSES
+
+
+# KIT NEIGHBOURS ON OTHER PINS
+
+PRIORITY = "op12_pri_1"
+AND2B, OR2 = f"{datasheet.KIT}__and2b_1", f"{datasheet.KIT}__or2_1"
+PRIORITY_PINS = {AND2B: {"A_N": "KILL_IN", "B": "REQ", "X": "GRANT"},
+                 OR2: {"A": "KILL_IN", "B": "REQ", "X": "KILL_OUT"}}
+
+
+def our_library(name):
+    """The first typical Liberty of lib/ and build/lib/ that holds the cell."""
+    for path in datasheet.LIBERTIES:
+        if path.exists():
+            library = parse(path.read_text())
+            if any(cell["name"] == name for cell in children(library, "cell")):
+                return path, library
+    pytest.fail(f"no typical Liberty in lib/ or build/lib/ holds {name}: run make lib")
+
+
+def liberty_pins(library, name):
+    """({input}, {output: function}) of one cell of a Liberty."""
+    pins = children(datasheet.liberty_cell(library, name), "pin")
+    return ({pin["name"] for pin in pins if pin["attributes"].get("direction") == "input"},
+            {pin["name"]: pin["attributes"]["function"] for pin in pins if "function" in pin["attributes"]})
+
+
+def differences(name, kit, pins):
+    """Every input vector of ours where the kit cell's Liberty function, on its pins, differs from ours."""
+    assert KIT_LIBERTY.exists(), f"the kit's tt Liberty {KIT_LIBERTY.name} is missing"
+    our_inputs, ours = liberty_pins(our_library(name)[1], name)
+    kit_inputs, theirs = liberty_pins(kit_cell_liberty(KIT_LIBERTY, kit), kit)
+    assert {pins[pin] for pin in kit_inputs} <= our_inputs
+    found = []
+    for levels in itertools.product((0, 1), repeat=len(our_inputs)):
+        vector = dict(zip(sorted(our_inputs), levels))
+        on_kit = {pin: vector[pins[pin]] for pin in kit_inputs}
+        for output, function in theirs.items():
+            if evaluate(function, on_kit) != evaluate(ours[pins[output]], vector):
+                found.append((pins[output], vector))
+    return found
+
+
+def test_priority_kit_pins_compute_our_functions():
+    found = datasheet.kit_neighbours(PRIORITY, datasheet.KIT_LEF.read_text())
+    assert dict(found) == PRIORITY_PINS
+    for kit, pins in found:
+        assert differences(PRIORITY, kit, pins) == []
+
+
+def test_swapped_priority_pins_are_caught():
+    swapped = {"A_N": "REQ", "B": "KILL_IN", "X": "GRANT"}
+    assert len(differences(PRIORITY, AND2B, swapped)) == 2
+
+
+@pytest.mark.parametrize("name", ["op12_inv_4", "op12_buf_2", "op12_ha_1"])
+def test_same_name_kit_cell_computes_our_functions(name):
+    (kit, pins), = datasheet.kit_neighbours(name, datasheet.KIT_LEF.read_text())
+    assert (kit, pins) == (f"{datasheet.KIT}__{name.removeprefix('op12_')}", None)
+    _, functions = liberty_pins(our_library(name)[1], name)
+    names = {pin: pin for pin in set(datasheet.read_cdl(ROOT / "cells" / name / f"{name}.cdl").ports)}
+    assert set(functions) == set(liberty_pins(kit_cell_liberty(KIT_LIBERTY, kit), kit)[1])
+    assert differences(name, kit, names) == []
+
+
+def kit_netlist(folder, kit, ports):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{kit}.spice").write_text(f"* {kit}\n.subckt {kit} {' '.join(ports)}\n.ends\n")
+    return folder
+
+
+AND2B_PORTS = ("A_N", "B", "VGND", "VNB", "VPB", "VPWR", "X")
+INVERTER_PORTS = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
+
+
+def test_kit_cell_keeps_its_own_pins(tmp_path):
+    folder = kit_netlist(tmp_path, AND2B, AND2B_PORTS)
+    side, note = datasheet.kit_side(AND2B, datasheet.our_side(PRIORITY), PRIORITY_PINS[AND2B], folder)
+    assert note is None
+    assert (side.ports, side.inputs, side.outputs, side.functions) == (AND2B_PORTS, ("B", "A_N"), ("X",),
+                                                                       {"X": "B&!A_N"})
+
+
+@pytest.mark.parametrize("ports, pins, fault", [
+    (AND2B_PORTS, {"A_N": "KILL_IN", "B": "REQ", "C": "REQ", "X": "GRANT"}, "has no pin C"),
+    (AND2B_PORTS, {"A_N": "KILL_IN", "X": "GRANT"}, "leave B"),
+    (AND2B_PORTS, {"A_N": "KILL_IN", "B": "REQUEST", "X": "GRANT"}, "name REQUEST"),
+    (AND2B_PORTS, {"A_N": "KILL_IN", "B": "KILL_IN", "X": "GRANT"}, "two of its pins"),
+    (tuple(port for port in AND2B_PORTS if port != "VNB"), PRIORITY_PINS[AND2B], "no VNB"),
+    (INVERTER_PORTS, {"A": "REQ", "Y": "GRANT"}, "needs KILL_IN"),
+])
+def test_faulty_kit_pins_fail(tmp_path, ports, pins, fault):
+    folder = kit_netlist(tmp_path, AND2B, ports)
+    with pytest.raises(ReportError, match=fault):
+        datasheet.kit_side(AND2B, datasheet.our_side(PRIORITY), pins, folder)
+
+
+def test_kit_pins_the_kit_lef_lacks_fail(monkeypatch):
+    text = datasheet.KIT_LEF.read_text()
+    monkeypatch.setitem(datasheet.KIT_PINS, PRIORITY, [(AND2B, {"A_N": "KILL_IN", "C": "REQ", "X": "GRANT"})])
+    with pytest.raises(ReportError, match="has no pin C"):
+        datasheet.kit_neighbours(PRIORITY, text)
+    monkeypatch.setitem(datasheet.KIT_PINS, PRIORITY, [(f"{datasheet.KIT}__nokit_1", {"A": "REQ"})])
+    with pytest.raises(ReportError, match="no cell"):
+        datasheet.kit_neighbours(PRIORITY, text)
+
+
+def test_kit_names_list_both_priority_neighbours(capsys):
+    datasheet.main([PRIORITY, "--kit-names"])
+    assert capsys.readouterr().out.split() == [AND2B, OR2]
+    datasheet.main(["--kit-names"])
+    printed = capsys.readouterr().out.split()
+    assert {AND2B, OR2} <= set(printed)
+    assert len(printed) == len(set(printed))
+
+
+def test_kit_figures_come_back_on_our_pins():
+    figures = Figures(capacitance={"A_N": 1e-15, "B": 2e-15}, load={"A_N": 4e-15, "B": 8e-15},
+                      delay={("X", "B", "rise"): (50e-12, {"A_N": 0})}, energy={("X", "A_N", "fall"): 3e-15},
+                      leakage=1e-11, vectors=4)
+    found = datasheet.on_our_pins(figures, PRIORITY_PINS[AND2B])
+    assert found.capacitance == {"KILL_IN": 1e-15, "REQ": 2e-15}
+    assert found.load == {"KILL_IN": 4e-15, "REQ": 8e-15}
+    assert found.delay == {("GRANT", "REQ", "rise"): (50e-12, {"KILL_IN": 0})}
+    assert found.energy == {("GRANT", "KILL_IN", "fall"): 3e-15}
+    assert (found.leakage, found.vectors) == (1e-11, 4)
+
+
+# Stub delays (ps), energies (fJ) and leakages (nW) of each side, unequal so that a column mix-up shows.
+STUB_SIDES = {PRIORITY: (100.0, 4.0, 0.03), AND2B: (50.0, 2.0, 0.01), OR2: (80.0, 5.0, 0.02)}
+
+
+def stub_side_figures(side, capacitance):
+    delay, energy, leakage = STUB_SIDES[side.name]
+    found = Figures(capacitance=dict(capacitance), load=datasheet.fanout_loads(capacitance), leakage=leakage * 1e-9,
+                    vectors=2 ** len(side.inputs))
+    for arc in datasheet.arcs(list(side.inputs), side.functions):
+        for edge in ("rise", "fall"):
+            found.delay[(arc.pin, arc.related, edge)] = (delay * 1e-12, {})
+            found.energy[(arc.pin, arc.related, edge)] = energy * 1e-15
+    return found
+
+
+def test_priority_page_names_each_kit_cell_beside_its_output(tmp_path, monkeypatch):
+    liberty, library = our_library(PRIORITY)
+    capacitance = datasheet.liberty_capacitance(library, PRIORITY)
+    monkeypatch.setattr(datasheet, "measure_all", lambda sides, workers, runs: {
+        side.name: stub_side_figures(side, capacitance if side.name == PRIORITY else
+                                     {pin: 1e-15 for pin in side.inputs}) for side in sides})
+    monkeypatch.setattr(datasheet, "run_name", lambda: STUB_RUN)
+    folder = kit_netlist(tmp_path / "kit", AND2B, AND2B_PORTS)
+    kit_netlist(folder, OR2, ("A", "B", "VGND", "VNB", "VPB", "VPWR", "X"))
+    datasheet.main([PRIORITY, "--workers", "1", "--out", str(tmp_path / "pages"), "--runs", str(tmp_path / "runs"),
+                    "--kit-netlists", str(folder), "--liberty", str(liberty)])
+    page = (tmp_path / "pages" / f"{PRIORITY}.md").read_text()
+
+    assert f"We compare GRANT with {AND2B} and KILL_OUT with {OR2}, each kit cell on its own pins." in page
+    assert f"## Beside {AND2B} and {OR2}" in page
+    assert f"| GRANT | {AND2B} | A_N on KILL_IN, B on REQ, X on GRANT |" in page
+    assert f"| KILL_OUT | {OR2} | A on KILL_IN, B on REQ, X on KILL_OUT |" in page
+
+    text = datasheet.KIT_LEF.read_text()
+    (and_width, height), (or_width, _) = (datasheet.lef_size(text, kit) for kit in (AND2B, OR2))
+    width, our_height = datasheet.lef_size(datasheet.our_lef(PRIORITY).read_text(), PRIORITY)
+    assert f"| {AND2B} | {and_width:.2f} | {height:.2f} | {and_width * height:.2f} |" in page
+    assert f"| {OR2} | {or_width:.2f} | {height:.2f} | {or_width * height:.2f} |" in page
+    assert (f"| the kit cells side by side | {and_width + or_width:.2f} | {height:.2f} | "
+            f"{(and_width + or_width) * height:.2f} |") in page
+    assert (f"| ratio of ours to the kit cells | {width / (and_width + or_width):.2f} | | "
+            f"{width * our_height / ((and_width + or_width) * height):.2f} |") in page
+
+    timing = "tt, 1.80 V, 27 C"
+    assert f"| delay REQ to GRANT rise (ps) | {timing} | 100.0 | 50.0 |  | 2.00 |" in page
+    assert f"| delay KILL_IN to KILL_OUT fall (ps) | {timing} | 100.0 |  | 80.0 | 1.25 |" in page
+    assert f"| internal energy KILL_IN to GRANT fall (fJ) | {timing} | 4.00 | 2.00 |  | 2.00 |" in page
+    assert f"| internal energy REQ to KILL_OUT rise (fJ) | {timing} | 4.00 |  | 5.00 | 0.80 |" in page
+    assert f"| FO4 load, 4 x C(REQ) (fF) | {timing} | {4 * capacitance['REQ'] * 1e15:.2f} | 4.00 | 4.00 | |" in page
+    assert ("| leakage, mean of 4 input states (nW) | tt, 1.80 V, 125 C | 0.03 | 0.01 | 0.02 | 1.00 |") in page
+    assert not any(row.startswith("| area") for row in page.splitlines())

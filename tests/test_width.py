@@ -9,10 +9,15 @@ from optal.route import route_cell
 
 from .conftest import LOGIC_CASES
 
-# Widths in sites that the template gives each cell, the kit's where it has the same cell.
+# Widths in sites that the template gives each cell, the kit's where it has the same cell. op12_ha_1 has seven
+# gate columns and six nodes of odd degree in its n network, so two breaks; op12_pri_1 has five gate columns and one
+# break between its 0.42 um and 0.65 um n fingers.
 EXPECTED = {"op12_inv_1": 3, "op12_a21oi_1": 4, "op12_maj3_1": 7, "op12_fa_1": 16, "op12_conb_1": 3, "op12_tap_1": 1,
-            "op12_fill_1": 1}
+            "op12_fill_1": 1, "op12_inv_4": 5, "op12_buf_2": 4, "op12_ha_1": 10, "op12_pri_1": 7}
 LISTED_MISSES = {
+    "op12_buf_2": "at 4 sites the router leaves X and ab crowding each other after 8 rip-up passes, because ab runs "
+                  "from the diffusion at the cell side to both output gates around X's contact, so the build widens "
+                  "the cell by a column",
     "op12_fa_1": "no placement routes at 16 sites with the present router, so a second column at the diffusion "
                  "break gives li1 a track through the gate contact channel",
 }

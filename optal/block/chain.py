@@ -97,23 +97,51 @@ def read_routed(path=ROUTED):
     return routed
 
 
-def flatten(modules, top="op12_chain"):
-    """The chain as one level, named as OpenROAD names it after routing: block0/s2_3, block0/n10, link1[0]. A bit of
-    W passed from In is that In net."""
+def aliases(modules, top="op12_chain"):
+    """{chain net: the net it is one with}. A block whose Out bit is a wire from its In joins the two, and the
+    upstream name stays, as OpenROAD keeps it."""
     if top not in modules:
         raise BlockError(f"the netlist has no module {top}")
-    routed = Routed(top, {f"{port}[{bit}]": direction for port, direction in (("In", "input"), ("Out", "output"))
-                          for bit in range(WIDTH)})
+    joined = {}
     for cell, instance, wiring in modules[top].instances:
         if cell not in modules:
             raise BlockError(f"the chain's instance {instance} is a {cell}, which is no block")
         module = modules[cell]
+        for bit in range(WIDTH):
+            net = f"Out[{bit}]"
+            while net in module.assigns:
+                net = module.assigns[net]
+            if net.startswith("In["):
+                outer = f"{wiring['Out']}[{bit}]"
+                if outer.startswith("Out["):
+                    raise BlockError(f"{instance} passes {net} straight to the chain's {outer}, a port that OpenROAD "
+                                     f"would write as an assign")
+                inner = f"{wiring['In']}[{net[3:-1]}]"
+                joined[outer] = joined.get(inner, inner)
+    return joined
+
+
+def flatten(modules, top="op12_chain"):
+    """The chain as one level, named as OpenROAD names it after routing: block0/s2_3, block0/n10, link1[0]. A bit of
+    W passed from In is that In net, and a link that a block passes straight on keeps its upstream name."""
+    joined = aliases(modules, top)
+    routed = Routed(top, {f"{port}[{bit}]": direction for port, direction in (("In", "input"), ("Out", "output"))
+                          for bit in range(WIDTH)})
+    for cell, instance, wiring in modules[top].instances:
+        module = modules[cell]
         ends = {f"{port}[{bit}]": f"{wiring[port]}[{bit}]" for port in ("In", "Out") for bit in range(WIDTH)}
+        for bit in range(WIDTH):
+            source = f"Out[{bit}]"
+            while source in module.assigns:
+                source = module.assigns[source]
+            ends.setdefault(source, ends[f"Out[{bit}]"])
 
         def outer(net, module=module, ends=ends, instance=instance):
             while net in module.assigns:
                 net = module.assigns[net]
-            return ends.get(net, f"{instance}/{net}")
+            if net in ends:
+                return joined.get(ends[net], ends[net])
+            return f"{instance}/{net}"
 
         for inner_cell, inner, inner_wiring in module.instances:
             routed.instances.append((inner_cell, f"{instance}/{inner}",
@@ -370,11 +398,15 @@ class Plan:
     vdd: dict  # corner: V
 
     def step(self, corner):
-        return math.ceil(HOLD * self.timing[corner].delay / STEP_GRAIN - 1e-9) * STEP_GRAIN
+        """Twice OpenSTA's delay, and at least four ramps, which a chain of wires alone would otherwise undercut"""
+        least = max(HOLD * self.timing[corner].delay, 4 * self.ramp)
+        return math.ceil(least / STEP_GRAIN - 1e-9) * STEP_GRAIN
 
 
-def block_ends(chain_module):
-    """[(block instance, [In nets], [Out nets])] from the chain's top module, in its order."""
+def block_ends(chain_module, joined=None):
+    """[(block instance, [In nets], [Out nets])] from the chain's top module, in its order, each net by the name
+    that it keeps in the chain (see aliases)."""
+    joined = joined or {}
     found = []
     for _, instance, wiring in chain_module.instances:
         ends = []
@@ -382,7 +414,7 @@ def block_ends(chain_module):
             bus = wiring.get(port)
             if not bus:
                 raise BlockError(f"block {instance} has no {port} connection")
-            ends.append([f"{bus}[{bit}]" for bit in range(WIDTH)])
+            ends.append([joined.get(f"{bus}[{bit}]", f"{bus}[{bit}]") for bit in range(WIDTH)])
         found.append((instance, *ends))
     return found
 
@@ -521,7 +553,8 @@ def build(chain=CHAIN, routed_path=ROUTED, spef_path=SPEF, out=OUT, corner_names
     routed = read_routed(routed_path) if routed_path else flatten(modules)
     capacitance = read_spef(spef_path) if spef_path else {}
     blocks = {module.name: module for module in blocks_of(modules)}
-    ends = {instance: ins for instance, ins, _ in block_ends(modules["op12_chain"])}
+    joined = aliases(modules)
+    ends = {instance: ins for instance, ins, _ in block_ends(modules["op12_chain"], joined)}
     false_nets, cuts, cut_keys = [], [], set()
     for cell, instance, wiring in modules["op12_chain"].instances:
         if cell not in blocks:
@@ -549,7 +582,7 @@ def build(chain=CHAIN, routed_path=ROUTED, spef_path=SPEF, out=OUT, corner_names
     timed = Path(routed_path or chain).resolve()
     timing = {name: run_sta(name, timed, Path(spef_path).resolve() if spef_path else None, routed.top, cuts, out)
               for name in corner_names}
-    plan = Plan(steps or cube_walk(), SLEW / 0.6, block_ends(modules["op12_chain"]), timing,
+    plan = Plan(steps or cube_walk(), SLEW / 0.6, block_ends(modules["op12_chain"], joined), timing,
                 {name: every[name].vdd for name in corner_names})
     deck = out / "chain.sp"
     deck.write_text(deck_text(routed, capacitance, plan, f"{routed_path or chain} and {spef_path or 'no SPEF'}"))

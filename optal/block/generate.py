@@ -24,7 +24,7 @@ GATES = {
     "$_NOT_": ("op12_inv_1", {"A": "A"}, {}, "Y"),
     "$_NAND_": ("op12_a21oi_1", {"A1": "A", "A2": "B"}, {"B1": 0}, "Y"),
     "$_NOR_": ("op12_a21oi_1", {"A1": "A", "B1": "B"}, {"A2": 1}, "Y"),
-    "$_XOR_": ("op12_fa_1", {"A": "A", "B": "B"}, {"CIN": 0}, "SUM"),
+    "$_XOR_": ("op12_ha_1", {"A": "A", "B": "B"}, {}, "SUM"),
 }
 GENERIC = {
     "$_NOT_": lambda levels: 1 - levels["A"],
@@ -100,15 +100,16 @@ def check_injective(name, units):
 
 
 def group(name, cell):
-    """The cell under test with the fewest pass-through bits, taken in order, that make the word injective."""
+    """The cell under test with the fewest pass-through bits that make the word injective, the lowest bits first
+    among sets of one size."""
     units = [under_test(cell)]
-    for index in range(WIDTH + 1):
-        try:
-            return check_injective(name, units)
-        except BlockError:
-            if index == WIDTH:
-                raise
-            units.append(passing(index))
+    for count in range(WIDTH + 1):
+        for bits in itertools.combinations(range(WIDTH), count):
+            try:
+                return check_injective(name, units + [passing(index) for index in bits])
+            except BlockError:
+                if count == WIDTH:
+                    raise
 
 
 # STAGE 2 SPECIFICATION

@@ -87,7 +87,8 @@ def missed_steps(plan, time, waves, step, vdd):
 
 def step_delays(plan, time, waves, step, vdd):
     """[(step, delay in s)] of each transition: from the changed In bit's 50 % crossing to the last 50 % crossing of
-    the chain's Out in the step. A transition whose In or Out does not cross gives nan."""
+    the chain's Out in the step. A transition whose In or Out does not cross, or whose Out has not reached a rail by
+    the end of the step, gives nan."""
     width, delays = plan["width"], []
     first, last = plan["blocks"][0], plan["blocks"][-1]
     for index in range(1, len(plan["steps"])):
@@ -96,7 +97,9 @@ def step_delays(plan, time, waves, step, vdd):
         begins = [moment for bit in changed for moment in crossings(waves[first["in"][bit]], time, start, end,
                                                                      vdd / 2)]
         ends = [moment for column in last["out"] for moment in crossings(waves[column], time, start, end, vdd / 2)]
-        if not begins or not ends:
+        # an Out bit still between the rails may cross after the step, so the step's delay is unknown
+        moving = any(level(waves[column], time, end, vdd) is None for column in last["out"])
+        if not begins or not ends or moving:
             delays.append((index, math.nan))
         else:
             delays.append((index, max(ends) - min(begins)))

@@ -46,6 +46,13 @@ LEAST_CAPACITANCE = 0.1e-15  # F; a gate input under this is a floating or misre
 LEAKAGE_FLOOR = -1e-12  # W; solver noise on a cell with no DC path stays well above this
 DIRECTIONS = {"VPWR": "power", "VGND": "ground", "VPB": "n-well", "VNB": "p-well"}
 
+# Kit neighbours that differ from ours in name or pins: our cell -> [(kit cell, {kit pin: our pin})]. Supply and
+# well pins keep their names and are left out.
+KIT_PINS = {
+    "op12_pri_1": [(f"{KIT}__and2b_1", {"A_N": "KILL_IN", "B": "REQ", "X": "GRANT"}),
+                   (f"{KIT}__or2_1", {"A": "KILL_IN", "B": "REQ", "X": "KILL_OUT"})],
+}
+
 
 class ReportError(RuntimeError):
     pass
@@ -75,6 +82,28 @@ class Figures:
     error: str | None = None
 
 
+@dataclass
+class Neighbour:
+    """One kit cell beside ours, with its pins on ours (None where they share names), its simulated side or the
+    reason it has none, and its figures on our pin names."""
+
+    name: str
+    pins: dict | None
+    side: Side | None = None
+    note: str | None = None
+    figures: Figures = field(default_factory=Figures)
+    size: tuple | None = None  # (width, height) in um, from the kit's LEF
+
+    def stands_on(self, pin):
+        return self.pins is None or pin in self.pins.values()
+
+    def beside(self, ours):
+        """The outputs of ours that this kit cell stands beside."""
+        if self.pins is None:
+            return tuple(ours.outputs)
+        return tuple(pin for pin in ours.outputs if pin in self.pins.values())
+
+
 # NETLISTS AND VIEWS
 
 def our_lef(name):
@@ -89,8 +118,33 @@ def nearest_kit(name, kit_text):
     return candidate if re.search(rf"^MACRO {re.escape(candidate)}\s*$", kit_text, re.M) else None
 
 
+def kit_pin_names(kit_text, kit):
+    body = re.search(rf"^MACRO {re.escape(kit)}\s*$(.*?)^END {re.escape(kit)}\s*$", kit_text, re.M | re.S)
+    if not body:
+        raise ReportError(f"the kit's LEF has no cell {kit}")
+    return re.findall(r"^\s*PIN\s+(\S+)", body[1], re.M)
+
+
+def kit_neighbours(name, kit_text):
+    """[(kit cell, {kit pin: our pin} or None)]: the cells of KIT_PINS, else the kit cell of the same name on our
+    pin names. A kit cell or pin of KIT_PINS that the kit's LEF lacks is refused."""
+    if name not in KIT_PINS:
+        kit = nearest_kit(name, kit_text)
+        return [(kit, None)] if kit else []
+    for kit, pins in KIT_PINS[name]:
+        lacking = sorted(set(pins) - set(kit_pin_names(kit_text, kit)))
+        if lacking:
+            raise ReportError(f"{name}: the kit cell {kit} has no pin {' '.join(lacking)}")
+    return KIT_PINS[name]
+
+
 def datasheet_cells():
     return [name for name in library_cells() if read_cdl(ROOT / "cells" / name / f"{name}.cdl").devices]
+
+
+def shown(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def typical_liberty():
@@ -160,15 +214,67 @@ def our_side(name):
     return Side(name, path, ports, netlist.inputs, netlist.outputs, description.functions, description.start)
 
 
-def kit_side(kit, ours):
-    """The kit cell on our pin names, or the reason it cannot be simulated."""
-    path = KIT_EXTRACTED / f"{kit}.spice"
+def kit_side(kit, ours, pins=None, folder=None):
+    """The kit cell on our pin names, or the reason it cannot be simulated. Given pins, {kit pin: our pin}, the kit
+    cell keeps its own pins and takes the functions of the outputs of ours that its outputs stand for."""
+    folder = Path(folder or KIT_EXTRACTED)
+    path = folder / f"{kit}.spice"
     if not path.exists():
-        return None, f"no extracted netlist of {kit} was found in build/extracted/kit"
+        return None, f"no extracted netlist of {kit} was found in {shown(folder)}"
     ports = subckt_ports(path, kit)
+    if pins is not None:
+        return mapped_side(kit, path, ports, ours, pins), None
     if set(ports) != set(ours.ports):
         return None, f"{kit} has the ports {' '.join(ports)}, which differ from ours"
     return Side(kit, path, ports, ours.inputs, ours.outputs, ours.functions), None
+
+
+def mapped_side(kit, path, ports, ours, pins):
+    """The kit cell on its own pins, refusing a mapping that names a pin the kit cell lacks, leaves one of its
+    signal pins out, puts two of its pins on one of ours or a kit pin on no signal pin of ours."""
+    lacking = sorted(set(pins) - set(ports))
+    if lacking:
+        raise ReportError(f"the kit cell {kit} has no pin {' '.join(lacking)}")
+    unmapped = [port for port in ports if port not in pins and port not in DIRECTIONS]
+    if unmapped:
+        raise ReportError(f"the pins of {kit} leave {' '.join(unmapped)} without a pin of {ours.name}")
+    strays = sorted(pin for pin in pins.values() if pin not in set(ours.inputs) | set(ours.outputs))
+    if strays:
+        raise ReportError(f"the pins of {kit} name {' '.join(strays)}, which is no signal pin of {ours.name}")
+    if len(set(pins.values())) != len(pins):
+        raise ReportError(f"the pins of {kit} put two of its pins on one pin of {ours.name}")
+    missing = [port for port in DIRECTIONS if port in ours.ports and port not in ports]
+    if missing:
+        raise ReportError(f"{kit} has no {' '.join(missing)}")
+
+    kit_of = {mine: theirs for theirs, mine in pins.items()}
+    inputs = tuple(kit_of[pin] for pin in ours.inputs if pin in kit_of)
+    outputs = tuple(kit_of[pin] for pin in ours.outputs if pin in kit_of)
+    functions = {}
+    for output in outputs:
+        expression = ours.functions[pins[output]]
+        for pin in re.findall(r"[A-Za-z_]\w*", expression):
+            if kit_of.get(pin) not in inputs:
+                raise ReportError(f"{ours.name} {pins[output]} = {expression} needs {pin}, which no pin of {kit} "
+                                  "stands for")
+        functions[output] = re.sub(r"[A-Za-z_]\w*", lambda found: kit_of[found[0]], expression)
+    return Side(kit, path, ports, inputs, outputs, functions)
+
+
+def on_our_pins(figures, pins):
+    """Figures of a kit cell simulated on its own pins, keyed by the pins of ours that they stand for."""
+    if pins is None:
+        return figures
+
+    def state(side):
+        return {pins[pin]: level for pin, level in side.items()}
+
+    return dataclasses.replace(
+        figures, capacitance={pins[pin]: value for pin, value in figures.capacitance.items()},
+        load={pins[pin]: value for pin, value in figures.load.items()},
+        delay={(pins[output], pins[pin], edge): (delay, state(side))
+               for (output, pin, edge), (delay, side) in figures.delay.items()},
+        energy={(pins[output], pins[pin], edge): value for (output, pin, edge), value in figures.energy.items()})
 
 
 def sensitising(arc, limit=MOST_STATES):
@@ -322,14 +428,15 @@ def measure_leakage(side, folder):
     return mean_leakage(session(side, HOT, [], Path(folder) / "leakage", count)[1]), count
 
 
-def measure_all(sides, workers):
-    """Every side's timing and leakage, each ngspice session in a folder of its own under build/report."""
+def measure_all(sides, workers, runs=None):
+    """Every side's timing and leakage, each ngspice session in a folder of its own under runs (build/report)."""
+    runs = Path(runs or RUNS)
     timing, leakage, errors = {}, {}, {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         jobs = {}
         for side in sides:
-            jobs[pool.submit(measure_timing, side, RUNS / side.name)] = (side.name, timing)
-            jobs[pool.submit(measure_leakage, side, RUNS / side.name)] = (side.name, leakage)
+            jobs[pool.submit(measure_timing, side, runs / side.name)] = (side.name, timing)
+            jobs[pool.submit(measure_leakage, side, runs / side.name)] = (side.name, leakage)
         for future in concurrent.futures.as_completed(jobs):
             name, found = jobs[future]
             try:
@@ -392,42 +499,99 @@ def pins_table(netlist, liberty_caps):
     return rows
 
 
-def comparison(ours, kit, our_figures, kit_figures, our_area, kit_area, run_text):
-    rows = [f"| figure | corner | {ours.name} | {kit or 'kit'} | ratio |", "|---|---|---|---|---|",
-            f"| area (um2) | LEF | {our_area:.2f} | {number(kit_area, 1, 2)} | {ratio(our_area, kit_area)} |"]
+def area(size):
+    return None if size is None else size[0] * size[1]
+
+
+def total(values):
+    return None if not values or any(value is None for value in values) else sum(values)
+
+
+def pin_pairs(pins):
+    return ", ".join(f"{kit} on {ours}" for kit, ours in pins.items())
+
+
+def comparison(ours, neighbours, our_figures, our_area, run_text):
+    """Our figures beside each kit cell's. With several kit cells, each one's figures stand only on the rows of the
+    outputs it drives, and leakage is set against their sum."""
+    columns = neighbours or [Neighbour("kit", None)]
+    several = len(columns) > 1
+    rows = [f"| figure | corner | {ours.name} | {' | '.join(column.name for column in columns)} | ratio |",
+            "|---" * (len(columns) + 4) + "|"]
+    if not several:
+        kit_area = area(columns[0].size)
+        rows.append(f"| area (um2) | LEF | {our_area:.2f} | {number(kit_area, 1, 2)} | {ratio(our_area, kit_area)} |")
     timing = corner_text(TIMING)
     for pin in ours.inputs:
-        mine, theirs = our_figures.load.get(pin), kit_figures.load.get(pin)
-        rows.append(f"| FO4 load, 4 x C({pin}) (fF) | {timing} | {number(mine, 1e15, 2)} | "
-                    f"{number(theirs, 1e15, 2)} | |")
-    for key in sorted(our_figures.delay, key=arc_order(ours)):
-        output, pin, edge = key
-        mine, theirs = our_figures.delay[key][0], (kit_figures.delay.get(key) or (None,))[0]
-        rows.append(f"| delay {pin} to {output} {edge} (ps) | {timing} | {number(mine, 1e12)} | "
-                    f"{number(theirs, 1e12)} | {ratio(mine, theirs)} |")
-    for key in sorted(our_figures.energy, key=arc_order(ours)):
-        output, pin, edge = key
-        mine, theirs = our_figures.energy[key], kit_figures.energy.get(key)
-        rows.append(f"| internal energy {pin} to {output} {edge} (fJ) | {timing} | {number(mine, 1e15, 2)} | "
-                    f"{number(theirs, 1e15, 2)} | {ratio(mine, theirs)} |")
+        theirs = [number(column.figures.load.get(pin), 1e15, 2) if column.stands_on(pin) else "" for column in columns]
+        rows.append(f"| FO4 load, 4 x C({pin}) (fF) | {timing} | {number(our_figures.load.get(pin), 1e15, 2)} | "
+                    f"{' | '.join(theirs)} | |")
+
+    # delay and energy, each kit cell on the rows of its own outputs
+    for label, unit, scale, digits, our_arcs, theirs_of in (
+            ("delay", "ps", 1e12, 1, {key: value[0] for key, value in our_figures.delay.items()},
+             lambda figures: {key: value[0] for key, value in figures.delay.items()}),
+            ("internal energy", "fJ", 1e15, 2, our_figures.energy, lambda figures: figures.energy)):
+        for key in sorted(our_arcs, key=arc_order(ours)):
+            output, pin, edge = key
+            mine = our_arcs[key]
+            beside = [column for column in columns if output in column.beside(ours)]
+            theirs = [number(theirs_of(column.figures).get(key), scale, digits) if column in beside else ""
+                      for column in columns]
+            against = theirs_of(beside[0].figures).get(key) if len(beside) == 1 else None
+            rows.append(f"| {label} {pin} to {output} {edge} ({unit}) | {timing} | {number(mine, scale, digits)} | "
+                        f"{' | '.join(theirs)} | {ratio(mine, against)} |")
+
     states = f", mean of {our_figures.vectors} input states" if ours.inputs else ""
+    leakages = [column.figures.leakage for column in columns]
     rows.append(f"| leakage{states} (nW) | {corner_text(HOT)} | {watts(our_figures.leakage)} | "
-                f"{watts(kit_figures.leakage)} | {ratio(our_figures.leakage, kit_figures.leakage)} |")
-    return rows + ["", f"Every figure in this table comes from the run `{run_text}`, at the corner in its row. "
-                       "Areas are read from the LEF views in the same run."]
+                f"{' | '.join(watts(value) for value in leakages)} | {ratio(our_figures.leakage, total(leakages))} |")
+    note = f"Every figure in this table comes from the run `{run_text}`, at the corner in its row."
+    if several:
+        note += (" Leakage is set against the sum of the kit cells, which together do the work of ours. Where one "
+                 "input edge moves both of our outputs, our energy is split between them, while each kit cell's "
+                 "energy is the whole of its own.")
+    else:
+        note += " Areas are read from the LEF views in the same run."
+    return rows + ["", note]
 
 
-def state_table(ours, kit, our_figures, kit_figures):
-    rows = [f"| arc | {ours.name} | {kit or 'kit'} |", "|---|---|---|"]
-    for key in sorted(our_figures.delay, key=arc_order(ours)):
-        theirs = kit_figures.delay.get(key)
-        rows.append(f"| {key[1]} to {key[0]} {key[2]} | {state_text(our_figures.delay[key][1])} | "
-                    f"{state_text(theirs[1]) if theirs else 'n/a'} |")
+def size_table(name, width, height, neighbours):
+    """Ours, each kit cell and the kit cells together, with the ratio of ours to their sum."""
+    rows = ["| cell | width (um) | height (um) | area (um2) |", "|---|---|---|---|",
+            f"| {name} | {width:.2f} | {height:.2f} | {width * height:.2f} |"]
+    for neighbour in neighbours:
+        kit_width, kit_height = neighbour.size
+        rows.append(f"| {neighbour.name} | {kit_width:.2f} | {kit_height:.2f} | {kit_width * kit_height:.2f} |")
+    widths = sum(neighbour.size[0] for neighbour in neighbours)
+    heights = {neighbour.size[1] for neighbour in neighbours}
+    areas = sum(area(neighbour.size) for neighbour in neighbours)
+    rows += [f"| the kit cells side by side | {widths:.2f} | {number(heights.pop(), 1, 2) if len(heights) == 1 else ''}"
+             f" | {areas:.2f} |",
+             f"| ratio of ours to the kit cells | {ratio(width, widths)} | | {ratio(width * height, areas)} |"]
     return rows
 
 
-def bench(ours, kit_cell, timing):
-    netlists = f"{ours.netlist.relative_to(ROOT)}" + (f" and {kit_cell.netlist.relative_to(ROOT)}" if kit_cell else "")
+def state_table(ours, neighbours, our_figures):
+    columns = neighbours or [Neighbour("kit", None)]
+    rows = [f"| arc | {ours.name} | {' | '.join(column.name for column in columns)} |",
+            "|---" * (len(columns) + 2) + "|"]
+    for key in sorted(our_figures.delay, key=arc_order(ours)):
+        theirs = []
+        for column in columns:
+            found = column.figures.delay.get(key)
+            theirs.append("" if key[0] not in column.beside(ours) else state_text(found[1]) if found else "n/a")
+        rows.append(f"| {key[1]} to {key[0]} {key[2]} | {state_text(our_figures.delay[key][1])} | "
+                    f"{' | '.join(theirs)} |")
+    return rows
+
+
+def listed(names):
+    return " and ".join(names) if len(names) < 3 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def bench(ours, kit_cells, timing, runs):
+    netlists = listed([shown(side.netlist) for side in [ours, *kit_cells]])
     lines = [f"- Every cell is simulated from its extracted netlist ({netlists}), written by "
              "`signoff extract signoff/op12.toml`, with the tt section of the kit's combined model library."]
     if timing:
@@ -447,48 +611,75 @@ def bench(ours, kit_cell, timing):
                   f"window is run again with {WIDER} times the time to settle its load, at most {RETRIES} times."]
     lines += ["- Leakage is the supply power at the DC operating point of every input state, averaged." if timing
               else "- Leakage is the supply power at the DC operating point.",
-              "- Each ngspice session runs on one thread in a folder of its own under build/report/."]
+              f"- Each ngspice session runs on one thread in a folder of its own under {shown(runs)}/."]
     return lines
 
 
-def datasheet(name, ours, kit, kit_cell, our_figures, kit_figures, kit_note, liberty, library, run_text, site):
+def datasheet(name, ours, neighbours, our_figures, liberty, library, run_text, site, runs=None):
     description = describe(name)
     netlist = read_cdl(ROOT / "cells" / name / f"{name}.cdl")
     lef = our_lef(name)
     width, height = lef_size(lef.read_text(), name)
-    kit_area = None
-    if kit:
-        kit_width, kit_height = lef_size(KIT_LEF.read_text(), kit)
-        kit_area = kit_width * kit_height
+    kit_text = KIT_LEF.read_text() if neighbours else ""
+    for neighbour in neighbours:
+        neighbour.size = lef_size(kit_text, neighbour.name)
+    several = len(neighbours) > 1
+    mapped = any(neighbour.pins is not None for neighbour in neighbours)
+    names = [neighbour.name for neighbour in neighbours]
+
     functions = ", ".join(f"{pin} = {expression}" for pin, expression in description.functions.items())
-    lines = [f"<!-- written by {run_text} -->", f"# {name}", "", f"{description.text}: {functions}."
-             + (f" We compare it with {kit}, the kit cell of the same name." if kit else
-                f" The kit has no cell of the same name, so only our own figures are given."), "", "## Pins", ""]
+    if not neighbours:
+        compared = " The kit has no cell of the same name, so only our own figures are given."
+    elif not mapped:
+        compared = f" We compare it with {names[0]}, the kit cell of the same name."
+    else:
+        compared = (" We compare " + " and ".join(f"{listed(neighbour.beside(ours))} with {neighbour.name}"
+                                                  for neighbour in neighbours) + ", each kit cell on its own pins.")
+    lines = [f"<!-- written by {run_text} -->", f"# {name}", "", f"{description.text}: {functions}." + compared, "",
+             "## Pins", ""]
     lines += pins_table(netlist, liberty_capacitance(library, name) if netlist.inputs else {})
     if netlist.inputs:
-        lines += ["", f"Input capacitance is read from the typical Liberty ({liberty.relative_to(ROOT)}, "
+        lines += ["", f"Input capacitance is read from the typical Liberty ({shown(liberty)}, "
                       f"{corner_text(TIMING)}), written by `python -m optal lib`."]
     lines += ["", "## Size", "", "| width (um) | height (um) | sites | area (um2) |", "|---|---|---|---|",
               f"| {width:.2f} | {height:.2f} | {round(width / site)} | {width * height:.2f} |", "",
-              f"Read from the LEF view ({lef.relative_to(ROOT)}) in the run `{run_text}`.", "",
-              f"## Beside {kit or 'the kit'}", ""]
-    if kit and kit_note:
-        lines += [f"The kit cell was not simulated because {kit_note}.", ""]
+              f"Read from the LEF view ({shown(lef)}) in the run `{run_text}`.", "",
+              f"## Beside {' and '.join(names) or 'the kit'}", ""]
+
+    # which kit cell stands beside which output
+    if mapped:
+        lines += ["Each kit cell is simulated on its own pins, with its own FO4 loads, and its figures stand on the "
+                  "rows of the outputs of ours that it drives.", "",
+                  "| output | kit cell | kit pins on ours |", "|---|---|---|"]
+        lines += [f"| {listed(neighbour.beside(ours))} | {neighbour.name} | "
+                  f"{pin_pairs(neighbour.pins) if neighbour.pins else 'the same names'} |" for neighbour in neighbours]
+        lines += [""]
+    if several:
+        lines += size_table(name, width, height, neighbours)
+        lines += ["", f"Read from our LEF view ({shown(lef)}) and the kit's ({KIT_LEF.name}) in the same run.", ""]
+    for neighbour in neighbours:
+        if neighbour.note:
+            lines += [f"{neighbour.name if several else 'The kit cell'} was not simulated because {neighbour.note}.",
+                      ""]
     if not ours.inputs:
         lines += ["The cell has no inputs, so only its area and leakage are compared.", ""]
-    lines += comparison(ours, kit, our_figures, kit_figures, width * height, kit_area, run_text)
-    if kit_cell:
-        mine, theirs = models(ours.netlist), models(kit_cell.netlist)
+    lines += comparison(ours, neighbours, our_figures, width * height, run_text)
+
+    kit_cells = [neighbour.side for neighbour in neighbours if neighbour.side]
+    if kit_cells:
+        mine = models(ours.netlist)
+        theirs = sorted({model for side in kit_cells for model in models(side.netlist)})
         if mine != theirs:
-            lines += ["", f"Our cell is built from {' and '.join(mine)} devices, the kit cell from "
-                          f"{' and '.join(theirs) or 'no devices'} (sky130_fd_pr models)."]
+            lines += ["", f"Our cell is built from {' and '.join(mine)} devices, the kit "
+                          f"{'cells' if len(kit_cells) > 1 else 'cell'} from {' and '.join(theirs) or 'no devices'} "
+                          "(sky130_fd_pr models)."]
     if any(state for _, state in our_figures.delay.values()):
         lines += ["", "The slowest side state of each arc, which sets its delay:", ""]
-        lines += state_table(ours, kit, our_figures, kit_figures)
-    for side, figures in ((ours.name, our_figures), (kit, kit_figures)):
-        if side and figures.error:
+        lines += state_table(ours, neighbours, our_figures)
+    for side, figures in [(ours.name, our_figures)] + [(neighbour.name, neighbour.figures) for neighbour in neighbours]:
+        if figures.error:
             lines += ["", f"The simulation of {side} failed, so its figures are given as n/a: {figures.error}"]
-    lines += ["", "## Bench", ""] + bench(ours, kit_cell, bool(ours.inputs))
+    lines += ["", "## Bench", ""] + bench(ours, kit_cells, bool(ours.inputs), runs or RUNS)
     return "\n".join(lines) + "\n"
 
 
@@ -497,8 +688,8 @@ def index(entries, run_text, site):
              f"One page for each OPTAL cell with devices, beside the nearest {KIT} cell. "
              f"The figures come from the run `{run_text}`.", "",
              "| cell | function | kit cell |", "|---|---|---|"]
-    for name, kit in entries:
-        lines.append(f"| [{name}]({name}.md) | {describe(name).text} | {kit or 'none'} |")
+    for name, kits in entries:
+        lines.append(f"| [{name}]({name}.md) | {describe(name).text} | {' and '.join(kits) or 'none'} |")
     bare = [name for name in library_cells() if name not in dict(entries)]
     if bare:
         lines += ["", "Cells with no device have no page and no Liberty arc.", "",
@@ -543,29 +734,44 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells of cells/ (default: every one with devices)")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--kit-names", action="store_true", help="print the kit cells to extract, and stop")
+    parser.add_argument("--out", type=Path, help="folder of the pages (default: doc/datasheets)")
+    parser.add_argument("--runs", type=Path, help="folder of the ngspice sessions and datasheets.json "
+                                                  "(default: build/report)")
+    parser.add_argument("--kit-netlists", type=Path, help="folder of the extracted kit cells "
+                                                          "(default: build/extracted/kit)")
+    parser.add_argument("--liberty", type=Path, help="typical Liberty (default: lib/ or else build/lib/)")
     options = parser.parse_args(argv)
     names = options.cells or datasheet_cells()
     kit_text = KIT_LEF.read_text()
-    pairs = [(name, nearest_kit(name, kit_text)) for name in names]
+    pairs = [(name, kit_neighbours(name, kit_text)) for name in names]
     if options.kit_names:
-        print(" ".join(kit for _, kit in pairs if kit))
+        print(" ".join(dict.fromkeys(kit for _, found in pairs for kit, _ in found)))
         return 0
 
+    out, runs = options.out or DATASHEETS, options.runs or RUNS
     run_text = run_name()
-    liberty = typical_liberty()
+    liberty = options.liberty or typical_liberty()
+    if not liberty.exists():
+        raise ReportError(f"the Liberty {liberty} does not exist")
     library = parse(liberty.read_text())
     site = lef_size(next(folder / "op12_site.lef" for folder in LEF_FOLDERS if (folder / "op12_site.lef").exists())
                     .read_text(), "op12")[0]
 
-    sides, kits, notes = {}, {}, {}
-    for name, kit in pairs:
+    # each kit cell is simulated once, whichever cells of ours it stands beside
+    sides, neighbours, notes = {}, {}, {}
+    simulated = {}
+    for name, found in pairs:
         sides[name] = our_side(name)
-        if kit:
-            kits[name], notes[name] = kit_side(kit, sides[name])
-        else:
-            kits[name], notes[name] = None, f"the kit has no cell named {KIT}__{name.removeprefix('op12_')}"
-    simulated = [sides[name] for name in names] + [side for side in kits.values() if side]
-    figures = measure_all(simulated, options.workers)
+        simulated[name] = sides[name]
+        neighbours[name] = [Neighbour(kit, pins, *kit_side(kit, sides[name], pins, options.kit_netlists))
+                            for kit, pins in found]
+        notes[name] = [neighbour.note for neighbour in neighbours[name] if neighbour.note]
+        if not found:
+            notes[name] = [f"the kit has no cell named {KIT}__{name.removeprefix('op12_')}"]
+        for neighbour in neighbours[name]:
+            if neighbour.side and simulated.setdefault(neighbour.name, neighbour.side) != neighbour.side:
+                raise ReportError(f"{neighbour.name} stands beside two cells on different pins")
+    figures = measure_all(list(simulated.values()), options.workers, runs)
     failed = [name for name in names if figures[name].error]
     if failed:
         raise ReportError("; ".join(f"{name}: {figures[name].error}" for name in failed))
@@ -573,19 +779,25 @@ def main(argv=None):
         if sides[name].inputs:
             check_fanout(name, figures[name].load, liberty_capacitance(library, name))
 
-    DATASHEETS.mkdir(parents=True, exist_ok=True)
-    record = {"run": run_text, "liberty": str(liberty.relative_to(ROOT)), "cells": {}}
-    for name, kit in pairs:
-        kit_figures = figures[kits[name].name] if kits[name] else Figures()
-        text = datasheet(name, sides[name], kit, kits[name], figures[name], kit_figures, notes[name], liberty,
-                         library, run_text, site)
-        (DATASHEETS / f"{name}.md").write_text(text)
-        record["cells"][name] = {name: summary(figures[name]), kit or "kit": summary(kit_figures)}
-    (DATASHEETS / "README.md").write_text(index(pairs, run_text, site))
-    RUNS.mkdir(parents=True, exist_ok=True)
-    (RUNS / "datasheets.json").write_text(json.dumps(record, indent=1) + "\n")
-    for name, kit in pairs:
-        print(f"{name}: written" + (f", beside {kit}" if kit else "") + (f" ({notes[name]})" if notes[name] else ""))
+    out.mkdir(parents=True, exist_ok=True)
+    record = {"run": run_text, "liberty": shown(liberty), "cells": {}}
+    for name, _ in pairs:
+        for neighbour in neighbours[name]:
+            if neighbour.side:
+                neighbour.figures = on_our_pins(figures[neighbour.name], neighbour.pins)
+        text = datasheet(name, sides[name], neighbours[name], figures[name], liberty, library, run_text, site, runs)
+        (out / f"{name}.md").write_text(text)
+        record["cells"][name] = {name: summary(figures[name])}
+        for neighbour in neighbours[name] or [Neighbour("kit", None)]:
+            record["cells"][name][neighbour.name] = summary(neighbour.figures) | (
+                {"pins": neighbour.pins} if neighbour.pins else {})
+    (out / "README.md").write_text(index([(name, [kit for kit, _ in found]) for name, found in pairs], run_text,
+                                         site))
+    runs.mkdir(parents=True, exist_ok=True)
+    (runs / "datasheets.json").write_text(json.dumps(record, indent=1) + "\n")
+    for name, found in pairs:
+        print(f"{name}: written" + (f", beside {' and '.join(kit for kit, _ in found)}" if found else "")
+              + (f" ({'; '.join(notes[name])})" if notes[name] else ""))
     return 0
 
 

@@ -98,7 +98,8 @@ settle its load, twice at most, and then fails.
 
 The library is proved in a chain of self-checking blocks after the cell-validation paper (Circuit Design for
 Testing Standard Cell Libraries, section 3). Each block takes a 3-bit word In. Stage 1 is one row cell with
-logic under test, on the input word, with the fewest pass-through bits of In that make its word W injective.
+logic under test, on the input word, with the fewest pass-through bits of In that make its word W injective
+(the lowest bits first among sets of one size).
 Stage 2 gives In back from W. It is specified at every word that one stage-1 cell or pass-through bit can make
 wrong, in any combination of its outputs, where it must give an Out other than every input that word could have
 come from (the one whose W is nearest). Every other word is free. The generator covers each Out bit in two
@@ -110,7 +111,7 @@ gate is put on a library cell, which is first checked against its Liberty functi
 | NOT | op12_inv_1 |
 | NAND2 | op12_a21oi_1 with B1 tied low |
 | NOR2 | op12_a21oi_1 with A2 tied high |
-| XOR2 | SUM of op12_fa_1 with CIN tied low |
+| XOR2 | SUM of op12_ha_1 |
 
 Ties come from one op12_conb_1 in each block. The blocks are chained, Out of one into In of the next, in
 `build/block/chain.v`. `make proof` reads that netlist and the typical Liberty's functions, and asks z3, for
@@ -118,18 +119,24 @@ every block, for an input whose Out is not In, and for an input and a wrong comb
 outputs that gives In back. Only unsat passes. A sat answer prints the counterexample, and an answer of unknown
 within z3's resource limit fails.
 
-The chain below was written and proved by `make proof` at a68749d, on this machine, with
-`make block` taking 2 s and `make proof` 1 s.
+The chain below was written and proved by `make proof` at the landing commit of the four cells of the second
+part of the release, on this machine, with `make block` taking 3 s and `make proof` 2 s. Where a block's Out bit
+is a pass-through bit, the block is a wire for that bit, and the buffer's block has no stage-2 cell at all.
 
 | block | stage 1 | W (bits) | stage-2 cells | instances | area by LEF (um2) |
 |---|---|---|---|---|---|
-| op12_block_0 | op12_a21oi_1, In[0], In[1], In[2] | 4 | 12 | 14 | 148.3 |
-| op12_block_1 | op12_fa_1, In[0], In[1] | 4 | 27 | 29 | 281.5 |
-| op12_block_2 | op12_inv_1, In[0], In[1], In[2] | 4 | 7 | 9 | 108.9 |
-| op12_block_3 | op12_maj3_1, In[0], In[1], In[2] | 4 | 18 | 20 | 197.1 |
-| chain | | | | 72 | 735.7 |
+| op12_block_0 | op12_a21oi_1, In[0], In[1], In[2] | 4 | 12 | 14 | 122.0 |
+| op12_block_1 | op12_buf_2, In[1], In[2] | 3 | 0 | 1 | 11.3 |
+| op12_block_2 | op12_fa_1, In[0], In[1] | 4 | 27 | 29 | 255.2 |
+| op12_block_3 | op12_ha_1, In[0], In[2] | 4 | 28 | 30 | 225.2 |
+| op12_block_4 | op12_inv_1, In[1], In[2] | 3 | 1 | 2 | 11.3 |
+| op12_block_5 | op12_inv_4, In[1], In[2] | 3 | 1 | 2 | 15.0 |
+| op12_block_6 | op12_maj3_1, In[0], In[1], In[2] | 4 | 18 | 20 | 170.8 |
+| op12_block_7 | op12_pri_1, In[0], In[2] | 4 | 19 | 21 | 152.0 |
+| chain | | | | 119 | 962.8 |
 
-The chain holds 46 op12_a21oi_1, 12 op12_inv_1, 9 op12_fa_1, 4 op12_conb_1 and 1 op12_maj3_1.
+The chain holds 80 op12_a21oi_1, 22 op12_inv_1, 7 op12_ha_1, 5 op12_conb_1 and one of each other row cell with
+logic.
 
 ## Routed block
 
