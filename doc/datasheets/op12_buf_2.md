@@ -1,0 +1,52 @@
+<!-- written by python -m optal.report.datasheet at d48dd62, 2026-12-20 09:15 UTC -->
+# op12_buf_2
+
+Buffer, 2x drive: X = A. We compare it with sky130_fd_sc_hd__buf_2, the kit cell of the same name.
+
+## Pins
+
+| pin | direction | capacitance (fF) |
+|---|---|---|
+| A | input | 2.64 |
+| X | output | |
+| VPWR | power | |
+| VGND | ground | |
+| VPB | n-well | |
+| VNB | p-well | |
+
+Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, tt, 1.80 V, 27 C), written by `python -m optal lib`.
+
+## Size
+
+| width (um) | height (um) | sites | area (um2) |
+|---|---|---|---|
+| 2.30 | 4.08 | 5 | 9.38 |
+
+Read from the LEF view (build/lef/op12_buf_2.lef) in the run `python -m optal.report.datasheet at d48dd62, 2026-12-20 09:15 UTC`.
+
+## Beside sky130_fd_sc_hd__buf_2
+
+| figure | corner | op12_buf_2 | sky130_fd_sc_hd__buf_2 | ratio |
+|---|---|---|---|---|
+| area (um2) | LEF | 9.38 | 5.00 | 1.87 |
+| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 10.56 | 7.69 | |
+| delay A to X rise (ps) | tt, 1.80 V, 27 C | 112.6 | 112.9 | 1.00 |
+| delay A to X fall (ps) | tt, 1.80 V, 27 C | 129.2 | 144.4 | 0.89 |
+| internal energy A to X rise (fJ) | tt, 1.80 V, 27 C | 12.95 | 11.67 | 1.11 |
+| internal energy A to X fall (fJ) | tt, 1.80 V, 27 C | 21.64 | 17.69 | 1.22 |
+| leakage, mean of 2 input states (nW) | tt, 1.80 V, 125 C | 0.2 | 0.177 | 1.13 |
+
+Every figure in this table comes from the run `python -m optal.report.datasheet at d48dd62, 2026-12-20 09:15 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
+
+## Bench
+
+- Every cell is simulated from its extracted netlist (build/extracted/op12_buf_2.spice and build/extracted/kit/sky130_fd_sc_hd__buf_2.spice), written by `signoff extract signoff/op12.toml`, with the tt section of the kit's combined model library.
+- The input is a straight ramp of 50 ps from 20 % to 80 % of the supply, and delay is taken from the input's 50 % crossing to the output's.
+- Each output is loaded with four times the capacitance of the switching input of the same cell. That capacitance is measured on this bench as charge over swing at a 0.5 fF load, as the Liberty does.
+- The load lies within 10 % of four times the input's capacitance in the typical Liberty, or the run fails.
+- Up to 4 side states are tried for each arc, and the slowest is kept.
+- Internal energy is the supply energy of an edge less the DC power of the input states around it and less the load's C V^2 where the output rises. Where one input edge moves two outputs, the energy is split between them. The largest over the side states is given.
+- The time step is at most 5 ps.
+- An output that has not settled to within 0.5 % of the supply by the end of its window is run again with 3 times the time to settle its load, at most 2 times.
+- Leakage is the supply power at the DC operating point of every input state, averaged.
+- Each ngspice session runs on one thread in a folder of its own under build/report/.
