@@ -60,6 +60,24 @@ it was and took op12_fa_1 to 23 met1 jumpers, as `make cells` printed them at th
 op12_fill_1, added after this comparison, is one site of rails, wells and implants with no device, which fills
 gaps in a row (two cells one site apart would otherwise leave their nwells under nwell.2a).
 
+The four cells added next are compared below with the kit's nearest cells, from the datasheet run at d48dd62
+(tt, 1.80 V, 27 C, fanout-of-4 loads, leakage at 125 C). op12_pri_1 stands beside sky130_fd_sc_hd__and2b_1 for
+GRANT and sky130_fd_sc_hd__or2_1 for KILL_OUT, and its KILL_IN, which drives three gates, loads its driver with
+4.8 fF against 2.1 fF for REQ.
+
+| cell | sites, ours / kit | slowest delay (ps), ours / kit | largest internal energy (fJ), ours / kit | leakage at 125 C (nW), ours / kit |
+|---|---|---|---|---|
+| op12_inv_4 | 5 / 5 | 111.2 / 108.5 | 26.3 / 25.4 | 0.248 / 0.246 |
+| op12_buf_2 | 5 / 4 | 129.2 / 144.4 | 21.6 / 17.7 | 0.200 / 0.177 |
+| op12_ha_1 | 10 / 10 | 449.3 / 362.3 | 21.0 / 15.8 | 0.276 / 0.248 |
+| op12_pri_1 | 7 / 6 and 5 | 372.2 / 237.2 and 268.1 | 34.8 / 17.0 and 13.3 | 0.222 / 0.152 and 0.109 |
+
+op12_inv_4 and op12_buf_2 are the first cells whose devices fold. op12_inv_4's n 2.6 um cannot split into the
+least three fingers on the 5 nm grid, so it takes four of 0.65 um, as its p 4.0 um takes four of 1.0 um, and both
+fill the same four gate columns. op12_buf_2 draws every finger at n 0.65 um and p 1.0 um so that its three gates
+share one diffusion, but at 4 sites the router leaves X and ab crowding each other, so it is one site wider than
+the kit's, a miss listed in `build/report/width_misses.txt`.
+
 op12_fa_1 misses the template's 16 sites. None of the placements of the least width routes with our router,
 because the cell side and the second column of a break no longer give li1 a track through the gate contact
 channel, so the build widens its break by one column (design review, T3). `tests/test_width.py` lists the miss in
@@ -119,8 +137,8 @@ every block, for an input whose Out is not In, and for an input and a wrong comb
 outputs that gives In back. Only unsat passes. A sat answer prints the counterexample, and an answer of unknown
 within z3's resource limit fails.
 
-The chain below was written and proved by `make proof` at the landing commit of the four cells of the second
-part of the release, on this machine, with `make block` taking 3 s and `make proof` 2 s. Where a block's Out bit
+The chain below was written and proved by `make proof` on the tree of d48dd62, on this machine, with `make block`
+taking 3 s and `make proof` 1 s. Where a block's Out bit
 is a pass-through bit, the block is a wire for that bit, and the buffer's block has no stage-2 cell at all.
 
 | block | stage 1 | W (bits) | stage-2 cells | instances | area by LEF (um2) |
@@ -152,10 +170,10 @@ sites in one row. `flow/README.md` gives the figures of each run.
 `make chain` extracts the routed block's wires with OpenRCX (`flow/parasitics.tcl`, the kit platform's rules from
 `$FLOW_HOME`) and runs `optal.block.chain`. That writes `build/chain/chain.sp`, an ngspice deck that instantiates
 every logic cell of the routed netlist by name, so that `signoff` supplies its own extracted cells, and gives each
-routed net its SPEF capacitance to ground. In walks through every single-bit transition once each way (24 steps
-after holding 000), with a 0.122 ns slew. Each step lasts twice OpenSTA's chain delay at the corner, which the deck
-picks by the supply voltage. OpenSTA times the same routed netlist with the corner's Liberty, the SPEF and the same
-input slew.
+routed net its SPEF capacitance to ground. The input word In walks through every single-bit transition once each
+way (24 steps after holding 000), with a 0.122 ns slew. Each step lasts twice OpenSTA's chain delay at the corner,
+which the deck picks by the supply voltage, and at least four input ramps. OpenSTA times the same routed netlist
+with the corner's Liberty, the SPEF and the same input slew.
 
 A path is declared false in OpenSTA only where z3 shows that no word between W(a) and W(b) of a transition of one
 In bit changes a stage-2 net in that bit's reach. The exception then runs from that bit through that net, with the
@@ -170,18 +188,20 @@ The `post` script (`optal.block.post`) reads the waveforms and prints these figu
 | `sta_delay_ns` | OpenSTA's longest In-to-Out path at the corner |
 | `sta_error_pct` | 100 \|sta - sim\| / sim |
 
-A missing or garbled waveform file, or a run of another corner's schedule, makes the script fail. The figures
-below are from `signoff run signoff/op12.toml --only spec` on the deck of b52649d, on an 8-core machine, with each
-corner on one thread.
+A missing or garbled waveform file, or a run of another corner's schedule, makes the script fail, and a step whose
+Out is still moving at its end gives no delay. The figures below are from `make signoff` on the tree of d48dd62
+(eight blocks, 119 cells), on an 8-core machine, with each corner on one thread.
 
 | corner | vectors missed | ngspice delay | OpenSTA delay | error | time points | run time |
 |---|---|---|---|---|---|---|
-| ss_125C_1v60 | 0 | 6.74 ns | 11.13 ns | 65.3 % | 11,278 | 213 s |
-| ff_n40C_1v95 | 0 | 3.10 ns | 5.22 ns | 68.2 % | 5,377 | 112 s |
+| ss_125C_1v60 | 0 | 7.66 ns | 10.01 ns | 30.7 % | 10,153 | 261 s |
+| ff_n40C_1v95 | 0 | 3.62 ns | 4.88 ns | 34.8 % | 5,030 | 160 s |
 
-The error is far over the specification's 10 % and stays open in `signoff/pending`. OpenSTA keeps pulse paths that
-die inside a slow op12_fa_1 XOR in ngspice, and op12_fa_1's SUM tables take the CIN = 1 state that stage 2 never
-uses (design review H1).
+The first chain, of four blocks and 72 cells with stage 2's XOR on op12_fa_1, gave 65.3 % and 68.2 %. The error is
+still far over the specification's 10 % and stays open in `signoff/pending`. OpenSTA's longest path adds up arcs
+that are slow only in different input words, which no one transition excites together, and takes non-unate SUM
+tables at the side state where the output moves against the input, as well as pulse segments that never occur or
+die (design review H1).
 
 ## Sign-off
 
