@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import re
@@ -15,7 +16,7 @@ from optal.char import liberty
 from optal.char.arcs import arcs
 from optal.char.characterise import CellResult, Timing, slowest
 from optal.char.measure import SETTLED, Unsettled, crossing, edges
-from optal.char.simulate import OPTIONS, PULL, CharError, Trial, corners, read_leakage, read_trial, run
+from optal.char.simulate import OPTIONS, PULL, CharError, Trial, corners, deck, read_leakage, read_trial, run
 
 PROBES = ["v(A)", "v(Y)", "i(vVPWR)", "i(vVGND)", "i(vVPB)", "i(vVNB)", "i(vA)"]
 TYPICAL = "tt_027C_1v80"
@@ -135,14 +136,16 @@ def test_output_just_outside_its_rail_has_not_settled(edge):
 
 
 def requested_trials(deck):
-    """[(ramp, t1, t2, stop)] of every transient in a characterisation deck, in order."""
-    found, settings = [], {}
+    """[(ramp, t1, t2, stop)] of every transient in a characterisation deck, in order, from the source of
+    input A, whose edges are centred on t1 and t2."""
+    found, points = [], None
     for line in deck.read_text().splitlines():
-        if line.startswith("alterparam "):
-            key, value = line.split()[1].split("=")
-            settings[key] = float(value)
+        if line.startswith("alter @vA[pwl] = [ "):
+            points = [float(word) for word in line.split("[ ")[1].rstrip(" ]").split()]
         elif line.startswith("tran "):
-            found.append((settings["ramp"], settings["t1"], settings["t2"], float(line.split()[2])))
+            times = points[0::2]
+            found.append((times[2] - times[1], (times[1] + times[2]) / 2, (times[3] + times[4]) / 2,
+                          float(line.split()[2])))
     return found
 
 
@@ -202,10 +205,48 @@ def test_trial_that_settles_when_run_again_is_kept(tmp_path, stand_in_runs):
     assert [folder for folder, _, _ in requested] == ["attempt0", "attempt1"]
     assert leaks == [3e-12, 5e-10]
     [(kept, [(falling, _), (rising, _)])] = measured
-    assert kept.pull == 3 * trial.pull
+    assert (kept.pull, kept.wider, kept.step) == (trial.pull, 3, trial.step)
     assert kept.window - trial.window == pytest.approx(2 * trial.pull * (trial.load + 5e-15))
     assert (kept.slew, kept.load) == (trial.slew, trial.load)
     assert set(falling) == set(rising) == {"Y"}
+
+
+# TIME STEP
+# At 45 kohm the time to settle, pull * (load + 5 fF), is a hundred 5 ps steps at a load of 6.11 fF.
+@pytest.mark.parametrize("load, expected", [(6.0e-15, 5e-12), (6.2e-15, 45e3 * 11.2e-15 / 100)])
+def test_step_grows_with_the_time_to_settle_just_past_5_ps(load, expected):
+    assert Trial("A", (), 0.01e-9, load, 45e3).step == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("slew, load, expected", [(1.5e-9, 0.0005e-12, 1.5e-9 / 0.6 / 50),
+                                                  (0.01e-9, 0.176e-12, 45e3 * 0.181e-12 / 100)])
+def test_step_takes_the_longer_of_ramp_and_settling(slew, load, expected):
+    assert Trial("A", (), slew, load, 45e3).step == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_wider_window_keeps_the_step():
+    trial = Trial("A", (), 0.0531e-9, 0.0662e-12, 45e3)
+    wider = dataclasses.replace(trial, wider=3)
+    assert wider.step == trial.step
+    assert wider.window - trial.window == pytest.approx(2 * trial.settling)
+
+
+def test_deck_alters_sources_and_loads_without_reset(tmp_path, monkeypatch):
+    monkeypatch.setattr("optal.char.simulate.kit_models", lambda corner: "* models left out")
+    corner = corners()[TYPICAL]
+    trials = [Trial("A", (("B", 1),), slew, 0.0094e-12, PULL[corner.process]) for slew in (0.01e-9, 0.6514e-9)]
+    path, _ = deck("op12_nand", ["A", "B", "Y"], ["A", "B"], ["Y"], tmp_path / "cell.spice", corner, trials, tmp_path,
+                   vectors=[{"A": 0, "B": 0}])
+    text = path.read_text()
+    trial_part, vector_part = text.split("\nop\n", 1)[0].rsplit("destroy all", 1)
+    assert "reset" not in trial_part.split(".control")[1] and "alterparam" not in trial_part.split(".control")[1]
+    assert "alterparam" in vector_part and "reset" in vector_part
+    assert [(ramp, first, second) for ramp, first, second, _ in requested_trials(path)] == [
+        (pytest.approx(trial.ramp, rel=1e-5), pytest.approx(trial.times[0], rel=1e-5),
+         pytest.approx(trial.times[1], rel=1e-5)) for trial in trials]
+    held = [line for line in text.splitlines() if line.startswith("alter @vB[pwl]")]
+    assert held and all(set(line.split("[ ")[1].rstrip(" ]").split()[1::2]) == {"1.8"} for line in held)
+    assert text.count("alter cY = 9.4e-15") == 2
 
 
 # SLOWEST SIDE STATE

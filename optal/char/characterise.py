@@ -99,7 +99,7 @@ def simulate_part(name, corner, folder, trials, vectors, netlist_path=None):
             except Unsettled as error:
                 if attempt == RETRIES:
                     raise CharError(f"{name} at {corner.name}: {error}") from None
-                unsettled.append(dataclasses.replace(trial, pull=trial.pull * WIDER))
+                unsettled.append(dataclasses.replace(trial, wider=trial.wider * WIDER))
         if not unsettled:
             break
         waiting = unsettled
@@ -135,7 +135,7 @@ def characterise(name, corner, folder, netlist_path=None):
     return gather(name, corner, [part])
 
 
-def characterise_all(names, corner_names, out, workers=1, part_size=120):
+def characterise_all(names, corner_names, out, workers=1, part_size=300):
     """Every cell at every corner. A cell's trials are split into sessions of up to part_size, each in a folder
     of its own, so that the workers share the long cells."""
     every = corners()

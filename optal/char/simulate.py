@@ -17,6 +17,7 @@ ABSTOL = 1e-12  # A, ngspice's default, written out because the leakage floor re
 OPTIONS = f".option klu method=gear reltol=1e-4 chgtol=1e-16 abstol={ABSTOL:g}"
 MAX_STEP = 5e-12
 STEPS_PER_RAMP = 50  # a slow input edge lets the step grow to this share of its ramp
+STEPS_PER_SETTLE = 100  # a heavy load lets the step grow to this share of the time first given to settle it
 SETTLE = 0.3e-9
 PULL = {"tt": 25e3, "ss": 45e3, "ff": 18e3}  # ohms; how long an edge is given to settle against its load
 FAILURES = ("aborted", "timestep too small", "interrupted", "is not available", " failed!")
@@ -51,14 +52,19 @@ class Trial:
     slew: float  # s, 20 % to 80 %
     load: float  # F, on every output
     pull: float = 25e3  # ohms
+    wider: float = 1.0  # how much more time to settle a trial is given when run again
 
     @property
     def ramp(self):
         return self.slew / 0.6
 
     @property
+    def settling(self):
+        return self.pull * (self.load + 5e-15)
+
+    @property
     def window(self):
-        return 0.5e-9 + 2 * self.ramp + self.pull * (self.load + 5e-15)
+        return 0.5e-9 + 2 * self.ramp + self.wider * self.settling
 
     @property
     def times(self):
@@ -67,8 +73,9 @@ class Trial:
 
     @property
     def step(self):
-        """The largest time step: 5 ps, or a fiftieth of a slower input ramp."""
-        return max(MAX_STEP, self.ramp / STEPS_PER_RAMP)
+        """The largest time step: 5 ps, a fiftieth of a slower input ramp, or a hundredth of the time first given
+        to settle a heavier load. A trial run again with a wider window keeps its step, so its edges are no coarser."""
+        return max(MAX_STEP, self.ramp / STEPS_PER_RAMP, self.settling / STEPS_PER_SETTLE)
 
 
 def subckt_ports(path, name):
@@ -92,8 +99,8 @@ def kit_models(corner):
 
 
 def deck(name, ports, inputs, outputs, netlist, corner, trials, folder, start=None, vectors=()):
-    """An ngspice deck that runs every trial in one session, stepping parameters with alterparam and reset, then
-    the DC operating point of every input vector."""
+    """An ngspice deck that runs every trial in one session, altering the input sources and loads in place, then
+    the DC operating point of every input vector, stepping parameters with alterparam and reset."""
     lines = [f"* {name} characterisation at {corner.name}", kit_models(corner), f'.include "{netlist}"',
              f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ".param ramp=1e-10 t1=1e-9 t2=2e-9 cl=1e-15"]
     lines += [f".param low_{pin}=0 high_{pin}=0" for pin in inputs]
@@ -109,16 +116,19 @@ def deck(name, ports, inputs, outputs, netlist, corner, trials, folder, start=No
     probes = [f"v({pin})" for pin in inputs + outputs] + [f"i(v{supply})" for supply in SUPPLIES]
     probes += [f"i(v{pin})" for pin in inputs]
     lines += [OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames"]
+    # Trials alter the sources and loads in place rather than take alterparam and reset, because reset parses
+    # the kit's models again, which costs about 65 ms a trial. Edge times keep six digits, as the stop time does.
     for index, trial in enumerate(trials):
-        first, second, end = trial.times
+        ramp, first, second, end = (float(f"{value:.6g}") for value in (trial.ramp, *trial.times))
         levels = dict(trial.side)
-        settings = {"ramp": trial.ramp, "t1": first, "t2": second, "cl": trial.load}
+        half = ramp / 2
         for pin in inputs:
             low = 0 if pin == trial.related else levels[pin] * corner.vdd
             high = corner.vdd if pin == trial.related else low
-            settings |= {f"low_{pin}": low, f"high_{pin}": high}
-        lines += [f"alterparam {key}={value:.6g}" for key, value in settings.items()]
-        lines += ["reset", f"tran 1e-12 {end:.6g} 0 {trial.step:.4g}", f"wrdata trial{index}.txt {' '.join(probes)}",
+            points = (0, low, first - half, low, first + half, high, second - half, high, second + half, low)
+            lines.append(f"alter @v{pin}[pwl] = [ {' '.join(repr(value) for value in points)} ]")
+        lines += [f"alter c{pin} = {trial.load:.6g}" for pin in outputs]
+        lines += [f"tran 1e-12 {end:.6g} 0 {trial.step:.4g}", f"wrdata trial{index}.txt {' '.join(probes)}",
                   "destroy all"]
     for index, vector in enumerate(vectors):
         lines += [f"alterparam low_{pin}={level * corner.vdd:g}" for pin, level in vector.items()]
