@@ -413,6 +413,9 @@ changes, each measured before it was kept.
        and slew entry of the typical library agrees within 1.7 % (2.2 ps,
        op12_fa_1 SUM fall slew at the 1.5 ns input), measured on
        2026-12-19 with both libraries built from commit 0b26e0f's cells.
+       The step now also grows to a hundredth of the time given to settle
+       the load, and trials alter the sources in place instead of a reset,
+       see D4.
      - ``signoff run`` arcs at all three corners; ``tests/test_char.py``
      - built
    * - C2

@@ -16,7 +16,7 @@ import z3
 from .. import ROOT
 from ..cells import CELLS, describe
 from ..char.grid import SLEWS
-from ..char.simulate import corners, kit_models, subckt_ports
+from ..char.simulate import corners, failing, kit_models, subckt_ports
 from .generate import CHAIN, WIDTH
 from .library import BlockError, cell_functions
 from .proof import Circuit, blocks_of, check, read_netlist
@@ -535,8 +535,7 @@ def simulate_own(deck_path, corner_name, cells, folder, timeout=3600):
     except subprocess.TimeoutExpired:
         raise BlockError(f"ngspice did not finish the chain at {corner_name} in {timeout} s") from None
     (folder / "run.log").write_text(done.stdout + done.stderr)
-    bad = [line for line in (done.stdout + done.stderr).splitlines()
-           if re.match(r"\s*(error|fatal)", line, re.I) or "aborted" in line or "Timestep too small" in line]
+    bad = [line for line in (done.stdout + done.stderr).splitlines() if failing(line)]
     if done.returncode != 0 or bad:
         raise BlockError(f"ngspice failed on the chain at {corner_name}: {(bad or ['exit code'])[0].strip()}")
     return time.monotonic() - started

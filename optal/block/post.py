@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import ROOT
+from ..char.simulate import CharError, read_wrdata
 
 PLAN = ROOT / "build" / "chain" / "chain.json"
 RAIL = 0.1  # a bit is read within this share of the supply from its rail
@@ -19,23 +20,13 @@ class PostError(RuntimeError):
 
 def read_waveforms(path, columns):
     """(time, {column: values}) of a wrdata file with one time column and the plan's columns in order."""
-    path = Path(path)
-    if not path.exists():
-        raise PostError(f"{path} is missing")
-    lines = path.read_text(errors="replace").split("\n")
-    names = [name.lower() for name in lines[0].split()]
-    wanted = ["time"] + [f"v({column})" for column in columns]
-    if names != wanted:
-        raise PostError(f"{path} has the columns {names[:5]}..., not time and the plan's {len(columns)} probes")
     try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError:
-        raise PostError(f"{path} holds a line that is no row of numbers") from None
-    if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] != len(wanted) or not np.isfinite(data).all():
-        raise PostError(f"{path} is cut off or holds no finite numbers")
-    if np.any(np.diff(data[:, 0]) < 0):
+        time, waves = read_wrdata(path, [f"v({column})" for column in columns])
+    except CharError as error:
+        raise PostError(str(error)) from None
+    if np.any(np.diff(time) < 0):
         raise PostError(f"{path}: time runs backwards")
-    return data[:, 0], {column: data[:, index + 1] for index, column in enumerate(columns)}
+    return time, {column: waves[f"v({column})"] for column in columns}
 
 
 def level(values, time, at, vdd):

@@ -177,10 +177,15 @@ def failing(line):
 
 def read_trial(folder, index, probes):
     """(time, {probe: values}) from a trial's wrdata file, refusing a missing, short or garbled one."""
-    path = Path(folder) / f"trial{index}.txt"
+    return read_wrdata(Path(folder) / f"trial{index}.txt", probes)
+
+
+def read_wrdata(path, probes):
+    """(time, {probe: values}) from a wrdata file with vector names, refusing a missing, short or garbled one."""
+    path = Path(path)
     if not path.exists():
         raise CharError(f"{path} is missing")
-    lines = path.read_text().split("\n")
+    lines = path.read_text(errors="replace").split("\n")
     names = lines[0].split()
     if [name.lower() for name in names] != ["time"] + [probe.lower() for probe in probes]:
         raise CharError(f"{path} has the columns {names[:6]}, not time and the {len(probes)} probes in order")

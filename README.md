@@ -107,10 +107,11 @@ The operating point meets each supply current only to ngspice's abstol (1 pA), s
 VPWR (1.8 pW at tt) is written as that floor. The Verilog specify delays are the typical table's entries at 0.0531
 ns and 0.0035 pF.
 
-A cell's trials run in ngspice sessions of up to 120 transients, each session in its own folder with one thread,
-stepped with `alterparam` and `reset`. The largest time step is 5 ps, or a fiftieth of the input ramp where that
-is longer. A window whose output has not settled within 0.5 % of its rail runs again with three times the time to
-settle its load, twice at most, and then fails.
+A cell's trials run in ngspice sessions of up to 300 transients, each session in its own folder with one thread.
+Between trials the session alters the input sources and the loads in place, since a `reset` would parse the kit's
+models again. The largest time step is 5 ps, a fiftieth of the input ramp, or a hundredth of the time given to
+settle the load, whichever is longest. A window whose output has not settled within 0.5 % of its rail runs again
+with three times the time to settle its load at the same step, twice at most, and then fails.
 
 ## Proof block
 
