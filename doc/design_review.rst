@@ -488,11 +488,32 @@ its own in ngspice on the kit's models.
        present cost that takes characterisation to about 34 minutes on 2
        cores and CI past its 60.
      - major
-     - None yet. The present library takes about 30 minutes of CI on 2
-       cores (the README's table). Before the next cells, the ss and ff
-       corners should simulate only the side states within 10 % of the
-       slowest at tt, with a test of that screen.
-     - the CI time printed for ``make lib`` and ``make lib-ff``
+     - Measured on 2 cores (``taskset -c 0,1``) with the eleven cells at
+       d48dd62: ``make lib`` 1,093 s, ``make lib-ff`` 482 s and the whole of
+       ``.ci/run`` about 58 minutes, past the 50 that issue 14 set. The
+       characterisation was made cheaper with every side state and corner
+       kept. Trials alter the input sources and loads in place, since a
+       ``reset`` parses the kit's models again (about 65 ms a trial), a
+       session holds up to 300 trials, and the largest step also grows to a
+       hundredth of the time given to settle the load, kept when a trial
+       runs again with a wider window. On op12_fa_1 and op12_a21oi_1 at ss
+       this took 0.43 of the time, and every table entry of the three
+       libraries moved by at most 0.36 % in delay and 1.5 % in slew
+       (op12_inv_4 at ss, 4.5 ps). The screen of side states proposed here
+       first was not built, because it would drop side states.
+     - the 2-core CI run at 75708a7: ``make lib`` 392 s and ``make lib-ff``
+       224 s; ``signoff run`` arcs at all three corners
+     - built
+   * - C4
+     - At the slowest input (1.5 ns) the step of a fiftieth of the ramp
+       (50 ps) makes output slews 1.6 to 2.5 % slower than a 1 ps step
+       (op12_buf_2 rise 120.97 against 118.05 ps), and op12_fa_1's fixed
+       0.5 ns of window is shorter than its SUM delay at small loads at ss,
+       so 30 of its trials run twice.
+     - minor
+     - None yet. ``signoff run`` arcs passes at every corner, and the
+       slowest-input error sits inside its 5 % bar.
+     - ``signoff run`` arcs
      - open
    * - D5
      - Pin capacitance taken over the input ramp alone misses the Miller

@@ -241,21 +241,26 @@ with gdstk.
 ## CI
 
 `.ci/run` installs what is missing, runs `make`, then `make test`, and prints `signoff/pending` and the lists of
-misses in `build/report/`. The times below are from one run of `.ci/run` on a clean clone of commit 06ae9b5 with an
-empty HOME, on an 8-core machine, on 2026-12-20.
+misses in `build/report/`. The budget is the specification's 2-core machine, so the runs below were pinned to two
+cores with `taskset -c 0,1`, each on a clean clone with an empty HOME, on this 8-core machine on 2026-12-20. The
+first is of d48dd62, with all eleven cells, and the second of 75708a7, which made the characterisation cheaper.
 
-| step | time |
-|---|---|
-| setup (venv and pip) | 32 s |
-| `make`, all steps | 562 s |
-| of which `make lib` (tt and ss, 2,352 transients) | 192 s |
-| of which `make lib-ff` (1,176 transients) | 124 s |
-| of which `make block` and `make proof` | 2 s |
-| of which `make block-routed` | 29 s |
-| of which `signoff run` | 125 s |
-| `make test` (518 tests, with cells and extraction) | 300 s |
+| step | d48dd62 | 75708a7 |
+|---|---|---|
+| setup (venv and pip) | 39 s | 36 s |
+| `make`, all steps | 2,693 s | 1,787 s |
+| of which `make lib` (tt and ss, 3,234 transients) | 1,093 s | 392 s |
+| of which `make lib-ff` (1,617 transients) | 482 s | 224 s |
+| of which `make block-routed` | 41 s | 44 s |
+| of which `make chain` | 4 s | 6 s |
+| of which `signoff run` | 957 s | 1,001 s |
+| `make test` | 767 s (683 tests) | 848 s (689 tests) |
+| whole run | about 58 minutes | about 45 minutes |
 
-The characterisation took 2,192 s of single-threaded ngspice sessions over the three corners in that run (770 s
-at tt, 720 s at ss, 702 s at ff), so a 2-core machine needs about 18 minutes for it. The routed block took 36 s on
-2 threads in a separate run at 71d0daa (while another CI run shared the machine), and CI should take about 35
-minutes in all on 2 cores, against its 60.
+The first run passed the 50 minutes that the budget allows. The characterisation then kept every side state and
+corner but stopped resetting ngspice between trials (a `reset` parses the kit's models again), took up to 300
+trials a session, and let the time step grow with the time given to settle a heavy load. Its ngspice sessions fell
+from 3,124 s to 1,210 s over the three corners, and no table entry moved by more than 0.36 % in delay or 1.5 % in
+slew (design review D4). `signoff run` is now the largest step. Its faults group alone took 724 s, since each
+fault rebuilds the cells in a copy and the chain fault simulates the chain at both corners again.
+
