@@ -490,7 +490,8 @@ its own in ngspice on the kit's models.
      - major
      - Measured on 2 cores (``taskset -c 0,1``) with the eleven cells at
        d48dd62: ``make lib`` 1,093 s, ``make lib-ff`` 482 s and the whole of
-       ``.ci/run`` about 58 minutes, past the 50 that issue 14 set. The
+       ``.ci/run`` about 58 minutes, past the 50 we hold CI to (the
+       specification allows 60). The
        characterisation was made cheaper with every side state and corner
        kept. Trials alter the input sources and loads in place, since a
        ``reset`` parses the kit's models again (about 65 ms a trial), a

@@ -241,9 +241,10 @@ with gdstk.
 ## CI
 
 `.ci/run` installs what is missing, runs `make`, then `make test`, and prints `signoff/pending` and the lists of
-misses in `build/report/`. The budget is the specification's 2-core machine, so the runs below were pinned to two
-cores with `taskset -c 0,1`, each on a clean clone with an empty HOME, on this 8-core machine on 2026-12-20. The
-first is of d48dd62, with all eleven cells, and the second of 75708a7, which made the characterisation cheaper.
+misses in `build/report/`. The specification lets CI take 60 minutes on a 2-core machine, and we hold it to 50. The
+runs below were pinned to two cores with `taskset -c 0,1`, each on a clean clone with an empty HOME, on this 8-core
+machine on 2026-12-20. The first is of d48dd62, with all eleven cells, and the second of 75708a7, which made the
+characterisation cheaper.
 
 | step | d48dd62 | 75708a7 |
 |---|---|---|
@@ -257,7 +258,7 @@ first is of d48dd62, with all eleven cells, and the second of 75708a7, which mad
 | `make test` | 767 s (683 tests) | 848 s (689 tests) |
 | whole run | about 58 minutes | about 45 minutes |
 
-The first run passed the 50 minutes that the budget allows. The characterisation then kept every side state and
+The first run passed our 50 minutes. The characterisation then kept every side state and
 corner but stopped resetting ngspice between trials (a `reset` parses the kit's models again), took up to 300
 trials a session, and let the time step grow with the time given to settle a heavy load. Its ngspice sessions fell
 from 3,124 s to 1,210 s over the three corners, and no table entry moved by more than 0.36 % in delay or 1.5 % in
