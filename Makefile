@@ -6,6 +6,7 @@ CELLS := $(patsubst cells/%/,%,$(sort $(dir $(wildcard cells/*/*.cdl))))
 CONFIG := signoff/op12.toml
 WORKERS ?= $(shell nproc)
 TYPICAL := build/lib/op12_tt_027C_1v80.lib
+DATASHEETS ?= doc/datasheets
 
 .PHONY: all venv cells extract kit-extract lib lib-ff verilog block proof block-routed chain views signoff datasheets test clean
 
@@ -68,15 +69,18 @@ kit-extract: | $(PY)
 		--out build/report/extract
 
 datasheets: kit-extract
-	$(RUN) -m optal.report.datasheet
+	@start=$$(date +%s); $(RUN) -m optal.report.datasheet --out $(DATASHEETS) && \
+	echo "make datasheets took $$(( $$(date +%s) - start )) s"
 
 signoff:
 	@start=$$(date +%s); signoff run $(CONFIG); status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # Some tests simulate the extracted cells and kit cells, or read the routed chain, so the test command makes them
-# first.
+# first. The datasheet bench runs here too, into build/, so that it cannot break unseen.
 test: cells extract kit-extract chain
+	@start=$$(date +%s); $(RUN) -m optal.report.datasheet --out build/datasheets && \
+	echo "the datasheet bench took $$(( $$(date +%s) - start )) s"
 	$(RUN) -m pytest -q
 
 clean:

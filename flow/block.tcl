@@ -12,7 +12,7 @@ set tap_distance 14
 set strap_pitch 13.8
 set strap_offset 3.45
 file mkdir $out
-file delete {*}[glob -nocomplain $out/2_floorplan.odb $out/3_place.odb $out/6_*]
+file delete {*}[glob -nocomplain $out/2_floorplan.odb $out/3_place.odb $out/3_place.def $out/6_*]
 
 # Routing gives the same block on any number of threads.
 set_thread_count [setting FLOW_THREADS max]
@@ -72,6 +72,15 @@ if {$fill ne "none"} {
 }
 check_placement -verbose
 write_db $out/3_place.odb
+
+# TAP DISTANCE
+write_def $out/3_place.def
+if {[catch {
+  exec env PYTHONPATH=$project_dir $project_dir/.venv/bin/python -m optal.block.taps --gds $layouts_dir \
+    $out/3_place.def >@ stdout
+} error]} {
+  stop "tap distance check failed: $error"
+}
 
 # ROUTING
 check_pin_access

@@ -22,8 +22,15 @@ if {![file exists $tech_lef]} {
   stop "no technology LEF at $tech_lef"
 }
 set lefs [concat $tech_lef $project_dir/lef/op12_site.lef [lsort [glob $project_dir/lef/op12_*_*.lef]]]
+# The LEF reader only warns on a malformed statement and reads on, so any warning stops the flow.
+utl::teeStringBegin
 foreach lef $lefs {
   read_lef $lef
+}
+foreach line [split [utl::teeStringEnd] "\n"] {
+  if {[regexp {(WARNING|ERROR) [A-Z]+-\d+\]} $line]} {
+    stop "reading the LEF views: [string trim $line]"
+  }
 }
 
 # The flow times nothing, so the cells need no Liberty.

@@ -16,7 +16,6 @@ MACRO op12_a21oi_1
     PORT
       LAYER li1 ;
         RECT 0.835 1.920 1.005 2.375 ;
-      LAYER met1 ;
     END
   END A1
   PIN A2
@@ -26,7 +25,6 @@ MACRO op12_a21oi_1
     PORT
       LAYER li1 ;
         RECT 0.375 1.365 0.545 1.715 ;
-      LAYER met1 ;
     END
   END A2
   PIN B1
@@ -36,7 +34,6 @@ MACRO op12_a21oi_1
     PORT
       LAYER li1 ;
         RECT 1.295 1.365 1.465 1.715 ;
-      LAYER met1 ;
     END
   END B1
   PIN Y

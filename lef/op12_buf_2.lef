@@ -16,7 +16,6 @@ MACRO op12_buf_2
     PORT
       LAYER li1 ;
         RECT 0.375 1.365 0.545 1.715 ;
-      LAYER met1 ;
     END
   END A
   PIN X

@@ -15,7 +15,6 @@ MACRO op12_conb_1
     PORT
       LAYER li1 ;
         POLYGON 0.775 2.635 0.775 3.760 0.605 3.760 0.605 2.805 0.375 2.805 0.375 1.385 0.545 1.385 0.545 2.635 ;
-      LAYER met1 ;
     END
   END HI
   PIN LO
@@ -24,7 +23,6 @@ MACRO op12_conb_1
     PORT
       LAYER li1 ;
         POLYGON 1.005 0.935 1.005 2.375 0.835 2.375 0.835 1.105 0.605 1.105 0.605 0.320 0.775 0.320 0.775 0.935 ;
-      LAYER met1 ;
     END
   END LO
   PIN VPWR

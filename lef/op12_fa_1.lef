@@ -52,7 +52,6 @@ MACRO op12_fa_1
     PORT
       LAYER li1 ;
         POLYGON 6.525 1.105 6.525 2.465 6.755 2.465 6.755 3.810 6.585 3.810 6.585 2.635 6.355 2.635 6.355 0.935 6.585 0.935 6.585 0.265 6.755 0.265 6.755 1.105 ;
-      LAYER met1 ;
     END
   END COUT
   PIN SUM

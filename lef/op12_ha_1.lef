@@ -28,7 +28,6 @@ MACRO op12_ha_1
     PORT
       LAYER li1 ;
         POLYGON 2.215 1.385 2.385 1.385 2.385 1.715 2.215 1.715 2.215 1.615 0.545 1.615 0.545 1.715 0.375 1.715 0.375 1.365 0.545 1.365 0.545 1.445 2.215 1.445 ;
-      LAYER met1 ;
     END
   END B
   PIN COUT

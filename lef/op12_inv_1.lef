@@ -16,7 +16,6 @@ MACRO op12_inv_1
     PORT
       LAYER li1 ;
         RECT 0.375 1.365 0.545 1.715 ;
-      LAYER met1 ;
     END
   END A
   PIN Y
@@ -25,7 +24,6 @@ MACRO op12_inv_1
     PORT
       LAYER li1 ;
         POLYGON 0.775 2.125 0.775 3.810 0.605 3.810 0.605 2.465 0.545 2.465 0.545 2.375 0.375 2.375 0.375 1.955 0.835 1.955 0.835 1.105 0.605 1.105 0.605 0.265 0.775 0.265 0.775 0.935 1.005 0.935 1.005 2.125 ;
-      LAYER met1 ;
     END
   END Y
   PIN VPWR

@@ -16,7 +16,6 @@ MACRO op12_inv_4
     PORT
       LAYER li1 ;
         POLYGON 1.925 2.250 1.755 2.250 1.755 1.955 1.465 1.955 1.465 2.125 1.005 2.125 1.005 2.250 0.835 2.250 0.835 2.125 0.375 2.125 0.375 1.365 0.545 1.365 0.545 1.955 0.835 1.955 0.835 1.920 1.005 1.920 1.005 1.955 1.295 1.955 1.295 1.385 1.465 1.385 1.465 1.715 1.525 1.715 1.525 1.785 1.925 1.785 ;
-      LAYER met1 ;
     END
   END A
   PIN Y

@@ -16,7 +16,6 @@ MACRO op12_maj3_1
     PORT
       LAYER li1 ;
         POLYGON 1.755 1.920 1.925 1.920 1.925 2.250 1.755 2.250 1.755 2.125 1.005 2.125 1.005 2.375 0.835 2.375 0.835 1.920 1.005 1.920 1.005 1.955 1.755 1.955 ;
-      LAYER met1 ;
     END
   END A
   PIN B
@@ -38,7 +37,6 @@ MACRO op12_maj3_1
     PORT
       LAYER li1 ;
         RECT 1.295 1.365 1.465 1.715 ;
-      LAYER met1 ;
     END
   END C
   PIN X

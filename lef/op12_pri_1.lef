@@ -16,7 +16,6 @@ MACRO op12_pri_1
     PORT
       LAYER li1 ;
         RECT 0.835 1.920 1.005 2.375 ;
-      LAYER met1 ;
     END
   END REQ
   PIN KILL_IN
@@ -26,7 +25,6 @@ MACRO op12_pri_1
     PORT
       LAYER li1 ;
         POLYGON 2.215 1.715 2.215 1.445 1.465 1.445 1.465 1.615 0.545 1.615 0.545 1.715 0.375 1.715 0.375 1.365 0.545 1.365 0.545 1.445 1.295 1.445 1.295 1.275 2.385 1.275 2.385 1.715 ;
-      LAYER met1 ;
     END
   END KILL_IN
   PIN GRANT

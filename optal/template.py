@@ -235,7 +235,7 @@ class Template:
 @functools.cache
 def load(path=TEMPLATE, rules_path=None):
     settings = yaml.safe_load(Path(path).read_text())
-    return Template(settings, read_rules(rules_path) if rules_path else read_rules())
+    return check(Template(settings, read_rules(rules_path) if rules_path else read_rules()))
 
 
 class TemplateError(ValueError):

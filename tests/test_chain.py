@@ -1,26 +1,18 @@
 import collections
-import itertools
 import json
 import math
 import re
 import subprocess
 
 import pytest
-import z3
 
 from optal import ROOT
 from optal.block import chain, generate, proof
 from optal.block.chain import Plan, Routed, Timing
-from optal.block.generate import WIDTH
-from optal.block.library import BlockError, cell_functions, read_library
+from optal.block.library import BlockError, read_library
 
 CORNER = "ss_125C_1v60"
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
-
-
-@pytest.fixture(scope="module")
-def functions():
-    return cell_functions()
 
 
 @pytest.fixture(scope="module")
@@ -32,7 +24,7 @@ def modules():
 def built(tmp_path_factory):
     """chain.build on the routed netlist and SPEF as built, at every corner, written outside build/."""
     out = tmp_path_factory.mktemp("chain")
-    deck, plan, false_nets, paths, routed = chain.build(out=out)
+    deck, plan, routed = chain.build(out=out)
     return out, deck, plan, routed
 
 
@@ -222,8 +214,8 @@ Path Type: max
 
 
 def test_a_report_gives_its_delay_and_pins_in_order():
-    timing = chain.read_report(REPORT, CORNER, 2)
-    assert timing.corner == CORNER and timing.false == 2
+    timing = chain.read_report(REPORT, CORNER)
+    assert timing.corner == CORNER
     assert math.isclose(timing.delay, 1.6851e-9)
     assert [(pin, edge) for pin, edge, _ in timing.path] == [
         ("In[1]", "v"), ("block0/s1_op12_a21oi_1/Y", "^"), ("block0/s2_8/SUM", "^"), ("Out[0]", "^")]
@@ -239,129 +231,17 @@ def test_a_report_gives_its_delay_and_pins_in_order():
 ])
 def test_a_bad_report_fails(text, message):
     with pytest.raises(BlockError, match=message):
-        chain.read_report(text, CORNER, 0)
+        chain.read_report(text, CORNER)
 
 
-# FALSE NETS
+# EXCEPTIONS
 
-# A block whose stage 2 has n2 = !(W[2] & !W[2]), always 1, and n3 = W[0] ^ W[1], which is 1 on every word of the
-# chain's inputs but 0 on a word where only the inverter or only the pass bit has switched.
-HAND_BLOCK = """module op12_block_0 (In, Out);
-  input [2:0] In;
-  output [2:0] Out;
-  wire [3:0] W;
-  wire n1, n2, n3;
-  wire lo, hi;
-  op12_conb_1 tie (.HI(hi), .LO(lo));
-  op12_inv_1 s1_op12_inv_1 (.A(In[0]), .Y(W[0]));
-  assign W[1] = In[0];
-  assign W[2] = In[1];
-  assign W[3] = In[2];
-  op12_inv_1 s2_0 (.A(W[2]), .Y(n1));
-  op12_a21oi_1 s2_1 (.A1(W[2]), .A2(n1), .B1(lo), .Y(n2));
-  op12_fa_1 s2_2 (.A(W[0]), .B(W[1]), .CIN(lo), .SUM(n3));
-  assign Out[0] = W[1];
-  assign Out[1] = W[2];
-  assign Out[2] = W[3];
-endmodule
-"""
-
-
-@pytest.fixture
-def hand_block(tmp_path):
-    path = tmp_path / "hand.v"
-    path.write_text(HAND_BLOCK)
-    return proof.read_netlist(path)["op12_block_0"]
-
-
-def test_a_stage_two_net_that_never_changes_is_declared_false(hand_block, functions):
-    circuit = proof.Circuit(hand_block, functions)
-    levels = {circuit.value("n2", {f"W[{bit}]": code >> bit & 1 for bit in range(4)}) for code in range(16)}
-    assert levels == {1}
-    assert chain.unchanging_nets(hand_block, functions) == [("n2", "s2_1", "Y")]
-
-
-def test_a_net_that_only_pulses_between_two_words_is_not_declared_false(hand_block, functions):
-    circuit = proof.Circuit(hand_block, functions)
-    words = {value: {net: circuit.value(net, {f"In[{bit}]": value >> bit & 1 for bit in range(3)})
-                     for net in ("W[0]", "W[1]", "W[2]", "W[3]")} for value in range(8)}
-    assert {circuit.value("n3", word) for word in words.values()} == {1}
-    assert circuit.value("n3", words[0] | {"W[1]": 1}) == 0  # In[0] rises, the pass bit first
-    assert chain.stage2_nets(hand_block, functions)["n3"] == ("s2_2", "SUM")
-    assert "n3" not in [net for net, _, _ in chain.unchanging_nets(hand_block, functions)]
-
-
-def brute_unchanging(module, functions, bit):
-    """The stage-2 nets that no mix of W(a) and W(a with In[bit] inverted) moves off their level at W(a), by
-    trying every input and every mix."""
-    circuit = proof.Circuit(module, functions)
-    words = sorted({net for _, nets in circuit.units() for net in nets}, key=lambda net: int(net[2:-1]))
-    nets = chain.stage2_nets(module, functions)
-    moved = set()
-    for value in range(1 << WIDTH):
-        old = {net: circuit.value(net, {f"In[{index}]": value >> index & 1 for index in range(WIDTH)})
-               for net in words}
-        new = {net: circuit.value(net, {f"In[{index}]": (value ^ 1 << bit) >> index & 1 for index in range(WIDTH)})
-               for net in words}
-        before = {net: circuit.value(net, old) for net in nets}
-        for mix in itertools.product((0, 1), repeat=len(words)):
-            leaves = {net: new[net] if switched else old[net] for net, switched in zip(words, mix)}
-            moved |= {net for net in nets if circuit.value(net, leaves) != before[net]}
-    return set(nets) - moved
-
-
-def test_every_blocks_false_nets_agree_with_trying_every_word(modules, functions):
-    pulses = 0
-    for module in proof.blocks_of(modules):
-        circuit = proof.Circuit(module, functions)
-        for bit in range(WIDTH):
-            found = {net for net, _, _ in chain.unchanging_nets(module, functions, bit=bit)}
-            assert found == brute_unchanging(module, functions, bit), (module.name, bit)
-            # a net that keeps its level between the two settled words yet is not false can only pulse
-            for net in set(chain.stage2_nets(module, functions)) - found:
-                settled = {circuit.value(net, {f"In[{index}]": value >> index & 1 for index in range(WIDTH)})
-                           == circuit.value(net, {f"In[{index}]": (value ^ 1 << bit) >> index & 1
-                                                  for index in range(WIDTH)}) for value in range(1 << WIDTH)}
-                pulses += settled == {True}
-    assert pulses > 0  # design review P2: the chain has nets that only pulse, and they are kept
-
-
-def test_a_net_false_for_one_input_bit_only(hand_block, functions):
-    # n3 = W[0] ^ W[1] reads only In[0], so a transition of In[1] or In[2] alone never moves it
-    # n1 = !W[2] reads only In[1]
-    for bit, expected in ((0, {"n1", "n2"}), (1, {"n2", "n3"}), (2, {"n1", "n2", "n3"})):
-        assert {net for net, _, _ in chain.unchanging_nets(hand_block, functions, bit=bit)} == expected
-
-
-def test_a_net_out_of_an_input_bits_reach_is_no_exception(hand_block, functions):
-    assert chain.fanout(hand_block, functions, "In[1]") >= {"W[2]", "n1", "n2", "Out[1]"}
-    assert "n3" not in chain.fanout(hand_block, functions, "In[1]")
-    assert "n3" in chain.fanout(hand_block, functions, "In[0]")
-
-
-def test_the_chain_declares_false_only_per_entry_bit(tmp_path):
-    _, _, false_nets, paths, _ = chain.build(out=tmp_path, corner_names=[CORNER])
-    assert false_nets and all(" from " in name for name, _ in false_nets)
+def test_the_chain_declares_no_false_path(tmp_path):
+    chain.build(out=tmp_path, corner_names=[CORNER])
     script = (tmp_path / f"sta_{CORNER}.tcl").read_text()
-    exceptions = [line for line in script.splitlines() if line.startswith("set_false_path")]
-    assert len(exceptions) == len(false_nets)
-    assert all(line.count("-through") == 2 for line in exceptions)
-    assert 0 < paths[1] < paths[0]
+    assert "report_checks" in script
+    assert not re.search(r"set_false_path|set_disable_timing|set_case_analysis", script)
 
-
-def test_an_undecided_false_net_check_fails(hand_block, functions):
-    class Undecided(z3.Solver):
-        def check(self, *arguments):
-            return z3.unknown
-
-        def reason_unknown(self):
-            return "stubbed"
-
-    with pytest.raises(BlockError, match="z3 gave no answer: stubbed"):
-        chain.unchanging_nets(hand_block, functions, Undecided)
-
-
-# PATHS
 
 # In[0] -> u1 -> a; (In[0], In[1], a) -> u2 -> b; (b, In[2], a) -> u3 -> Out[0], Out[1]; In[2] -> u4 -> Out[2]
 TINY = Routed("tiny", {**{f"In[{bit}]": "input" for bit in range(3)}, **{f"Out[{bit}]": "output" for bit in range(3)}},
@@ -371,34 +251,6 @@ TINY = Routed("tiny", {**{f"In[{bit}]": "input" for bit in range(3)}, **{f"Out[{
                ("op12_inv_1", "u4", {"A": "In[2]", "Y": "Out[2]"}),
                ("op12_conb_1", "tie", {"HI": "hi", "LO": "lo"}),
                ("op12_fill_1", "FILLER_0_0", {})])
-
-
-@pytest.mark.parametrize("cut, expected", [
-    (frozenset(), (11, 0)),
-    ({("u2", "Y")}, (11, 6)),
-    ({("u1", "Y")}, (11, 4)),
-    ({("u1", "Y"), ("u2", "Y")}, (11, 8)),  # the paths through both are counted once
-    ({("u4", "Y")}, (11, 1)),
-    ({("u3", "SUM")}, (11, 5)),
-    ({("u3", "Y")}, (11, 0)),  # no such output
-])
-def test_paths_of_a_tiny_netlist(functions, cut, expected):
-    assert chain.count_paths(TINY, functions, frozenset(cut)) == expected
-
-
-@pytest.mark.parametrize("cut, expected", [
-    ({("In[0]", "u2", "Y")}, (11, 4)),  # only the paths that entered at In[0], two to b and on to two outputs
-    ({("In[1]", "u2", "Y")}, (11, 2)),
-    ({("In[2]", "u2", "Y")}, (11, 0)),  # In[2] does not reach u2
-    ({("In[0]", "u2", "Y"), ("In[1]", "u2", "Y")}, (11, 6)),
-])
-def test_paths_cut_for_one_entry_bit(functions, cut, expected):
-    assert chain.count_paths(TINY, functions, frozenset(cut)) == expected
-
-
-def test_the_routed_and_proved_chains_have_the_same_paths(modules, functions):
-    assert chain.count_paths(chain.read_routed(chain.ROUTED), functions) == \
-        chain.count_paths(chain.flatten(modules), functions)
 
 
 # STIMULUS
@@ -480,7 +332,7 @@ def test_the_deck_picks_each_corners_step_by_vdd(built):
 def tiny_plan(vdd, delay=1e-9):
     """A plan for TINY with a corner of each supply voltage given, in the order given."""
     return Plan([0, 1], 0.2e-9, [("block0", [f"In[{bit}]" for bit in range(3)], [f"Out[{bit}]" for bit in range(3)])],
-                {name: Timing(name, delay * (index + 1), [], 0) for index, name in enumerate(vdd)}, dict(vdd))
+                {name: Timing(name, delay * (index + 1), []) for index, name in enumerate(vdd)}, dict(vdd))
 
 
 @pytest.mark.parametrize("order", [("low", "high", "top"), ("top", "high", "low"), ("high", "top", "low")])
@@ -602,8 +454,8 @@ def test_openstas_delay_of_one_block_against_the_liberty_tables_by_hand(tmp_path
     generate.map_stage2(block, generate.synthesise(block, block.table, tmp_path / "yosys"))
     netlist = tmp_path / "chain.v"
     netlist.write_text(generate.chain_verilog([block]))
-    _, plan, _, _, _ = chain.build(chain=netlist, routed_path=None, spef_path=None, out=tmp_path,
-                                   corner_names=[CORNER])
+    _, plan, _ = chain.build(chain=netlist, routed_path=None, spef_path=None, out=tmp_path,
+                             corner_names=[CORNER])
 
     script = (tmp_path / f"sta_{CORNER}.tcl").read_text()
     assert script.count("-fields {slew cap}") == 1

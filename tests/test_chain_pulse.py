@@ -66,12 +66,12 @@ def bench(request, tmp_path_factory):
     generate.map_stage2(block, generate.synthesise(block, block.table, folder / "yosys"))
     path = folder / "chain.v"
     path.write_text(generate.chain_verilog([block]))
-    deck, _, false_nets, _, _ = chain.build(chain=path, routed_path=None, spef_path=None, out=folder / "bench",
-                                            corner_names=CORNERS, steps=case.steps)
+    deck, _, _ = chain.build(chain=path, routed_path=None, spef_path=None, out=folder / "bench",
+                             corner_names=CORNERS, steps=case.steps)
     plan = json.loads((folder / "bench" / "chain.json").read_text())
     module = proof.read_netlist(path)[block.name]
     return {"case": case, "folder": folder, "block": block, "module": module, "deck": deck,
-            "false_nets": false_nets, "plan": plan, "instance": "block0"}
+            "plan": plan, "instance": "block0"}
 
 
 def words_between(block, before, after):
@@ -102,12 +102,25 @@ def predicted_bits(bench):
             if out_value(circuit, word) >> bit & 1 != case.before >> bit & 1}
 
 
+def stage2_nets(module, functions):
+    """{net: (instance, output pin)} of every stage-2 cell's outputs that drive a net, ties aside."""
+    found = {}
+    for cell, instance, wiring in module.instances:
+        if instance.startswith("s1_") or cell not in functions:
+            continue
+        for pin in functions[cell]:
+            if pin in wiring and functions[cell][pin] not in ("0", "1"):
+                found[wiring[pin]] = (instance, pin)
+    return found
+
+
 def pulse_nets(bench, bit):
     """{net: (instance, pin)} of the stage-2 nets in Out[bit]'s fan-in that change level on the way from W(before)
     to W(after) through a word in between that pulses Out[bit]."""
     case, module, functions = bench["case"], bench["module"], cell_functions()
     circuit = proof.Circuit(module, functions)
-    reads = chain.arcs(functions)
+    reads = {cell: {pin: sorted(set(re.findall(r"[A-Za-z_]\w*", function))) for pin, function in pins.items()}
+             for cell, pins in functions.items()}
     sources = {}
     for cell, _, wiring in module.instances:
         for output, inputs in reads[cell].items():
@@ -119,7 +132,7 @@ def pulse_nets(bench, bit):
         if net not in cone:
             cone.add(net)
             waiting += sources.get(net, [])
-    stage2 = chain.stage2_nets(module, functions)
+    stage2 = stage2_nets(module, functions)
     old, new = bench["block"].word(case.before), bench["block"].word(case.after)
     found = {}
     for word in words_between(bench["block"], case.before, case.after):
@@ -214,15 +227,6 @@ def pulsing_bit(bench, run):
     return min(pulsed)
 
 
-def test_the_nets_of_the_pulse_are_not_declared_false(bench, run):
-    nets = pulse_nets(bench, pulsing_bit(bench, run))
-    assert nets
-    declared = {net for net, _ in bench["false_nets"]}
-    # a name of another form would never match below and pass unseen
-    assert all(re.fullmatch(rf"{bench['instance']}/\S+ from In\[\d\]", net) for net in declared), declared
-    assert not {f"{bench['instance']}/{net} from {bench['case'].changed}" for net in nets} & declared
-
-
 def test_opensta_times_a_path_from_the_bit_to_the_pulsing_bit(bench, run):
     assert shutil.which("sta"), "OpenSTA (sta) is not on this machine"
     corner, bit, changed = run["corner"], pulsing_bit(bench, run), bench["case"].changed
@@ -245,11 +249,11 @@ def test_opensta_times_a_path_from_the_bit_to_the_pulsing_bit(bench, run):
     found = dict(zip(sections[1::2], sections[2::2]))
     assert set(found) == set(reports)
     for name, text in found.items():
-        timing = chain.read_report(text, corner, 0)
+        timing = chain.read_report(text, corner)
         assert timing.path[0][0] == changed and timing.path[-1][0] == f"Out[{bit}]", name
         assert timing.delay > 0, name
     print(f"{label(bench, run)}: OpenSTA {changed} to Out[{bit}] "
-          f"{chain.read_report(found['ports'], corner, 0).delay * 1e9:.3f} ns")
+          f"{chain.read_report(found['ports'], corner).delay * 1e9:.3f} ns")
 
 
 # POST

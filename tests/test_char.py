@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -377,6 +378,36 @@ def test_run_fails_without_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(CharError, match="not on this machine"):
         run(stand_in_deck(tmp_path / "run"), 1)
+
+
+# POOL
+def test_first_failed_session_stops_the_others(tmp_path, monkeypatch):
+    """Four sessions on four workers: one fails at once, and the three whose ngspice would run for a minute are
+    killed with it."""
+    pids = tmp_path / "pids"
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f'#!/bin/sh\ncase "$PWD" in *op12_inv_1*) echo "Error: planted" ; exit 1 ;; esac\n'
+                      f'echo $$ >> {pids}\nexec sleep 60\n')
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+    def simulate_part(name, corner, folder, trials, vectors):
+        run(stand_in_deck(Path(folder)), 1)
+        return [], [], 0.0
+
+    monkeypatch.setattr(characteriser, "simulate_part", simulate_part)
+    started = time.monotonic()
+    with pytest.raises(CharError, match="exited with 1"):
+        characteriser.characterise_all(["op12_inv_1", "op12_a21oi_1"], [TYPICAL, "ss_125C_1v60"], tmp_path / "out",
+                                       workers=4)
+    assert time.monotonic() - started < 30
+    time.sleep(0.5)
+    sleeping = [int(line) for line in pids.read_text().split()]
+    assert len(sleeping) == 2
+    for pid in sleeping:
+        assert not Path(f"/proc/{pid}").exists() or "Z" in Path(f"/proc/{pid}/stat").read_text().split()[2]
 
 
 # CORNERS

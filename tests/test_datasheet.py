@@ -35,7 +35,7 @@ LISTED_MISSES = {(KIT_INVERTER, "rise")}
 
 
 def trial(related="A", side=(), slew=datasheet.SLEW, load=10e-15):
-    return Trial(related, side, slew, load)
+    return datasheet.BenchTrial(related, side, slew, load)
 
 
 def switched(delay, output="Y", edge="fall"):
@@ -73,14 +73,21 @@ def test_side_states_stop_at_four(count, kept):
     assert datasheet.sensitising(arc) == states[:kept]
 
 
-def test_time_step_stays_at_five_picoseconds():
-    assert datasheet.check_step(trial(slew=149e-12)).step == pytest.approx(5e-12)
-    with pytest.raises(ReportError):
-        datasheet.check_step(trial(slew=151e-12))
-
-
 def test_bench_slew_keeps_the_five_picosecond_step():
-    assert all(run.step <= 5e-12 for run in datasheet.plan(INVERTER))
+    assert all(run.step == 5e-12 for run in datasheet.plan(INVERTER))
+
+
+@pytest.mark.parametrize("load", [20e-15, 176e-15])
+def test_a_heavy_load_keeps_the_five_picosecond_step(load):
+    # at 25 kohm the characteriser's step passes 5 ps above 15 fF, and the bench's must not follow it
+    [run] = datasheet.plan(INVERTER, {"A": load})
+    assert run.load == load and run.step == 5e-12
+    assert Trial(run.related, run.side, run.slew, run.load, run.pull).step > 5e-12
+
+
+@pytest.mark.parametrize("slew", [149e-12, 151e-12])
+def test_a_slow_input_keeps_the_five_picosecond_step(slew):
+    assert trial(slew=slew).step == 5e-12
 
 
 def test_capacitance_floor():
@@ -195,13 +202,17 @@ def fake_ngspice(runs):
 
 
 def test_unsettled_trial_runs_again_with_a_longer_window(tmp_path, monkeypatch):
-    first = trial()
-    wider = dataclasses.replace(first, pull=first.pull * datasheet.WIDER)
+    first = trial(load=20e-15)
+    wider = dataclasses.replace(first, wider=datasheet.WIDER)
     runs = {"run": (first, unsettled_waves), "wider1": (wider, inverter_waves)}
     monkeypatch.setattr(datasheet, "run", fake_ngspice(runs.get))
     side = Side("op12_inv_1", tmp_path / "op12_inv_1.spice", INVERTER.ports, ("A",), ("Y",), {"Y": "!A"})
     measured, _ = datasheet.session(side, datasheet.TIMING, [first], tmp_path / "run")
     assert [run for run, _ in measured] == [wider]
+    assert wider.step == first.step == 5e-12
+    assert wider.window - first.window == pytest.approx(2 * first.settling)
+    assert {line.split()[-1] for line in (tmp_path / "run" / "wider1" / "char.sp").read_text().splitlines()
+            if line.startswith("tran ")} == {"5e-12"}
     assert datasheet.slowest(measured)[("Y", "A", "rise")][0] == pytest.approx(DELAY, abs=0.5e-12)
 
 
@@ -209,8 +220,7 @@ def test_trial_that_never_settles_fails(tmp_path, monkeypatch):
     first = trial()
     runs = {"run": (first, unsettled_waves)}
     for attempt in range(1, datasheet.RETRIES + 1):
-        runs[f"wider{attempt}"] = (dataclasses.replace(first, pull=first.pull * datasheet.WIDER ** attempt),
-                                   unsettled_waves)
+        runs[f"wider{attempt}"] = (dataclasses.replace(first, wider=datasheet.WIDER ** attempt), unsettled_waves)
     monkeypatch.setattr(datasheet, "run", fake_ngspice(runs.get))
     side = Side("op12_inv_1", tmp_path / "op12_inv_1.spice", INVERTER.ports, ("A",), ("Y",), {"Y": "!A"})
     with pytest.raises(CharError, match="settles"):

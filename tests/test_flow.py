@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 
 import gdstk
@@ -108,7 +109,11 @@ def openroad(script, **settings):
 
 
 def read_netlist(path):
-    return openroad(FLOW / "netlist.tcl", FLOW_NETLIST=str(path), FLOW_TOP="top")
+    return read_netlist_with(FLOW, path)
+
+
+def read_netlist_with(flow, path):
+    return openroad(flow / "netlist.tcl", FLOW_NETLIST=str(path), FLOW_TOP="top")
 
 
 def flow_lines(run):
@@ -124,6 +129,25 @@ def merge(folder, layouts):
                "-rd", "top=top", "-rd", f"lefs={','.join(lefs)}", "-rd", f"layouts={','.join(layouts)}",
                "-rd", f"layer_map={layer_map}", "-rd", f"out={folder / 'placed.gds'}"]
     return subprocess.run(command, capture_output=True, text=True, timeout=300)
+
+
+# LIBRARY
+
+def test_a_lef_warning_stops_the_flow(tmp_path):
+    # the flow reads the LEF views beside its own folder, so a copy of both holds the planted view
+    shutil.copytree(FLOW, tmp_path / "flow")
+    shutil.copytree(ROOT / "lef", tmp_path / "lef")
+    path = tmp_path / "lef" / "op12_inv_1.lef"
+    path.write_text(path.read_text().replace("    PORT\n      LAYER li1 ;", "    PORT\n      LAYER met1 ;\n      LAYER li1 ;", 1))
+    run = read_netlist_with(tmp_path / "flow", tmp_path / "absent.v")
+    assert run.returncode != 0
+    [line] = flow_lines(run)
+    assert line.startswith("flow: reading the LEF views: ") and "LEFPARS-2065" in line and "op12_inv_1.lef" in line
+
+
+def test_the_lef_views_are_read_without_warning(tmp_path):
+    run = read_netlist_with(FLOW, tmp_path / "absent.v")
+    assert flow_lines(run) == [f"flow: no netlist at {tmp_path / 'absent.v'}"]
 
 
 # NETLIST

@@ -2,6 +2,7 @@ import dataclasses
 
 import pytest
 
+from optal.tech import RULES as RULES_PATH
 from optal.tech import Rules, read_layermap
 from optal.template import TemplateError, check, load
 
@@ -112,3 +113,32 @@ def test_check_refuses_a_garbled_rule_table(tmp_path):
         read_rules(path)
     with pytest.raises(FileNotFoundError):
         read_rules(tmp_path / "missing.csv")
+
+
+def broken_rules(tmp_path):
+    """The rule table with li.3 just past the width that the gate landings leave."""
+    lines = [line if not line.startswith("li.3,") else "li.3,0.185,planted" for line in
+             RULES_PATH.read_text().splitlines()]
+    path = tmp_path / "rules.csv"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_load_refuses_a_rule_table_that_breaks_the_template(tmp_path):
+    with pytest.raises(TemplateError, match="landings"):
+        load(rules_path=broken_rules(tmp_path))
+
+
+def test_cell_build_checks_the_template(tmp_path, monkeypatch):
+    from optal import __main__ as command
+    from optal import template as module
+    from optal.tech import read_rules
+    planted = read_rules(broken_rules(tmp_path))
+    monkeypatch.setattr(module, "read_rules", lambda *_: planted)
+    module.load.cache_clear()
+    try:
+        with pytest.raises(TemplateError, match="landings"):
+            command.main(["build", "op12_inv_1", "--out", str(tmp_path / "build")])
+    finally:
+        module.load.cache_clear()
+    assert not (tmp_path / "build" / "gds").exists()

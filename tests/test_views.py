@@ -2,6 +2,7 @@ import re
 
 import pytest
 
+from optal import ROOT
 from optal.build import gate_areas
 from optal.netlist import directions
 from optal.views import lef, verilog
@@ -40,3 +41,38 @@ def test_verilog_model(built):
 def test_verilog_refuses_operators_it_cannot_translate(garbled):
     with pytest.raises(ValueError):
         verilog.to_verilog(garbled)
+
+
+# EMPTY LAYERS
+
+def empty_layers(text):
+    """LAYER statements of a LEF text with no RECT or POLYGON after them: [(line number, line)]."""
+    lines = text.splitlines()
+    found = []
+    for index, line in enumerate(lines):
+        if re.match(r"\s*LAYER\s+\S+\s*;", line):
+            following = lines[index + 1].strip() if index + 1 < len(lines) else ""
+            if not following.startswith(("RECT", "POLYGON")):
+                found.append((index + 1, line.strip()))
+    return found
+
+
+def test_empty_layer_finder_on_a_planted_pin():
+    text = "  PIN A\n    PORT\n      LAYER li1 ;\n        RECT 0 0 1 1 ;\n      LAYER met1 ;\n    END\n  END A\n"
+    assert empty_layers(text) == [(5, "LAYER met1 ;")]
+    assert empty_layers(text.replace("      LAYER met1 ;\n", "")) == []
+
+
+def test_no_built_lef_has_an_empty_layer(built, template):
+    for name, (cell, netlist) in built.items():
+        text = lef.cell_lef(cell, template, netlist.ports, directions(netlist), gate_areas(netlist))
+        assert empty_layers(text) == [], name
+
+
+@pytest.mark.parametrize("folder", ["build/lef", "lef"])
+def test_no_written_lef_has_an_empty_layer(folder):
+    paths = sorted((ROOT / folder).glob("op12_*.lef"))
+    if not paths:
+        pytest.fail(f"no LEF in {folder}; make cells writes build/lef and make views copies it")
+    for path in paths:
+        assert empty_layers(path.read_text()) == [], path.name

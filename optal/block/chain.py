@@ -11,15 +11,13 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import z3
-
 from .. import ROOT
 from ..cells import CELLS, describe
 from ..char.grid import SLEWS
 from ..char.simulate import corners, failing, kit_models, subckt_ports
 from .generate import CHAIN, WIDTH
-from .library import BlockError, cell_functions
-from .proof import Circuit, blocks_of, check, read_netlist
+from .library import BlockError
+from .proof import blocks_of, read_netlist
 
 BLOCK = ROOT / "build" / "block"
 OUT = ROOT / "build" / "chain"
@@ -189,124 +187,6 @@ def read_spef(path=SPEF):
     return capacitance
 
 
-# FALSE NETS
-
-def stage2_nets(module, functions):
-    """{net: (instance, output pin)} of every stage-2 cell's outputs that drive a net, ties aside."""
-    found = {}
-    for cell, instance, wiring in module.instances:
-        if instance.startswith("s1_") or cell not in functions:
-            continue
-        for pin in functions[cell]:
-            if pin in wiring and functions[cell][pin] not in ("0", "1"):
-                found[wiring[pin]] = (instance, pin)
-    return found
-
-
-def unchanging_nets(module, functions, solver_factory=z3.Solver, bit=None):
-    """The stage-2 nets that no word between W(a) and W(b) sets to other than their level at W(a): [(net, instance,
-    pin)]. b is a with In[bit] inverted, or with bit None any other input. Each bit of W may have switched or not, in
-    any combination, since a pass-through bit is early and the stage-1 cells differ in delay. An undecided check
-    raises."""
-    circuit = Circuit(module, functions)
-    words = sorted({net for _, nets in circuit.units() for net in nets}, key=lambda net: int(net[2:-1]))
-    old = {f"In[{index}]": z3.BitVec(f"a{index}", 1) for index in range(WIDTH)}
-    if bit is None:
-        new = {f"In[{index}]": z3.BitVec(f"b{index}", 1) for index in range(WIDTH)}
-    else:
-        new = old | {f"In[{bit}]": ~old[f"In[{bit}]"]}
-    word_old = {net: _symbolic(circuit.value(net, old)) for net in words}
-    word_new = {net: _symbolic(circuit.value(net, new)) for net in words}
-    switched = {net: z3.BitVec(f"s_{net}", 1) for net in words}
-    between = {net: z3.If(switched[net] == 1, word_new[net], word_old[net]) for net in words}
-    found = []
-    for net, (instance, pin) in sorted(stage2_nets(module, functions).items()):
-        solver = solver_factory()
-        solver.add(z3.Or([old[index] != new[index] for index in old]))
-        solver.add(_symbolic(circuit.value(net, between)) != _symbolic(circuit.value(net, word_old)))
-        if check(solver) == z3.unsat:
-            found.append((net, instance, pin))
-    return found
-
-
-def fanout(module, functions, net):
-    """The nets of a block that a change of net can reach through its cells' functions and assigns."""
-    reads = arcs(functions)
-    reached, todo = {net}, [net]
-    while todo:
-        here = todo.pop()
-        for target, source in module.assigns.items():
-            if source == here and target not in reached:
-                reached.add(target)
-                todo.append(target)
-        for cell, _, wiring in module.instances:
-            for output, inputs in reads.get(cell, {}).items():
-                if output in wiring and wiring[output] not in reached and \
-                        any(wiring.get(pin) == here for pin in inputs):
-                    reached.add(wiring[output])
-                    todo.append(wiring[output])
-    return reached
-
-
-def _symbolic(value):
-    return z3.BitVecVal(value, 1) if isinstance(value, int) else value
-
-
-# PATHS
-
-def arcs(functions):
-    """{cell: {output: [inputs its function reads]}}"""
-    return {cell: {pin: sorted(set(re.findall(r"[A-Za-z_]\w*", function)))
-                   for pin, function in pins.items()} for cell, pins in functions.items()}
-
-
-def count_paths(routed, functions, cut=frozenset(), ends=None):
-    """The In-to-Out paths through the cells' arcs: (all, through a cut). A cut is (instance, output pin), or
-    (entry net, instance, output pin) for the paths that entered the instance's block at that net. ends gives each
-    block's entry nets as {instance prefix: [nets]}; without it the chain's In is the only entry."""
-    reads = arcs(functions)
-    drivers = {}
-    for cell, instance, wiring in routed.instances:
-        for output, inputs in reads.get(cell, {}).items():
-            if output in wiring:
-                drivers[wiring[output]] = (instance, output, [wiring[pin] for pin in inputs if pin in wiring])
-    inputs = {port for port, direction in routed.ports.items() if direction == "input"}
-
-    def entries_of(instance):
-        if ends is None:
-            return inputs
-        prefix = instance.split("/")[0]
-        return set(ends.get(prefix, ()))
-
-    memo = {}
-
-    def paths(net):
-        """{entry net: (paths from In to net, of which through a cut)}"""
-        if net in memo:
-            return memo[net]
-        found = {}
-        if net in inputs:
-            found = {net: (1, 0)}
-        elif net in drivers:
-            instance, output, sources = drivers[net]
-            entries = entries_of(instance)
-            for source in sources:
-                arriving = paths(source)
-                if source in entries:
-                    arriving = {source: tuple(map(sum, zip(*arriving.values())))} if arriving else {}
-                for entry, (count, through) in arriving.items():
-                    if (instance, output) in cut or (entry, instance, output) in cut:
-                        through = count
-                    total, old = found.get(entry, (0, 0))
-                    found[entry] = (total + count, old + through)
-        memo[net] = found
-        return found
-
-    counts = [pair for port, direction in routed.ports.items() if direction == "output"
-              for pair in paths(port).values()]
-    return sum(count for count, _ in counts), sum(through for _, through in counts)
-
-
 # OPENSTA
 
 @dataclass
@@ -314,25 +194,20 @@ class Timing:
     corner: str
     delay: float  # s
     path: list  # [(pin, edge, time in s)]
-    false: int  # set_false_path exceptions given
 
 
-def sta_script(corner, routed_path, spef_path, top, cuts):
+def sta_script(corner, routed_path, spef_path, top):
     lines = [f"read_liberty {LIBERTY.as_posix().format(corner=corner)}", f"read_verilog {routed_path}",
              f"link_design {top}"]
     if spef_path:
         lines.append(f"read_spef {spef_path}")
     lines.append(f"set_input_transition {SLEW * 1e9:.4f} [get_ports In*]")
-    # OpenSTA 3.1.0 crashes on -through a net of a hierarchical netlist, so every exception names pins
-    for entry_pins, pin, reason in cuts:
-        lines.append(f"# {reason}")
-        lines.append(f"set_false_path -through [get_pins {{{' '.join(entry_pins)}}}] -through [get_pins {{{pin}}}]")
     lines.append("report_checks -unconstrained -path_delay max -from [get_ports In*] -to [get_ports Out*] "
                  "-fields {slew cap} -digits 4")
     return "\n".join(lines) + "\n"
 
 
-def read_report(text, corner, false):
+def read_report(text, corner):
     """The longest path of an OpenSTA report_checks run. A warning or an unread report fails."""
     problems = [line.strip() for line in text.splitlines() if re.match(r"\s*(Warning|Error)\b", line)]
     if problems:
@@ -345,16 +220,16 @@ def read_report(text, corner, false):
         path.append((found.group(3), found.group(2), float(found.group(1)) * 1e-9))
     if not path:
         raise BlockError(f"OpenSTA at {corner} printed no path")
-    return Timing(corner, float(arrival.group(1)) * 1e-9, path, false)
+    return Timing(corner, float(arrival.group(1)) * 1e-9, path)
 
 
-def run_sta(corner, routed_path, spef_path, top, cuts, folder):
+def run_sta(corner, routed_path, spef_path, top, folder):
     if not shutil.which("sta"):
         raise BlockError("OpenSTA (sta) is not on this machine")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / f"sta_{corner}.tcl"
-    script.write_text(sta_script(corner, routed_path, spef_path, top, cuts))
+    script.write_text(sta_script(corner, routed_path, spef_path, top))
     try:
         done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
                               text=True, cwd=ROOT, timeout=STA_TIMEOUT)
@@ -364,7 +239,7 @@ def run_sta(corner, routed_path, spef_path, top, cuts, folder):
     (folder / f"sta_{corner}.log").write_text(log)
     if done.returncode != 0:
         raise BlockError(f"OpenSTA exited with {done.returncode} on {script}; see sta_{corner}.log")
-    return read_report(log, corner, len(cuts))
+    return read_report(log, corner)
 
 
 # STIMULUS
@@ -489,7 +364,7 @@ def probe_columns(plan):
     return columns
 
 
-def plan_json(plan, false_nets, paths):
+def plan_json(plan):
     return {
         "generator": "optal.block.chain",
         "steps": plan.steps,
@@ -502,8 +377,6 @@ def plan_json(plan, false_nets, paths):
         "corners": {corner: {"vdd": plan.vdd[corner], "step_s": plan.step(corner),
                              "sta_delay_s": timing.delay, "sta_path": [list(item) for item in timing.path]}
                     for corner, timing in plan.timing.items()},
-        "false_nets": [{"net": net, "reason": reason} for net, reason in false_nets],
-        "paths": {"in_to_out": paths[0], "declared_false": paths[1]},
     }
 
 
@@ -544,49 +417,32 @@ def simulate_own(deck_path, corner_name, cells, folder, timeout=3600):
 # MAIN
 
 def build(chain=CHAIN, routed_path=ROUTED, spef_path=SPEF, out=OUT, corner_names=None, steps=None):
-    """Write the deck and its plan; returns (deck path, plan, false nets, paths)."""
-    functions = cell_functions()
+    """Write the deck and its plan; returns (deck path, plan, routed netlist)."""
     modules = read_netlist(chain)
     if "op12_chain" not in modules:
         raise BlockError(f"{chain} has no module op12_chain")
     routed = read_routed(routed_path) if routed_path else flatten(modules)
     capacitance = read_spef(spef_path) if spef_path else {}
-    blocks = {module.name: module for module in blocks_of(modules)}
-    joined = aliases(modules)
-    ends = {instance: ins for instance, ins, _ in block_ends(modules["op12_chain"], joined)}
-    false_nets, cuts, cut_keys = [], [], set()
-    for cell, instance, wiring in modules["op12_chain"].instances:
+    blocks = {module.name for module in blocks_of(modules)}
+    for cell, instance, _ in modules["op12_chain"].instances:
         if cell not in blocks:
             raise BlockError(f"the chain's instance {instance} is a {cell}, which is no block")
-        for bit in range(WIDTH):
-            entry = ends[instance][bit]
-            entry_pins = [f"{name}/{pin}" for _, name, pins in routed.instances if name.startswith(f"{instance}/")
-                          for pin, net in pins.items() if net == entry]
-            if not entry_pins:
-                continue
-            reached = fanout(blocks[cell], functions, f"In[{bit}]")
-            for net, inner, pin in unchanging_nets(blocks[cell], functions, bit=bit):
-                if net not in reached:
-                    continue
-                reason = (f"{instance}: no word between W(a) and W(b) of a transition of In[{bit}] alone sets {net} "
-                          f"off its level at W(a) (z3, unsat)")
-                false_nets.append((f"{instance}/{net} from {entry}", reason))
-                cuts.append((entry_pins, f"{instance}/{inner}/{pin}", reason))
-                cut_keys.add((entry, f"{instance}/{inner}", pin))
-    paths = count_paths(routed, functions, frozenset(cut_keys), ends)
+
+    # No path is declared false. A block's In can change in two or three bits at once behind a block whose stage 2
+    # pulses, and a stage-1 cell can glitch within one input's edge, so a proof over one bit's change does not hold.
     every = corners()
     corner_names = corner_names or list(every)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     timed = Path(routed_path or chain).resolve()
-    timing = {name: run_sta(name, timed, Path(spef_path).resolve() if spef_path else None, routed.top, cuts, out)
+    timing = {name: run_sta(name, timed, Path(spef_path).resolve() if spef_path else None, routed.top, out)
               for name in corner_names}
-    plan = Plan(steps or cube_walk(), SLEW / 0.6, block_ends(modules["op12_chain"], joined), timing,
+    plan = Plan(steps or cube_walk(), SLEW / 0.6, block_ends(modules["op12_chain"], aliases(modules)), timing,
                 {name: every[name].vdd for name in corner_names})
     deck = out / "chain.sp"
     deck.write_text(deck_text(routed, capacitance, plan, f"{routed_path or chain} and {spef_path or 'no SPEF'}"))
-    (out / "chain.json").write_text(json.dumps(plan_json(plan, false_nets, paths), indent=1) + "\n")
-    return deck, plan, false_nets, paths, routed
+    (out / "chain.json").write_text(json.dumps(plan_json(plan), indent=1) + "\n")
+    return deck, plan, routed
 
 
 def main(argv=None):
@@ -595,12 +451,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:
-        deck, plan, false_nets, paths, routed = build()
+        deck, plan, routed = build()
         print(f"{deck}: {len(logic_instances(routed))} cells, {len(plan.steps) - 1} transitions of In after "
               f"holding {plan.steps[0]:0{WIDTH}b}")
-        print(f"chain: {len(false_nets)} pairs of a block's In bit and a stage-2 net that no word between W(a) and "
-              f"W(b) of a transition of that bit alone changes; {paths[1]} of {paths[0]} In-to-Out paths run from "
-              f"such a bit through such a net and are declared false")
         for corner, timing in plan.timing.items():
             start, end = timing.path[0], timing.path[-1]
             print(f"chain: OpenSTA at {corner}: {timing.delay * 1e9:.3f} ns from {start[0]} {start[1]} to "

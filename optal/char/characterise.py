@@ -1,7 +1,7 @@
-import concurrent.futures
 import dataclasses
 import itertools
 import math
+import multiprocessing
 import time as clock
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,7 +12,7 @@ from ..netlist import read_cdl
 from .arcs import arcs
 from .grid import CAPACITANCE_POINT, LOADS, SLEWS
 from .measure import Unsettled, edges
-from .simulate import PULL, CharError, Trial, corners, deck, read_leakage, read_trial, run
+from .simulate import PULL, CharError, Trial, corners, deck, read_leakage, read_trial, run, stop_with_worker
 
 EXTRACTED = ROOT / "build" / "extracted"
 RETRIES, WIDER = 2, 3  # an unsettled trial runs again with this much more time to settle its load
@@ -135,9 +135,14 @@ def characterise(name, corner, folder, netlist_path=None):
     return gather(name, corner, [part])
 
 
+def simulate_job(job):
+    index, corner, name, folder, trials, vectors = job
+    return index, simulate_part(name, corner, folder, trials, vectors)
+
+
 def characterise_all(names, corner_names, out, workers=1, part_size=300):
     """Every cell at every corner. A cell's trials are split into sessions of up to part_size, each in a folder
-    of its own, so that the workers share the long cells."""
+    of its own, so that the workers share the long cells. The first session that fails stops the others."""
     every = corners()
     jobs = []
     for corner_name in corner_names:
@@ -146,11 +151,18 @@ def characterise_all(names, corner_names, out, workers=1, part_size=300):
             _, _, _, trials, vectors = plan(name, corner)
             for start in range(0, max(1, len(trials)), part_size):
                 folder = Path(out) / "char" / corner_name / f"{name}.{start // part_size}"
-                jobs.append((corner_name, name, folder, trials[start:start + part_size], vectors))
+                jobs.append((corner, name, folder, trials[start:start + part_size], vectors))
     jobs.sort(key=lambda job: -len(job[3]))
-    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = [(job, pool.submit(simulate_part, job[1], every[job[0]], job[2], job[3], job[4])) for job in jobs]
-        parts = {}
-        for (corner_name, name, *_), future in futures:
-            parts.setdefault((corner_name, name), []).append(future.result())
-    return {key: gather(key[1], every[key[0]], found) for key, found in parts.items()}
+
+    # Leaving the pool on an error terminates its workers, and each worker ends its ngspice run with it.
+    found = {}
+    context = multiprocessing.get_context("fork")
+    with context.Pool(max(1, workers), initializer=stop_with_worker) as pool:
+        for index, part in pool.imap_unordered(simulate_job, [(index, *job) for index, job in enumerate(jobs)]):
+            found[index] = part
+
+    # parts in job order, so that ties between side states fall the same way on any number of workers
+    parts = {}
+    for index, (corner, name, *_) in enumerate(jobs):
+        parts.setdefault((corner.name, name), []).append(found[index])
+    return {key: gather(key[1], every[key[0]], found_parts) for key, found_parts in parts.items()}

@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import signal
 import subprocess
 import tomllib
 from dataclasses import dataclass
@@ -20,6 +21,7 @@ STEPS_PER_RAMP = 50  # a slow input edge lets the step grow to this share of its
 STEPS_PER_SETTLE = 100  # a heavy load lets the step grow to this share of the time first given to settle it
 SETTLE = 0.3e-9
 PULL = {"tt": 25e3, "ss": 45e3, "ff": 18e3}  # ohms; how long an edge is given to settle against its load
+RUNNING = set()  # ngspice processes of this process, killed when a pool worker is stopped
 FAILURES = ("aborted", "timestep too small", "interrupted", "is not available", " failed!")
 
 
@@ -152,12 +154,20 @@ def run(path, count, timeout_per_trial=60):
         old.unlink()
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=env,
-                              timeout=120 + timeout_per_trial * max(1, count))
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.PIPE, text=True, env=env)
     except FileNotFoundError:
         raise CharError("ngspice is not on this machine") from None
+    RUNNING.add(process)
+    try:
+        stdout, stderr = process.communicate(timeout=120 + timeout_per_trial * max(1, count))
     except subprocess.TimeoutExpired:
+        process.kill()
+        process.communicate()
         raise CharError(f"ngspice did not finish {path}") from None
+    finally:
+        RUNNING.discard(process)
+    done = subprocess.CompletedProcess(process.args, process.returncode, stdout, stderr)
     log = done.stdout + done.stderr
     (folder / "char.log").write_text(log)
     if done.returncode != 0:
@@ -166,6 +176,16 @@ def run(path, count, timeout_per_trial=60):
     if bad:
         raise CharError(f"ngspice reported '{bad[0]}' on {path}")
     return log
+
+
+def stop_with_worker():
+    """In a pool worker: on SIGTERM, kill the ngspice run under way and leave, so that a pool terminated on the
+    first failed session leaves no simulation running."""
+    def stop(signum, frame):
+        for process in list(RUNNING):
+            process.kill()
+        os._exit(1)
+    signal.signal(signal.SIGTERM, stop)
 
 
 def failing(line):

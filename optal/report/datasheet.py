@@ -281,17 +281,21 @@ def sensitising(arc, limit=MOST_STATES):
     return arc.states[:limit]
 
 
-def check_step(trial):
-    if trial.step > MAX_STEP * (1 + 1e-9):
-        raise ReportError(f"a {trial.slew * 1e12:g} ps input would let the time step grow past 5 ps")
-    return trial
+@dataclass(frozen=True)
+class BenchTrial(Trial):
+    """A datasheet trial. Its time step stays at 5 ps whatever its slew and load, where the characteriser's grows
+    with a heavy load, because the datasheet compares single delays of two cells and not tables."""
+
+    @property
+    def step(self):
+        return MAX_STEP
 
 
 def plan(side, loads=None):
     """Trials at the bench slew: at the probe load when loads is None, else at each input's own load."""
     found = arcs(list(side.inputs), side.functions)
-    trials = [check_step(Trial(arc.related, tuple(sorted(state.items())), SLEW,
-                               PROBE_LOAD if loads is None else loads[arc.related], PULL[TIMING.process]))
+    trials = [BenchTrial(arc.related, tuple(sorted(state.items())), SLEW,
+                         PROBE_LOAD if loads is None else loads[arc.related], PULL[TIMING.process])
               for arc in found for state in sensitising(arc)]
     return list(dict.fromkeys(trials))
 
@@ -337,7 +341,7 @@ def session(side, corner, trials, folder, count=0):
         leakage = leakage or leaks
         if not unsettled:
             return measured, leakage
-        waiting = [dataclasses.replace(trial, pull=trial.pull * WIDER) for trial in unsettled]
+        waiting = [dataclasses.replace(trial, wider=trial.wider * WIDER) for trial in unsettled]
 
 
 def pin_capacitance(measured):

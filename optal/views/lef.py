@@ -66,6 +66,9 @@ def cell_lef(cell, template, ports, directions, gate_area):
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
         for layer, boxes in port_geometry(cell, template, port).items():
+            # a LAYER statement with no shape after it is a LEF syntax warning in OpenROAD
+            if not boxes:
+                continue
             lines.append(f"      LAYER {layer} ;")
             lines += [f"        {line}" for line in merged(boxes)]
             covered.setdefault(layer, set()).update(boxes)
