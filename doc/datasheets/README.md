@@ -1,7 +1,7 @@
-<!-- written by python -m optal.report.datasheet at d48dd62, 2026-12-20 09:15 UTC -->
+<!-- written by python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC -->
 # Datasheets
 
-One page for each OPTAL cell with devices, beside the nearest sky130_fd_sc_hd cell. The figures come from the run `python -m optal.report.datasheet at d48dd62, 2026-12-20 09:15 UTC`.
+One page for each OPTAL cell with devices, beside the nearest sky130_fd_sc_hd cell. The figures come from the run `python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC`.
 
 | cell | function | kit cell |
 |---|---|---|

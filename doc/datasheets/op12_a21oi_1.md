@@ -1,4 +1,4 @@
-<!-- written by python -m optal.report.datasheet at d48dd62, 2026-12-20 09:15 UTC -->
+<!-- written by python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC -->
 # op12_a21oi_1
 
 2-input AND into 2-input NOR: Y = !((A1&A2)|B1). We compare it with sky130_fd_sc_hd__a21oi_1, the kit cell of the same name.
@@ -24,7 +24,7 @@ Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, t
 |---|---|---|---|
 | 1.84 | 4.08 | 4 | 7.51 |
 
-Read from the LEF view (build/lef/op12_a21oi_1.lef) in the run `python -m optal.report.datasheet at d48dd62, 2026-12-20 09:15 UTC`.
+Read from the LEF view (build/lef/op12_a21oi_1.lef) in the run `python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC`.
 
 ## Beside sky130_fd_sc_hd__a21oi_1
 
@@ -48,7 +48,7 @@ Read from the LEF view (build/lef/op12_a21oi_1.lef) in the run `python -m optal.
 | internal energy B1 to Y fall (fJ) | tt, 1.80 V, 27 C | -0.10 | -0.07 |  |
 | leakage, mean of 8 input states (nW) | tt, 1.80 V, 125 C | 0.0968 | 0.0965 | 1.00 |
 
-Every figure in this table comes from the run `python -m optal.report.datasheet at d48dd62, 2026-12-20 09:15 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
+Every figure in this table comes from the run `python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
 
 The slowest side state of each arc, which sets its delay:
 

@@ -1,4 +1,4 @@
-<!-- written by python -m optal.report.datasheet at d48dd62, 2026-12-20 09:15 UTC -->
+<!-- written by python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC -->
 # op12_buf_2
 
 Buffer, 2x drive: X = A. We compare it with sky130_fd_sc_hd__buf_2, the kit cell of the same name.
@@ -22,7 +22,7 @@ Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, t
 |---|---|---|---|
 | 2.30 | 4.08 | 5 | 9.38 |
 
-Read from the LEF view (build/lef/op12_buf_2.lef) in the run `python -m optal.report.datasheet at d48dd62, 2026-12-20 09:15 UTC`.
+Read from the LEF view (build/lef/op12_buf_2.lef) in the run `python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC`.
 
 ## Beside sky130_fd_sc_hd__buf_2
 
@@ -36,7 +36,7 @@ Read from the LEF view (build/lef/op12_buf_2.lef) in the run `python -m optal.re
 | internal energy A to X fall (fJ) | tt, 1.80 V, 27 C | 21.64 | 17.69 | 1.22 |
 | leakage, mean of 2 input states (nW) | tt, 1.80 V, 125 C | 0.2 | 0.177 | 1.13 |
 
-Every figure in this table comes from the run `python -m optal.report.datasheet at d48dd62, 2026-12-20 09:15 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
+Every figure in this table comes from the run `python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
 
 ## Bench
 

@@ -1,4 +1,4 @@
-<!-- written by python -m optal.report.datasheet at d48dd62, 2026-12-20 09:15 UTC -->
+<!-- written by python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC -->
 # op12_fa_1
 
 Full adder (mirror): COUT = (A&B)|(A&CIN)|(B&CIN), SUM = A^B^CIN. We compare it with sky130_fd_sc_hd__fa_1, the kit cell of the same name.
@@ -25,7 +25,7 @@ Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, t
 |---|---|---|---|
 | 7.82 | 4.08 | 17 | 31.91 |
 
-Read from the LEF view (build/lef/op12_fa_1.lef) in the run `python -m optal.report.datasheet at d48dd62, 2026-12-20 09:15 UTC`.
+Read from the LEF view (build/lef/op12_fa_1.lef) in the run `python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC`.
 
 ## Beside sky130_fd_sc_hd__fa_1
 
@@ -61,7 +61,7 @@ Read from the LEF view (build/lef/op12_fa_1.lef) in the run `python -m optal.rep
 | internal energy CIN to SUM fall (fJ) | tt, 1.80 V, 27 C | 23.19 | 20.92 | 1.11 |
 | leakage, mean of 8 input states (nW) | tt, 1.80 V, 125 C | 0.28 | 0.276 | 1.01 |
 
-Every figure in this table comes from the run `python -m optal.report.datasheet at d48dd62, 2026-12-20 09:15 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
+Every figure in this table comes from the run `python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
 
 The slowest side state of each arc, which sets its delay:
 

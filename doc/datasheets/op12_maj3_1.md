@@ -1,4 +1,4 @@
-<!-- written by python -m optal.report.datasheet at d48dd62, 2026-12-20 09:15 UTC -->
+<!-- written by python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC -->
 # op12_maj3_1
 
 3-input majority: X = (A&B)|(B&C)|(A&C). We compare it with sky130_fd_sc_hd__maj3_1, the kit cell of the same name.
@@ -24,7 +24,7 @@ Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, t
 |---|---|---|---|
 | 3.22 | 4.08 | 7 | 13.14 |
 
-Read from the LEF view (build/lef/op12_maj3_1.lef) in the run `python -m optal.report.datasheet at d48dd62, 2026-12-20 09:15 UTC`.
+Read from the LEF view (build/lef/op12_maj3_1.lef) in the run `python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC`.
 
 ## Beside sky130_fd_sc_hd__maj3_1
 
@@ -48,7 +48,7 @@ Read from the LEF view (build/lef/op12_maj3_1.lef) in the run `python -m optal.r
 | internal energy C to X fall (fJ) | tt, 1.80 V, 27 C | 20.44 | 22.14 | 0.92 |
 | leakage, mean of 8 input states (nW) | tt, 1.80 V, 125 C | 0.191 | 0.154 | 1.24 |
 
-Every figure in this table comes from the run `python -m optal.report.datasheet at d48dd62, 2026-12-20 09:15 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
+Every figure in this table comes from the run `python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
 
 The slowest side state of each arc, which sets its delay:
 

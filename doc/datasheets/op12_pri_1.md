@@ -1,4 +1,4 @@
-<!-- written by python -m optal.report.datasheet at d48dd62, 2026-12-20 09:15 UTC -->
+<!-- written by python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC -->
 # op12_pri_1
 
 Priority inhibit: GRANT = REQ&!KILL_IN, KILL_OUT = KILL_IN|REQ. We compare GRANT with sky130_fd_sc_hd__and2b_1 and KILL_OUT with sky130_fd_sc_hd__or2_1, each kit cell on its own pins.
@@ -24,7 +24,7 @@ Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, t
 |---|---|---|---|
 | 3.22 | 4.08 | 7 | 13.14 |
 
-Read from the LEF view (build/lef/op12_pri_1.lef) in the run `python -m optal.report.datasheet at d48dd62, 2026-12-20 09:15 UTC`.
+Read from the LEF view (build/lef/op12_pri_1.lef) in the run `python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC`.
 
 ## Beside sky130_fd_sc_hd__and2b_1 and sky130_fd_sc_hd__or2_1
 
@@ -67,7 +67,7 @@ Read from our LEF view (build/lef/op12_pri_1.lef) and the kit's (sky130_fd_sc_hd
 | internal energy KILL_IN to KILL_OUT fall (fJ) | tt, 1.80 V, 27 C | 34.75 |  | 13.28 | 2.62 |
 | leakage, mean of 4 input states (nW) | tt, 1.80 V, 125 C | 0.222 | 0.152 | 0.109 | 0.85 |
 
-Every figure in this table comes from the run `python -m optal.report.datasheet at d48dd62, 2026-12-20 09:15 UTC`, at the corner in its row. Leakage is set against the sum of the kit cells, which together do the work of ours. Where one input edge moves both of our outputs, our energy is split between them, while each kit cell's energy is the whole of its own.
+Every figure in this table comes from the run `python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC`, at the corner in its row. Leakage is set against the sum of the kit cells, which together do the work of ours. Where one input edge moves both of our outputs, our energy is split between them, while each kit cell's energy is the whole of its own.
 
 The slowest side state of each arc, which sets its delay:
 
