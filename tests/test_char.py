@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import time
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 import numpy as np
@@ -394,6 +395,7 @@ def test_first_failed_session_stops_the_others(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
 
     def simulate_part(name, corner, folder, trials, vectors):
+        assert Path(folder).name.startswith(f"{name}.") and Path(folder).parent.name == corner.name
         run(stand_in_deck(Path(folder)), 1)
         return [], [], 0.0
 
@@ -408,6 +410,15 @@ def test_first_failed_session_stops_the_others(tmp_path, monkeypatch):
     assert len(sleeping) == 2
     for pid in sleeping:
         assert not Path(f"/proc/{pid}").exists() or "Z" in Path(f"/proc/{pid}/stat").read_text().split()[2]
+
+
+def test_a_lost_worker_fails_the_characterisation(tmp_path, monkeypatch):
+    def simulate_part(name, corner, folder, trials, vectors):
+        os._exit(1)
+
+    monkeypatch.setattr(characteriser, "simulate_part", simulate_part)
+    with pytest.raises(BrokenProcessPool):
+        characteriser.characterise_all(["op12_inv_1"], [TYPICAL], tmp_path / "out", workers=2)
 
 
 # CORNERS

@@ -1,3 +1,4 @@
+import concurrent.futures
 import dataclasses
 import itertools
 import math
@@ -12,7 +13,7 @@ from ..netlist import read_cdl
 from .arcs import arcs
 from .grid import CAPACITANCE_POINT, LOADS, SLEWS
 from .measure import Unsettled, edges
-from .simulate import PULL, CharError, Trial, corners, deck, read_leakage, read_trial, run, stop_with_worker
+from .simulate import PULL, CharError, Trial, corners, deck, read_leakage, read_trial, run, stop_on
 
 EXTRACTED = ROOT / "build" / "extracted"
 RETRIES, WIDER = 2, 3  # an unsettled trial runs again with this much more time to settle its load
@@ -135,9 +136,8 @@ def characterise(name, corner, folder, netlist_path=None):
     return gather(name, corner, [part])
 
 
-def simulate_job(job):
-    index, corner, name, folder, trials, vectors = job
-    return index, simulate_part(name, corner, folder, trials, vectors)
+def simulate_job(corner, name, folder, trials, vectors):
+    return simulate_part(name, corner, folder, trials, vectors)
 
 
 def characterise_all(names, corner_names, out, workers=1, part_size=300):
@@ -154,12 +154,19 @@ def characterise_all(names, corner_names, out, workers=1, part_size=300):
                 jobs.append((corner, name, folder, trials[start:start + part_size], vectors))
     jobs.sort(key=lambda job: -len(job[3]))
 
-    # Leaving the pool on an error terminates its workers, and each worker ends its ngspice run with it.
-    found = {}
     context = multiprocessing.get_context("fork")
-    with context.Pool(max(1, workers), initializer=stop_with_worker) as pool:
-        for index, part in pool.imap_unordered(simulate_job, [(index, *job) for index, job in enumerate(jobs)]):
-            found[index] = part
+    stop, found = context.Event(), {}
+    with concurrent.futures.ProcessPoolExecutor(max(1, workers), mp_context=context, initializer=stop_on,
+                                                initargs=(stop,)) as pool:
+        futures = {pool.submit(simulate_job, *job): index for index, job in enumerate(jobs)}
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                found[futures[future]] = future.result()
+        except BaseException:
+            stop.set()
+            for future in futures:
+                future.cancel()
+            raise
 
     # parts in job order, so that ties between side states fall the same way on any number of workers
     parts = {}

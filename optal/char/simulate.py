@@ -1,8 +1,8 @@
 import math
 import os
 import re
-import signal
 import subprocess
+import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -21,7 +21,8 @@ STEPS_PER_RAMP = 50  # a slow input edge lets the step grow to this share of its
 STEPS_PER_SETTLE = 100  # a heavy load lets the step grow to this share of the time first given to settle it
 SETTLE = 0.3e-9
 PULL = {"tt": 25e3, "ss": 45e3, "ff": 18e3}  # ohms; how long an edge is given to settle against its load
-RUNNING = set()  # ngspice processes of this process, killed when a pool worker is stopped
+STOP = None  # in a pool worker, the event that ends its ngspice run when another session fails
+POLL = 1  # s between looks at it
 FAILURES = ("aborted", "timestep too small", "interrupted", "is not available", " failed!")
 
 
@@ -158,15 +159,18 @@ def run(path, count, timeout_per_trial=60):
                                    stderr=subprocess.PIPE, text=True, env=env)
     except FileNotFoundError:
         raise CharError("ngspice is not on this machine") from None
-    RUNNING.add(process)
-    try:
-        stdout, stderr = process.communicate(timeout=120 + timeout_per_trial * max(1, count))
-    except subprocess.TimeoutExpired:
-        process.kill()
-        process.communicate()
-        raise CharError(f"ngspice did not finish {path}") from None
-    finally:
-        RUNNING.discard(process)
+    limit = time.monotonic() + 120 + timeout_per_trial * max(1, count)
+    while True:
+        try:
+            stdout, stderr = process.communicate(timeout=POLL)
+            break
+        except subprocess.TimeoutExpired:
+            stopped = STOP is not None and STOP.is_set()
+            if stopped or time.monotonic() > limit:
+                process.kill()
+                process.communicate()
+                raise CharError(f"ngspice was stopped on {path}, since another session failed" if stopped
+                                else f"ngspice did not finish {path}") from None
     done = subprocess.CompletedProcess(process.args, process.returncode, stdout, stderr)
     log = done.stdout + done.stderr
     (folder / "char.log").write_text(log)
@@ -178,14 +182,10 @@ def run(path, count, timeout_per_trial=60):
     return log
 
 
-def stop_with_worker():
-    """In a pool worker: on SIGTERM, kill the ngspice run under way and leave, so that a pool terminated on the
-    first failed session leaves no simulation running."""
-    def stop(signum, frame):
-        for process in list(RUNNING):
-            process.kill()
-        os._exit(1)
-    signal.signal(signal.SIGTERM, stop)
+def stop_on(event):
+    """In a pool worker: end the ngspice run under way once event is set."""
+    global STOP
+    STOP = event
 
 
 def failing(line):
