@@ -383,8 +383,8 @@ def test_run_fails_without_ngspice(tmp_path, monkeypatch):
 
 # POOL
 def test_first_failed_session_stops_the_others(tmp_path, monkeypatch):
-    """Four sessions on four workers: one fails at once, and the three whose ngspice would run for a minute are
-    killed with it."""
+    """Four sessions on four workers: the two of op12_inv_1 fail at once, and the two whose ngspice would run for
+    a minute are ended with them."""
     pids = tmp_path / "pids"
     folder = tmp_path / "bin"
     folder.mkdir()
