@@ -79,7 +79,8 @@ a part that is not built yet. Such a row names its entry in
        an ngspice operating point at tt). That is the pair of S2, which the
        z3 proof covers.
      - ``signoff run`` faults: kill_in_to_req_chain is caught by
-       chain_vectors_missed (6 missed steps at ss_125C_1v60)
+       chain_vectors_missed (6 missed steps at ss_125C_1v60 and at
+       ff_n40C_1v95 in the CI run of 5ff86ee)
      - built
    * - 5
      - A fault build that runs ``signoff extract`` fails, because extract
@@ -157,9 +158,9 @@ a part that is not built yet. Such a row names its entry in
        built takes every single-bit transition once each way, 24 in all, in
        place of the plan's 16, so that the transition of OpenSTA's longest
        path is in it whatever the side inputs.
-     - the chain bench in ``signoff run``: 213 s at ss_125C_1v60 and 112 s at
-       ff_n40C_1v95, one thread each (run at b52649d's deck), listed in the
-       README's budget table
+     - the chain bench in ``signoff run``: 212 s at ss_125C_1v60 and 143 s at
+       ff_n40C_1v95, one thread each, in the CI run of 5ff86ee on two cores
+       (eight blocks, 119 cells), listed in the README
      - built
    * - S1
      - The irredundancy rule keeps op12_fa_1 out of every stage-1 group.
@@ -171,7 +172,7 @@ a part that is not built yet. Such a row names its entry in
      - Drop the irredundancy rule, and keep the stage-2 rule of S2 and its
        z3 proof. The plan now carries this fix.
      - ``tests/test_block.py`` accepts a group with op12_fa_1, and ``make
-       proof`` proves its block (op12_block_1)
+       proof`` proves its block (op12_block_2)
      - built
    * - S2
      - Stage 2 can correct a double error, so the op12_pri_1 fault can
@@ -185,8 +186,9 @@ a part that is not built yet. Such a row names its entry in
        proof. The plan now carries this fix.
      - ``tests/test_block.py``: a stage 2 that meets only the single-bit
        rule is refused by the proof where COUT and SUM of op12_fa_1 are both
-       wrong; the fault copy of the kill_in fault waits for op12_pri_1
-     - built; the kill_in fault waits (release1:fault:kill_in_to_req)
+       wrong; ``signoff run`` faults kill_in_to_req_lvs and
+       kill_in_to_req_chain
+     - built
    * - S3
      - The same cell fault in two blocks can cancel before Out of the last
        block, the only word checked. Stage 2 may return the right req and
@@ -203,16 +205,14 @@ a part that is not built yet. Such a row names its entry in
        sensitise (an invalid-code term that settles at 0 in a correct
        chain). The 10 % STA error limit can then fail with perfect cells.
      - major
-     - For each block, each In bit and each stage-2 net in its reach, z3 asks
-       for a word between W(a) and W(b), where b is a with that bit
-       inverted, that sets the net off its level at W(a). Where there is
-       none, every path from that bit through that net is declared false,
-       with the reason beside the exception. The routed chain has 7 such
-       pairs, and 4,422 of its 14,906 In-to-Out paths are declared false.
-     - ``tests/test_chain.py``: a net that is constant in stage 2, a net
-       false for one input bit only, a pulse net that is kept, an undecided
-       check that fails, and the exceptions of the built chain
-     - built; the STA error is still open, see H1
+     - The first fix declared false every path from an In bit through a
+       stage-2 net that z3 showed no word between W(a) and W(b) could move,
+       where b is a with that bit inverted. On the chain of four blocks
+       that cut 7 pairs of bit and net. A2 showed that the proof does not
+       hold in the chain, and the exceptions were removed. No path is
+       declared false.
+     - ``tests/test_chain.py``: the OpenSTA script holds no exception
+     - withdrawn (A2); the STA error is still open, see H1
    * - P2
      - The stage-2 rule forces pulses. A single input transition passes
        through words of W that are wrong for both the old and the new input,
@@ -249,8 +249,9 @@ a part that is not built yet. Such a row names its entry in
      - major
      - Stage 2's XOR2 moved onto op12_ha_1's SUM, and each block takes the
        fewest pass-through bits, which removed the inverter block's XOR.
-       The rest is not fixed. None of it may be declared false under S4's
-       rule, and the largest part is OpenSTA's pessimism about input words.
+       The rest is not fixed. No path is declared false (A2), and the
+       largest part is OpenSTA's pessimism about input words, which the
+       aligned chain of A1 answers.
        Splitting non-unate arcs into positive and negative groups with
        ``when`` conditions would take about 0.5 ns off and was not built.
      - ``signoff run`` spec, chain_sta_error
@@ -280,9 +281,9 @@ Two more faults of the plan were found when the first cells went through
        equal fingers on the grid and refuses a width with no such split.
        The placer shares a diffusion only between fingers of equal width.
      - ``tests/test_fold.py``; ``tests/test_drawn.py`` sums the drawn
-       diffusion of each device; ``signoff run`` drc on a folded cell waits
-       for op12_inv_4
-     - built; drc on a folded cell not run yet (release1:op12_inv_4)
+       diffusion of each device; ``signoff run`` drc on the folded
+       op12_inv_4 and op12_buf_2
+     - built
    * - B2
      - A tap cell whose psdm and nsdm change over at the row's implant
        border meets each neighbour's nsdm and psdm corner to corner, which
@@ -319,8 +320,9 @@ small cases of its own.
        now at 2.085 um. Pads of neighbouring columns stay 0.279 um apart
        corner to corner, over poly.2.
      - ``tests/test_template.py``; ``signoff run`` drc on a 1.4 um p finger
-       waits for op12_inv_4
-     - built; no cell has a 1.4 um p finger yet (release1:op12_inv_4)
+       once a cell has one
+     - built; no library cell has a p finger over 1.0 um, so DRC has not
+       seen the 1.4 um case
    * - R2
      - A gate landing is 0.06 um from the straps on both sides, so a strap
        needs 0.16 um of vertical clearance. A 1.0 um n finger's strap ended
@@ -340,8 +342,7 @@ small cases of its own.
      - Every pin gets an mcon and a 0.29 by 0.23 um met1 pad of keep-out
        that other nets must clear.
      - ``tests/test_route.py`` checks the keep-outs in every library cell;
-       ``signoff run`` routed once the block exists
-       (release1:routed_block)
+       ``signoff run`` routed on the block
      - built
    * - R4
      - mcon vias of different nets on vertically adjacent crossings are
@@ -358,10 +359,12 @@ small cases of its own.
        checkerboard and the first at d. Passing the 30 um pitch leaves
        diffusion 15.13 um from a tap at a row start, over LU.2.
      - major
-     - The block will pass a distance of 14 um, under LU.2's 15 um, and
-       keep the 30 um pitch for single rows only.
-     - ``signoff run`` routed and drc on the block
-     - not built yet (release1:routed_block)
+     - The block passes a distance of 14 um, which tapcell rounds down to
+       30 sites (13.8 um): a tap every 27.6 um in a row, neighbouring rows
+       offset by 13.8 um. The farthest diffusion of the chain lies 13.895 um
+       from a tap contact, measured by the check of A3.
+     - the tap check of A3 in every run of the flow; ``signoff run`` routed
+     - built
    * - R6
      - A width step on one net is charged as a full break of two columns,
        though one empty column gives room for the step. op12_fa_1 pays one
@@ -563,9 +566,10 @@ Each was found by a planted case or a run named in its row.
        datasheets could not be made again.
      - major
      - The bench runs an unsettled trial again with three times the time
-       to settle its load, twice at most, as the characteriser does.
+       to settle its load, twice at most, as the characteriser does. Until
+       G1 the retry also grew the time step, which the bench then refused.
      - ``tests/test_datasheet.py``: a trial that settles on its second run
-       is kept, and one that never settles fails
+       is kept at the 5 ps step, and one that never settles fails
      - built
    * - E2
      - The router's gap fill wrote li1 boxes of no area where two shapes of
@@ -852,13 +856,12 @@ stage 2s that it wrote, since it did not see the built netlists.
        of a pulsing block can see a pulse on one bit while another changes,
        a word that the rule does not try.
      - minor
-     - None on the built chain: the reviewer's probes found no net of the
-       inverter, buffer, op12_ha_1, op12_pri_1 or op12_fa_1 blocks that the
-       rule cuts and such a word moves. A stage 2 with error flags on every
-       Out bit would need the wider box.
-     - ``tests/test_chain.py`` compares z3's false nets with a search of
-       every word, for one In bit
-     - open
+     - None at first: the reviewer's probes found no net of the inverter,
+       buffer, op12_ha_1, op12_pri_1 or op12_fa_1 blocks that the rule cuts
+       and such a word moves. The review of the landed release found such
+       words in the chain (A2), and the false paths were removed.
+     - ``tests/test_chain.py``: the OpenSTA script holds no exception
+     - withdrawn with S4 (A2)
    * - V4
      - The simulated delay of a step whose Out is still moving at the step's
        end is capped at the step and printed as measured.
@@ -869,3 +872,223 @@ stage 2s that it wrote, since it did not see the built netlists.
        step gives no delay
      - built
 
+
+Release 1 was then reviewed as landed, from a clean clone of 322ccdb with an
+empty HOME, together with the plan for the second release. The review ran
+the chain by every method that a scratch copy could try, a mutation draw of
+20 mutants (seed 20261221), eight cells of common functions that the
+project had never seen, and a reading of the new code. Rows A1 to A12 are
+its findings on the plan, which was changed for each. Rows G1 to G5 are the
+faults of the landed release that it found besides A2 and A3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - A1
+     - OpenSTA gives the chain 10.007 ns against 7.655 ns in ngspice at
+       ss_125C_1v60 (30.7 %) and 4.884 against 3.622 ns at ff_n40C_1v95
+       (34.8 %). The sum of each block's slowest simulated delay over all
+       56 transitions is 10.079 ns at ss, within 1 % of OpenSTA, while the
+       slowest single transition of the chain takes 7.745 ns. The blocks
+       are slow on different words.
+     - blocking
+     - The aligned chain: fixed maps of the word between blocks
+       (permutations, and inversions by op12_inv_1) so that one
+       single-bit transition reaches every block as its slowest.
+     - ``signoff run`` spec, chain_sta_error at both corners
+     - open (op12:spec:chain_sta_error)
+   * - A2
+     - The false-path exceptions of S4 rest on a change of one In bit and
+       a stage 1 without glitches. In the chain a block's In changes in two
+       or three bits at once behind a block whose stage 2 pulses (block 3's
+       In has two or three bits at X in 22 of the 24 steps under
+       three-valued simulation), and op12_pri_1's GRANT pulses to 0.52 to
+       0.61 V when KILL_IN falls with REQ low. With W[0] left free, six
+       exceptions come out undecided. Removing them all leaves OpenSTA's
+       chain delay unchanged.
+     - major
+     - No path is declared false. The z3 search for unchanging nets and its
+       exceptions are removed from the chain bench, and an exception may
+       return only with a proof over the whole chain under three-valued
+       simulation.
+     - ``tests/test_chain.py``: the OpenSTA script of the built chain holds
+       no set_false_path, set_disable_timing or set_case_analysis;
+       ``make chain`` at 5ff86ee gives 10.007 ns at ss_125C_1v60 and
+       4.884 ns at ff_n40C_1v95, as with the exceptions
+     - built
+   * - A3
+     - The ``release1:early_taps`` row named check_placement and the routed
+       DRC and LVS as stand-ins for the tap rule of ``signoff run
+       --early``, but none measures tap distance. With ``tapcell`` removed
+       the flow exited 0 and routed clean with no tap in the block.
+     - major
+     - After placement and fill the flow writes ``3_place.def``, and
+       ``optal.block.taps`` measures, for every placed cell other than taps
+       and fill, the square distance from each point of its diffusion to
+       the nearest tap contact on the same well, read from the cells' own
+       GDS. It stops the flow past LU.2 (n diffusion) or LU.3 (p diffusion)
+       of the rule table and names the worst cell.
+     - ``tests/test_taps.py``: a placement with one tap removed, a cell
+       0.005 um inside and one 0.005 um past 15 um, the worst of two cells
+       in both orders, a missing DEF or GDS and six garbled DEFs; the
+       ``far_taps`` fault (tapcell at 20 um) stops the flow in ``signoff
+       run``
+     - built
+   * - A4
+     - A cell with pfet_01v8 pull-ups draws no hvtp, while every library
+       cell draws hvtp to the row border. Corner to corner across a row
+       border the two give four hvtp.1 and four hvtp.2 errors in the
+       KLayout deck, which ``signoff``'s abutment finds on some junction
+       samples only.
+     - major
+     - hvtp only in cells whose pull-ups are all hvt, with its edges kept
+       off the row border.
+     - ``signoff run`` abutment with a standard-Vt drive in the library
+     - open (release2:higher_drives)
+   * - A5
+     - OpenSTA with case analysis cannot rank a block's transitions. In a
+       transition that flips every bit only the ties stay constant, so
+       every complementary transition scores the block's longest path. A
+       multi-bit change also reaches the next block as words in between
+       (op12_buf_2's Out[0] 0.09 to 0.14 ns after the wires at ss).
+     - blocking
+     - Rank each block's single-bit transitions by simulating the block
+       alone at ss with its routed loads, align single-bit transitions
+       only, and commit the maps with their generator.
+     - the per-block table of the chain bench; chain_sta_error
+     - open (op12:spec:chain_sta_error)
+   * - A6
+     - The second release's characterisation was counted at 1.6 times
+       today's. Counting the sensitising states gives 4,214 trials a
+       corner, 1,127 of them for op12_mcc4_1 alone, about 62 minutes of CI
+       on two cores.
+     - blocking
+     - Inputs outside an output's function are screened at two grid points
+       and only the slowest state runs the whole grid; ``make test`` down
+       to 5 minutes; ff out of CI if the measured run passes 50 minutes.
+     - CI on two cores, with its times in the README
+     - open (release2:higher_drives)
+   * - A7
+     - op12_inc8_1's rows of eight 10-site bits are 36.8 um long with taps
+       at the ends only, which leaves diffusion in bits 3 and 4 about
+       18.6 um from a tap, past LU.2 and LU.3.
+     - blocking
+     - A tap column at both ends of each row and one between bits 3 and 4.
+     - ``signoff run`` drc on op12_inc8_1
+     - open (release2:incrementer_8bit)
+   * - A8
+     - With inverting maps between blocks the chain's Out is the composed
+       map of In, not In.
+     - minor
+     - The inverse of the composed map after the last block, proved by z3
+       and checked by the post script.
+     - ``make proof``; vectors_missed
+     - open (op12:spec:chain_sta_error)
+   * - A9
+     - Ranked by the last Out crossing, a prototype of the aligned chain
+       chose for the op12_a21oi_1 block a transition whose 1.649 ns was a
+       pulse on another bit, which then travelled down the chain (20.1 %
+       at ss, 19.3 % at ff). Ranked by the changed bit's own delay where no
+       other bit pulses, it reached 13.8 % and 16.5 %.
+     - major
+     - Rank by the changed bit's own delay where no other bit pulses, with
+       the aligned chain's own loads, at both corners.
+     - chain_sta_error; the per-block table
+     - open (op12:spec:chain_sta_error)
+   * - A10
+     - A schematic study of op12_mcc4_1 as first planned found CI a channel
+       net (read as an output, left at Z by switch-level evaluation), CI's
+       load varying 29 times with P, the driver pulled to 1.15 V at ss, C4
+       later than the kit's and2 into and4, and the placer stopping at its
+       count with 50 sites and the bits mixed.
+     - blocking
+     - CI through an inverter inside the cell, the chain chosen by a
+       schematic study at three corners, and the placer held to one band a
+       bit.
+     - the study in the README; ``signoff run`` logic and arcs on
+       op12_mcc4_1
+     - open (release2:manchester_carry)
+   * - A11
+     - OpenSTA prices the a21oi block's aligned arc at 1.996 ns against
+       1.335 ns simulated. 0.53 ns of it is a section that never switches,
+       where ABC reused the block's Out[2] net, with its routed load, inside
+       Out[0]'s logic.
+     - major
+     - No block Out net feeds its own stage 2 (the gate is copied), and
+       one Liberty group for each side state.
+     - the per-block table of the chain bench
+     - open (op12:spec:chain_sta_error)
+   * - A12
+     - Cells with two outputs make a pass-through Out bit depend on the
+       cell, so an In bit reaches another Out bit through its wire and
+       through the cell. The Out bit pulses and OpenSTA follows the slow
+       branch (fa block In[2] to Out[1], 2.79 ns).
+     - major
+     - Keep such paths off the longest path: checking on one Out bit a
+       block, maps that carry it through wires only, a cover in which the
+       aligned bit does not read it, one-input blocks first.
+     - chain_sta_error at both corners
+     - open (op12:spec:chain_sta_error)
+   * - G1
+     - ``make datasheets`` failed from 75708a7 on. The shared trial's time
+       step grows with the time given to settle its load, and the datasheet
+       bench refused any step over 5 ps, so every FO4 load above about
+       15 fF (op12_fa_1, op12_inv_4, op12_maj3_1, op12_ha_1 and
+       op12_pri_1) stopped it. E1's retry also grew the step with the
+       window.
+     - major
+     - The datasheet's trials keep the 5 ps step whatever their load, and
+       a retry widens only the time to settle, as the characteriser's
+       does. ``make test`` runs the datasheet bench into
+       ``build/datasheets``, so that it cannot break unseen.
+     - ``tests/test_datasheet.py``: trials at 20 fF and 176 fF keep 5 ps
+       where the characteriser's trial would not, and a retry at 20 fF
+       keeps 5 ps; the bench in ``make test``
+     - built
+   * - G2
+     - The LEF writer gave every pin without met1 a ``LAYER met1 ;`` with no
+       shape after it, 15 statements in 9 of the committed views, and
+       OpenROAD warned LEFPARS-2065 for each at every read.
+     - minor
+     - A layer with no shape is left out. The flow stops on any warning of
+       the LEF reader.
+     - ``tests/test_views.py`` finds no empty LAYER statement in any built
+       or committed LEF, and the finder flags a planted one;
+       ``tests/test_flow.py``: a planted empty LAYER stops the flow
+     - built
+   * - G3
+     - Figures in the README and in this table named no run or no longer
+       held: op12_block_1's area, the chain's area, the routed block's rows
+       and densest run, the pending row's errors, the missed steps of row 4,
+       the run times of row 11, the exceptions of S4, and the status of S1,
+       S2, B1, R1, R3 and R5.
+     - minor
+     - Each figure is stated from the run that made it, with its commit.
+     - this table and the README at 5ff86ee
+     - built
+   * - G4
+     - The template's own check ran only under pytest, so ``make cells``
+       would build from a template that breaks it.
+     - minor
+     - Loading the template runs its check.
+     - ``tests/test_template.py``: a rule table with li.3 at 0.185 um is
+       refused by the loader and stops ``python -m optal build`` before
+       anything is written
+     - built
+   * - G5
+     - When one characterisation session failed, the pool ran the others
+       on (374 s on one worker) before ``make lib`` reported the error.
+     - minor
+     - The pool stops at the first failed session and ends the ngspice
+       runs of its other workers. A worker that dies fails the run.
+     - ``tests/test_char.py``: two of four sessions fail at once and the
+       two whose ngspice would run for a minute are ended with them; a
+       worker that exits fails the characterisation
+     - built

@@ -12,7 +12,7 @@ Both commands start from a clean clone and need no set-up beyond the tools below
 | command | what it does |
 |---|---|
 | `make` | creates `.venv`, builds every cell, extracts it with `signoff extract`, characterises it at the three corners, writes the Verilog models and runs `signoff run signoff/op12.toml`; fails when sign-off fails |
-| `make test` | creates `.venv` if needed, builds and extracts the cells, extracts the kit cells that the datasheet tests compare with, and runs the pytest suite |
+| `make test` | creates `.venv` if needed, builds and extracts the cells, extracts the kit cells that the datasheets compare with, runs the datasheet bench into `build/datasheets/`, and runs the pytest suite |
 
 The steps of `make` can be run alone:
 
@@ -26,7 +26,7 @@ The steps of `make` can be run alone:
 | `make block` | `build/block/chain.v`, the chain of proof blocks |
 | `make proof` | the z3 proof of every block of the chain; fails with a counterexample |
 | `make block-routed` | `build/block/6_final.odb` and `.gds`, the chain placed and routed by OpenROAD (see `flow/README.md`) |
-| `make datasheets` | `doc/datasheets/`, each cell beside the nearest sky130_fd_sc_hd cell |
+| `make datasheets` | `doc/datasheets/` (or the folder given as `DATASHEETS=`), each cell beside the nearest sky130_fd_sc_hd cell |
 | `make views` | copies LEF, Verilog and Liberty into the committed `lef/`, `verilog/` and `lib/` |
 
 Sign-off's rebuilt check compares the committed views with `build/`, so `make views` follows any change that
@@ -138,21 +138,21 @@ every block, for an input whose Out is not In, and for an input and a wrong comb
 outputs that gives In back. Only unsat passes. A sat answer prints the counterexample, and an answer of unknown
 within z3's resource limit fails.
 
-The chain below was written and proved by `make proof` on the tree of d48dd62, on this machine, with `make block`
-taking 3 s and `make proof` 1 s. Where a block's Out bit
-is a pass-through bit, the block is a wire for that bit, and the buffer's block has no stage-2 cell at all.
+The chain below was written and proved by `make proof` on the tree of 5ff86ee, on this machine, with `make block`
+taking 3 s and `make proof` 1 s, and the areas are those that `make block` printed. Where a block's Out bit is a
+pass-through bit, the block is a wire for that bit, and the buffer's block has no stage-2 cell at all.
 
 | block | stage 1 | W (bits) | stage-2 cells | instances | area by LEF (um2) |
 |---|---|---|---|---|---|
 | op12_block_0 | op12_a21oi_1, In[0], In[1], In[2] | 4 | 12 | 14 | 122.0 |
-| op12_block_1 | op12_buf_2, In[1], In[2] | 3 | 0 | 1 | 11.3 |
+| op12_block_1 | op12_buf_2, In[1], In[2] | 3 | 0 | 1 | 9.4 |
 | op12_block_2 | op12_fa_1, In[0], In[1] | 4 | 27 | 29 | 255.2 |
 | op12_block_3 | op12_ha_1, In[0], In[2] | 4 | 28 | 30 | 225.2 |
 | op12_block_4 | op12_inv_1, In[1], In[2] | 3 | 1 | 2 | 11.3 |
 | op12_block_5 | op12_inv_4, In[1], In[2] | 3 | 1 | 2 | 15.0 |
 | op12_block_6 | op12_maj3_1, In[0], In[1], In[2] | 4 | 18 | 20 | 170.8 |
 | op12_block_7 | op12_pri_1, In[0], In[2] | 4 | 19 | 21 | 152.0 |
-| chain | | | | 119 | 962.8 |
+| chain | | | | 119 | 960.9 |
 
 The chain holds 80 op12_a21oi_1, 22 op12_inv_1, 7 op12_ha_1, 5 op12_conb_1 and one of each other row cell with
 logic.
@@ -160,11 +160,13 @@ logic.
 ## Routed block
 
 `make block-routed` places and routes the chain with plain OpenROAD scripts in `flow/`, on 12-track rows of our
-site, with op12_tap_1 every 14 um in a checkerboard (under LU.2), op12_fill_1 in every gap and the proved netlist
-kept exactly. KLayout merges our cells' GDS into the block, and `signoff run`'s routed check takes its DRC and LVS.
-At the default 85 % the chain is 7 rows of 66 sites and routes with no violation left. The densest block that
-routed clean was 94.3 %, and a denser one fails detailed placement, not routing, because op12_fa_1 needs 17 free
-sites in one row. `flow/README.md` gives the figures of each run.
+site, with op12_fill_1 in every gap and the proved netlist kept exactly. `tapcell -distance 14` puts op12_tap_1 every
+27.6 um in a row, with neighbouring rows offset by 13.8 um. After placement the flow measures every cell's diffusion
+against LU.2 and LU.3 (15 um from a tap contact on the same well) and stops past them, since `signoff run --early`
+does not take a library. KLayout merges our cells' GDS into the block, and `signoff run`'s routed check takes its DRC
+and LVS. At the default 85 % the chain of 5ff86ee is 8 rows of 76 sites, its farthest diffusion lies 13.895 um from
+a tap, and it routes with no violation left. The densest block that routed clean was 94.6 %, and a denser one fails
+detailed placement, not routing. `flow/README.md` gives the figures of each run.
 
 ## Chain bench
 
@@ -176,9 +178,10 @@ way (24 steps after holding 000), with a 0.122 ns slew. Each step lasts twice Op
 which the deck picks by the supply voltage, and at least four input ramps. OpenSTA times the same routed netlist
 with the corner's Liberty, the SPEF and the same input slew.
 
-A path is declared false in OpenSTA only where z3 shows that no word between W(a) and W(b) of a transition of one
-In bit changes a stage-2 net in that bit's reach. The exception then runs from that bit through that net, with the
-reason beside it. Pulse paths stay (design review P2 and S4).
+No path is declared false in OpenSTA. An earlier bench declared false the paths through stage-2 nets that z3 showed
+unchanged for a transition of one In bit, but in the chain a block's In changes in two or three bits at once behind
+a block whose stage 2 pulses, and a stage-1 cell can glitch within one input's edge, so those proofs did not hold
+(design review A2). Removing the exceptions left OpenSTA's chain delay unchanged.
 
 The `post` script (`optal.block.post`) reads the waveforms and prints these figures:
 
@@ -190,19 +193,19 @@ The `post` script (`optal.block.post`) reads the waveforms and prints these figu
 | `sta_error_pct` | 100 \|sta - sim\| / sim |
 
 A missing or garbled waveform file, or a run of another corner's schedule, makes the script fail, and a step whose
-Out is still moving at its end gives no delay. The figures below are from `make signoff` on the tree of d48dd62
-(eight blocks, 119 cells), on an 8-core machine, with each corner on one thread.
+Out is still moving at its end gives no delay. The figures below are from `signoff run` in the CI run of 5ff86ee
+(eight blocks, 119 cells), pinned to two cores, with each corner on one thread.
 
 | corner | vectors missed | ngspice delay | OpenSTA delay | error | time points | run time |
 |---|---|---|---|---|---|---|
-| ss_125C_1v60 | 0 | 7.66 ns | 10.01 ns | 30.7 % | 10,153 | 261 s |
-| ff_n40C_1v95 | 0 | 3.62 ns | 4.88 ns | 34.8 % | 5,030 | 160 s |
+| ss_125C_1v60 | 0 | 7.655 ns | 10.007 ns | 30.7 % | 10,153 | 212 s |
+| ff_n40C_1v95 | 0 | 3.622 ns | 4.884 ns | 34.8 % | 5,030 | 143 s |
 
 The first chain, of four blocks and 72 cells with stage 2's XOR on op12_fa_1, gave 65.3 % and 68.2 %. The error is
-still far over the specification's 10 % and stays open in `signoff/pending`. OpenSTA's longest path adds up arcs
-that are slow only in different input words, which no one transition excites together, and takes non-unate SUM
-tables at the side state where the output moves against the input, as well as pulse segments that never occur or
-die (design review H1).
+still far over the specification's 10 % and stays open in `signoff/pending`. Every block sees the same word, and
+the blocks are slow on different words, so OpenSTA's longest path adds up arcs that no one transition excites
+together (design review A1). It also takes non-unate SUM tables at the side state where the output moves against the
+input, and pulse segments that never occur or die (design review H1).
 
 ## Sign-off
 
@@ -243,25 +246,29 @@ with gdstk.
 `.ci/run` installs what is missing, runs `make`, then `make test`, and prints `signoff/pending` and the lists of
 misses in `build/report/`. The specification lets CI take 60 minutes on a 2-core machine, and we hold it to 50. The
 runs below were pinned to two cores with `taskset -c 0,1`, each on a clean clone with an empty HOME, on this 8-core
-machine on 2026-12-20. The first is of d48dd62, with all eleven cells, and the second of 75708a7, which made the
-characterisation cheaper.
+machine on 2026-12-20. The first is of d48dd62, with all eleven cells, the second of 75708a7, which made the
+characterisation cheaper, and the third of 5ff86ee, which added the datasheet bench to `make test`, the tap check to
+the flow and the far_taps fault.
 
-| step | d48dd62 | 75708a7 |
-|---|---|---|
-| setup (venv and pip) | 39 s | 36 s |
-| `make`, all steps | 2,693 s | 1,787 s |
-| of which `make lib` (tt and ss, 3,234 transients) | 1,093 s | 392 s |
-| of which `make lib-ff` (1,617 transients) | 482 s | 224 s |
-| of which `make block-routed` | 41 s | 44 s |
-| of which `make chain` | 4 s | 6 s |
-| of which `signoff run` | 957 s | 1,001 s |
-| `make test` | 767 s (683 tests) | 848 s (689 tests) |
-| whole run | about 58 minutes | about 45 minutes |
+| step | d48dd62 | 75708a7 | 5ff86ee |
+|---|---|---|---|
+| setup (venv and pip) | 39 s | 36 s | 42 s |
+| `make`, all steps | 2,693 s | 1,787 s | 1,706 s |
+| of which `make lib` (tt and ss, 3,234 transients) | 1,093 s | 392 s | 440 s |
+| of which `make lib-ff` (1,617 transients) | 482 s | 224 s | 238 s |
+| of which `make block-routed` | 41 s | 44 s | 41 s |
+| of which `make chain` | 4 s | 6 s | 1 s |
+| of which `signoff run` | 957 s | 1,001 s | 865 s (faults 631 s) |
+| `make test` | 767 s (683 tests) | 848 s (689 tests) | 1,053 s (693 tests) |
+| of which the datasheet bench | | | 354 s |
+| of which pytest | | | 541 s |
+| whole run | about 58 minutes | about 45 minutes | 46 minutes 41 s from clone to the last line |
 
 The first run passed our 50 minutes. The characterisation then kept every side state and
 corner but stopped resetting ngspice between trials (a `reset` parses the kit's models again), took up to 300
 trials a session, and let the time step grow with the time given to settle a heavy load. Its ngspice sessions fell
 from 3,124 s to 1,210 s over the three corners, and no table entry moved by more than 0.36 % in delay or 1.5 % in
-slew (design review D4). `signoff run` is now the largest step. Its faults group alone took 724 s, since each
-fault rebuilds the cells in a copy and the chain fault simulates the chain at both corners again.
-
+slew (design review D4). `signoff run` is the largest step. Its faults group took 631 s in the run of 5ff86ee, since
+each fault rebuilds the cells or routes the block in a copy, and the chain fault simulates the chain at both corners
+again. The run of 5ff86ee leaves about three minutes of our 50, so the next step that CI gains must come with a
+saving, such as tests that read the datasheet bench's results from `build/` instead of simulating again.

@@ -21,7 +21,7 @@ It writes into `build/block/`:
 | file | contents |
 |---|---|
 | `2_floorplan.odb` | rows, tracks, taps, power grid and pins |
-| `3_place.odb` | placed and filled |
+| `3_place.odb`, `3_place.def` | placed and filled |
 | `6_final.odb`, `6_final.def`, `6_final.v` | routed block |
 | `6_final.gds` | routed block with our cells' GDS |
 | `6_drc.rpt` | what the detailed router left, empty when clean |
@@ -51,7 +51,7 @@ non-zero exit mean that the flow stopped.
 | netlist | stops on a cell with no LEF, on a pin that the cell's LEF lacks and on any warning of the reader |
 | floorplan | a nearly square core of whole rows and sites at `FLOW_UTILISATION`, with margins of one row and three sites |
 | tracks | li1 and met2 at x = 0.46 i, met1 at y = 0.17 + 0.34 j, upper layers as the kit's platform has them |
-| taps | `tapcell -distance 14` with op12_tap_1, a tap every 28 um in a checkerboard, under LU.2's 15 um |
+| taps | `tapcell -distance 14` rounds the distance down to 30 sites (13.8 um) and places op12_tap_1 every 27.6 um in a row, from 13.8 um past the core's left edge in even rows and from 27.6 um in odd rows, so neighbouring rows are offset by 13.8 um. The bottom and top rows hold a tap every 13.8 um. After placement and fill, `optal.block.taps` reads `3_place.def` and the cells' GDS and stops the flow where any diffusion lies farther than LU.2's 15 um (LU.3 for p-diffusion) from a tap licon on its own well |
 | power | met1 rails of 0.48 um on every row, a VPWR and a VGND strap of 1.6 um on met4 in every 13.8 um, pins on met4 |
 | placement | global and detailed placement, mirroring, then op12_fill_1 in every gap |
 | pin access | stops on the first pin that the detailed router cannot reach, naming the cell and the pin |
@@ -74,33 +74,36 @@ the case that needed both (design review, F1).
 
 ## Results
 
-The figures below are from `openroad -no_init -exit flow/block.tcl` on the chain of commit a68749d's generator,
-with the cells and LEF views of 3b6cf0c, on an 8-core machine. The default run at 85 %
-took 25 s and passes sign-off's routed check (DRC in KLayout and Magic, LVS).
+The figures below are from `make block-routed` at 5ff86ee, on the chain of eight blocks and 119 cells that
+`make block` writes there, on an 8-core machine. The default run at 85 % took 43 s, and `signoff run`'s routed check
+(DRC in KLayout and Magic, LVS) passes on it in the CI run of the same commit.
 
 | figure | value |
 |---|---|
-| rows | 7 of 66 sites |
-| core area | 867.1 um2 |
-| utilisation by the netlist's cells | 84.8 % |
-| utilisation with taps | 86.8 % |
-| instances | 46 op12_a21oi_1, 12 op12_inv_1, 9 op12_fa_1, 4 op12_conb_1, 1 op12_maj3_1, 9 op12_tap_1, 61 op12_fill_1 |
-| wire length | 1,076 um |
-| met1 wire length | 335 um |
-| detailed router's violations after each iteration | 58, 54, 92, 0 |
+| rows | 8 of 76 sites |
+| core area | 1,141.1 um2 |
+| utilisation by the netlist's cells | 84.2 % |
+| utilisation with taps | 85.9 % |
+| instances | 80 op12_a21oi_1, 22 op12_inv_1, 7 op12_ha_1, 5 op12_conb_1, one each of op12_buf_2, op12_fa_1, op12_inv_4, op12_maj3_1 and op12_pri_1, 10 op12_tap_1, 86 op12_fill_1 |
+| farthest diffusion from a tap | 13.895 um (op12_a21oi_1 at the core's left edge) |
+| wire length | 1,609 um |
+| met1 wire length | 606 um |
+| detailed router's violations after each iteration | 161, 99, 125, 16, 0 |
 
-Runs at other utilisations, each with `FLOW_UTILISATION` set and the rest as above:
+Runs at other utilisations were made on the same tree, each with `FLOW_UTILISATION` set, one OpenROAD thread and
+its own `FLOW_OUT`:
 
 | asked (%) | core | with taps (%) | violations after each iteration | result |
 |---|---|---|---|---|
-| 75 | 8 x 66 sites | 76.1 | 78, 45, 31, 1, 0 | clean |
-| 85 | 7 x 66 | 86.8 | 58, 54, 92, 0 | clean |
-| 90 | 7 x 63 | 90.9 | 91, 89, 37, 0 | clean |
-| 94 | 7 x 60 | 94.3 | 103, 80, 59, 0 | clean |
-| 96 | 7 x 59 | | | detailed placement finds no gap for one op12_fa_1 |
+| 75 | 9 x 76 sites | 76.5 | 111, 171, 139, 21, 0 | clean |
+| 85 | 8 x 76 | 85.9 | 161, 99, 125, 16, 0 | clean |
+| 90 | 8 x 72 | 90.6 | 149, 125, 131, 23, 2, 0 | clean |
+| 94 | 8 x 69 | 94.6 | 176, 182, 133, 35, 27, 15, then 2 for 14 iterations, 5, 0 | clean after 22 iterations (212 s) |
+| 96 | | | | detailed placement fails on 8 instances |
 
-The densest clean block is 94.3 % with taps. What stops a denser one is detailed placement, not routing: the
-17-site op12_fa_1 needs a free run of 17 sites in one row, and the taps split the rows. The routed check was run on
-the 85 % block only. We keep 85 % as the default, which leaves room below the first placement failure.
+The densest clean block is 94.6 % with taps, and it took the router 22 iterations. What stops a denser one is
+detailed placement, not routing. The routed check was run on the 85 % block only. We keep 85 % as the default,
+which leaves room below the first placement failure.
 
-Without fill the gaps between cells break the nwell, so `FLOW_FILL=none` is only for trying the flow.
+Without fill the gaps between cells break the nwell, so cells lose the n tap of their well and the tap check stops
+the flow. `FLOW_FILL=none` therefore only shows that check at work.
