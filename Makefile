@@ -2,11 +2,14 @@ PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PY)
-CELLS := $(patsubst cells/%/,%,$(sort $(dir $(wildcard cells/*/*.cdl))))
+LIBRARY := $(patsubst cells/%/,%,$(sort $(dir $(wildcard cells/*/*.cdl))))
+CELLS := $(LIBRARY)
 CONFIG := signoff/op12.toml
 WORKERS ?= $(shell nproc)
 TYPICAL := build/lib/op12_tt_027C_1v80.lib
 DATASHEETS ?= doc/datasheets
+STAMPS := build/stamps
+PACKAGE := $(shell find optal -name '*.py')
 
 .PHONY: all venv cells extract kit-extract lib lib-ff verilog block proof block-routed chain views signoff datasheets test clean
 
@@ -22,11 +25,14 @@ $(PY): requirements.txt
 
 venv: $(PY)
 
+# A fault copy may remake one cell (CELLS=NAME); only a build of the whole library marks the cells as made.
 cells: | $(PY)
 	$(RUN) -m optal build $(CELLS)
+	@$(if $(filter-out $(CELLS),$(LIBRARY)),:,mkdir -p $(STAMPS) && touch $(STAMPS)/cells)
 
 extract:
 	signoff extract $(CONFIG)
+	@mkdir -p $(STAMPS) && touch $(STAMPS)/extract
 
 lib: | $(PY)
 	@start=$$(date +%s); $(RUN) -m optal lib tt_027C_1v80 ss_125C_1v60 --workers $(WORKERS) && \
@@ -56,6 +62,7 @@ block-routed: block
 chain: block-routed | $(PY)
 	@start=$$(date +%s); openroad -no_init -exit flow/parasitics.tcl && $(RUN) -m optal.block.chain && \
 	echo "make chain took $$(( $$(date +%s) - start )) s"
+	@mkdir -p $(STAMPS) && touch $(STAMPS)/chain
 
 # Committed views are refreshed only here, so that signoff's rebuilt check compares two files.
 views:
@@ -67,6 +74,7 @@ views:
 kit-extract: | $(PY)
 	signoff extract $(CONFIG) $$($(RUN) -m optal.report.datasheet --kit-names) --to build/extracted/kit \
 		--out build/report/extract
+	@mkdir -p $(STAMPS) && touch $(STAMPS)/kit-extract
 
 datasheets: kit-extract
 	@start=$$(date +%s); $(RUN) -m optal.report.datasheet --out $(DATASHEETS) && \
@@ -76,9 +84,22 @@ signoff:
 	@start=$$(date +%s); signoff run $(CONFIG); status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 
-# Some tests simulate the extracted cells and kit cells, or read the routed chain, so the test command makes them
-# first. The datasheet bench runs here too, into build/, so that it cannot break unseen.
-test: cells extract kit-extract chain
+# Some tests simulate the extracted cells and kit cells, or read the routed chain. The test command reads what make
+# built and remakes a step only where its stamp is missing or older than what the step reads. The datasheet bench
+# runs here too, into build/, so that it cannot break unseen.
+$(STAMPS)/cells: $(PACKAGE) $(wildcard tech/* cells/*/*) | $(PY)
+	$(MAKE) cells
+
+$(STAMPS)/extract: $(STAMPS)/cells
+	$(MAKE) extract
+
+$(STAMPS)/kit-extract: $(STAMPS)/cells optal/report/datasheet.py
+	$(MAKE) kit-extract
+
+$(STAMPS)/chain: $(STAMPS)/cells $(PACKAGE) $(wildcard flow/* lef/*.lef lib/*.lib)
+	$(MAKE) chain
+
+test: $(STAMPS)/cells $(STAMPS)/extract $(STAMPS)/kit-extract $(STAMPS)/chain | $(PY)
 	@start=$$(date +%s); $(RUN) -m optal.report.datasheet --out build/datasheets && \
 	echo "the datasheet bench took $$(( $$(date +%s) - start )) s"
 	$(RUN) -m pytest -q

@@ -1092,3 +1092,55 @@ faults of the landed release that it found besides A2 and A3.
        two whose ngspice would run for a minute are ended with them; a
        worker that exits fails the characterisation
      - built
+
+
+The landing of those repairs (d12e5e0) was then reviewed from a clean clone on
+two cores, with a mutation draw of the files the repairs changed (seed
+20261222, 12 mutants). Its two findings are the review's B1 and B2, written
+N1 and N2 here because B1 and B2 above are older rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - N1
+     - ``signoff``'s DRC cannot see NPC. A template whose NPC band takes
+       licon.15 off its margin instead of adding it draws NPC from 1.565
+       to 2.070 um in every gated cell, while op12_a21oi_1's poly contacts
+       sit at 1.465 to 1.635 and 2.000 to 2.170 um, half outside it. Every
+       cell passed ``signoff`` drc and all 694 tests. Magic reads GDS with
+       NPC ignored, and the kit's KLayout deck checks NPC round poly
+       contacts only inside areaid.ce (licon.6). Of the layers that Magic's
+       GDS input ignores, NPC is the only one the cells draw.
+     - blocking
+     - ``optal.npc`` measures every licon over poly in each GDS that
+       ``make cells`` writes, and the build stops where NPC encloses one by
+       less than licon.15 (0.10 um) on any side, naming the cell, the
+       contact and the shortfall. npc.1 and npc.2 stay with the kit's deck.
+       A ``tool:`` row in ``signoff/pending`` says why the check is ours.
+     - ``tests/test_npc.py``: contacts at licon.15 and 5 nm short of it on
+       each side, one half outside NPC, one with no NPC, the worse of two
+       in both orders, a GDS with no poly contact, a missing and a garbled
+       GDS, the ignored layers of the kit's Magic file against the layers
+       of every built cell, and the mutant as a patch that stops ``make
+       cells``; the ``npc_margin`` fault in ``signoff run``
+     - built (release1:npc_licon_15)
+   * - N2
+     - CI on two cores went from 26 min (322ccdb) to 36 min 47 s
+       (d12e5e0). ``make test`` placed and routed the block again (41 s),
+       and the three faults that patch one cell rebuilt every cell. The
+       second release would reach about 56 minutes.
+     - major
+     - ``make test`` reads what ``make`` built and remakes a step only
+       where its stamp in ``build/stamps`` is missing or older than what
+       the step reads. A fault that patches one cell remakes that cell only
+       (``make cells CELLS=NAME``), since the copy keeps the others as
+       built.
+     - CI on two cores, with its times in the README
+     - built

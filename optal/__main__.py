@@ -10,6 +10,7 @@ from .char import liberty
 from .char.characterise import characterise_all
 from .char.simulate import corners
 from .netlist import read_cdl
+from .npc import NpcError
 from .views.lef import macro_size
 from .views.verilog import write_model
 
@@ -54,7 +55,11 @@ def main(argv=None):
     if args.command == "build":
         build_site(args.out)
         for name in args.cells or library_cells():
-            cell = build(name, args.out)
+            try:
+                cell = build(name, args.out)
+            except NpcError as error:
+                print(f"optal build: {error}", file=sys.stderr)
+                return 1
             print(f"{name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um, "
                   f"{cell.met1_jumpers} met1 jumpers, {cell.route_passes} rip-up passes")
     elif args.command == "lib":

@@ -5,6 +5,7 @@ from .cells import CELLS, describe, library_cells
 from .draw import draw, draw_fill, draw_tap
 from .fold import fold
 from .netlist import SUPPLIES, directions, read_cdl
+from .npc import check as check_npc
 from .place import place
 from .route import RouteError, route_cell
 from .template import load
@@ -86,7 +87,11 @@ def build(name, out=BUILD, template=None):
     template = template or load()
     cell, netlist = make_cell(name, template)
     description = describe(name)
-    gds.write_gds(cell, Path(out) / "gds" / f"{name}.gds")
+    layout = gds.write_gds(cell, Path(out) / "gds" / f"{name}.gds")
+
+    # Magic reads GDS with NPC ignored and the kit's deck checks it only under areaid.ce, so the build holds
+    # every poly contact to licon.15 itself.
+    check_npc(layout, name)
     lef.write(lef.cell_lef(cell, template, netlist.ports, directions(netlist), gate_areas(netlist)),
               Path(out) / "lef" / f"{name}.lef")
     return cell

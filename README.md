@@ -12,7 +12,7 @@ Both commands start from a clean clone and need no set-up beyond the tools below
 | command | what it does |
 |---|---|
 | `make` | creates `.venv`, builds every cell, extracts it with `signoff extract`, characterises it at the three corners, writes the Verilog models and runs `signoff run signoff/op12.toml`; fails when sign-off fails |
-| `make test` | creates `.venv` if needed, builds and extracts the cells, extracts the kit cells that the datasheets compare with, runs the datasheet bench into `build/datasheets/`, and runs the pytest suite |
+| `make test` | creates `.venv` if needed, reads the cells, extractions and routed chain that `make` built (remaking a step only where its stamp in `build/stamps/` is missing or older than what it reads), extracts the kit cells that the datasheets compare with, runs the datasheet bench into `build/datasheets/`, and runs the pytest suite |
 
 The steps of `make` can be run alone:
 
@@ -82,6 +82,14 @@ op12_fa_1 misses the template's 16 sites. None of the placements of the least wi
 because the cell side and the second column of a break no longer give li1 a track through the gate contact
 channel, so the build widens its break by one column (design review, T3). `tests/test_width.py` lists the miss in
 `build/report/width_misses.txt`, which CI prints.
+
+The build checks NPC itself. Magic reads GDS with NPC ignored, and the kit's KLayout deck checks NPC around poly
+contacts only inside areaid.ce, so `signoff` drc would pass a cell whose NPC misses its gate contacts (design
+review N1). `make cells` therefore measures every licon over poly in each GDS that it writes and stops where NPC
+encloses one by less than licon.15 (0.10 um) on any side, naming the cell, the contact and the shortfall
+(`optal.npc`, which also runs alone as `python -m optal.npc build/gds/*.gds`). npc.1 and npc.2 stay with the kit's
+deck. The row `release1:npc_licon_15` in `signoff/pending` says why this check is ours, and it stays until
+`signoff` can judge NPC.
 
 ## Characterisation
 
