@@ -8,10 +8,12 @@ CONFIG := signoff/op12.toml
 WORKERS ?= $(shell nproc)
 TYPICAL := build/lib/op12_tt_027C_1v80.lib
 DATASHEETS ?= doc/datasheets
+MAPS ?= flow/chain_maps.toml
 STAMPS := build/stamps
 PACKAGE := $(shell find optal -name '*.py')
 
-.PHONY: all venv cells extract kit-extract lib lib-ff verilog block proof block-routed chain views signoff datasheets test clean
+.PHONY: all venv cells extract kit-extract lib lib-ff verilog block proof block-routed chain maps views signoff datasheets \
+	test clean
 
 all: cells extract lib lib-ff verilog proof block-routed chain signoff
 
@@ -47,7 +49,8 @@ verilog: | $(PY)
 
 # The chain of proof blocks reads the committed Liberty and LEF views, as a user of the library would.
 block: | $(PY)
-	@start=$$(date +%s); $(RUN) -m optal.block.generate && echo "make block took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(RUN) -m optal.block.generate --maps $(MAPS) && \
+	echo "make block took $$(( $$(date +%s) - start )) s"
 
 proof: block
 	@start=$$(date +%s); $(RUN) -m optal.block.proof; status=$$?; \
@@ -63,6 +66,12 @@ chain: block-routed | $(PY)
 	@start=$$(date +%s); openroad -no_init -exit flow/parasitics.tcl && $(RUN) -m optal.block.chain && \
 	echo "make chain took $$(( $$(date +%s) - start )) s"
 	@mkdir -p $(STAMPS) && touch $(STAMPS)/chain
+
+# The maps of the word between the chain's blocks are a design choice, committed in flow/chain_maps.toml with the
+# ranking that chose them. This ranks every block's transitions again on the chain that make chain last built.
+maps: | $(PY)
+	@start=$$(date +%s); $(RUN) -m optal.block.align --workers $(WORKERS) && \
+	echo "make maps took $$(( $$(date +%s) - start )) s"
 
 # Committed views are refreshed only here, so that signoff's rebuilt check compares two files.
 views:

@@ -901,8 +901,15 @@ faults of the landed release that it found besides A2 and A3.
      - blocking
      - The aligned chain: fixed maps of the word between blocks
        (permutations, and inversions by op12_inv_1) so that one
-       single-bit transition reaches every block as its slowest.
-     - ``signoff run`` spec, chain_sta_error at both corners
+       single-bit transition reaches every block as its slowest. Built
+       with ``make maps`` and ``flow/chain_maps.toml``; the error fell to
+       20.2 % at ss and 25.0 % at ff, and along the aligned transition
+       OpenSTA is within 7.0 % and 7.5 % of the simulation. Its longest
+       path still crosses bits inside the blocks (A11, A12).
+     - ``signoff run`` spec, chain_sta_error at both corners, and the
+       per-block table that the post script prints;
+       ``tests/test_align.py`` (maps worked by hand, the inverse, every
+       automorphism)
      - open (op12:spec:chain_sta_error)
    * - A2
      - The false-path exceptions of S4 rest on a change of one In bit and
@@ -960,10 +967,14 @@ faults of the landed release that it found besides A2 and A3.
        (op12_buf_2's Out[0] 0.09 to 0.14 ns after the wires at ss).
      - blocking
      - Rank each block's single-bit transitions by simulating the block
-       alone at ss with its routed loads, align single-bit transitions
-       only, and commit the maps with their generator.
-     - the per-block table of the chain bench; chain_sta_error
-     - open (op12:spec:chain_sta_error)
+       alone at ss and ff with its routed loads, align single-bit
+       transitions only, and commit the maps with their generator.
+     - ``tests/test_align.py``: rankings with unequal delays in both
+       orders, a transition slow at one corner only, a pulsing one, a
+       missing or garbled maps file, maps chosen for other blocks, the
+       inverter block simulated alone again against OpenSTA's tables
+       (within 15 %); the per-block table of the chain bench
+     - built
    * - A6
      - The second release's characterisation was counted at 1.6 times
        today's. Counting the sensitising states gives 4,214 trials a
@@ -988,9 +999,14 @@ faults of the landed release that it found besides A2 and A3.
        map of In, not In.
      - minor
      - The inverse of the composed map after the last block, proved by z3
-       and checked by the post script.
-     - ``make proof``; vectors_missed
-     - open (op12:spec:chain_sta_error)
+       and checked by the post script. Its bits that are not inverted
+       go through op12_buf_2, so no chain port is a wire from another.
+     - ``make proof`` proves the whole chain; ``tests/test_align.py``:
+       z3 finds the counterexample of a chain with its last map left
+       out; ``tests/test_chain_post.py``: a block whose In is not the
+       word through its maps and a chain Out left mapped are missed
+       vectors; vectors_missed in ``signoff run``
+     - built
    * - A9
      - Ranked by the last Out crossing, a prototype of the aligned chain
        chose for the op12_a21oi_1 block a transition whose 1.649 ns was a
@@ -1000,8 +1016,10 @@ faults of the landed release that it found besides A2 and A3.
      - major
      - Rank by the changed bit's own delay where no other bit pulses, with
        the aligned chain's own loads, at both corners.
-     - chain_sta_error; the per-block table
-     - open (op12:spec:chain_sta_error)
+     - ``tests/test_align.py``: a changed bit's delay to its last
+       crossing and a pulse on another bit, on planted waveforms; the
+       per-block table of the chain bench
+     - built
    * - A10
      - A schematic study of op12_mcc4_1 as first planned found CI a channel
        net (read as an output, left at Z by switch-level evaluation), CI's
@@ -1144,3 +1162,65 @@ N1 and N2 here because B1 and B2 above are older rows.
        built.
      - CI on two cores, with its times in the README
      - built
+
+
+Building the aligned chain (A1, A5, A8, A9) found four more faults, each in a
+run named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - M1
+     - The chain bench named a net that a wire joins by its upstream
+       name. With maps, ``make chain`` stopped on the first aligned chain
+       ("block4's net link9[0] has no driver"): OpenROAD had named the
+       net of link9[0] and link10[0] link10[0]. In every joined group of
+       the routed chain OpenROAD keeps the least name in byte order,
+       which for links 1 to 8 had looked like the upstream one.
+     - major
+     - The chain's aliases keep the least name of each joined group.
+     - ``tests/test_chain.py``: link9 and link10 joined by a map, and the
+       routed netlist against the flattened chain
+     - built
+   * - M2
+     - OpenSTA's ``report_checks`` with ``-from`` a port and
+       ``-through`` or ``-rise_through`` a net ends in a segmentation
+       fault on the routed chain, so the aligned path cannot be pinned
+       through its nets.
+     - minor
+     - The aligned path is held through the pin that drives each changed
+       net.
+     - ``tests/test_chain.py``: the aligned script on a small case, and
+       every block on the built chain's aligned path
+     - built
+   * - M3
+     - The aligned table measured a block from the first crossing of its
+       changed In bit. op12_block_6's aligned Out bit crosses three times
+       at ss, so op12_block_7 was given 2.076 ns against 0.867 ns alone.
+     - minor
+     - A block's delay runs from the last crossing of its changed In bit
+       to the last of its Out bit (0.858 ns).
+     - ``tests/test_chain_post.py``: a block whose In glitches twice
+     - built
+   * - M4
+     - The ranking does not settle. The first maps, ranked on the chain
+       without maps, gave 15.5 % at ss and 19.5 % at ff in our own run of
+       the deck; ranked again on that chain's loads, as planned, five of
+       the eight transitions changed and the chain gave 20.3 % and
+       23.6 %, and a third ranking would change three again. The pulse
+       test flips where another bit's glitch comes near 50 %
+       (op12_block_3's 101 to 111 passed on the first loads and pulsed
+       on the second).
+     - major
+     - None yet. The maps of the second ranking are committed, as the plan
+       asks, and both measurements stand here. The generator rules of A11
+       and A12 change the blocks and call for a new ranking in any case.
+     - ``signoff run`` spec, chain_sta_error
+     - open (op12:spec:chain_sta_error)

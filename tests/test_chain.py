@@ -46,7 +46,8 @@ def differences(routed, flat):
 
 def test_the_routed_netlist_holds_the_chain_as_proved(modules):
     routed, flat = chain.read_routed(chain.ROUTED), chain.flatten(modules)
-    assert len(flat.instances) == sum(len(module.instances) for module in proof.blocks_of(modules))
+    stages = proof.blocks_of(modules) + proof.maps_of(modules)
+    assert len(flat.instances) == sum(len(module.instances) for module in stages)
     assert differences(routed, flat) == []
 
 
@@ -486,3 +487,44 @@ def test_openstas_delay_of_one_block_against_the_liberty_tables_by_hand(tmp_path
     sta = timing.delay * 1e9
     assert abs(total - sta) <= 0.1 * sta, f"OpenSTA {sta:.4f} ns, Liberty tables by hand {total:.4f} ns: {arcs}"
     print(f"OpenSTA {sta:.4f} ns, by hand {total:.4f} ns: {', '.join(arcs)}")
+
+
+# THE ALIGNED PATH IN OPENSTA
+
+def aligned_case():
+    from optal.block.maps import Transition, identity
+    routed = Routed("op12_chain", {"In[0]": "input", "Out[0]": "output"},
+                    [("op12_inv_1", "block0/s1", {"A": "In[0]", "Y": "block0/n1"}),
+                     ("op12_inv_1", "block0/s2", {"A": "block0/n1", "Y": "link1[0]"}),
+                     ("op12_inv_1", "map_out/inv0", {"A": "link1[0]", "Y": "Out[0]"})])
+    ins, outs = ["In[0]", "In[1]", "In[2]"], ["link1[0]", "In[1]", "In[2]"]
+    plan = Plan([0, 1], 0.1e-9, [("block0", ins, outs)], {}, {}, maps={"block0": identity()},
+                aligned=Transition(0, 0))
+    return routed, plan
+
+
+def test_a_blocks_aligned_delay_runs_between_the_drivers_of_its_changed_nets():
+    routed, plan = aligned_case()
+    path = [("In[0]", "^", 0.0), ("block0/s1/A", "^", 0.0), ("block0/s1/Y", "v", 0.2e-9),
+            ("block0/s2/A", "v", 0.2e-9), ("block0/s2/Y", "^", 0.5e-9), ("map_out/inv0/A", "^", 0.5e-9),
+            ("map_out/inv0/Y", "v", 0.7e-9), ("Out[0]", "v", 0.7e-9)]
+    assert chain.block_delays(Timing(CORNER, 0.7e-9, path), plan, routed) == {"block0": pytest.approx(0.5e-9)}
+    script = chain.aligned_script(CORNER, "6_final.v", None, routed, plan)
+    assert "-rise_from [get_ports {In[0]}] -rise_through [get_pins {block0/s2/Y}] -to [get_ports Out*]" in script
+
+
+def test_an_aligned_path_that_misses_a_block_fails():
+    routed, plan = aligned_case()
+    path = [("In[0]", "^", 0.0), ("map_out/inv0/Y", "v", 0.7e-9), ("Out[0]", "v", 0.7e-9)]
+    with pytest.raises(BlockError, match="misses block0's changed bit"):
+        chain.block_delays(Timing(CORNER, 0.7e-9, path), plan, routed)
+
+
+def test_the_built_chains_aligned_path_covers_every_block(built):
+    _, _, plan, _ = built
+    assert plan.aligned is not None
+    for corner in ("ss_125C_1v60", "ff_n40C_1v95"):
+        delays = plan.aligned_timing[corner]
+        assert set(delays) == {name for name, _, _ in plan.probes}
+        assert all(delay >= 0 for delay in delays.values())
+        assert sum(delays.values()) <= plan.aligned_delay[corner] <= plan.timing[corner].delay

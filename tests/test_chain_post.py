@@ -25,7 +25,10 @@ def make_plan(steps, sta=1e-9, blocks=2):
     return {
         "steps": steps,
         "width": 3,
-        "blocks": [{"name": f"block{index}", "in": ends[index], "out": ends[index + 1]} for index in range(blocks)],
+        "blocks": [{"name": f"block{index}", "in": ends[index], "out": ends[index + 1],
+                    "map": {"targets": [0, 1, 2], "invert": 0}} for index in range(blocks)],
+        "out": ends[-1],
+        "aligned": None,
         "columns": [column for end in ends for column in end],
         "corners": {CORNER: {"vdd": VDD, "step_s": STEP, "sta_delay_s": sta}},
     }
@@ -63,7 +66,7 @@ def write(folder, plan, time, waves):
     (folder / "chain.json").write_text(json.dumps(plan))
 
 
-def run(folder, capsys):
+def run(folder, capsys, printed_lines=None):
     code = post.main(["--dir", str(folder), "--corner", CORNER, "--vdd", str(VDD), "--plan",
                       str(folder / "chain.json")])
     printed = capsys.readouterr()
@@ -72,6 +75,8 @@ def run(folder, capsys):
         if " = " in line and not line.startswith("*"):
             name, value = line.split(" = ")
             values[name] = float(value)
+    if printed_lines is not None:
+        printed_lines += printed.out.splitlines()
     return code, values, printed.err
 
 
@@ -219,3 +224,120 @@ def test_a_corner_missing_from_the_plan_fails(tmp_path, capsys):
     code = post.main(["--dir", str(tmp_path), "--corner", "nokit_corner", "--vdd", str(VDD), "--plan",
                       str(tmp_path / "chain.json")])
     assert code != 0 and "no corner" in capsys.readouterr().err
+
+
+# MAPS AND THE ALIGNED TABLE
+
+def mapped_plan(steps, block_map, aligned=None):
+    """Two blocks with a map between them: block0 sees the word, block1 sees it through block_map, and the chain's
+    Out is the word again."""
+    ends = {name: [f"{name}_{bit}" for bit in range(3)] for name in ("in", "a", "b", "c", "out")}
+    plan = make_plan(steps)
+    plan["blocks"] = [
+        {"name": "block0", "in": ends["in"], "out": ends["a"], "map": {"targets": [0, 1, 2], "invert": 0}},
+        {"name": "block1", "in": ends["b"], "out": ends["c"], "map": block_map},
+    ]
+    plan["out"] = ends["out"]
+    plan["columns"] = [column for end in ends.values() for column in end]
+    if aligned:
+        plan["aligned"] = aligned
+        plan["corners"][CORNER] |= {"aligned_sta_s": {"block0": 0.4e-9, "block1": 0.6e-9},
+                                    "aligned_sta_delay_s": 1.2e-9}
+        for block in plan["blocks"]:
+            block["isolated_s"] = {CORNER: 0.5e-9}
+    return plan
+
+
+def word_waves(plan, words, edges=None):
+    """{column: wave} where words[column](step word) gives the column's word and edges[(column, step)] lists the
+    times within the step at which it toggles; by default a column toggles 0.5 ns into the step."""
+    edges = edges or {}
+    steps = plan["steps"]
+    time = np.linspace(0, len(steps) * STEP, 400 * len(steps) + 1)
+    waves = {}
+    for name, columns in words.items():
+        for bit, column in enumerate(columns["columns"]):
+            values = [columns["word"](word) >> bit & 1 for word in steps]
+            points_t, points_v = [0.0], [values[0] * VDD]
+            for index in range(1, len(steps)):
+                level = values[index - 1]
+                for moment in edges.get((column, index), [0.5e-9] if values[index] != level else []):
+                    start = index * STEP + moment
+                    level = 1 - level
+                    points_t += [start, start + RAMP]
+                    points_v += [(1 - level) * VDD, level * VDD]
+            points_t.append(time[-1])
+            points_v.append(values[-1] * VDD)
+            waves[column] = np.interp(time, points_t, points_v)
+    return time, waves
+
+
+def mapped(word, word_map):
+    return post.mapped(word, word_map)
+
+
+MAP = {"targets": [1, 0, 2], "invert": 0b001}
+
+
+def columns_of(plan, through=True, out_word=None):
+    block1 = plan["blocks"][1]["map"]
+    return {
+        "in": {"columns": plan["blocks"][0]["in"], "word": lambda word: word},
+        "a": {"columns": plan["blocks"][0]["out"], "word": lambda word: word},
+        "b": {"columns": plan["blocks"][1]["in"], "word": lambda word: mapped(word, block1) if through else word},
+        "c": {"columns": plan["blocks"][1]["out"], "word": lambda word: mapped(word, block1) if through else word},
+        "out": {"columns": plan["out"], "word": out_word or (lambda word: word)},
+    }
+
+
+def test_a_block_that_sees_the_word_through_its_map_misses_nothing(tmp_path, capsys):
+    plan = mapped_plan(STEPS, MAP)
+    write(tmp_path, plan, *word_waves(plan, columns_of(plan)))
+    code, values, _ = run(tmp_path, capsys)
+    assert code == 0 and values["vectors_missed"] == 0
+
+
+def test_a_block_whose_in_is_not_the_mapped_word_is_missed(tmp_path, capsys):
+    plan = mapped_plan(STEPS, MAP)
+    write(tmp_path, plan, *word_waves(plan, columns_of(plan, through=False)))
+    lines = []
+    code, values, _ = run(tmp_path, capsys, lines)
+    missed = sum(mapped(word, MAP) != word for word in STEPS)
+    assert code == 0 and values["vectors_missed"] == missed
+    assert sum("block1's In is not the word applied through the maps before it" in line for line in lines) == missed
+
+
+def test_a_chain_out_left_without_the_last_map_is_missed(tmp_path, capsys):
+    plan = mapped_plan(STEPS, MAP)
+    write(tmp_path, plan, *word_waves(plan, columns_of(plan, out_word=lambda word: mapped(word, MAP))))
+    code, values, _ = run(tmp_path, capsys)
+    # the map changes every word of STEPS but 010, which it keeps
+    assert code == 0 and values["vectors_missed"] == sum(mapped(word, MAP) != word for word in STEPS)
+
+
+def test_the_aligned_table_runs_from_each_blocks_last_in_edge(tmp_path, capsys):
+    # STEPS go 000 001 011 010 110; the aligned transition is 001 to 011 (step 2), so block1 sees 011 to 010
+    # through MAP (bit 0 changes). Block0's In bit 1 rises at 0.5 ns and its Out at 0.9 ns; block1's In bit 0
+    # glitches at 1.0 and 1.2 ns and settles at 1.4 ns, and its Out at 2.0 ns.
+    plan = mapped_plan(STEPS, MAP, aligned={"word": 0b001, "bit": 1})
+    plan["blocks"][0]["transition"] = {"word": 0b001, "bit": 1}
+    plan["blocks"][1]["transition"] = {"word": 0b011, "bit": 0}
+    edges = {("a_1", 2): [0.9e-9], ("b_0", 2): [1.0e-9, 1.2e-9, 1.4e-9], ("c_0", 2): [2.0e-9]}
+    time, waves = word_waves(plan, columns_of(plan), edges)
+    write(tmp_path, plan, time, waves)
+    table = post.aligned_table(plan, CORNER, time, waves, STEP, VDD)
+    assert [(name, bit) for name, bit, *_ in table] == [("block0", 1), ("block1", 0)]
+    assert table[0][3] == pytest.approx(0.4e-9, abs=1e-12) and table[1][3] == pytest.approx(0.6e-9, abs=1e-12)
+    assert table[1][2] == 0.6e-9 and table[1][4] == 0.5e-9
+    lines = []
+    code, _, _ = run(tmp_path, capsys, lines)
+    assert code == 0 and "* aligned block1 bit 0: OpenSTA 0.6000 ns, ngspice 0.6000 ns, alone 0.5000 ns" in lines
+
+
+def test_an_aligned_transition_that_the_walk_never_takes_fails(tmp_path, capsys):
+    plan = mapped_plan(STEPS, MAP, aligned={"word": 0b111, "bit": 2})
+    for block in plan["blocks"]:
+        block["transition"] = {"word": 0b111, "bit": 2}
+    write(tmp_path, plan, *word_waves(plan, columns_of(plan)))
+    code, _, error = run(tmp_path, capsys)
+    assert code == 1 and "never takes the aligned transition 111 to 011" in error

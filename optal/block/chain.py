@@ -1,4 +1,5 @@
 import argparse
+import functools
 import itertools
 import json
 import math
@@ -13,11 +14,13 @@ from pathlib import Path
 
 from .. import ROOT
 from ..cells import CELLS, describe
+from ..netlist import read_cdl
 from ..char.grid import SLEWS
 from ..char.simulate import corners, failing, kit_models, subckt_ports
-from .generate import CHAIN, WIDTH
+from .maps import Map, Transition, identity, read_maps
+from .generate import BUFFER, CHAIN, INVERTER, MAPS, WIDTH
 from .library import BlockError
-from .proof import blocks_of, read_netlist
+from .proof import blocks_of, maps_of, read_netlist
 
 BLOCK = ROOT / "build" / "block"
 OUT = ROOT / "build" / "chain"
@@ -96,14 +99,20 @@ def read_routed(path=ROUTED):
 
 
 def aliases(modules, top="op12_chain"):
-    """{chain net: the net it is one with}. A block whose Out bit is a wire from its In joins the two, and the
-    upstream name stays, as OpenROAD keeps it."""
+    """{chain net: the net it is one with}. A block or map whose Out bit is a wire from its In joins the two, and
+    OpenROAD keeps the least of the joined names in byte order (link10[0] over link9[0], In[1] over link1[1])."""
     if top not in modules:
         raise BlockError(f"the netlist has no module {top}")
-    joined = {}
+    parent = {}
+
+    def root(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
     for cell, instance, wiring in modules[top].instances:
         if cell not in modules:
-            raise BlockError(f"the chain's instance {instance} is a {cell}, which is no block")
+            raise BlockError(f"the chain's instance {instance} is a {cell}, which is no block or map")
         module = modules[cell]
         for bit in range(WIDTH):
             net = f"Out[{bit}]"
@@ -114,14 +123,15 @@ def aliases(modules, top="op12_chain"):
                 if outer.startswith("Out["):
                     raise BlockError(f"{instance} passes {net} straight to the chain's {outer}, a port that OpenROAD "
                                      f"would write as an assign")
-                inner = f"{wiring['In']}[{net[3:-1]}]"
-                joined[outer] = joined.get(inner, inner)
-    return joined
+                first, second = root(outer), root(f"{wiring['In']}[{net[3:-1]}]")
+                if first != second:
+                    parent[max(first, second)] = min(first, second)
+    return {net: root(net) for net in parent if root(net) != net}
 
 
 def flatten(modules, top="op12_chain"):
     """The chain as one level, named as OpenROAD names it after routing: block0/s2_3, block0/n10, link1[0]. A bit of
-    W passed from In is that In net, and a link that a block passes straight on keeps its upstream name."""
+    W passed from In is that In net, and links that a block or map joins by a wire keep the least of their names."""
     joined = aliases(modules, top)
     routed = Routed(top, {f"{port}[{bit}]": direction for port, direction in (("In", "input"), ("Out", "output"))
                           for bit in range(WIDTH)})
@@ -223,23 +233,86 @@ def read_report(text, corner):
     return Timing(corner, float(arrival.group(1)) * 1e-9, path)
 
 
-def run_sta(corner, routed_path, spef_path, top, folder):
+def sta_log(script_text, name, folder):
+    """Run an OpenSTA script written into folder as name.tcl; its log, which is also kept as name.log."""
     if not shutil.which("sta"):
         raise BlockError("OpenSTA (sta) is not on this machine")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    script = folder / f"sta_{corner}.tcl"
-    script.write_text(sta_script(corner, routed_path, spef_path, top))
+    script = folder / f"{name}.tcl"
+    script.write_text(script_text)
     try:
         done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
                               text=True, cwd=ROOT, timeout=STA_TIMEOUT)
     except subprocess.TimeoutExpired:
         raise BlockError(f"OpenSTA did not finish {script} in {STA_TIMEOUT} s") from None
     log = done.stdout + done.stderr
-    (folder / f"sta_{corner}.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
-        raise BlockError(f"OpenSTA exited with {done.returncode} on {script}; see sta_{corner}.log")
-    return read_report(log, corner)
+        raise BlockError(f"OpenSTA exited with {done.returncode} on {script}; see {name}.log")
+    return log
+
+
+def run_sta(corner, routed_path, spef_path, top, folder):
+    return read_report(sta_log(sta_script(corner, routed_path, spef_path, top), f"sta_{corner}", folder), corner)
+
+
+def drivers(routed):
+    """{net: the output pin that drives it, or the input port that is it}."""
+    found = {port: port for port, direction in routed.ports.items() if direction == "input"}
+    for cell, instance, wiring in routed.instances:
+        for pin in cell_outputs(cell):
+            if pin in wiring:
+                found[wiring[pin]] = f"{instance}/{pin}"
+    return found
+
+
+@functools.cache
+def cell_outputs(cell):
+    return tuple(read_cdl(CELLS / cell / f"{cell}.cdl").outputs)
+
+
+def aligned_script(corner, routed_path, spef_path, routed, plan):
+    """OpenSTA's path along the aligned transition: from the changed In bit through the driver of each block's
+    changed In and Out net, with the sense that each takes. Nets given to -through crash this OpenSTA with a
+    segmentation fault, so the path is held through the pins that drive them."""
+    lines = sta_script(corner, routed_path, spef_path, routed.top).splitlines()[:-1]
+    start = f"-{'rise' if plan.aligned.rising else 'fall'}_from [get_ports {{In[{plan.aligned.bit}]}}]"
+    driving, through = drivers(routed), []
+    for name, ins, outs in plan.probes:
+        transition = plan.transition(name)
+        sense = "rise" if transition.rising else "fall"
+        for net in dict.fromkeys((ins[transition.bit], outs[transition.bit])):
+            if net not in driving:
+                raise BlockError(f"{name}'s net {net} has no driver in the routed netlist")
+            if driving[net] not in routed.ports:
+                through.append(f"-{sense}_through [get_pins {{{driving[net]}}}]")
+    lines.append(f"report_checks -unconstrained -path_delay max {start} {' '.join(through)} -to [get_ports Out*] "
+                 "-fields {slew cap} -digits 4")
+    return "\n".join(lines) + "\n"
+
+
+def block_delays(timing, plan, routed):
+    """{block: s} from the arrival at the driver of its changed In net to that of its changed Out net, on a path
+    that OpenSTA reported along the aligned transition."""
+    nets = {f"{instance}/{pin}": net for _, instance, wiring in routed.instances for pin, net in wiring.items()}
+    nets |= {port: port for port in routed.ports}
+    arrivals = {}
+    for pin, _, moment in timing.path:
+        arrivals.setdefault(nets.get(pin), moment)
+    found = {}
+    for name, ins, outs in plan.probes:
+        bit = plan.transition(name).bit
+        if ins[bit] not in arrivals or outs[bit] not in arrivals:
+            raise BlockError(f"OpenSTA's aligned path at {timing.corner} misses {name}'s changed bit")
+        found[name] = arrivals[outs[bit]] - arrivals[ins[bit]]
+    return found
+
+
+def run_aligned_sta(corner, routed_path, spef_path, routed, plan, folder):
+    log = sta_log(aligned_script(corner, routed_path, spef_path, routed, plan), f"sta_aligned_{corner}", folder)
+    timing = read_report(log, corner)
+    return timing.delay, block_delays(timing, plan, routed)
 
 
 # STIMULUS
@@ -260,6 +333,34 @@ def cube_walk(width=WIDTH):
 
 # DECK
 
+def pwl_sources(walk, nets, vdd="vdd"):
+    """One PWL source a bit, stepping through the words of walk at t_step with edges of t_ramp."""
+    lines = []
+    for bit, net in enumerate(nets):
+        points = [f"0 {{{walk[0] >> bit & 1} * {vdd}}}"]
+        for index in range(1, len(walk)):
+            before, after = walk[index - 1] >> bit & 1, walk[index] >> bit & 1
+            if before != after:
+                points += [f"{{{index} * t_step}} {{{before} * {vdd}}}",
+                           f"{{{index} * t_step + t_ramp}} {{{after} * {vdd}}}"]
+        lines.append(f"vin{bit} {node(net)} 0 pwl({' '.join(points)})")
+    return lines
+
+
+def instance_line(cell, instance, wiring):
+    """The subcircuit call of a routed instance, and the nets it touches."""
+    nodes, touched = [], []
+    for pin in cell_ports(cell):
+        if pin in SUPPLY_NODES:
+            nodes.append(SUPPLY_NODES[pin])
+        elif pin in wiring:
+            nodes.append(node(wiring[pin]))
+            touched.append(wiring[pin])
+        else:
+            nodes.append(node(f"nc_{instance}_{pin}"))
+    return f"x{node(instance)} {' '.join(nodes)} {cell}", touched
+
+
 def node(net):
     return re.sub(r"[^a-z0-9_]+", "_", net.lower()).strip("_")
 
@@ -271,6 +372,18 @@ class Plan:
     probes: list  # [(block, In nets, Out nets)], in the chain's order
     timing: dict  # corner: Timing
     vdd: dict  # corner: V
+    out: list = field(default_factory=lambda: [f"Out[{bit}]" for bit in range(WIDTH)])  # the chain's Out nets
+    maps: dict = field(default_factory=dict)  # block: Map from the chain's In to the block's In
+    aligned: Transition | None = None  # of the chain's In, where the chain is aligned
+    isolated: dict = field(default_factory=dict)  # block: {corner: s}, its aligned transition simulated alone
+    aligned_timing: dict = field(default_factory=dict)  # corner: {block: s}, OpenSTA along the aligned path
+    aligned_delay: dict = field(default_factory=dict)  # corner: s, OpenSTA's whole aligned path
+
+    def transition(self, block):
+        """The aligned transition as the block's In sees it."""
+        word_map = self.maps[block]
+        before, after = word_map.apply(self.aligned.word), word_map.apply(self.aligned.after)
+        return Transition(before, (before ^ after).bit_length() - 1)
 
     def step(self, corner):
         """Twice OpenSTA's delay, and at least four ramps, which a chain of wires alone would otherwise undercut"""
@@ -278,20 +391,55 @@ class Plan:
         return math.ceil(least / STEP_GRAIN - 1e-9) * STEP_GRAIN
 
 
-def block_ends(chain_module, joined=None):
-    """[(block instance, [In nets], [Out nets])] from the chain's top module, in its order, each net by the name
-    that it keeps in the chain (see aliases)."""
+def stage_ends(chain_module, joined=None):
+    """[(module, instance, [In nets], [Out nets])] of every block and map of the chain's top module, in its order,
+    each net by the name that it keeps in the chain (see aliases)."""
     joined = joined or {}
     found = []
-    for _, instance, wiring in chain_module.instances:
+    for cell, instance, wiring in chain_module.instances:
         ends = []
         for port in ("In", "Out"):
             bus = wiring.get(port)
             if not bus:
                 raise BlockError(f"block {instance} has no {port} connection")
             ends.append([joined.get(f"{bus}[{bit}]", f"{bus}[{bit}]") for bit in range(WIDTH)])
-        found.append((instance, *ends))
+        found.append((cell, instance, *ends))
     return found
+
+
+def block_ends(chain_module, joined=None):
+    """[(block instance, [In nets], [Out nets])] of the chain's blocks, in its order."""
+    return [(instance, ins, outs) for cell, instance, ins, outs in stage_ends(chain_module, joined)
+            if cell.startswith("op12_block_")]
+
+
+def module_map(module):
+    """The word map that a map module computes: wires, op12_inv_1 and op12_buf_2 from In to Out."""
+    targets, invert = [None] * WIDTH, 0
+    for target, source in module.assigns.items():
+        if not (target.startswith("Out[") and source.startswith("In[")):
+            raise BlockError(f"{module.name}: 'assign {target} = {source}' is not a wire of the map")
+        targets[int(source[3:-1])] = int(target[4:-1])
+    for cell, instance, wiring in module.instances:
+        source, target = wiring.get("A", ""), wiring.get("Y", wiring.get("X", ""))
+        if cell not in (INVERTER, BUFFER) or not source.startswith("In[") or not target.startswith("Out["):
+            raise BlockError(f"{module.name}: {instance} ({cell}) is not an inverter or buffer from In to Out")
+        targets[int(source[3:-1])] = int(target[4:-1])
+        invert |= (cell == INVERTER) << int(target[4:-1])
+    if None in targets:
+        raise BlockError(f"{module.name} leaves In[{targets.index(None)}] unread")
+    return Map(tuple(targets), invert)
+
+
+def maps_to_blocks(modules, top="op12_chain"):
+    """{block instance: the map from the chain's In to that block's In}, and the map from the chain's In to its Out."""
+    composed, found = identity(), {}
+    for cell, instance, _ in modules[top].instances:
+        if cell.startswith("op12_block_"):
+            found[instance] = composed
+        else:
+            composed = composed.then(module_map(modules[cell]))
+    return found, composed
 
 
 def cell_ports(cell):
@@ -320,25 +468,12 @@ def deck_text(routed, capacitance, plan, source):
         choice = f"vdd < {middle} ? {plan.step(corner):.12g} : {choice}"
     lines += [f".param t_step = {{{choice}}}", f".param t_ramp = {plan.ramp:.12g}",
               f".param t_stop = {{{len(plan.steps)} * t_step}}", "vpwr vpwr 0 {vdd}"]
-    for bit in range(WIDTH):
-        points = [f"0 {{{plan.steps[0] >> bit & 1} * vdd}}"]
-        for index in range(1, len(plan.steps)):
-            before, after = plan.steps[index - 1] >> bit & 1, plan.steps[index] >> bit & 1
-            if before != after:
-                points.append(f"{{{index} * t_step}} {{{before} * vdd}}")
-                points.append(f"{{{index} * t_step + t_ramp}} {{{after} * vdd}}")
-        lines.append(f"vin{bit} {node(f'In[{bit}]')} 0 pwl({' '.join(points)})")
+    lines += pwl_sources(plan.steps, [f"In[{bit}]" for bit in range(WIDTH)])
     for cell, instance, wiring in logic_instances(routed):
-        nodes = []
-        for pin in cell_ports(cell):
-            if pin in SUPPLY_NODES:
-                nodes.append(SUPPLY_NODES[pin])
-            elif pin in wiring:
-                nodes.append(node(wiring[pin]))
-                used.setdefault(node(wiring[pin]), wiring[pin])
-            else:
-                nodes.append(node(f"nc_{instance}_{pin}"))
-        lines.append(f"x{node(instance)} {' '.join(nodes)} {cell}")
+        line, touched = instance_line(cell, instance, wiring)
+        lines.append(line)
+        for net in touched:
+            used.setdefault(node(net), net)
     clash = [name for name, group in itertools.groupby(sorted(
         (node(net), net) for net in {net for _, _, wiring in routed.instances for net in wiring.values()}),
         key=lambda pair: pair[0]) if len(list(group)) > 1]
@@ -357,10 +492,9 @@ def deck_text(routed, capacitance, plan, source):
 
 def probe_columns(plan):
     columns = []
-    for _, ins, outs in plan.probes:
-        for net in ins + outs:
-            if node(net) not in columns:
-                columns.append(node(net))
+    for net in [net for _, ins, outs in plan.probes for net in ins + outs] + plan.out:
+        if node(net) not in columns:
+            columns.append(node(net))
     return columns
 
 
@@ -371,11 +505,18 @@ def plan_json(plan):
         "ramp_s": plan.ramp,
         "slew_s": SLEW,
         "width": WIDTH,
-        "blocks": [{"name": name, "in": [node(net) for net in ins], "out": [node(net) for net in outs]}
+        "blocks": [{"name": name, "in": [node(net) for net in ins], "out": [node(net) for net in outs],
+                    "map": {"targets": list(plan.maps[name].targets), "invert": plan.maps[name].invert}}
+                   | ({"transition": vars(plan.transition(name)), "isolated_s": plan.isolated[name]}
+                      if plan.aligned else {})
                    for name, ins, outs in plan.probes],
+        "out": [node(net) for net in plan.out],
+        "aligned": vars(plan.aligned) if plan.aligned else None,
         "columns": probe_columns(plan),
         "corners": {corner: {"vdd": plan.vdd[corner], "step_s": plan.step(corner),
                              "sta_delay_s": timing.delay, "sta_path": [list(item) for item in timing.path]}
+                    | ({"aligned_sta_s": plan.aligned_timing[corner], "aligned_sta_delay_s": plan.aligned_delay[corner]}
+                       if plan.aligned else {})
                     for corner, timing in plan.timing.items()},
     }
 
@@ -416,17 +557,32 @@ def simulate_own(deck_path, corner_name, cells, folder, timeout=3600):
 
 # MAIN
 
-def build(chain=CHAIN, routed_path=ROUTED, spef_path=SPEF, out=OUT, corner_names=None, steps=None):
+def align_plan(plan, maps):
+    """The aligned transition and each block's isolated delay, from the committed maps, which must be those that
+    the chain's map modules carry out."""
+    plan.aligned = maps.choices[0]
+    if len(maps.blocks) != len(plan.probes):
+        raise BlockError(f"the maps name {len(maps.blocks)} blocks and the chain has {len(plan.probes)}")
+    for (name, _, _), choice in zip(plan.probes, maps.blocks):
+        if plan.transition(name) != choice.transition:
+            raise BlockError(f"the chain's maps bring {name} {plan.transition(name).describe()}, and the maps file "
+                             f"chose {choice.transition.describe()}")
+        rank = next(rank for rank in choice.ranks if rank.transition == choice.transition)
+        plan.isolated[name] = {corner: rank.delays[corner] for corner in maps.corners}
+    return plan
+
+
+def build(chain=CHAIN, routed_path=ROUTED, spef_path=SPEF, out=OUT, corner_names=None, steps=None, maps_path=MAPS):
     """Write the deck and its plan; returns (deck path, plan, routed netlist)."""
     modules = read_netlist(chain)
     if "op12_chain" not in modules:
         raise BlockError(f"{chain} has no module op12_chain")
     routed = read_routed(routed_path) if routed_path else flatten(modules)
     capacitance = read_spef(spef_path) if spef_path else {}
-    blocks = {module.name for module in blocks_of(modules)}
+    stages = {module.name for module in blocks_of(modules) + maps_of(modules)}
     for cell, instance, _ in modules["op12_chain"].instances:
-        if cell not in blocks:
-            raise BlockError(f"the chain's instance {instance} is a {cell}, which is no block")
+        if cell not in stages:
+            raise BlockError(f"the chain's instance {instance} is a {cell}, which is no block or map")
 
     # No path is declared false. A block's In can change in two or three bits at once behind a block whose stage 2
     # pulses, and a stage-1 cell can glitch within one input's edge, so a proof over one bit's change does not hold.
@@ -437,8 +593,18 @@ def build(chain=CHAIN, routed_path=ROUTED, spef_path=SPEF, out=OUT, corner_names
     timed = Path(routed_path or chain).resolve()
     timing = {name: run_sta(name, timed, Path(spef_path).resolve() if spef_path else None, routed.top, out)
               for name in corner_names}
-    plan = Plan(steps or cube_walk(), SLEW / 0.6, block_ends(modules["op12_chain"], aliases(modules)), timing,
-                {name: every[name].vdd for name in corner_names})
+    joined = aliases(modules)
+    stages = stage_ends(modules["op12_chain"], joined)
+    to_blocks, through = maps_to_blocks(modules)
+    if through != identity():
+        raise BlockError(f"the chain's maps compose to {through.describe()}, so its Out is not its In")
+    plan = Plan(steps or cube_walk(), SLEW / 0.6, block_ends(modules["op12_chain"], joined), timing,
+                {name: every[name].vdd for name in corner_names}, stages[-1][3], to_blocks)
+    if maps_of(modules):
+        align_plan(plan, read_maps(maps_path))
+        for name in corner_names:
+            plan.aligned_delay[name], plan.aligned_timing[name] = run_aligned_sta(
+                name, timed, Path(spef_path).resolve() if spef_path else None, routed, plan, out)
     deck = out / "chain.sp"
     deck.write_text(deck_text(routed, capacitance, plan, f"{routed_path or chain} and {spef_path or 'no SPEF'}"))
     (out / "chain.json").write_text(json.dumps(plan_json(plan), indent=1) + "\n")
@@ -458,6 +624,9 @@ def main(argv=None):
             start, end = timing.path[0], timing.path[-1]
             print(f"chain: OpenSTA at {corner}: {timing.delay * 1e9:.3f} ns from {start[0]} {start[1]} to "
                   f"{end[0]} {end[1]}, through {len(timing.path)} pins; step {plan.step(corner) * 1e9:.2f} ns")
+            if plan.aligned:
+                print(f"chain: OpenSTA at {corner} along the aligned transition "
+                      f"{plan.aligned.describe()} of In: {plan.aligned_delay[corner] * 1e9:.3f} ns")
         for corner in args.sim or []:
             seconds = simulate_own(deck, corner, {cell for cell, _, _ in logic_instances(routed)},
                                    deck.parent / f"sim_{corner}")

@@ -2,6 +2,7 @@ import argparse
 import itertools
 import json
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -11,10 +12,12 @@ from pathlib import Path
 
 from .. import ROOT
 from ..views.lef import macro_size
-from .library import LEF, BlockError, read_library
+from .library import LEF, WIDTH, BlockError, read_library
+from .maps import MAPS, check_blocks, module_digest, read_maps
 
-WIDTH = 3  # bits of the input word In
 TIE = "op12_conb_1"
+INVERTER = "op12_inv_1"  # the maps between blocks
+BUFFER = "op12_buf_2"
 CHAIN = ROOT / "build" / "block" / "chain.v"
 YOSYS_STEPS = "synth -top stage2 -flatten; abc -g NAND,NOR,XOR; opt_clean -purge"
 
@@ -284,18 +287,65 @@ def block_verilog(block):
     return lines + ["endmodule", ""]
 
 
-def chain_verilog(blocks):
-    lines = ["// Chain of proof blocks, written by optal.block.generate.", ""]
+def map_verilog(name, word_map, last=False):
+    """A map of the word between blocks: wires, and op12_inv_1 on the inverted bits. After the last block every
+    bit goes through a cell (op12_buf_2 where it is not inverted), so no chain port is a wire from another."""
+    lines = [f"module {name} (In, Out);", f"  input [{WIDTH - 1}:0] In;", f"  output [{WIDTH - 1}:0] Out;"]
+    for source, target, inverted in word_map.wires():
+        if inverted:
+            lines.append(f"  {INVERTER} inv{target} (.A(In[{source}]), .Y(Out[{target}]));")
+        elif last:
+            lines.append(f"  {BUFFER} buf{target} (.A(In[{source}]), .X(Out[{target}]));")
+        else:
+            lines.append(f"  assign Out[{target}] = In[{source}];")
+    return lines + ["endmodule", ""]
+
+
+def chain_verilog(blocks, maps=None):
+    """The chain: block, map, block, ... and, where there are maps, the map after the last block that restores
+    the word."""
+    if maps is None:
+        between, last = [], None
+        lines = ["// Chain of proof blocks, written by optal.block.generate, not aligned.", ""]
+    else:
+        between, last = maps.maps()
+        lines = [f"// Chain of proof blocks, written by optal.block.generate, aligned for "
+                 f"{' '.join(transition.describe().replace(' to ', '>') for transition in maps.choices)}.", ""]
     for block in blocks:
         lines += block_verilog(block)
+    stages = []
+    for index, block in enumerate(blocks):
+        stages.append((block.name, f"block{index}"))
+        if index < len(between):
+            lines += map_verilog(f"op12_map_{index + 1}", between[index])
+            stages.append((f"op12_map_{index + 1}", f"map{index + 1}"))
+    if last is not None:
+        lines += map_verilog("op12_map_out", last, last=True)
+        stages.append(("op12_map_out", "map_out"))
     lines += ["module op12_chain (In, Out);", f"  input [{WIDTH - 1}:0] In;", f"  output [{WIDTH - 1}:0] Out;"]
-    links = [f"link{index}" for index in range(1, len(blocks))]
+    links = [f"link{index}" for index in range(1, len(stages))]
     if links:
         lines.append(f"  wire [{WIDTH - 1}:0] {', '.join(links)};")
     ends = ["In"] + links + ["Out"]
-    for index, block in enumerate(blocks):
-        lines.append(f"  {block.name} block{index} (.In({ends[index]}), .Out({ends[index + 1]}));")
+    for index, (module, instance) in enumerate(stages):
+        lines.append(f"  {module} {instance} (.In({ends[index]}), .Out({ends[index + 1]}));")
     return "\n".join(lines + ["endmodule", ""])
+
+
+def block_modules(text):
+    """{block module: (cell under test, digest of its Verilog)} from a chain's Verilog text."""
+    found, current = {}, None
+    for line in text.splitlines():
+        if found_name := re.match(r"^module\s+(op12_block_\d+)\b", line):
+            current = [found_name.group(1), [line], []]
+        elif current is not None:
+            current[1].append(line)
+            if instance := re.match(r"^\s*(\w+)\s+s1_\w+\s*\(", line):
+                current[2].append(instance.group(1))
+            if line.strip() == "endmodule":
+                found[current[0]] = (" ".join(current[2]), module_digest(current[1]))
+                current = None
+    return found
 
 
 def generate(library=None, folder=None):
@@ -311,11 +361,21 @@ def generate(library=None, folder=None):
     return blocks
 
 
+def aligned(blocks, path=MAPS):
+    """The committed maps, refused where they were chosen for other blocks."""
+    found = block_modules("\n".join(line for block in blocks for line in block_verilog(block)))
+    return check_blocks(read_maps(path), [(block.name, *found[block.name]) for block in blocks])
+
+
 def cells_of(block):
     """The library cell of every instance of a block, the tie included."""
     found = [unit.cell.name for unit in block.units if unit.cell] + [name for name, _, _ in block.stage2]
     tied = {net for _, _, wiring in block.stage2 for net in wiring.values()} | {net for _, net in block.assigns}
     return found + ([TIE] if tied & {"lo", "hi"} else [])
+
+
+def map_cells(word_map, last=False):
+    return [INVERTER if inverted else BUFFER for _, _, inverted in word_map.wires() if inverted or last]
 
 
 def cell_area(name):
@@ -326,17 +386,20 @@ def cell_area(name):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="optal.block.generate")
     parser.add_argument("--out", default=str(CHAIN))
+    parser.add_argument("--maps", default=str(MAPS), help="the committed maps, or 'none' for a chain not aligned, "
+                        "whose loads make maps ranks with first")
     args = parser.parse_args(argv)
     started = time.monotonic()
     library = read_library()
     try:
         blocks = generate(library, Path(args.out).parent)
+        maps = None if args.maps == "none" else aligned(blocks, args.maps)
     except BlockError as error:
         print(f"block: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(chain_verilog(blocks))
+    out.write_text(chain_verilog(blocks, maps))
     for block in blocks:
         print(f"{block.name}: stage 1 {', '.join(unit.name for unit in block.units)}; W of {block.bits} bits; "
               f"stage 2 of {len(block.stage2)} cells; {len(cells_of(block))} instances, "
@@ -345,6 +408,14 @@ def main(argv=None):
     for block in blocks:
         for cell in cells_of(block):
             counts[cell] = counts.get(cell, 0) + 1
+    if maps is not None:
+        between, last = maps.maps()
+        for index, word_map in enumerate(between + [last]):
+            name = f"op12_map_{index + 1}" if index < len(between) else "op12_map_out"
+            cells = map_cells(word_map, last=index == len(between))
+            print(f"{name}: {word_map.describe()}; {len(cells)} instances")
+            for cell in cells:
+                counts[cell] = counts.get(cell, 0) + 1
     area = sum(count * cell_area(cell) for cell, count in counts.items())
     print(f"{out}: {len(blocks)} blocks, {sum(counts.values())} instances "
           f"({', '.join(f'{count} {cell}' for cell, count in sorted(counts.items()))}), {area:.1f} um2 of cells "

@@ -8,6 +8,7 @@ from ..logic import evaluate
 from ..netlist import read_cdl
 from ..views.lef import macro_size
 
+WIDTH = 3  # bits of the input word In of every proof block
 LIBERTY = ROOT / "lib" / "op12_tt_027C_1v80.lib"
 LEF = ROOT / "lef"
 

@@ -55,22 +55,34 @@ def crossings(values, time, start, end, threshold):
     return found
 
 
+def mapped(word, word_map):
+    """A word through a map of the plan: bit i to targets[i], then the inverted bits."""
+    moved = sum(1 << target for source, target in enumerate(word_map["targets"]) if word >> source & 1)
+    return moved ^ word_map["invert"]
+
+
 def missed_steps(plan, time, waves, step, vdd):
-    """[(step, reason)] of the steps whose word does not reappear at every block's Out."""
+    """[(step, reason)] of the steps where some block's In is not the applied word through the maps before it, its
+    Out differs from its In, or the chain's Out is not the applied word."""
     width, missed = plan["width"], []
     for index, word in enumerate(plan["steps"]):
         at = (index + 1) * step
         reasons = []
-        applied = [word >> bit & 1 for bit in range(width)]
-        for block_index, block in enumerate(plan["blocks"]):
+        for block in plan["blocks"]:
+            expected = mapped(word, block["map"])
             ins = [level(waves[column], time, at, vdd) for column in block["in"]]
             outs = [level(waves[column], time, at, vdd) for column in block["out"]]
             if None in ins or None in outs:
                 reasons.append(f"{block['name']} has a bit off the rails")
-            elif block_index == 0 and ins != applied:
-                reasons.append(f"{block['name']}'s In is not the word applied")
+            elif ins != [expected >> bit & 1 for bit in range(width)]:
+                reasons.append(f"{block['name']}'s In is not the word applied through the maps before it")
             elif outs != ins:
                 reasons.append(f"{block['name']}'s Out differs from its In")
+        chain = [level(waves[column], time, at, vdd) for column in plan["out"]]
+        if None in chain:
+            reasons.append("the chain's Out has a bit off the rails")
+        elif chain != [word >> bit & 1 for bit in range(width)]:
+            reasons.append("the chain's Out is not the word applied")
         if reasons:
             missed.append((index, "; ".join(reasons)))
     return missed
@@ -81,7 +93,7 @@ def step_delays(plan, time, waves, step, vdd):
     the chain's Out in the step. A transition whose In or Out does not cross, or whose Out has not reached a rail by
     the end of the step, gives nan."""
     width, delays = plan["width"], []
-    first, last = plan["blocks"][0], plan["blocks"][-1]
+    first, last = plan["blocks"][0], {"out": plan["out"]}
     for index in range(1, len(plan["steps"])):
         start, end = index * step, (index + 1) * step
         changed = [bit for bit in range(width) if (plan["steps"][index] ^ plan["steps"][index - 1]) >> bit & 1]
@@ -95,6 +107,32 @@ def step_delays(plan, time, waves, step, vdd):
         else:
             delays.append((index, max(ends) - min(begins)))
     return delays
+
+
+def aligned_table(plan, corner, time, waves, step, vdd):
+    """[(block, changed bit, OpenSTA s, ngspice s, alone s)] for each step of the walk that takes the aligned
+    transition, the first in its own sense; ngspice's delay runs from the last 50 % crossing of the block's changed
+    In bit to the last of its Out bit in the step, nan where either does not cross. A glitch of an earlier block
+    reaches this one as several edges, and only the last is its transition."""
+    aligned = plan.get("aligned")
+    if not aligned:
+        return []
+    after = aligned["word"] ^ 1 << aligned["bit"]
+    found = [index for index in range(1, len(plan["steps"]))
+             if (plan["steps"][index - 1], plan["steps"][index]) == (aligned["word"], after)]
+    if not found:
+        raise PostError(f"the walk never takes the aligned transition {aligned['word']:0{plan['width']}b} to "
+                        f"{after:0{plan['width']}b}")
+    start, end = found[0] * step, (found[0] + 1) * step
+    rows = []
+    for block in plan["blocks"]:
+        bit = block["transition"]["bit"]
+        begins = crossings(waves[block["in"][bit]], time, start, end, vdd / 2)
+        ends = crossings(waves[block["out"][bit]], time, start, end, vdd / 2)
+        simulated = max(ends) - max(begins) if begins and ends else math.nan
+        sta = plan["corners"][corner]["aligned_sta_s"][block["name"]]
+        rows.append((block["name"], bit, sta, simulated, block["isolated_s"].get(corner, math.nan)))
+    return rows
 
 
 def figures(plan, corner, time, waves, vdd):
@@ -143,6 +181,7 @@ def main(argv=None):
             raise PostError(f"{path} is no JSON: {error}") from None
         time, waves = read_waveforms(Path(args.dir) / "chain.dat", plan["columns"])
         values, missed, delays = figures(plan, args.corner, time, waves, float(args.vdd))
+        table = aligned_table(plan, args.corner, time, waves, plan["corners"][args.corner]["step_s"], float(args.vdd))
     except PostError as error:
         print(f"chain post: {error}", file=sys.stderr)
         return 1
@@ -150,6 +189,11 @@ def main(argv=None):
         print(f"* step {index} (In = {plan['steps'][index]:0{plan['width']}b}) missed: {reason}")
     for index, delay in delays:
         print(f"* step {index} (In = {plan['steps'][index]:0{plan['width']}b}): {delay * 1e9:.4f} ns")
+    if table:
+        print(f"* aligned path: OpenSTA {plan['corners'][args.corner]['aligned_sta_delay_s'] * 1e9:.4f} ns")
+    for name, bit, sta, simulated, alone in table:
+        print(f"* aligned {name} bit {bit}: OpenSTA {sta * 1e9:.4f} ns, ngspice {simulated * 1e9:.4f} ns, "
+              f"alone {alone * 1e9:.4f} ns")
     for name, value in values.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

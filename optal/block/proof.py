@@ -170,7 +170,48 @@ def prove_block(module, functions, solver_factory=z3.Solver):
 
 
 def blocks_of(modules):
-    return [module for name, module in modules.items() if name != "op12_chain"]
+    return [module for name, module in modules.items() if name.startswith("op12_block_")]
+
+
+def maps_of(modules):
+    return [module for name, module in modules.items() if name.startswith("op12_map_")]
+
+
+def chain_outputs(modules, functions, leaves, top="op12_chain"):
+    """The chain's Out bits as expressions of its In, through every block and map in the top module's order."""
+    if top not in modules:
+        raise BlockError(f"the netlist has no module {top}")
+    nets = dict(leaves)
+    for cell, instance, wiring in modules[top].instances:
+        if cell not in modules:
+            raise BlockError(f"the chain's instance {instance} is a {cell}, which is no block or map")
+        inner = {f"In[{bit}]": nets.get(f"{wiring['In']}[{bit}]") for bit in range(WIDTH)}
+        if None in inner.values():
+            raise BlockError(f"{instance} reads {wiring['In']}, which no earlier stage of the chain drives")
+        circuit = Circuit(modules[cell], functions)
+        for bit in range(WIDTH):
+            nets[f"{wiring['Out']}[{bit}]"] = symbolic(circuit.value(f"Out[{bit}]", inner))
+    missing = [bit for bit in range(WIDTH) if f"Out[{bit}]" not in nets]
+    if missing:
+        raise BlockError(f"no stage of the chain drives Out[{missing[0]}]")
+    return [nets[f"Out[{bit}]"] for bit in range(WIDTH)]
+
+
+def prove_chain(modules, functions, top="op12_chain"):
+    """Out = In for the whole chain, maps included; the counterexample lines, none where it is proved."""
+    inputs = [z3.BitVec(f"in{bit}", 1) for bit in range(WIDTH)]
+    out = chain_outputs(modules, functions, {f"In[{bit}]": inputs[bit] for bit in range(WIDTH)}, top)
+    solver = z3.Solver()
+    solver.add(z3.Or([out[bit] != inputs[bit] for bit in range(WIDTH)]))
+    if check(solver) == z3.unsat:
+        return []
+    model = solver.model()
+
+    def word(values):
+        return "".join(str(model.eval(values[bit], model_completion=True).as_long())
+                       for bit in reversed(range(WIDTH)))
+
+    return [f"counterexample: {top} In={word(inputs)} gives Out={word(out)}"]
 
 
 def main(argv=None):
@@ -195,10 +236,17 @@ def main(argv=None):
             for line in faults:
                 print(line)
             failed |= bool(faults)
+        started = time.monotonic()
+        faults = prove_chain(modules, functions)
+        print(f"op12_chain: {len(blocks)} blocks and {len(maps_of(modules))} maps; Out = In: "
+              f"{'unsat, proved' if not faults else 'sat, NOT proved'} in {time.monotonic() - started:.2f} s")
+        for line in faults:
+            print(line)
+        failed |= bool(faults)
     except (BlockError, OSError) as error:
         print(f"proof: {error}", file=sys.stderr)
         return 1
-    print("proof: every block proved" if not failed else "proof: FAILED")
+    print("proof: every block and the chain proved" if not failed else "proof: FAILED")
     return 1 if failed else 0
 
 

@@ -23,11 +23,12 @@ The steps of `make` can be run alone:
 | `make lib` | `build/lib/op12_tt_027C_1v80.lib`, `build/lib/op12_ss_125C_1v60.lib` |
 | `make lib-ff` | `build/lib/op12_ff_n40C_1v95.lib` |
 | `make verilog` | `build/verilog/`, with specify delays from the typical Liberty |
-| `make block` | `build/block/chain.v`, the chain of proof blocks |
-| `make proof` | the z3 proof of every block of the chain; fails with a counterexample |
+| `make block` | `build/block/chain.v`, the chain of proof blocks with the maps of `flow/chain_maps.toml` between them |
+| `make proof` | the z3 proof of every block and of the whole chain; fails with a counterexample |
 | `make block-routed` | `build/block/6_final.odb` and `.gds`, the chain placed and routed by OpenROAD (see `flow/README.md`) |
 | `make datasheets` | `doc/datasheets/` (or the folder given as `DATASHEETS=`), each cell beside the nearest sky130_fd_sc_hd cell |
 | `make views` | copies LEF, Verilog and Liberty into the committed `lef/`, `verilog/` and `lib/` |
+| `make maps` | `flow/chain_maps.toml`, each block's transitions ranked alone on the chain that `make chain` last built (a design step, not run by `make`) |
 
 Sign-off's rebuilt check compares the committed views with `build/`, so `make views` follows any change that
 alters a view.
@@ -140,30 +141,53 @@ gate is put on a library cell, which is first checked against its Liberty functi
 | NOR2 | op12_a21oi_1 with A2 tied high |
 | XOR2 | SUM of op12_ha_1 |
 
-Ties come from one op12_conb_1 in each block. The blocks are chained, Out of one into In of the next, in
-`build/block/chain.v`. `make proof` reads that netlist and the typical Liberty's functions, and asks z3, for
-every block, for an input whose Out is not In, and for an input and a wrong combination of one stage-1 unit's
-outputs that gives In back. Only unsat passes. A sat answer prints the counterexample, and an answer of unknown
+Ties come from one op12_conb_1 in each block. `make proof` reads the chain's netlist and the typical Liberty's
+functions, and asks z3, for every block, for an input whose Out is not In, and for an input and a wrong combination
+of one stage-1 unit's outputs that gives In back. It then asks for an input whose chain Out, through every block
+and map, is not that input. Only unsat passes. A sat answer prints the counterexample, and an answer of unknown
 within z3's resource limit fails.
 
-The chain below was written and proved by `make proof` on the tree of 5ff86ee, on this machine, with `make block`
-taking 3 s and `make proof` 1 s, and the areas are those that `make block` printed. Where a block's Out bit is a
-pass-through bit, the block is a wire for that bit, and the buffer's block has no stage-2 cell at all.
+### Aligned chain
 
-| block | stage 1 | W (bits) | stage-2 cells | instances | area by LEF (um2) |
-|---|---|---|---|---|---|
-| op12_block_0 | op12_a21oi_1, In[0], In[1], In[2] | 4 | 12 | 14 | 122.0 |
-| op12_block_1 | op12_buf_2, In[1], In[2] | 3 | 0 | 1 | 9.4 |
-| op12_block_2 | op12_fa_1, In[0], In[1] | 4 | 27 | 29 | 255.2 |
-| op12_block_3 | op12_ha_1, In[0], In[2] | 4 | 28 | 30 | 225.2 |
-| op12_block_4 | op12_inv_1, In[1], In[2] | 3 | 1 | 2 | 11.3 |
-| op12_block_5 | op12_inv_4, In[1], In[2] | 3 | 1 | 2 | 15.0 |
-| op12_block_6 | op12_maj3_1, In[0], In[1], In[2] | 4 | 18 | 20 | 170.8 |
-| op12_block_7 | op12_pri_1, In[0], In[2] | 4 | 19 | 21 | 152.0 |
-| chain | | | | 119 | 960.9 |
+The blocks are chained, Out of one into In of the next, through a fixed map of the word between each pair: a
+permutation of the bits (wires) and an inversion of some of them (op12_inv_1). OpenSTA prices each block at about
+its own slowest transition, and the blocks are slow on different words, so with the same word in every block no
+transition drives OpenSTA's longest path (design review A1). The maps are chosen so that one single-bit transition
+of the chain's In reaches every block as that block's slowest single-bit transition. After the last block a map
+restores the word, with op12_inv_1 on the bits it inverts and op12_buf_2 on the others, so that the chain's Out is
+its In and no port of the chain is a wire from another.
 
-The chain holds 80 op12_a21oi_1, 22 op12_inv_1, 7 op12_ha_1, 5 op12_conb_1 and one of each other row cell with
-logic.
+`make maps` (`optal.block.align`) ranks each block alone. For every block and for ss_125C_1v60 and ff_n40C_1v95
+it writes a deck of the block's cells from the routed chain, with their extracted netlists, the SPEF capacitance
+of every net the block drives, the Liberty capacitance of the pins outside the block that its Out nets feed, and
+ideal ramps of the chain's slew on its In. The deck walks all 24 single-bit transitions. A transition is scored by
+its changed bit's own delay, from the In bit's 50 % crossing to the last 50 % crossing of the Out bit, and only
+where no other Out bit crosses 50 % in the step, since such a pulse would travel down the chain (design review
+A9). The chosen transition has the largest delay at both corners, each taken as a share of that corner's slowest.
+The map between two blocks sends the changed bit onto the next block's changed bit, keeps the order of the others,
+and inverts what makes the words meet. `flow/chain_maps.toml` holds every block's ranking and choice, names its
+generator, and records the digest of each block's netlist, so that `make block` refuses maps that were chosen for
+other blocks. The maps change the routing and so the loads, so the ranking was made twice: first on the chain
+without maps, then on the first aligned chain, as the plan asks.
+
+The chain below was written and proved by `make proof` on the tree of the landing commit, with the maps of
+`flow/chain_maps.toml`. Where a block's Out bit is a pass-through bit, the block is a wire for that bit.
+
+| block | stage 1 | W (bits) | stage-2 cells | instances | area by LEF (um2) | aligned transition of its In |
+|---|---|---|---|---|---|---|
+| op12_block_0 | op12_a21oi_1, In[0], In[1], In[2] | 4 | 12 | 14 | 122.0 | 010 to 011 |
+| op12_block_1 | op12_buf_2, In[1], In[2] | 3 | 0 | 1 | 9.4 | 111 to 110 |
+| op12_block_2 | op12_fa_1, In[0], In[1] | 4 | 27 | 29 | 255.2 | 100 to 000 |
+| op12_block_3 | op12_ha_1, In[0], In[2] | 4 | 28 | 30 | 225.2 | 110 to 100 |
+| op12_block_4 | op12_inv_1, In[1], In[2] | 3 | 1 | 2 | 11.3 | 010 to 011 |
+| op12_block_5 | op12_inv_4, In[1], In[2] | 3 | 1 | 2 | 15.0 | 010 to 011 |
+| op12_block_6 | op12_maj3_1, In[0], In[1], In[2] | 4 | 18 | 20 | 170.8 | 010 to 011 |
+| op12_block_7 | op12_pri_1, In[0], In[2] | 4 | 19 | 21 | 152.0 | 010 to 000 |
+| seven maps and the last | | | | 13 | 77.0 | |
+| chain | | | | 132 | 1,037.9 | |
+
+The chain holds 80 op12_a21oi_1, 34 op12_inv_1, 7 op12_ha_1, 5 op12_conb_1, 2 op12_buf_2 and one of each other row
+cell with logic.
 
 ## Routed block
 
@@ -172,9 +196,10 @@ site, with op12_fill_1 in every gap and the proved netlist kept exactly. `tapcel
 27.6 um in a row, with neighbouring rows offset by 13.8 um. After placement the flow measures every cell's diffusion
 against LU.2 and LU.3 (15 um from a tap contact on the same well) and stops past them, since `signoff run --early`
 does not take a library. KLayout merges our cells' GDS into the block, and `signoff run`'s routed check takes its DRC
-and LVS. At the default 85 % the chain of 5ff86ee is 8 rows of 76 sites, its farthest diffusion lies 13.895 um from
-a tap, and it routes with no violation left. The densest block that routed clean was 94.6 %, and a denser one fails
-detailed placement, not routing. `flow/README.md` gives the figures of each run.
+and LVS. At the default 85 % the aligned chain of the landing commit is 9 rows of 73 sites, its farthest diffusion
+lies 13.435 um from a tap, and it routes with no violation left (the chain of 5ff86ee without maps was 8 rows of 76
+sites). The densest block of that chain that routed clean was 94.6 %, and a denser one failed detailed placement,
+not routing. `flow/README.md` gives the figures of each run.
 
 ## Chain bench
 
@@ -195,25 +220,51 @@ The `post` script (`optal.block.post`) reads the waveforms and prints these figu
 
 | figure | meaning |
 |---|---|
-| `vectors_missed` | steps at whose end a bit of some block's In or Out is not within 10 % of a rail, or some block's Out differs from its In |
-| `sim_delay_ns` | the largest time over all transitions from the changed In bit's 50 % crossing to the last 50 % crossing of Out in the step, pulses included |
+| `vectors_missed` | steps at whose end a bit of some block's In or Out, or of the chain's Out, is not within 10 % of a rail, some block's In is not the applied word through the maps before it, some block's Out differs from its In, or the chain's Out is not the applied word |
+| `sim_delay_ns` | the largest time over all transitions from the changed In bit's 50 % crossing to the last 50 % crossing of the chain's Out in the step, pulses included |
 | `sta_delay_ns` | OpenSTA's longest In-to-Out path at the corner |
 | `sta_error_pct` | 100 \|sta - sim\| / sim |
 
-A missing or garbled waveform file, or a run of another corner's schedule, makes the script fail, and a step whose
-Out is still moving at its end gives no delay. The figures below are from `signoff run` in the CI run of 5ff86ee
-(eight blocks, 119 cells), pinned to two cores, with each corner on one thread.
+For the step that takes the aligned transition it also prints OpenSTA's delay along that transition and, for each
+block, OpenSTA's delay between the drivers of its changed In and Out nets on that path, the simulated delay from
+the last crossing of its changed In bit to the last of its Out bit, and the block's delay alone from
+`flow/chain_maps.toml`, so that a miss points at a block. A missing or garbled waveform file, a run of another
+corner's schedule, or a walk without the aligned transition makes the script fail, and a step whose Out is still
+moving at its end gives no delay.
 
-| corner | vectors missed | ngspice delay | OpenSTA delay | error | time points | run time |
+The figures below are from `signoff run` on the tree of the landing commit, on this 8-core machine with each
+corner on one thread (eight blocks, seven maps and the last, 132 cells).
+
+| corner | vectors missed | ngspice delay | OpenSTA delay | error | OpenSTA along the aligned transition | time points |
 |---|---|---|---|---|---|---|
-| ss_125C_1v60 | 0 | 7.655 ns | 10.007 ns | 30.7 % | 10,153 | 212 s |
-| ff_n40C_1v95 | 0 | 3.622 ns | 4.884 ns | 34.8 % | 5,030 | 143 s |
+| ss_125C_1v60 | 0 | 8.053 ns | 9.678 ns | 20.2 % | 8.620 ns | 9,827 |
+| ff_n40C_1v95 | 0 | 3.764 ns | 4.704 ns | 25.0 % | 4.045 ns | 4,852 |
 
-The first chain, of four blocks and 72 cells with stage 2's XOR on op12_fa_1, gave 65.3 % and 68.2 %. The error is
-still far over the specification's 10 % and stays open in `signoff/pending`. Every block sees the same word, and
-the blocks are slow on different words, so OpenSTA's longest path adds up arcs that no one transition excites
-together (design review A1). It also takes non-unate SUM tables at the side state where the output moves against the
-input, and pulse segments that never occur or die (design review H1).
+The spec check took 241 s with the two corners side by side. Our own run of the same deck, with our extraction of
+the cells (`optal.block.chain --sim`), took 202 s at ss and 124 s at ff, each on one thread.
+
+The same run's per-block table, for the aligned transition 010 to 011 of In (ns):
+
+| block | cell | bit | OpenSTA ss | ngspice ss | alone ss | OpenSTA ff | ngspice ff | alone ff |
+|---|---|---|---|---|---|---|---|---|
+| block0 | op12_a21oi_1 | 0 | 1.494 | 1.362 | 1.282 | 0.682 | 0.654 | 0.608 |
+| block1 | op12_buf_2 | 0 | 0.172 | 0.185 | 0.188 | 0.092 | 0.093 | 0.122 |
+| block2 | op12_fa_1 | 2 | 1.758 | 1.725 | 1.724 | 0.776 | 0.724 | 0.741 |
+| block3 | op12_ha_1 | 1 | 1.771 | 1.374 | 1.369 | 0.835 | 0.655 | 0.678 |
+| block4 | op12_inv_1 | 0 | 0.206 | 0.214 | 0.221 | 0.123 | 0.125 | 0.131 |
+| block5 | op12_inv_4 | 0 | 0.304 | 0.294 | 0.288 | 0.181 | 0.174 | 0.179 |
+| block6 | op12_maj3_1 | 0 | 1.648 | 1.628 | 1.518 | 0.775 | 0.752 | 0.721 |
+| block7 | op12_pri_1 | 1 | 0.854 | 0.858 | 0.867 | 0.398 | 0.401 | 0.419 |
+
+Along the aligned transition OpenSTA is 7.0 % over the simulation at ss and 7.5 % at ff, most of it in the
+op12_ha_1 block (0.40 ns at ss). Its SUM arcs have envelope tables, which give every side state the delay of the
+slowest, a likely cause that was not measured here. OpenSTA's
+longest path is another one: it starts at In[1] and runs through every block's stage-1 cell, crossing bits inside
+the blocks (op12_pri_1's KILL_OUT in the last one), a path that no single transition drives (design review A11 and
+A12). The error therefore stays over the specification's 10 % and open in `signoff/pending`. The unaligned chain of
+5ff86ee gave 30.7 % and 34.8 % in its CI run, and the first chain, of four blocks and 72 cells with stage 2's XOR on
+op12_fa_1, 65.3 % and 68.2 %. How the maps were chosen, and why a second ranking did not settle them, is in the
+design review (A1, A5, A9, M4).
 
 ## Sign-off
 
@@ -253,30 +304,32 @@ with gdstk.
 
 `.ci/run` installs what is missing, runs `make`, then `make test`, and prints `signoff/pending` and the lists of
 misses in `build/report/`. The specification lets CI take 60 minutes on a 2-core machine, and we hold it to 50. The
-runs below were pinned to two cores with `taskset -c 0,1`, each on a clean clone with an empty HOME, on this 8-core
+runs below were pinned to two cores with `taskset`, each on a clean clone with an empty HOME, on this 8-core
 machine on 2026-12-20. The first is of d48dd62, with all eleven cells, the second of 75708a7, which made the
-characterisation cheaper, and the third of 5ff86ee, which added the datasheet bench to `make test`, the tap check to
-the flow and the far_taps fault.
+characterisation cheaper, the third of 5ff86ee, which added the datasheet bench to `make test`, the tap check to
+the flow and the far_taps fault, and the fourth of ff0164c, which added the NPC check and its fault, let `make test`
+read what `make` built, and let a fault that patches one cell remake that cell only.
 
-| step | d48dd62 | 75708a7 | 5ff86ee |
-|---|---|---|---|
-| setup (venv and pip) | 39 s | 36 s | 42 s |
-| `make`, all steps | 2,693 s | 1,787 s | 1,706 s |
-| of which `make lib` (tt and ss, 3,234 transients) | 1,093 s | 392 s | 440 s |
-| of which `make lib-ff` (1,617 transients) | 482 s | 224 s | 238 s |
-| of which `make block-routed` | 41 s | 44 s | 41 s |
-| of which `make chain` | 4 s | 6 s | 1 s |
-| of which `signoff run` | 957 s | 1,001 s | 865 s (faults 631 s) |
-| `make test` | 767 s (683 tests) | 848 s (689 tests) | 1,053 s (693 tests) |
-| of which the datasheet bench | | | 354 s |
-| of which pytest | | | 541 s |
-| whole run | about 58 minutes | about 45 minutes | 46 minutes 41 s from clone to the last line |
+| step | d48dd62 | 75708a7 | 5ff86ee | ff0164c |
+|---|---|---|---|---|
+| setup (venv and pip) | 39 s | 36 s | 42 s | 30 s |
+| `make`, all steps | 2,693 s | 1,787 s | 1,706 s | 1,294 s |
+| of which `make lib` (tt and ss, 3,234 transients) | 1,093 s | 392 s | 440 s | 357 s |
+| of which `make lib-ff` (1,617 transients) | 482 s | 224 s | 238 s | 189 s |
+| of which `make block-routed` | 41 s | 44 s | 41 s | 35 s |
+| of which `make chain` | 4 s | 6 s | 1 s | 1 s |
+| of which `signoff run` | 957 s | 1,001 s | 865 s (faults 631 s) | 606 s (faults 388 s, 7 faults) |
+| `make test` | 767 s (683 tests) | 848 s (689 tests) | 1,053 s (693 tests) | 836 s (714 tests) |
+| of which the datasheet bench | | | 354 s | 285 s |
+| of which pytest | | | 541 s | 540 s |
+| whole run | about 58 minutes | about 45 minutes | 46 minutes 41 s from clone to the last line | 36 minutes 0 s |
 
 The first run passed our 50 minutes. The characterisation then kept every side state and
 corner but stopped resetting ngspice between trials (a `reset` parses the kit's models again), took up to 300
 trials a session, and let the time step grow with the time given to settle a heavy load. Its ngspice sessions fell
 from 3,124 s to 1,210 s over the three corners, and no table entry moved by more than 0.36 % in delay or 1.5 % in
 slew (design review D4). `signoff run` is the largest step. Its faults group took 631 s in the run of 5ff86ee, since
-each fault rebuilds the cells or routes the block in a copy, and the chain fault simulates the chain at both corners
-again. The run of 5ff86ee leaves about three minutes of our 50, so the next step that CI gains must come with a
-saving, such as tests that read the datasheet bench's results from `build/` instead of simulating again.
+each fault rebuilt every cell or routed the block in a copy, and the chain fault simulates the chain at both corners
+again. In the run of ff0164c the three faults that patch one cell remake only that cell, and `make test` no longer
+builds the cells, extracts them or places and routes the chain again. That run, with the NPC fault added, was 10
+minutes 41 s shorter than the run of 5ff86ee (design review N2).
