@@ -1040,9 +1040,14 @@ faults of the landed release that it found besides A2 and A3.
        Out[0]'s logic.
      - major
      - No block Out net feeds its own stage 2 (the gate is copied), and
-       one Liberty group for each side state.
-     - the per-block table of the chain bench
-     - open (op12:spec:chain_sta_error)
+       one Liberty group for each side state. The copy is built: one
+       op12_a21oi_1 of the a21oi block is copied. The per-state groups are
+       not built yet.
+     - ``tests/test_block.py``: no generated block reads its own Out
+       nets, and a planted cover that reads Out[0], directly or through
+       an assigned net, is found and copied, and still proves; the
+       per-block table of the chain bench
+     - open (op12:spec:chain_sta_error) for the per-state groups
    * - A12
      - Cells with two outputs make a pass-through Out bit depend on the
        cell, so an In bit reaches another Out bit through its wire and
@@ -1051,8 +1056,22 @@ faults of the landed release that it found besides A2 and A3.
      - major
      - Keep such paths off the longest path: checking on one Out bit a
        block, maps that carry it through wires only, a cover in which the
-       aligned bit does not read it, one-input blocks first.
-     - chain_sta_error at both corners
+       aligned bit does not read it, one-input blocks first. Built as:
+       the fa, ha and pri blocks check on one bit, their other pass-through
+       bits are wires and their aligned bit is off the checking; the
+       one-input blocks check on their cell's bit, which is also the only
+       bit they can align; a21oi and maj3 cannot check on one bit (M5);
+       ``make maps`` takes the order, with the one-input blocks first, and
+       the maps whose longest path through OpenSTA's blocks alone exceeds
+       the aligned path least. The error fell to 16.7 % at ss and 19.2 %
+       at ff; OpenSTA's longest path still leaves the aligned bits in the
+       maj3 and ha blocks (0.59 ns at ss).
+     - ``tests/test_block.py``: which bit each block checks on, a21oi and
+       maj3 with no one bit, wires outside the checking, tables that move
+       only the check bit; ``tests/test_align.py``: the chain's delays
+       worked by hand in both orders, an arrangement that keeps a crossing
+       block off the front, one-input cells kept first, an order refused;
+       chain_sta_error at both corners
      - open (op12:spec:chain_sta_error)
    * - G1
      - ``make datasheets`` failed from 75708a7 on. The shared trial's time
@@ -1164,8 +1183,8 @@ N1 and N2 here because B1 and B2 above are older rows.
      - built
 
 
-Building the aligned chain (A1, A5, A8, A9) found four more faults, each in a
-run named in its row.
+Building the aligned chain (A1, A5, A8, A9) and then the generator rules (A11,
+A12) found six more faults, each in a run named in its row.
 
 .. list-table::
    :header-rows: 1
@@ -1217,10 +1236,38 @@ run named in its row.
        23.6 %, and a third ranking would change three again. The pulse
        test flips where another bit's glitch comes near 50 %
        (op12_block_3's 101 to 111 passed on the first loads and pulsed
-       on the second).
+       on the second). With the generator rules the second ranking changed
+       four transitions, and the arrangement then moved the blocks, so the
+       alone delays come from loads of another order (op12_a21oi_1's
+       aligned bit: 1.303 ns alone, 1.740 ns in the chain at ss).
      - major
      - None yet. The maps of the second ranking are committed, as the plan
-       asks, and both measurements stand here. The generator rules of A11
-       and A12 change the blocks and call for a new ranking in any case.
-     - ``signoff run`` spec, chain_sta_error
+       asks, and the measurements stand here.
+     - ``signoff run`` spec, chain_sta_error, and the per-block table
      - open (op12:spec:chain_sta_error)
+   * - M5
+     - Neither op12_a21oi_1 nor op12_maj3_1 can put its checking on one
+       bit: their cells read all three bits, and with the other two bits
+       wires some wrong words leave no Out that differs from every input
+       they could come from. Checked on two bits with the third a wire,
+       the chain put exclusive-or logic on the aligned path of both blocks
+       and gave 30.1 % at ss and 29.7 % at ff in our own run of the bench.
+     - minor
+     - These two blocks keep the earlier rule, with every bit free to
+       check, at a cost of 13 and 18 stage-2 cells against 9 and 14 for
+       two checking bits.
+     - ``tests/test_block.py``: no one bit, and two bits that do
+     - built
+   * - M6
+     - Keeping the aligned bit off the checking bits left the one-input
+       blocks and the a21oi and maj3 blocks only wires to align, 0 ns
+       each, so the chain exercised none of their cells. Ranked without
+       that rule, the maj3 block chose 111 to 110, which does not switch
+       its cell.
+     - major
+     - A block aligns only a transition that switches an output of its
+       cell under test and changes a bit that is not a wire, and one off
+       its checking where there is such a bit.
+     - ``signoff run`` spec and the per-block table (the maj3 block aligns
+       010 to 011)
+     - built

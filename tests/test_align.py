@@ -17,7 +17,8 @@ SS, FF = mapping.CORNERS
 
 @pytest.fixture(scope="module")
 def blocks(tmp_path_factory):
-    return generate.generate(read_library(), tmp_path_factory.mktemp("align"))
+    order = [block.stage1 for block in mapping.read_maps().blocks]
+    return generate.generate(read_library(), tmp_path_factory.mktemp("align"), order)
 
 
 def rank(word, bit, ss, ff, pulsed=()):
@@ -87,7 +88,7 @@ def test_a_transition_that_pulses_another_bit_is_not_chosen():
 
 
 def test_a_block_with_no_usable_transition_fails():
-    with pytest.raises(BlockError, match="every single-bit transition pulses"):
+    with pytest.raises(BlockError, match="every single-bit transition that it may align pulses"):
         choose([rank(0, 0, 2.0, 1.0, pulsed=[SS]), rank(1, 1, math.nan, 0.5)], mapping.CORNERS)
 
 
@@ -127,11 +128,11 @@ def test_measure_fails_on_an_out_bit_left_between_the_rails():
         align.measure(time, waves, ["a0", "a1", "a2"], ["b0", "b1", "b2"], walk, step, vdd)
 
 
-def test_the_isolated_inverter_block_against_openstas_tables(tmp_path):
-    """The inverter block's chosen transition simulated alone again, against OpenSTA's figure for the same block on
-    the aligned path of the routed chain, which adds up the Liberty tables."""
+def test_the_isolated_priority_block_against_openstas_tables(tmp_path):
+    """The op12_pri_1 block's chosen transition simulated alone again, against OpenSTA's figure for the same block
+    on the aligned path of the routed chain, which adds up the Liberty tables."""
     maps = mapping.read_maps()
-    index = next(index for index, block in enumerate(maps.blocks) if block.stage1 == "op12_inv_1")
+    index = next(index for index, block in enumerate(maps.blocks) if block.stage1 == "op12_pri_1")
     instance = f"block{index}"
     plan = json.loads((chain.OUT / "chain.json").read_text())
     modules = proof.read_netlist(chain.CHAIN)
@@ -145,15 +146,17 @@ def test_the_isolated_inverter_block_against_openstas_tables(tmp_path):
     found = align.run_block((deck, columns, cells, SS, str(tmp_path), ins, outs, chain.cube_walk(), step, 1.6))
     delay = next(delay for transition, delay, _ in found if transition == maps.blocks[index].transition)
     sta = plan["corners"][SS]["aligned_sta_s"][instance]
-    assert delay == pytest.approx(sta, rel=0.15)
+    assert delay == pytest.approx(sta, rel=0.1)
 
 
 # MAPS FILE
 
 def example(blocks=2):
     ranks = [rank(word, bit, 1.0 + word / 10, 0.5 + bit / 10) for word in range(8) for bit in range(3)]
+    choices = [Transition(index, 0) for index in range(blocks)]
+    afters = [between(first, second) for first, second in zip(choices, choices[1:])] + [None]
     return Maps(mapping.CORNERS, "a test", [Choice(f"op12_block_{index}", "op12_inv_1", "0123456789abcdef",
-                                                 Transition(index, 0), ranks) for index in range(blocks)])
+                                                   choices[index], ranks, afters[index]) for index in range(blocks)])
 
 
 def test_a_maps_file_reads_back_as_written(tmp_path):
@@ -182,6 +185,23 @@ def test_a_garbled_maps_file_fails(tmp_path, old, new, message):
     assert old in text
     path.write_text(text.replace(old, new))
     with pytest.raises(BlockError, match=message):
+        mapping.read_maps(path)
+
+
+def test_a_map_that_does_not_carry_the_transitions_fails(tmp_path):
+    path = mapping.write_maps(example(), tmp_path / "maps.toml")
+    text = path.read_text()
+    assert "after = { targets = [0, 1, 2], invert = 1 }" in text
+    path.write_text(text.replace("after = { targets = [0, 1, 2], invert = 1 }",
+                                 "after = { targets = [0, 1, 2], invert = 2 }"))
+    with pytest.raises(BlockError, match="does not take its 000 to 001 to op12_block_1's 001 to 000"):
+        mapping.read_maps(path)
+
+
+def test_a_block_without_its_map_fails(tmp_path):
+    path = mapping.write_maps(example(), tmp_path / "maps.toml")
+    path.write_text(path.read_text().replace("after = { targets = [0, 1, 2], invert = 1 }\n", ""))
+    with pytest.raises(BlockError, match="op12_block_0 lacks a map after it"):
         mapping.read_maps(path)
 
 
@@ -221,7 +241,8 @@ def test_the_aligned_chain_is_proved_and_without_its_last_map_is_not(blocks, tmp
     assert proof.maps_of(modules) and all(proof.prove_block(module, functions) == []
                                           for module in proof.blocks_of(modules))
 
-    unrestored = types.SimpleNamespace(choices=maps.choices, maps=lambda: (maps.maps()[0], identity()))
+    unrestored = types.SimpleNamespace(choices=maps.choices,
+                                       maps=lambda *given: (maps.maps(*given)[0], identity()))
     path.write_text(generate.chain_verilog(blocks, unrestored))
     faults = proof.prove_chain(proof.read_netlist(path), functions)
     assert len(faults) == 1 and faults[0].startswith("counterexample: op12_chain In=")
@@ -262,3 +283,68 @@ def test_the_walk_takes_the_aligned_transition_both_ways():
     pairs = set(zip(walk, walk[1:]))
     first = maps.choices[0]
     assert (first.word, first.after) in pairs and (first.after, first.word) in pairs
+
+
+# ARRANGEMENT
+
+def test_both_ways_of_placing_the_other_bits_carry_the_transition():
+    first, second = Transition(0b011, 0), Transition(0b100, 2)
+    options = mapping.between_options(first, second)
+    assert options[0] == between(first, second) == Map((2, 0, 1), 0b001)
+    assert options[1] == Map((2, 1, 0), 0b010)
+    assert all(mapping.carries(option, first, second) for option in options)
+
+
+def timing(paths, inverter=0.1, buffer=0.15):
+    return mapping.Timing(paths, inverter, buffer)
+
+
+NONE = None
+STRAIGHT = ((1.0, NONE, NONE), (NONE, 0.0, NONE), (NONE, NONE, 0.0))  # In[0] to Out[0] through a cell, wires
+CROSSING = ((1.0, NONE, NONE), (NONE, 0.0, NONE), (2.0, NONE, 0.0))  # and In[2] to Out[0] in 2 ns
+
+
+def test_chain_delays_worked_by_hand():
+    # Block a: only In[0] to Out[0] (1 ns). Block b: In[0] to Out[0] 1 ns and In[2] to Out[0] 2 ns. Both align on
+    # 000 to 001, so the order-keeping map between them is a wire on every bit and the last map a buffer on each.
+    # Aligned: 1 + 1 + 0.15 = 2.15 ns either way. With a first, In[2] passes a by a wire and takes 2 ns in b, no
+    # more than In[0]'s 1 + 1, so the longest is 2.15 ns. With b first, In[2] takes 2 ns in b and 1 ns more in a:
+    # 3.15 ns.
+    transitions = {"a": Transition(0, 0), "b": Transition(0, 0)}
+    longest, aligned = mapping.chain_delays(["a", "b"], timing({"a": STRAIGHT, "b": CROSSING}), transitions,
+                                            [Map((0, 1, 2))])
+    assert aligned == pytest.approx(2.15) and longest == pytest.approx(2.15)
+    longest, aligned = mapping.chain_delays(["b", "a"], timing({"a": STRAIGHT, "b": CROSSING}), transitions,
+                                            [Map((0, 1, 2))])
+    assert aligned == pytest.approx(2.15) and longest == pytest.approx(3.15)
+
+
+@pytest.mark.parametrize("cells", [["x", "y", "z"], ["y", "z", "x"]])
+def test_arrange_keeps_the_crossing_block_off_the_front(cells):
+    # y has a 1.5 ns path from In[2] to Out[0] against 1 ns along its aligned bit 0. First in the chain, that path
+    # starts with the chain's In and leads by 0.5 ns; behind another block, In[0] arrives 1 ns late and the aligned
+    # path is the longest. Either list of cells gives an order with y behind another block.
+    paths = {"x": STRAIGHT, "y": ((1.0, NONE, NONE), (NONE, 0.0, NONE), (1.5, NONE, 0.0)), "z": STRAIGHT}
+    transitions = {name: Transition(0, 0) for name in paths}
+    order, maps, figures = mapping.arrange(cells, set(), {"ss": timing(paths)}, transitions)
+    longest, aligned = figures["ss"]
+    assert order[0] != "y" and longest == pytest.approx(aligned) == pytest.approx(3.15)
+    assert len(maps) == 2
+    front = mapping.chain_delays(["y", "x", "z"], timing(paths), transitions, [Map((0, 1, 2))] * 2)
+    assert front[0] - front[1] == pytest.approx(0.5)
+
+
+def test_arrange_keeps_the_one_input_cells_ahead():
+    paths = {"x": STRAIGHT, "y": CROSSING}
+    transitions = {name: Transition(0, 0) for name in paths}
+    order, _, _ = mapping.arrange(["x", "y"], {"x"}, {"ss": timing(paths)}, transitions)
+    assert order == ["x", "y"]
+
+
+def test_the_generator_refuses_an_order_that_puts_a_wider_cell_first(tmp_path):
+    library = read_library()
+    order = sorted(library, key=lambda name: (len(library[name].inputs) == 1, name))
+    with pytest.raises(BlockError, match="puts a cell of two or more inputs ahead of one of one input"):
+        generate.generate(library, tmp_path, order)
+    with pytest.raises(BlockError, match="is not the library's cells with logic"):
+        generate.generate(library, tmp_path, order[1:])

@@ -218,3 +218,83 @@ def test_the_inverter_block_against_a_table_written_by_hand(chain, functions):
             leaves = {f"W[{bit}]": word[bit] ^ (bit == flip) for bit in range(3)}
             out = sum(circuit.value(f"Out[{bit}]", leaves) << bit for bit in range(WIDTH))
             assert out != value, (value, flip)
+
+
+# OUT NETS IN STAGE 2
+
+def test_no_generated_block_reads_its_own_out_nets(chain):
+    blocks, _ = chain
+    assert any(block.stage2 for block in blocks)
+    for block in blocks:
+        assert generate.out_net_readers(block) == [], block.name
+
+
+def planted(assigned):
+    """A block of one stage-1 inverter whose stage 2 reads its own Out[0]: Out[0] = !W[0], Out[1] = NAND(Out[0],
+    W[1]) = W[0] | !W[1], which is not In[1], but the rule is about wiring, not function. With assigned, Out[0] is
+    assigned from an inner net."""
+    first = "n5" if assigned else "Out[0]"
+    block = generate.Block("op12_block_9", [])
+    block.stage2 = [("op12_inv_1", "s2_0", {"A": "W[0]", "Y": first}),
+                    ("op12_a21oi_1", "s2_1", {"A1": first, "A2": "W[1]", "B1": "lo", "Y": "Out[1]"})]
+    block.assigns = [("Out[0]", "n5")] if assigned else []
+    return block
+
+
+@pytest.mark.parametrize("assigned", [False, True])
+def test_a_cover_that_reads_its_own_out_net_is_found_and_copied(assigned):
+    block = planted(assigned)
+    net = "n5" if assigned else "Out[0]"
+    assert generate.out_net_readers(block) == [("s2_1", "A1", net)]
+    copied = generate.copy_out_readers(block)
+    assert generate.out_net_readers(copied) == []
+    assert copied.stage2[1] == ("op12_a21oi_1", "s2_1", {"A1": "n_copy0", "A2": "W[1]", "B1": "lo", "Y": "Out[1]"})
+    assert copied.stage2[2] == ("op12_inv_1", "s2_2", {"A": "W[0]", "Y": "n_copy0"})
+    assert copied.stage2[0] == ("op12_inv_1", "s2_0", {"A": "W[0]", "Y": net})
+
+
+def test_a_copied_block_computes_what_it_did(chain, functions, tmp_path):
+    blocks, modules = chain
+    block = next(block for block in blocks if any(instance.endswith(("_copy0",)) or "n_copy0" in wiring.values()
+                                                  for _, instance, wiring in block.stage2))
+    path = tmp_path / "copied.v"
+    path.write_text("\n".join(generate.block_verilog(block)))
+    module = proof.read_netlist(path)[block.name]
+    assert [proof.simulate(module, functions, value) for value in range(8)] == list(range(8))
+    assert proof.prove_block(module, functions) == []
+
+
+# CHECKING ON ONE OUT BIT
+
+def test_each_block_checks_on_one_bit_where_its_cell_allows(chain):
+    blocks, _ = chain
+    found = {block.units[0].cell.name: block.check for block in blocks}
+    assert found == {"op12_buf_2": (0,), "op12_inv_1": (0,), "op12_inv_4": (0,), "op12_fa_1": (0,),
+                     "op12_ha_1": (0,), "op12_pri_1": (2,), "op12_a21oi_1": (0, 1, 2), "op12_maj3_1": (0, 1, 2)}
+
+
+@pytest.mark.parametrize("name", ["op12_a21oi_1", "op12_maj3_1"])
+def test_the_three_input_cells_cannot_check_on_one_bit(library, name):
+    block = generate.group("op12_block_0", library[name])
+    assert all(generate.specify_checked(block, (bit,)) is None for bit in range(WIDTH))
+    assert generate.specify_checked(block, (0, 1)) is not None
+
+
+def test_a_blocks_pass_bits_outside_its_checking_are_wires(chain):
+    blocks, _ = chain
+    text = "\n".join(line for block in blocks for line in generate.block_verilog(block))
+    modules = generate.block_modules(text)
+    for block in blocks:
+        expected = tuple(sorted(set(generate.pass_bits(block)) - set(block.check)))
+        assert modules[block.name][2] == block.check and modules[block.name][3] == expected, block.name
+
+
+@pytest.mark.parametrize("name", ["op12_ha_1", "op12_pri_1", "op12_fa_1"])
+def test_a_checked_table_moves_only_its_check_bit_off_the_wires(library, name, tmp_path):
+    block = generate.choose_check(generate.group("op12_block_0", library[name]), tmp_path)
+    (check,) = block.check
+    passing = generate.pass_bits(block)
+    for wrong, value in block.table.items():
+        for bit, index in passing.items():
+            if bit != check:
+                assert value >> bit & 1 == wrong >> index & 1, (wrong, value)

@@ -53,12 +53,14 @@ def test_the_routed_netlist_holds_the_chain_as_proved(modules):
 
 def test_a_swapped_connection_in_the_routed_netlist_is_caught(modules, tmp_path):
     text = chain.ROUTED.read_text()
-    first, second = "\\block0/s2_0  (.A(In[2]),", "\\block0/s2_1  (.A(In[1]),"
+    found = re.findall(r"(\\(\S+)  \(\.A\(([^()]+)\),)", text)
+    (first, first_name, first_net), (second, second_name, second_net) = next(
+        (one, other) for one, other in zip(found, found[1:]) if one[2] != other[2])
     assert text.count(first) == 1 and text.count(second) == 1
     planted = tmp_path / "6_final.v"
-    planted.write_text(text.replace(first, "\\block0/s2_0  (.A(In[1]),").replace(second,
-                                                                            "\\block0/s2_1  (.A(In[2]),"))
-    assert differences(chain.read_routed(planted), chain.flatten(modules)) == ["block0/s2_0", "block0/s2_1"]
+    planted.write_text(text.replace(first, first.replace(f"(.A({first_net})", f"(.A({second_net})"))
+                       .replace(second, second.replace(f"(.A({second_net})", f"(.A({first_net})")))
+    assert differences(chain.read_routed(planted), chain.flatten(modules)) == sorted([first_name, second_name])
 
 
 ROUTED_TEXT = """module op12_chain (In,

@@ -150,7 +150,8 @@ def pulse_nets(bench, bit):
 def run(request, bench):
     corner = request.param
     folder = bench["folder"] / f"sim_{corner}"
-    seconds = chain.simulate_own(bench["deck"], corner, set(generate.cells_of(bench["block"])), folder,
+    cells = set(generate.cells_of(bench["block"])) | {generate.BUFFER, generate.INVERTER}  # the last map
+    seconds = chain.simulate_own(bench["deck"], corner, cells, folder,
                                  timeout=SIMULATION_TIMEOUT)
     time, waves = post.read_waveforms(folder / "chain.dat", bench["plan"]["columns"])
     settings = bench["plan"]["corners"][corner]

@@ -10,13 +10,16 @@ from pathlib import Path
 from .. import ROOT
 from ..char.liberty import children, parse
 from ..char.simulate import corners
-from .chain import (CHAIN, LIBERTY, ROUTED, SPEF, aliases, block_ends, cube_walk, instance_line, logic_instances,
-                    node, pwl_sources, read_routed, read_spef, simulate_own)
-from .generate import block_modules
-from .library import BlockError
-from .maps import CORNERS, GENERATOR, MAPS, Choice, Maps, Rank, Transition, choose, write_maps
+from .chain import (CHAIN, LIBERTY, ROUTED, SLEW, SPEF, aliases, block_ends, cube_walk, instance_line,
+                    logic_instances, node, pwl_sources, read_routed, read_spef, simulate_own, sta_log)
+from .generate import BUFFER, INVERTER, block_modules, under_test
+from .library import WIDTH, BlockError, read_library
+from .maps import (CORNERS, GENERATOR, MAPS, Choice, Maps, Rank, Timing, Transition, aligned_bits, arrange, choose,
+                   write_maps)
 from .post import crossings, level, read_waveforms
 from .proof import read_netlist
+
+LOAD = 5e-15  # F on each Out bit of a block timed alone, about the inputs that a bit feeds in the next block
 
 
 # SIMULATION OF ONE BLOCK
@@ -139,6 +142,45 @@ def rank_blocks(out, corner_names=CORNERS, workers=None):
     return found, order, block_modules(Path(CHAIN).read_text())
 
 
+def path_timing(corner, chain=CHAIN, folder=None):
+    """OpenSTA's paths from each In bit to each Out bit of every block of the chain alone, with the chain's input
+    slew and a load of LOAD on every Out bit, and the delays of op12_inv_1 and op12_buf_2 at that load."""
+    modules = {name: module for name, module in read_netlist(chain).items() if name.startswith("op12_block_")}
+    cells = {name: next(cell for cell, instance, _ in module.instances if instance.startswith("s1_"))
+             for name, module in modules.items()}
+    folder = Path(folder or ROOT / "build" / "align")
+    folder.mkdir(parents=True, exist_ok=True)
+    lone = folder / "map_cells.v"
+    lone.write_text("module map_cells (A, Y, X);\n  input A;\n  output Y, X;\n"
+                    f"  {INVERTER} inv (.A(A), .Y(Y));\n  {BUFFER} buf (.A(A), .X(X));\nendmodule\n")
+    lines = [f"read_liberty {LIBERTY.as_posix().format(corner=corner)}"]
+    for design, path, pairs in [(name, chain, [(f"In[{i}]", f"Out[{j}]") for i in range(WIDTH) for j in range(WIDTH)])
+                                for name in modules] + [("map_cells", lone, [("A", "Y"), ("A", "X")])]:
+        lines += [f"read_verilog {Path(path).resolve()}", f"link_design {design}",
+                  f"set_input_transition {SLEW * 1e9:.4f} [all_inputs]", f"set_load {LOAD * 1e12:.4f} [all_outputs]"]
+        for start, end in pairs:
+            lines += [f'puts "PAIR {design} {start} {end}"', f"report_checks -unconstrained -path_delay max "
+                      f"-from [get_ports {{{start}}}] -to [get_ports {{{end}}}] -digits 4"]
+    log = sta_log("\n".join(lines) + "\n", f"paths_{corner}", folder)
+    found = {}
+    for chunk in log.split("PAIR ")[1:]:
+        head, _, body = chunk.partition("\n")
+        design, start, end = head.split()
+        if "No paths found." in body:
+            found[design, start, end] = None
+            continue
+        arrival = re.search(r"^\s*(\S+)\s+data arrival time\s*$", body, re.M)
+        if not arrival:
+            raise BlockError(f"OpenSTA gave no path or arrival from {start} to {end} of {design} at {corner}")
+        found[design, start, end] = float(arrival.group(1)) * 1e-9
+    expected = len(modules) * WIDTH * WIDTH + 2
+    if len(found) != expected:
+        raise BlockError(f"OpenSTA timed {len(found)} of the {expected} paths at {corner}; see paths_{corner}.log")
+    paths = {cells[name]: tuple(tuple(found[name, f"In[{i}]", f"Out[{j}]"] for j in range(WIDTH))
+                                for i in range(WIDTH)) for name in modules}
+    return Timing(paths, found["map_cells", "A", "Y"], found["map_cells", "A", "X"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description="rank each block's transitions and choose the maps")
     parser.add_argument("--out", default=str(MAPS))
@@ -146,27 +188,49 @@ def main(argv=None):
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:
-        source = chain_source()
+        source, library = chain_source(), read_library()
         ranks, order, modules = rank_blocks(ROOT / "build" / "align", workers=args.workers)
-        blocks = []
+        transitions, found = {}, {}
         for cell, instance in order:
-            transition = choose(ranks[instance], CORNERS, instance).transition
-            stage1, digest = modules[cell]
-            blocks.append(Choice(cell, stage1, digest, transition, ranks[instance]))
+            stage1, digest, checking, wired = modules[cell]
+            transitions[stage1] = choose(ranks[instance], CORNERS, instance,
+                                         alignable(library[stage1], aligned_bits(checking, wired))).transition
+            found[stage1] = (digest, ranks[instance])
+        timings = {corner: path_timing(corner) for corner in CORNERS}
+        one_input = {name for name in found if len(library[name].inputs) == 1}
+        cells = sorted(found, key=lambda name: (name not in one_input, name))
+        arranged, between_maps, figures = arrange(cells, one_input, timings, transitions)
+        blocks = [Choice(f"op12_block_{index}", cell, found[cell][0], transitions[cell], found[cell][1],
+                         between_maps[index] if index < len(between_maps) else None)
+                  for index, cell in enumerate(arranged)]
         maps = Maps(CORNERS, f"build/block/6_final.spef of the chain {source}", blocks)
         path = write_maps(maps, args.out)
     except (BlockError, OSError) as error:
         print(f"align: {error}", file=sys.stderr)
         return 1
-    between_maps, last = maps.maps()
-    for index, block in enumerate(maps.blocks):
+    for block in maps.blocks:
         rank = next(rank for rank in block.ranks if rank.transition == block.transition)
-        after = between_maps[index] if index < len(between_maps) else last
         print(f"{block.name} ({block.stage1}): {block.transition.describe()}, "
               + ", ".join(f"{rank.delays[corner] * 1e9:.3f} ns at {corner}" for corner in CORNERS)
-              + f"; then {after.describe()}")
+              + (f"; then {block.after.describe()}" if block.after else ""))
+    for corner, (longest, aligned) in figures.items():
+        print(f"align: OpenSTA's blocks alone at {corner}: longest path {longest * 1e9:.3f} ns, aligned path "
+              f"{aligned * 1e9:.3f} ns")
     print(f"{path}: written in {time.monotonic() - started:.0f} s")
     return 0
+
+
+def alignable(cell, bits):
+    """The single-bit transitions of a block's In that change a bit of bits and switch an output of the cell under
+    test, on the pins that the generator gives it."""
+    found = set()
+    for word in range(1 << WIDTH):
+        for bit in bits:
+            levels = [under_test(cell).word([value >> index & 1 for index in range(WIDTH)])
+                      for value in (word, word ^ 1 << bit)]
+            if levels[0] != levels[1]:
+                found.add(Transition(word, bit))
+    return found
 
 
 def chain_source():

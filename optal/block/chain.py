@@ -557,6 +557,14 @@ def simulate_own(deck_path, corner_name, cells, folder, timeout=3600):
 
 # MAIN
 
+def is_aligned(chain=CHAIN):
+    """Whether the generator aligned the chain, as the first line of its Verilog says."""
+    first = Path(chain).read_text().splitlines()[0]
+    if not re.search(r"(aligned for .*|not aligned)\.$", first):
+        raise BlockError(f"{chain} does not say whether it is aligned")
+    return "not aligned" not in first
+
+
 def align_plan(plan, maps):
     """The aligned transition and each block's isolated delay, from the committed maps, which must be those that
     the chain's map modules carry out."""
@@ -600,7 +608,7 @@ def build(chain=CHAIN, routed_path=ROUTED, spef_path=SPEF, out=OUT, corner_names
         raise BlockError(f"the chain's maps compose to {through.describe()}, so its Out is not its In")
     plan = Plan(steps or cube_walk(), SLEW / 0.6, block_ends(modules["op12_chain"], joined), timing,
                 {name: every[name].vdd for name in corner_names}, stages[-1][3], to_blocks)
-    if maps_of(modules):
+    if is_aligned(chain):
         align_plan(plan, read_maps(maps_path))
         for name in corner_names:
             plan.aligned_delay[name], plan.aligned_timing[name] = run_aligned_sta(

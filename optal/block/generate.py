@@ -13,7 +13,7 @@ from pathlib import Path
 from .. import ROOT
 from ..views.lef import macro_size
 from .library import LEF, WIDTH, BlockError, read_library
-from .maps import MAPS, check_blocks, module_digest, read_maps
+from .maps import MAPS, check_blocks, identity, module_digest, read_maps
 
 TIE = "op12_conb_1"
 INVERTER = "op12_inv_1"  # the maps between blocks
@@ -60,6 +60,7 @@ class Block:
     stage2: list = field(default_factory=list)  # (cell, instance, {pin: net}), mapped
     assigns: list = field(default_factory=list)  # (Out bit, net) driven with no gate
     table: dict = field(default_factory=dict)  # W code: Out value, where specified
+    check: tuple = tuple(range(WIDTH))  # Out bits that may differ from the wires and the nearest input
 
     @property
     def bits(self):
@@ -148,6 +149,70 @@ def specify(block):
     return table
 
 
+def pass_bits(block):
+    """{bit of In: its bit of W} of the block's pass-through units."""
+    spans = block.spans()
+    return {unit.inputs["A"]: spans[unit.name][0] for unit in block.units if unit.cell is None}
+
+
+def wires(block):
+    """{Out bit: W bit} of the pass-through bits outside the block's checking, which stage 2 passes as wires."""
+    return {bit: index for bit, index in pass_bits(block).items() if bit not in block.check}
+
+
+def specify_checked(block, check):
+    """The stage-2 table with its checking on the bits of check: at a wrong word every other bit is its
+    pass-through wire or, with none, the bit of the nearest input the word could have come from, and only the bits
+    of check differ. None where some wrong word leaves no such Out."""
+    words = {value: block.word(value) for value in range(1 << WIDTH)}
+    table = {code(word): value for value, word in words.items()}
+    forbidden = {}
+    for value in words:
+        for _, _, wrong in wrong_words(block, value):
+            forbidden.setdefault(code(wrong), set()).add(value)
+    passing_bits = pass_bits(block)
+    for wrong, values in sorted(forbidden.items()):
+        if wrong in table:
+            continue
+        bits = [wrong >> index & 1 for index in range(block.bits)]
+        found = None
+        for origin in sorted(values, key=lambda value: (sum(a != b for a, b in zip(words[value], bits)), value)):
+            base = 0
+            for bit in range(WIDTH):
+                if bit not in check:
+                    base |= (bits[passing_bits[bit]] if bit in passing_bits else origin >> bit & 1) << bit
+            levels = [origin >> bit & 1 for bit in check]
+            masks = sorted(range(1 << len(check)), key=lambda mask: (mask == 0, bin(mask).count("1"), mask))
+            options = [base | sum((level ^ (mask >> index & 1)) << bit for index, (bit, level) in
+                                  enumerate(zip(check, levels))) for mask in masks]
+            found = next((option for option in options if option not in values), None)
+            if found is not None:
+                break
+        if found is None:
+            return None
+        table[wrong] = found
+    return table
+
+
+def choose_check(block, folder):
+    """The Out bit that can carry all of the block's checking and whose stage 2 is smallest, then the lowest bit:
+    the block with its check and table set. A block where no one bit can is specified as before, with every bit
+    free to check, because checking on two bits with the third a wire put exclusive-or logic on the path that
+    the aligned transition must take (op12_a21oi_1 and op12_maj3_1)."""
+    candidates = []
+    for bit in range(WIDTH):
+        table = specify_checked(block, (bit,))
+        if table is None:
+            continue
+        trial = Block(block.name, block.units, check=(bit,), table=table)
+        candidates.append((len(map_stage2(trial, synthesise(trial, table, folder)).stage2), (bit,), table))
+    if candidates:
+        _, block.check, block.table = min(candidates, key=lambda item: (item[0], item[1]))
+        return block
+    block.check, block.table = tuple(range(WIDTH)), specify(block)
+    return block
+
+
 # TWO-LEVEL COVER
 
 def primes(ones, free, width):
@@ -191,7 +256,11 @@ def expression(terms, width):
 
 def stage2_verilog(block, table):
     lines = [f"module stage2 (W, Out);", f"  input [{block.bits - 1}:0] W;", f"  output [{WIDTH - 1}:0] Out;"]
+    passed = wires(block)
     for bit in range(WIDTH):
+        if bit in passed:
+            lines.append(f"  assign Out[{bit}] = W[{passed[bit]}];")
+            continue
         ones = {word for word, value in table.items() if value >> bit & 1}
         free = set(range(1 << block.bits)) - set(table)
         lines.append(f"  assign Out[{bit}] = {expression(cover(ones, free, block.bits), block.bits)};")
@@ -260,11 +329,55 @@ def map_stage2(block, module):
     return block
 
 
+# OUT NETS
+
+OUTPUTS = {cell: output for cell, _, _, output in GATES.values()}
+
+
+def stage2_drivers(block):
+    """{net: index of the stage-2 instance whose output drives it}."""
+    return {wiring[OUTPUTS[cell]]: index for index, (cell, _, wiring) in enumerate(block.stage2)}
+
+
+def out_nets(block):
+    """The nets that carry the block's Out bits and that stage 2 drives: Out[i] itself, or the net that it is
+    assigned from."""
+    driven = stage2_drivers(block)
+    found = {f"Out[{bit}]" for bit in range(WIDTH)} & set(driven)
+    return found | {source for _, source in block.assigns if source in driven}
+
+
+def out_net_readers(block):
+    """[(instance, pin, net)] where a stage-2 gate reads one of the block's own Out nets."""
+    nets = out_nets(block)
+    return [(instance, pin, wiring[pin]) for cell, instance, wiring in block.stage2
+            for pin in sorted(wiring) if pin != OUTPUTS[cell] and wiring[pin] in nets]
+
+
+def copy_out_readers(block):
+    """Give every gate that reads an Out net of its own block a copy of that net's driver instead. The Out net
+    carries the routed load to the next block, which would otherwise slow the logic that reads it."""
+    copies = {}
+    while readers := out_net_readers(block):
+        driven = stage2_drivers(block)
+        for _, _, net in readers:
+            if net in copies:
+                continue
+            cell, instance, wiring = block.stage2[driven[net]]
+            copy = f"n_copy{len(copies)}"
+            block.stage2.append((cell, f"s2_{len(block.stage2)}", dict(wiring) | {OUTPUTS[cell]: copy}))
+            copies[net] = copy
+        block.stage2 = [(cell, instance, {pin: copies.get(net, net) if pin != OUTPUTS[cell] else net
+                                          for pin, net in wiring.items()})
+                        for cell, instance, wiring in block.stage2]
+    return block
+
+
 # VERILOG
 
 def block_verilog(block):
-    lines = [f"module {block.name} (In, Out);", f"  input [{WIDTH - 1}:0] In;", f"  output [{WIDTH - 1}:0] Out;",
-             f"  wire [{block.bits - 1}:0] W;"]
+    lines = [f"module {block.name} (In, Out);", f"  // checking on {', '.join(f'Out[{bit}]' for bit in block.check)}",
+             f"  input [{WIDTH - 1}:0] In;", f"  output [{WIDTH - 1}:0] Out;", f"  wire [{block.bits - 1}:0] W;"]
     nets = sorted({net for _, _, wiring in block.stage2 for net in wiring.values()
                    if not net.startswith(("W[", "Out[")) and net not in ("lo", "hi")})
     if nets:
@@ -302,10 +415,10 @@ def map_verilog(name, word_map, last=False):
 
 
 def chain_verilog(blocks, maps=None):
-    """The chain: block, map, block, ... and, where there are maps, the map after the last block that restores
-    the word."""
+    """The chain: block, map, block, ... and the map after the last block that restores the word, which in a chain
+    without maps is a buffer on every bit."""
     if maps is None:
-        between, last = [], None
+        between, last = [], identity()
         lines = ["// Chain of proof blocks, written by optal.block.generate, not aligned.", ""]
     else:
         between, last = maps.maps()
@@ -319,9 +432,8 @@ def chain_verilog(blocks, maps=None):
         if index < len(between):
             lines += map_verilog(f"op12_map_{index + 1}", between[index])
             stages.append((f"op12_map_{index + 1}", f"map{index + 1}"))
-    if last is not None:
-        lines += map_verilog("op12_map_out", last, last=True)
-        stages.append(("op12_map_out", "map_out"))
+    lines += map_verilog("op12_map_out", last, last=True)
+    stages.append(("op12_map_out", "map_out"))
     lines += ["module op12_chain (In, Out);", f"  input [{WIDTH - 1}:0] In;", f"  output [{WIDTH - 1}:0] Out;"]
     links = [f"link{index}" for index in range(1, len(stages))]
     if links:
@@ -333,38 +445,62 @@ def chain_verilog(blocks, maps=None):
 
 
 def block_modules(text):
-    """{block module: (cell under test, digest of its Verilog)} from a chain's Verilog text."""
+    """{block module: (cell under test, digest of its Verilog, Out bits of its checking, Out bits that are wires
+    from In)} from a chain's Verilog text."""
     found, current = {}, None
     for line in text.splitlines():
         if found_name := re.match(r"^module\s+(op12_block_\d+)\b", line):
-            current = [found_name.group(1), [line], []]
+            current = {"name": found_name.group(1), "lines": [line], "cells": [], "check": (), "assigns": {}}
         elif current is not None:
-            current[1].append(line)
+            current["lines"].append(line)
             if instance := re.match(r"^\s*(\w+)\s+s1_\w+\s*\(", line):
-                current[2].append(instance.group(1))
+                current["cells"].append(instance.group(1))
+            if checking := re.match(r"^\s*// checking on (.*)$", line):
+                current["check"] = tuple(int(bit) for bit in re.findall(r"Out\[(\d+)\]", checking.group(1)))
+            if assign := re.match(r"^\s*assign\s+(\S+)\s*=\s*(\S+);$", line):
+                current["assigns"][assign.group(1)] = assign.group(2)
             if line.strip() == "endmodule":
-                found[current[0]] = (" ".join(current[2]), module_digest(current[1]))
+                wired = []
+                for bit in range(WIDTH):
+                    net = f"Out[{bit}]"
+                    while net in current["assigns"]:
+                        net = current["assigns"][net]
+                    if net == f"In[{bit}]":
+                        wired.append(bit)
+                found[current["name"]] = (" ".join(current["cells"]), module_digest(current["lines"]),
+                                          current["check"], tuple(wired))
                 current = None
     return found
 
 
-def generate(library=None, folder=None):
-    """One block for each row cell with logic, in name order: [Block], mapped."""
+
+
+
+def generate(library=None, folder=None, order=None):
+    """One block for each row cell with logic, in the order given (the committed maps') or with the cells of one
+    input first and then by name: [Block], mapped."""
     library = library or read_library()
     check_gates(library)
     folder = Path(folder or CHAIN.parent)
+    single = {name for name in library if len(library[name].inputs) == 1}
+    order = list(order or sorted(library, key=lambda name: (name not in single, name)))
+    if sorted(order) != sorted(library):
+        raise BlockError(f"the chain's order ({', '.join(order)}) is not the library's cells with logic "
+                         f"({', '.join(sorted(library))}); make maps chooses it again")
+    if [name for name in order if name in single] != order[:len(single)]:
+        raise BlockError(f"the chain's order ({', '.join(order)}) puts a cell of two or more inputs ahead of one of "
+                         "one input")
     blocks = []
-    for index, name in enumerate(sorted(library)):
-        block = group(f"op12_block_{index}", library[name])
-        block.table = specify(block)
-        blocks.append(map_stage2(block, synthesise(block, block.table, folder / "yosys")))
+    for index, name in enumerate(order):
+        block = choose_check(group(f"op12_block_{index}", library[name]), folder / "yosys")
+        blocks.append(copy_out_readers(map_stage2(block, synthesise(block, block.table, folder / "yosys"))))
     return blocks
 
 
 def aligned(blocks, path=MAPS):
     """The committed maps, refused where they were chosen for other blocks."""
     found = block_modules("\n".join(line for block in blocks for line in block_verilog(block)))
-    return check_blocks(read_maps(path), [(block.name, *found[block.name]) for block in blocks])
+    return check_blocks(read_maps(path), [(block.name, *found[block.name][:2]) for block in blocks])
 
 
 def cells_of(block):
@@ -392,7 +528,8 @@ def main(argv=None):
     started = time.monotonic()
     library = read_library()
     try:
-        blocks = generate(library, Path(args.out).parent)
+        order = None if args.maps == "none" else [block.stage1 for block in read_maps(args.maps).blocks]
+        blocks = generate(library, Path(args.out).parent, order)
         maps = None if args.maps == "none" else aligned(blocks, args.maps)
     except BlockError as error:
         print(f"block: {error}", file=sys.stderr)
@@ -402,6 +539,7 @@ def main(argv=None):
     out.write_text(chain_verilog(blocks, maps))
     for block in blocks:
         print(f"{block.name}: stage 1 {', '.join(unit.name for unit in block.units)}; W of {block.bits} bits; "
+              f"checking on {', '.join(f'Out[{bit}]' for bit in block.check)}; "
               f"stage 2 of {len(block.stage2)} cells; {len(cells_of(block))} instances, "
               f"{sum(cell_area(cell) for cell in cells_of(block)):.1f} um2")
     counts = {}

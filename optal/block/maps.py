@@ -1,4 +1,5 @@
 import hashlib
+import itertools
 import json
 import math
 import tomllib
@@ -85,27 +86,95 @@ class Transition:
         return f"{self.word:0{width}b} to {self.after:0{width}b}"
 
 
+def between_options(first, second, width=WIDTH):
+    """The maps that take the transition first of one block's Out to the transition second of the next block's In:
+    the changed bit goes to the changed bit, the other bits are placed either way, and the inversions make the
+    words meet. The map that keeps the order of the other bits comes first."""
+    sources = [bit for bit in range(width) if bit != first.bit]
+    options = []
+    for placed in itertools.permutations([bit for bit in range(width) if bit != second.bit]):
+        targets = [None] * width
+        targets[first.bit] = second.bit
+        for source, target in zip(sources, placed):
+            targets[source] = target
+        options.append(Map(tuple(targets), permute(first.word, targets) ^ second.word))
+    return options
+
+
 def between(first, second, width=WIDTH):
-    """The map that takes the transition first of one block's Out to the transition second of the next block's
-    In: the changed bit goes to the changed bit, the others keep their order, and the inversions make the words
-    meet."""
-    targets = [None] * width
-    targets[first.bit] = second.bit
-    free = iter(bit for bit in range(width) if bit != second.bit)
-    for source in range(width):
-        if source != first.bit:
-            targets[source] = next(free)
-    targets = tuple(targets)
-    return Map(targets, permute(first.word, targets) ^ second.word)
+    return between_options(first, second, width)[0]
 
 
-def chain_maps(choices, width=WIDTH):
-    """The maps after every block but the last, and the one after the last block that restores the word."""
-    maps = [between(first, second, width) for first, second in zip(choices, choices[1:])]
+def restoring(maps, width=WIDTH):
+    """The map after the last block, which undoes every map before it."""
     composed = identity(width)
     for step in maps:
         composed = composed.then(step)
-    return maps, composed.inverse()
+    return composed.inverse()
+
+
+def chain_maps(choices, width=WIDTH):
+    """The order-keeping maps after every block but the last, and the one after the last that restores the word."""
+    maps = [between(first, second, width) for first, second in zip(choices, choices[1:])]
+    return maps, restoring(maps, width)
+
+
+def carries(word_map, first, second):
+    return word_map.apply(first.word) == second.word and word_map.apply(first.after) == second.after
+
+
+# ARRANGEMENT
+
+@dataclass(frozen=True)
+class Timing:
+    """OpenSTA's delays at one corner: {cell under test: paths[i][j] of its block alone from In[i] to Out[j], None
+    where there is no path}, and the delays of the inverter and the buffer of the maps."""
+
+    paths: dict
+    inverter: float
+    buffer: float
+
+
+def chain_delays(order, timing, transitions, maps, width=WIDTH):
+    """(longest In-to-Out path, the path of the aligned transition) of a chain at one corner, from each block's
+    paths and the maps' cells. A path may change bits inside a block, as OpenSTA's does."""
+    arrival = [0.0] * width
+    aligned = 0.0
+    last = restoring(maps, width)
+    for index, cell in enumerate(order):
+        paths, bit = timing.paths[cell], transitions[cell].bit
+        arrival = [max((arrival[source] + paths[source][target] for source in range(width)
+                        if paths[source][target] is not None), default=-math.inf) for target in range(width)]
+        aligned += paths[bit][bit]
+        word_map = maps[index] if index < len(maps) else last
+        moved = [-math.inf] * width
+        for source, target, inverted in word_map.wires():
+            cell_delay = timing.inverter if inverted else (timing.buffer if index == len(maps) else 0.0)
+            moved[target] = arrival[source] + cell_delay
+            if source == bit:
+                aligned += cell_delay
+                bit = target
+        arrival = moved
+    return max(arrival), aligned
+
+
+def arrange(cells, one_input, timings, transitions, width=WIDTH):
+    """The order of the blocks (those of one-input cells first, in the order given) and the maps between them whose
+    longest path exceeds the aligned one least, as a share of the aligned one, at the worse corner: (order, maps,
+    {corner: (longest, aligned)}). Ties keep the first order and the order-keeping maps."""
+    best = None
+    head = [cell for cell in cells if cell in one_input]
+    for rest in itertools.permutations([cell for cell in cells if cell not in one_input]):
+        order = head + list(rest)
+        options = [between_options(transitions[first], transitions[second], width)
+                   for first, second in zip(order, order[1:])]
+        for maps in itertools.product(*options):
+            figures = {corner: chain_delays(order, timing, transitions, list(maps), width)
+                       for corner, timing in timings.items()}
+            gap = max((longest - aligned) / aligned for longest, aligned in figures.values())
+            if best is None or gap < best[0] - 1e-12:
+                best = (gap, order, list(maps), figures)
+    return best[1:]
 
 
 # RANKING
@@ -120,12 +189,21 @@ class Rank:
         return not self.pulsed and all(math.isfinite(self.delays.get(corner, math.nan)) for corner in corner_names)
 
 
-def choose(ranks, corner_names, name="block"):
+def aligned_bits(checking, wired, width=WIDTH):
+    """The Out bits that an aligned transition may change: those through the cell under test, which are not wires
+    from In, and of those the ones that carry no checking where there are any."""
+    through = [bit for bit in range(width) if bit not in wired]
+    return [bit for bit in through if bit not in checking] or through
+
+
+def choose(ranks, corner_names, name="block", allowed=None):
     """The transition whose changed bit is slowest at both corners, each taken against that corner's slowest, among
-    those where no other Out bit pulses; ties keep the lowest word and bit."""
-    usable = [rank for rank in ranks if rank.usable(corner_names)]
+    those where no other Out bit pulses and, where allowed is given, those in it; ties keep the lowest word and
+    bit."""
+    usable = [rank for rank in ranks if rank.usable(corner_names) and (allowed is None or rank.transition in allowed)]
     if not usable:
-        raise BlockError(f"{name}: every single-bit transition pulses another Out bit or gives no delay")
+        raise BlockError(f"{name}: every single-bit transition that it may align pulses another Out bit or gives no "
+                         "delay")
     slowest = {corner: max(rank.delays[corner] for rank in usable) for corner in corner_names}
 
     def share(rank):
@@ -140,9 +218,10 @@ def choose(ranks, corner_names, name="block"):
 class Choice:
     name: str  # block module
     stage1: str  # cell under test
-    digest: str  # of the block's Verilog module, so that a changed block is not aligned by an old ranking
+    digest: str  # of the block's Verilog body, so that a changed block is not aligned by an old ranking
     transition: Transition
     ranks: list
+    after: Map | None = None  # the map to the next block; None after the last
 
 
 @dataclass(frozen=True)
@@ -156,11 +235,14 @@ class Maps:
         return [block.transition for block in self.blocks]
 
     def maps(self):
-        return chain_maps(self.choices)
+        """The maps after every block but the last, and the one after the last that restores the word."""
+        between_maps = [block.after for block in self.blocks[:-1]]
+        return between_maps, restoring(between_maps)
 
 
 def module_digest(lines):
-    return hashlib.sha256("\n".join(line.strip() for line in lines).encode()).hexdigest()[:16]
+    """Of a module's lines after its first, which names it, so that a block keeps its digest in any place."""
+    return hashlib.sha256("\n".join(line.strip() for line in lines[1:]).encode()).hexdigest()[:16]
 
 
 def number(value):
@@ -168,14 +250,17 @@ def number(value):
 
 
 def maps_text(maps):
-    lines = [f"# Written by {GENERATOR} (make maps): each block's single-bit transitions, simulated alone with its "
-             "extracted cells", "# and the loads of the routed chain, and the one chosen for it. optal.block.generate "
-             "derives the maps between blocks", "# from the chosen transitions. Delays in ns.",
+    lines = [f"# Written by {GENERATOR} (make maps): the blocks in the chain's order, each block's single-bit transitions "
+             "simulated", "# alone with its extracted cells and the loads of the routed chain, the one chosen for it, "
+             "and the map to the", "# next block. Delays in ns.",
              f"width = {WIDTH}", f"corners = {json.dumps(list(maps.corners))}", f"loads = {json.dumps(maps.loads)}"]
     for block in maps.blocks:
         lines += ["", "[[block]]", f'name = "{block.name}"', f'stage1 = "{block.stage1}"',
                   f'digest = "{block.digest}"',
-                  f"transition = {{ word = {block.transition.word}, bit = {block.transition.bit} }}", "ranking = ["]
+                  f"transition = {{ word = {block.transition.word}, bit = {block.transition.bit} }}"]
+        if block.after is not None:
+            lines.append(f"after = {{ targets = {list(block.after.targets)}, invert = {block.after.invert} }}")
+        lines.append("ranking = [")
         for rank in block.ranks:
             delays = ", ".join(f"{corner} = {number(rank.delays.get(corner, math.nan))}" for corner in maps.corners)
             lines.append(f"  {{ word = {rank.transition.word}, bit = {rank.transition.bit}, {delays}, "
@@ -216,7 +301,11 @@ def read_maps(path=MAPS):
                 ranks.append(Rank(read_transition(row, f"{path}: {entry['name']}"), delays, tuple(row["pulsed"])))
             if transition not in [rank.transition for rank in ranks]:
                 raise BlockError(f"{path}: {entry['name']}'s transition {transition.describe()} is not in its ranking")
-            blocks.append(Choice(str(entry["name"]), str(entry["stage1"]), str(entry["digest"]), transition, ranks))
+            after = None
+            if "after" in entry:
+                after = Map(tuple(entry["after"]["targets"]), entry["after"]["invert"])
+            blocks.append(Choice(str(entry["name"]), str(entry["stage1"]), str(entry["digest"]), transition, ranks,
+                                 after))
         maps = Maps(corner_names, str(data["loads"]), blocks)
     except (KeyError, TypeError, ValueError) as error:
         if isinstance(error, BlockError):
@@ -224,6 +313,12 @@ def read_maps(path=MAPS):
         raise BlockError(f"{path} is garbled: {type(error).__name__} {error}") from None
     if not maps.blocks:
         raise BlockError(f"{path} holds no block")
+    for block, following in zip(maps.blocks, maps.blocks[1:] + [None]):
+        if (block.after is None) != (following is None):
+            raise BlockError(f"{path}: {block.name} {'lacks' if following else 'has'} a map after it")
+        if following and not carries(block.after, block.transition, following.transition):
+            raise BlockError(f"{path}: the map after {block.name} ({block.after.describe()}) does not take its "
+                             f"{block.transition.describe()} to {following.name}'s {following.transition.describe()}")
     return maps
 
 

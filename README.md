@@ -47,7 +47,7 @@ and met1 jumpers are as `make cells` printed them at 4012a4b and at ff9398c. Del
 the same two commits, and are the slowest arc into a fanout-of-4 load at tt, 1.80 V and 27 C.
 
 | cell | sites before | sites now | kit sites | met1 jumpers before | met1 jumpers now | slowest delay before (ps) | slowest delay now (ps) | kit slowest delay (ps) |
-|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|
 | op12_inv_1 | 3 | 3 | 3 | 0 | 0 | 118.0 | 118.2 | 111.7 |
 | op12_a21oi_1 | 5 | 4 | 4 | 0 | 2 | 263.2 | 254.4 | 242.0 |
 | op12_maj3_1 | 8 | 7 | 8 | 3 | 9 | 293.1 | 294.2 | 447.7 |
@@ -67,7 +67,7 @@ GRANT and sky130_fd_sc_hd__or2_1 for KILL_OUT, and its KILL_IN, which drives thr
 4.8 fF against 2.1 fF for REQ.
 
 | cell | sites, ours / kit | slowest delay (ps), ours / kit | largest internal energy (fJ), ours / kit | leakage at 125 C (nW), ours / kit |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | op12_inv_4 | 5 / 5 | 111.2 / 108.5 | 26.3 / 25.4 | 0.248 / 0.246 |
 | op12_buf_2 | 5 / 4 | 129.2 / 144.4 | 21.6 / 17.7 | 0.200 / 0.177 |
 | op12_ha_1 | 10 / 10 | 449.3 / 362.3 | 21.0 / 15.8 | 0.276 / 0.248 |
@@ -130,9 +130,16 @@ logic under test, on the input word, with the fewest pass-through bits of In tha
 (the lowest bits first among sets of one size).
 Stage 2 gives In back from W. It is specified at every word that one stage-1 cell or pass-through bit can make
 wrong, in any combination of its outputs, where it must give an Out other than every input that word could have
-come from (the one whose W is nearest). Every other word is free. The generator covers each Out bit in two
-levels over the free words, Yosys and ABC (`abc -g NAND,NOR,XOR`) turn the cover into generic gates, and each
-gate is put on a library cell, which is first checked against its Liberty function:
+come from. The generator puts all of a block's checking on one Out bit where it can: at every such wrong word the
+other Out bits are their pass-through wires or, for a bit with no pass-through, the bit of the nearest input that
+the word could have come from. The pass-through bits outside the checking are then plain wires from In to Out. Of
+the bits that can carry the checking alone, the one whose stage 2 is smallest is taken. The cells of op12_a21oi_1
+and op12_maj3_1 read all three bits, and no one bit can carry their checking. A version that checked them on two
+bits with the third a wire put exclusive-or logic on the path of their aligned transition and gave 30.1 % at ss
+and 29.7 % at ff in our own run of the chain bench, so these two blocks keep the earlier rule: every bit may check,
+at the input whose W is nearest. Every other word is free. The generator covers each Out bit in two levels over the
+free words, Yosys and ABC (`abc -g NAND,NOR,XOR`) turn the cover into generic gates, and each gate is put on a
+library cell, which is first checked against its Liberty function:
 
 | gate | cell |
 |---|---|
@@ -141,7 +148,9 @@ gate is put on a library cell, which is first checked against its Liberty functi
 | NOR2 | op12_a21oi_1 with A2 tied high |
 | XOR2 | SUM of op12_ha_1 |
 
-Ties come from one op12_conb_1 in each block. `make proof` reads the chain's netlist and the typical Liberty's
+Ties come from one op12_conb_1 in each block. No gate of stage 2 reads an Out net of its own block: where the
+cover reuses one, the gate that drives it is copied, because the Out net carries the routed load to the next
+block (design review A11). `make proof` reads the chain's netlist and the typical Liberty's
 functions, and asks z3, for every block, for an input whose Out is not In, and for an input and a wrong combination
 of one stage-1 unit's outputs that gives In back. It then asks for an input whose chain Out, through every block
 and map, is not that input. Only unsat passes. A sat answer prints the counterexample, and an answer of unknown
@@ -163,31 +172,40 @@ of every net the block drives, the Liberty capacitance of the pins outside the b
 ideal ramps of the chain's slew on its In. The deck walks all 24 single-bit transitions. A transition is scored by
 its changed bit's own delay, from the In bit's 50 % crossing to the last 50 % crossing of the Out bit, and only
 where no other Out bit crosses 50 % in the step, since such a pulse would travel down the chain (design review
-A9). The chosen transition has the largest delay at both corners, each taken as a share of that corner's slowest.
-The map between two blocks sends the changed bit onto the next block's changed bit, keeps the order of the others,
-and inverts what makes the words meet. `flow/chain_maps.toml` holds every block's ranking and choice, names its
-generator, and records the digest of each block's netlist, so that `make block` refuses maps that were chosen for
-other blocks. The maps change the routing and so the loads, so the ranking was made twice: first on the chain
-without maps, then on the first aligned chain, as the plan asks.
+A9). A block may align only a transition that switches an output of its cell under test and changes a bit that
+is not a wire, and where it can, one off its checking bit, so that the aligned bit's logic is not the checking's
+(design review A12). The chosen transition has the largest delay at both corners, each taken as a share of that
+corner's slowest.
+
+The transitions fix where each map sends the changed bit and which bits it inverts, but the other two bits may go
+either way, and the blocks may stand in any order with the one-input cells first. OpenSTA's longest path can cross
+bits inside a block, so `make maps` also times every block alone in OpenSTA, from each In bit to each Out bit
+with the chain's slew and 5 fF on each Out bit, and takes the order and the maps whose longest path through the
+chain exceeds the aligned path least at the worse corner. `flow/chain_maps.toml` holds the blocks in that order,
+each block's ranking, its choice and the map after it, names its generator, and records the digest of each
+block's netlist, so that `make block` refuses maps that were chosen for other blocks. The maps change the
+routing and so the loads, so the ranking was made twice: first on the chain without maps, then on the first
+aligned chain, as the plan asks.
 
 The chain below was written and proved by `make proof` on the tree of the landing commit, with the maps of
-`flow/chain_maps.toml`. Where a block's Out bit is a pass-through bit, the block is a wire for that bit.
+`flow/chain_maps.toml`, and the areas are those that `make block` printed. Where a block's Out bit is a wire, the
+block is a wire for that bit.
 
-| block | stage 1 | W (bits) | stage-2 cells | instances | area by LEF (um2) | aligned transition of its In |
-|---|---|---|---|---|---|---|
-| op12_block_0 | op12_a21oi_1, In[0], In[1], In[2] | 4 | 12 | 14 | 122.0 | 010 to 011 |
-| op12_block_1 | op12_buf_2, In[1], In[2] | 3 | 0 | 1 | 9.4 | 111 to 110 |
-| op12_block_2 | op12_fa_1, In[0], In[1] | 4 | 27 | 29 | 255.2 | 100 to 000 |
-| op12_block_3 | op12_ha_1, In[0], In[2] | 4 | 28 | 30 | 225.2 | 110 to 100 |
-| op12_block_4 | op12_inv_1, In[1], In[2] | 3 | 1 | 2 | 11.3 | 010 to 011 |
-| op12_block_5 | op12_inv_4, In[1], In[2] | 3 | 1 | 2 | 15.0 | 010 to 011 |
-| op12_block_6 | op12_maj3_1, In[0], In[1], In[2] | 4 | 18 | 20 | 170.8 | 010 to 011 |
-| op12_block_7 | op12_pri_1, In[0], In[2] | 4 | 19 | 21 | 152.0 | 010 to 000 |
-| seven maps and the last | | | | 13 | 77.0 | |
-| chain | | | | 132 | 1,037.9 | |
+| block | stage 1 | W (bits) | checking on | stage-2 cells | instances | area by LEF (um2) | aligned transition of its In |
+|---|---|---|---|---|---|---|---|---|
+| op12_block_0 | op12_buf_2, In[1], In[2] | 3 | Out[0] | 0 | 1 | 9.4 | 101 to 100 |
+| op12_block_1 | op12_inv_1, In[1], In[2] | 3 | Out[0] | 1 | 2 | 11.3 | 100 to 101 |
+| op12_block_2 | op12_inv_4, In[1], In[2] | 3 | Out[0] | 1 | 2 | 15.0 | 111 to 110 |
+| op12_block_3 | op12_a21oi_1, In[0], In[1], In[2] | 4 | every bit | 13 | 15 | 129.5 | 010 to 011 |
+| op12_block_4 | op12_maj3_1, In[0], In[1], In[2] | 4 | every bit | 18 | 20 | 170.8 | 010 to 011 |
+| op12_block_5 | op12_fa_1, In[0], In[1] | 4 | Out[0] | 14 | 16 | 148.3 | 100 to 000 |
+| op12_block_6 | op12_pri_1, In[0], In[2] | 4 | Out[2] | 7 | 9 | 78.8 | 110 to 100 |
+| op12_block_7 | op12_ha_1, In[0], In[2] | 4 | Out[0] | 4 | 6 | 75.1 | 110 to 100 |
+| seven maps and the last | | | | | 11 | 65.7 | |
+| chain | | | | | 82 | 703.8 | |
 
-The chain holds 80 op12_a21oi_1, 34 op12_inv_1, 7 op12_ha_1, 5 op12_conb_1, 2 op12_buf_2 and one of each other row
-cell with logic.
+The chain holds 38 op12_a21oi_1, 24 op12_inv_1, 9 op12_ha_1, 5 op12_conb_1, 2 op12_buf_2 and one of each other row
+cell with logic. Checking on one bit made it 82 cells, against 132 for the aligned chain of the earlier rule.
 
 ## Routed block
 
@@ -196,8 +214,8 @@ site, with op12_fill_1 in every gap and the proved netlist kept exactly. `tapcel
 27.6 um in a row, with neighbouring rows offset by 13.8 um. After placement the flow measures every cell's diffusion
 against LU.2 and LU.3 (15 um from a tap contact on the same well) and stops past them, since `signoff run --early`
 does not take a library. KLayout merges our cells' GDS into the block, and `signoff run`'s routed check takes its DRC
-and LVS. At the default 85 % the aligned chain of the landing commit is 9 rows of 73 sites, its farthest diffusion
-lies 13.435 um from a tap, and it routes with no violation left (the chain of 5ff86ee without maps was 8 rows of 76
+and LVS. At the default 85 % the aligned chain of the landing commit is 7 rows of 64 sites, its farthest diffusion
+lies 13.895 um from a tap, and it routes with no violation left (the chain of 5ff86ee without maps was 8 rows of 76
 sites). The densest block of that chain that routed clean was 94.6 %, and a denser one failed detailed placement,
 not routing. `flow/README.md` gives the figures of each run.
 
@@ -232,39 +250,40 @@ the last crossing of its changed In bit to the last of its Out bit, and the bloc
 corner's schedule, or a walk without the aligned transition makes the script fail, and a step whose Out is still
 moving at its end gives no delay.
 
-The figures below are from `signoff run` on the tree of the landing commit, on this 8-core machine with each
-corner on one thread (eight blocks, seven maps and the last, 132 cells).
+The figures below are from `signoff run` on the tree of the landing commit of the generator rules (one checking
+bit, no Out net in its own stage 2, the arranged order), on this 8-core machine with each corner on one thread
+(eight blocks, seven maps and the last, 82 cells).
 
 | corner | vectors missed | ngspice delay | OpenSTA delay | error | OpenSTA along the aligned transition | time points |
-|---|---|---|---|---|---|---|
-| ss_125C_1v60 | 0 | 8.053 ns | 9.678 ns | 20.2 % | 8.620 ns | 9,827 |
-| ff_n40C_1v95 | 0 | 3.764 ns | 4.704 ns | 25.0 % | 4.045 ns | 4,852 |
+|---|---|---|---|---|---|---|---|
+| ss_125C_1v60 | 0 | 8.020 ns | 9.358 ns | 16.7 % | 8.767 ns | 9,503 |
+| ff_n40C_1v95 | 0 | 3.796 ns | 4.524 ns | 19.2 % | 4.051 ns | 4,677 |
 
-The spec check took 241 s with the two corners side by side. Our own run of the same deck, with our extraction of
-the cells (`optal.block.chain --sim`), took 202 s at ss and 124 s at ff, each on one thread.
-
-The same run's per-block table, for the aligned transition 010 to 011 of In (ns):
+The spec check took 109 s with the two corners side by side. The same run's per-block table, for the aligned
+transition 101 to 100 of In (ns):
 
 | block | cell | bit | OpenSTA ss | ngspice ss | alone ss | OpenSTA ff | ngspice ff | alone ff |
-|---|---|---|---|---|---|---|---|---|
-| block0 | op12_a21oi_1 | 0 | 1.494 | 1.362 | 1.282 | 0.682 | 0.654 | 0.608 |
-| block1 | op12_buf_2 | 0 | 0.172 | 0.185 | 0.188 | 0.092 | 0.093 | 0.122 |
-| block2 | op12_fa_1 | 2 | 1.758 | 1.725 | 1.724 | 0.776 | 0.724 | 0.741 |
-| block3 | op12_ha_1 | 1 | 1.771 | 1.374 | 1.369 | 0.835 | 0.655 | 0.678 |
-| block4 | op12_inv_1 | 0 | 0.206 | 0.214 | 0.221 | 0.123 | 0.125 | 0.131 |
-| block5 | op12_inv_4 | 0 | 0.304 | 0.294 | 0.288 | 0.181 | 0.174 | 0.179 |
-| block6 | op12_maj3_1 | 0 | 1.648 | 1.628 | 1.518 | 0.775 | 0.752 | 0.721 |
-| block7 | op12_pri_1 | 1 | 0.854 | 0.858 | 0.867 | 0.398 | 0.401 | 0.419 |
+|---|---|---|---|---|---|---|---|---|---|
+| block0 | op12_buf_2 | 0 | 0.185 | 0.185 | 0.183 | 0.120 | 0.116 | 0.120 |
+| block1 | op12_inv_1 | 0 | 0.126 | 0.137 | 0.225 | 0.068 | 0.075 | 0.134 |
+| block2 | op12_inv_4 | 0 | 0.109 | 0.116 | 0.127 | 0.052 | 0.054 | 0.078 |
+| block3 | op12_a21oi_1 | 0 | 1.911 | 1.740 | 1.303 | 0.907 | 0.868 | 0.611 |
+| block4 | op12_maj3_1 | 0 | 1.874 | 1.827 | 1.787 | 0.855 | 0.823 | 0.888 |
+| block5 | op12_fa_1 | 2 | 2.069 | 1.862 | 1.855 | 0.897 | 0.810 | 0.818 |
+| block6 | op12_pri_1 | 1 | 0.663 | 0.673 | 0.645 | 0.310 | 0.323 | 0.319 |
+| block7 | op12_ha_1 | 1 | 1.190 | 0.834 | 0.851 | 0.496 | 0.375 | 0.408 |
 
-Along the aligned transition OpenSTA is 7.0 % over the simulation at ss and 7.5 % at ff, most of it in the
-op12_ha_1 block (0.40 ns at ss). Its SUM arcs have envelope tables, which give every side state the delay of the
-slowest, a likely cause that was not measured here. OpenSTA's
-longest path is another one: it starts at In[1] and runs through every block's stage-1 cell, crossing bits inside
-the blocks (op12_pri_1's KILL_OUT in the last one), a path that no single transition drives (design review A11 and
-A12). The error therefore stays over the specification's 10 % and open in `signoff/pending`. The unaligned chain of
-5ff86ee gave 30.7 % and 34.8 % in its CI run, and the first chain, of four blocks and 72 cells with stage 2's XOR on
-op12_fa_1, 65.3 % and 68.2 %. How the maps were chosen, and why a second ranking did not settle them, is in the
-design review (A1, A5, A9, M4).
+The aligned transition is the slowest step of the walk at both corners, and along it OpenSTA is 9.3 % over the
+simulation at ss and 6.7 % at ff. The op12_ha_1 block takes the most (0.36 ns at ss), then op12_fa_1 (0.21 ns) and
+op12_a21oi_1 (0.17 ns). OpenSTA's longest path runs through the same stage-1 cells, but from In[0] rising where the
+aligned transition falls, and it leaves the aligned bits inside the op12_maj3_1 and op12_ha_1 blocks, which adds
+0.59 ns at ss. The error therefore stays over the specification's 10 % and open in `signoff/pending`. The alone
+column of op12_block_3 is 0.44 ns under its delay in the chain: it was ranked on the loads of the first aligned
+chain, whose order the arrangement then changed (design review M4).
+
+Earlier chains, each from `signoff run` in a CI run: the aligned chain of f432f6f (132 cells) gave 20.2 % at ss and
+25.0 % at ff, the chain without maps of 5ff86ee (119 cells) 30.7 % and 34.8 %, and the first chain, of four blocks
+and 72 cells with stage 2's XOR on op12_fa_1, 65.3 % and 68.2 %.
 
 ## Sign-off
 
@@ -307,22 +326,23 @@ misses in `build/report/`. The specification lets CI take 60 minutes on a 2-core
 runs below were pinned to two cores with `taskset`, each on a clean clone with an empty HOME, on this 8-core
 machine on 2026-12-20. The first is of d48dd62, with all eleven cells, the second of 75708a7, which made the
 characterisation cheaper, the third of 5ff86ee, which added the datasheet bench to `make test`, the tap check to
-the flow and the far_taps fault, and the fourth of ff0164c, which added the NPC check and its fault, let `make test`
-read what `make` built, and let a fault that patches one cell remake that cell only.
+the flow and the far_taps fault, the fourth of ff0164c, which added the NPC check and its fault, let `make test`
+read what `make` built, and let a fault that patches one cell remake that cell only, and the fifth of f432f6f, the
+first aligned chain.
 
-| step | d48dd62 | 75708a7 | 5ff86ee | ff0164c |
-|---|---|---|---|---|
-| setup (venv and pip) | 39 s | 36 s | 42 s | 30 s |
-| `make`, all steps | 2,693 s | 1,787 s | 1,706 s | 1,294 s |
-| of which `make lib` (tt and ss, 3,234 transients) | 1,093 s | 392 s | 440 s | 357 s |
-| of which `make lib-ff` (1,617 transients) | 482 s | 224 s | 238 s | 189 s |
-| of which `make block-routed` | 41 s | 44 s | 41 s | 35 s |
-| of which `make chain` | 4 s | 6 s | 1 s | 1 s |
-| of which `signoff run` | 957 s | 1,001 s | 865 s (faults 631 s) | 606 s (faults 388 s, 7 faults) |
-| `make test` | 767 s (683 tests) | 848 s (689 tests) | 1,053 s (693 tests) | 836 s (714 tests) |
-| of which the datasheet bench | | | 354 s | 285 s |
-| of which pytest | | | 541 s | 540 s |
-| whole run | about 58 minutes | about 45 minutes | 46 minutes 41 s from clone to the last line | 36 minutes 0 s |
+| step | d48dd62 | 75708a7 | 5ff86ee | ff0164c | f432f6f |
+|---|---|---|---|---|---|
+| setup (venv and pip) | 39 s | 36 s | 42 s | 30 s | 30 s |
+| `make`, all steps | 2,693 s | 1,787 s | 1,706 s | 1,294 s | 1,251 s |
+| of which `make lib` (tt and ss, 3,234 transients) | 1,093 s | 392 s | 440 s | 357 s | 328 s |
+| of which `make lib-ff` (1,617 transients) | 482 s | 224 s | 238 s | 189 s | 168 s |
+| of which `make block-routed` | 41 s | 44 s | 41 s | 35 s | 31 s |
+| of which `make chain` | 4 s | 6 s | 1 s | 1 s | 2 s |
+| of which `signoff run` | 957 s | 1,001 s | 865 s (faults 631 s) | 606 s (faults 388 s, 7 faults) | 633 s (faults 409 s, spec 219 s) |
+| `make test` | 767 s (683 tests) | 848 s (689 tests) | 1,053 s (693 tests) | 836 s (714 tests) | 826 s (752 tests) |
+| of which the datasheet bench | | | 354 s | 285 s | 299 s |
+| of which pytest | | | 541 s | 540 s | 518 s |
+| whole run | about 58 minutes | about 45 minutes | 46 minutes 41 s from clone to the last line | 36 minutes 0 s | 35 minutes 7 s |
 
 The first run passed our 50 minutes. The characterisation then kept every side state and
 corner but stopped resetting ngspice between trials (a `reset` parses the kit's models again), took up to 300

@@ -74,22 +74,21 @@ the case that needed both (design review, F1).
 
 ## Results
 
-The figures below are from `make block-routed` on the tree of the landing commit of the aligned chain, on the
-chain of eight blocks, seven maps and the last map (132 cells) that `make block` writes there, on an 8-core
-machine. The default run at 85 % took 28 s by its report, and `signoff run`'s routed check (DRC in KLayout and Magic, LVS) passes
-on it in the same tree.
+The figures below are from `make block-routed` on the tree of the landing commit of the chain that checks on one
+bit, on the eight blocks, seven maps and the last map (82 cells) that `make block` writes there, on an 8-core
+machine. `signoff run`'s routed check (DRC in KLayout and Magic, LVS) passes on it in the same tree.
 
 | figure | value |
 |---|---|
-| rows | 9 of 73 sites |
-| core area | 1,233.1 um2 |
-| utilisation by the netlist's cells | 84.2 % |
-| utilisation with taps | 85.8 % |
-| instances | 80 op12_a21oi_1, 34 op12_inv_1, 7 op12_ha_1, 5 op12_conb_1, 2 op12_buf_2, one each of op12_fa_1, op12_inv_4, op12_maj3_1 and op12_pri_1, 11 op12_tap_1, 93 op12_fill_1 |
-| farthest diffusion from a tap | 13.435 um (an op12_a21oi_1 of op12_block_3) |
-| wire length | 1,701 um |
-| met1 wire length | 607 um |
-| detailed router's violations after each iteration | 138, 96, 156, 9, 0 |
+| rows | 7 of 64 sites |
+| core area | 840.8 um2 |
+| utilisation by the netlist's cells | 83.7 % |
+| utilisation with taps | 85.7 % |
+| instances | 38 op12_a21oi_1, 24 op12_inv_1, 9 op12_ha_1, 5 op12_conb_1, 2 op12_buf_2, one each of op12_fa_1, op12_inv_4, op12_maj3_1 and op12_pri_1, 9 op12_tap_1, 64 op12_fill_1 |
+| farthest diffusion from a tap | 13.895 um (an op12_a21oi_1 of op12_block_4) |
+| wire length | 964 um |
+| met1 wire length | 361 um |
+| detailed router's violations after each iteration | 115, 51, 56, 0 |
 
 Runs at other utilisations were made on the tree of 5ff86ee (the chain without maps, 119 cells), each with `FLOW_UTILISATION` set, one OpenROAD thread and
 its own `FLOW_OUT`:
