@@ -1040,14 +1040,21 @@ faults of the landed release that it found besides A2 and A3.
        Out[0]'s logic.
      - major
      - No block Out net feeds its own stage 2 (the gate is copied), and
-       one Liberty group for each side state. The copy is built: one
-       op12_a21oi_1 of the a21oi block is copied. The per-state groups are
-       not built yet.
+       one Liberty group for each side state. Both are built: one
+       op12_a21oi_1 of the a21oi block is copied, and the library holds 42
+       timing groups for 23 arcs. With both, OpenSTA prices the a21oi
+       block's aligned arc at 1.772 ns against 1.740 ns simulated at ss.
      - ``tests/test_block.py``: no generated block reads its own Out
        nets, and a planted cover that reads Out[0], directly or through
        an assigned net, is found and copied, and still proves; the
-       per-block table of the chain bench
-     - open (op12:spec:chain_sta_error) for the per-state groups
+       per-block table of the chain bench; ``tests/test_char.py``: each
+       side state keeps its own table in both orders, one group without a
+       condition for an arc of one state, a missing state and a state that
+       does not sensitise its arc refused, garbled conditions, every
+       committed group against its cell's function with two planted
+       faults, and op12_ha_1's A to SUM rise at ss in both states against a
+       deck of its own (0.2944 and 0.6080 ns against 0.2948 and 0.6036 ns)
+     - built
    * - A12
      - Cells with two outputs make a pass-through Out bit depend on the
        cell, so an In bit reaches another Out bit through its wire and

@@ -396,8 +396,9 @@ def liberty_group(text, head):
     raise AssertionError(f"{head} is not closed")
 
 
-def liberty_table(text, cell, output, related, name):
-    """(index_1, index_2, values) of a cell's table on an output pin for one related pin."""
+def liberty_tables(text, cell, output, related, name):
+    """[(timing_sense, (index_1, index_2, values))] of a cell's tables on an output pin for one related pin, one
+    for each of its timing groups."""
     pin = liberty_group(liberty_group(text, rf"cell\s*\(\s*{cell}\s*\)"), rf"pin\s*\(\s*{output}\s*\)")
     timings = []
     rest = pin
@@ -406,14 +407,18 @@ def liberty_table(text, cell, output, related, name):
         timings.append(body)
         rest = rest[rest.index(body) + len(body):]
     chosen = [body for body in timings if re.search(rf'related_pin\s*:\s*"{related}"\s*;', body)]
-    assert len(chosen) == 1, (cell, output, related)
-    table = liberty_group(chosen[0], rf"{name}\s*\(\s*\w+\s*\)")
+    assert chosen, (cell, output, related)
+    found = []
+    for body in chosen:
+        table = liberty_group(body, rf"{name}\s*\(\s*\w+\s*\)")
 
-    def numbers(key):
-        return [[float(value) for value in row.split(",")]
-                for row in re.findall(r'"([^"]*)"', re.search(rf"{key}\s*\((.*?)\)\s*;", table, re.S).group(1))]
+        def numbers(key, table=table):
+            return [[float(value) for value in row.split(",")]
+                    for row in re.findall(r'"([^"]*)"', re.search(rf"{key}\s*\((.*?)\)\s*;", table, re.S).group(1))]
 
-    return numbers("index_1")[0], numbers("index_2")[0], numbers("values")
+        sense = re.search(r"timing_sense\s*:\s*(\w+)\s*;", body).group(1)
+        found.append((sense, (numbers("index_1")[0], numbers("index_2")[0], numbers("values"))))
+    return found
 
 
 def bilinear(index_1, index_2, values, x, y):
@@ -477,12 +482,17 @@ def test_openstas_delay_of_one_block_against_the_liberty_tables_by_hand(tmp_path
     text = open(liberty).read()
     total, arcs = 0.0, []
     for before, after in zip(rows, rows[1:]):
-        (in_pin, cell, _, _, slew, _), (out_pin, out_cell, edge, load, _, _) = before, after
+        (in_pin, cell, in_edge, _, slew, _), (out_pin, out_cell, edge, load, _, _) = before, after
         if cell != out_cell or in_pin.rsplit("/", 1)[0] != out_pin.rsplit("/", 1)[0]:
             continue
-        table = liberty_table(text, cell, out_pin.rsplit("/", 1)[1], in_pin.rsplit("/", 1)[1],
-                              "cell_rise" if edge == "^" else "cell_fall")
-        delay = bilinear(*table, slew, load)
+        # of an arc's groups, those whose sense takes this input edge to this output edge; OpenSTA takes the slowest
+        wanted = {"positive_unate": in_edge == edge, "negative_unate": in_edge != edge, "non_unate": True}
+        tables = [table for sense, table in liberty_tables(text, cell, out_pin.rsplit("/", 1)[1],
+                                                           in_pin.rsplit("/", 1)[1],
+                                                           "cell_rise" if edge == "^" else "cell_fall")
+                  if wanted[sense]]
+        assert tables, (in_pin, out_pin, in_edge, edge)
+        delay = max(bilinear(*table, slew, load) for table in tables)
         arcs.append(f"{in_pin}->{out_pin.rsplit('/', 1)[1]} {edge} {delay:.4f}")
         total += delay
     assert len(arcs) == len(timing.path) - 2

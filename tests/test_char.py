@@ -19,6 +19,7 @@ from optal.char.arcs import arcs
 from optal.char.characterise import CellResult, Timing, slowest
 from optal.char.measure import SETTLED, Unsettled, crossing, edges
 from optal.char.simulate import OPTIONS, PULL, CharError, Trial, corners, deck, read_leakage, read_trial, run
+from optal.char.simulate import kit_models, subckt_ports
 
 PROBES = ["v(A)", "v(Y)", "i(vVPWR)", "i(vVGND)", "i(vVPB)", "i(vVNB)", "i(vA)"]
 TYPICAL = "tt_027C_1v80"
@@ -1049,3 +1050,186 @@ def test_energy_of_a_load_that_falls_short_of_its_rail_is_zero_inside():
     assert found["Y"][3] == pytest.approx(rising["Y"][3] - 2e-6 * span, abs=1e-18)
     with pytest.raises(CharError, match="no leakage"):
         edges(trial, time, waves, VDD, {"Y": "!A"}, ["A"], {(("A", 0),): 0.0})
+
+
+# ONE TIMING GROUP FOR EACH SIDE STATE
+
+def half_adder(states_order=(0, 1)):
+    """op12_ha_1's SUM from A with B low and high, each state with a table of its own (B low slower), and COUT."""
+    functions = {"COUT": "A&B", "SUM": "A^B"}
+    found = arcs(["A", "B"], functions)
+    timing, states = {}, {}
+    for output, related, other in (("SUM", "A", "B"), ("SUM", "B", "A"), ("COUT", "A", "B"), ("COUT", "B", "A")):
+        for edge, offset in (("rise", 100), ("fall", 200)):
+            per_state = {level: Timing(grid(1e-12, offset + 50 * (1 - level)), grid(1e-12, 300),
+                                       grid(1e-15, 500 + level)) for level in (0, 1)}
+            for level in states_order:
+                states[output, related, edge, ((other, level),)] = per_state[level]
+            timing[output, related, edge] = per_state[0]
+    result = CellResult("op12_ha_1", TYPICAL, found, timing, {"A": {"rise": 2e-15, "fall": 2e-15},
+                                                            "B": {"rise": 2e-15, "fall": 2e-15}}, {}, states=states)
+    return ("op12_ha_1", 9.4, ["A", "B", "COUT", "SUM", "VPWR", "VGND", "VPB", "VNB"], ["A", "B"],
+            ["COUT", "SUM"], functions, result, "core")
+
+
+def groups_of(cell, output, related):
+    return [timing for timing in liberty.children(only(cell, "pin", output), "timing")
+            if timing["attributes"]["related_pin"] == related]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_each_side_state_keeps_its_own_table(tmp_path, order):
+    cell = written_cell(tmp_path, half_adder(order))
+    groups = {timing["attributes"]["when"]: timing for timing in groups_of(cell, "SUM", "A")}
+    assert set(groups) == {"!B", "B"}
+    assert groups["!B"]["attributes"]["timing_sense"] == "positive_unate"
+    assert groups["B"]["attributes"]["timing_sense"] == "negative_unate"
+    assert groups["!B"]["attributes"]["sdf_cond"] == "B == 1'b0"
+    low = liberty.table_values(only(groups["!B"], "cell_rise"))[2][0][0]
+    high = liberty.table_values(only(groups["B"], "cell_rise"))[2][0][0]
+    assert (low, high) == (pytest.approx(0.150), pytest.approx(0.100))
+    powers = [power for power in liberty.children(only(cell, "pin", "SUM"), "internal_power")
+              if power["attributes"]["related_pin"] == "A"]
+    assert sorted(power["attributes"]["when"] for power in powers) == ["!B", "B"]
+
+
+def test_an_arc_of_one_state_keeps_one_group_without_a_condition(tmp_path):
+    cell = written_cell(tmp_path, half_adder())
+    (group,) = groups_of(cell, "COUT", "A")
+    assert "when" not in group["attributes"] and group["attributes"]["timing_sense"] == "positive_unate"
+
+
+def test_a_missing_side_state_fails(tmp_path):
+    entry = half_adder()
+    del entry[6].states["SUM", "A", "rise", (("B", 1),)]
+    with pytest.raises(CharError, match=r"no rise tables from A to SUM with \{'B': 1\}"):
+        written_cell(tmp_path, entry)
+
+
+def test_a_state_that_does_not_sensitise_the_arc_is_refused():
+    with pytest.raises(liberty.LibertyError, match="A&B does not pass A with !B"):
+        liberty.state_sense("A&B", "A", [("B", 0)])
+    assert liberty.state_sense("A&B", "A", [("B", 1)]) == "positive_unate"
+    assert liberty.state_sense("A^B", "A", [("B", 1)]) == "negative_unate"
+
+
+@pytest.mark.parametrize("text", ["A&&B", "A|B", "!", "A&!", "C", "A&A", ""])
+def test_a_garbled_condition_fails(text):
+    with pytest.raises(liberty.LibertyError, match="is not a product of distinct inputs"):
+        liberty.read_condition(text, ["A", "B"])
+
+
+def test_a_condition_is_read_back():
+    assert liberty.read_condition("!A&B", ["A", "B"]) == {"A": 0, "B": 1}
+
+
+def group_faults(text):
+    """What breaks the rule of one timing group for each side state in a Liberty text: a group whose when is no
+    sensitising state of its arc or whose sense is not the one the state gives, a state with no group, or an arc of
+    one state with a condition. Returns the faults and the count of groups with a when."""
+    faults, groups = [], 0
+    for cell in liberty.children(liberty.parse(text), "cell"):
+        inputs = [pin["name"] for pin in liberty.children(cell, "pin") if pin["attributes"]["direction"] == "input"]
+        for pin in liberty.children(cell, "pin"):
+            if pin["attributes"]["direction"] != "output":
+                continue
+            function = pin["attributes"]["function"]
+            for arc in arcs(inputs, {pin["name"]: function}):
+                where = f"{cell['name']} {arc.related} to {pin['name']}"
+                found = groups_of(cell, pin["name"], arc.related)
+                if len(arc.states) == 1:
+                    if len(found) != 1 or "when" in found[0]["attributes"]:
+                        faults.append(f"{where}: one state, but {len(found)} groups or a condition")
+                    continue
+                states = [liberty.read_condition(group["attributes"]["when"], inputs) for group in found]
+                if sorted(sorted(state.items()) for state in states) != \
+                        sorted(sorted(state.items()) for state in arc.states):
+                    faults.append(f"{where}: the groups' states are not the arc's sensitising states")
+                for group, state in zip(found, states):
+                    try:
+                        sense = liberty.state_sense(function, arc.related, sorted(state.items()))
+                    except liberty.LibertyError as error:
+                        faults.append(f"{where}: {error}")
+                        continue
+                    if sense != group["attributes"]["timing_sense"]:
+                        faults.append(f"{where} with {group['attributes']['when']}: {sense} written as "
+                                      f"{group['attributes']['timing_sense']}")
+                groups += len(found)
+    return faults, groups
+
+
+@pytest.mark.parametrize("corner_name", ["tt_027C_1v80", "ss_125C_1v60", "ff_n40C_1v95"])
+def test_every_committed_group_is_a_sensitising_state_of_its_arc(corner_name):
+    faults, groups = group_faults((ROOT / "lib" / f"op12_{corner_name}.lib").read_text())
+    assert faults == [] and groups >= 30
+
+
+@pytest.mark.parametrize("old, new, fault", [
+    ('when : "B";\n        sdf_cond : "B == 1\'b1";\n        timing_sense : negative_unate;',
+     'when : "B";\n        sdf_cond : "B == 1\'b1";\n        timing_sense : positive_unate;', "written as"),
+    ('when : "B";\n        sdf_cond : "B == 1\'b1";', 'when : "!B";\n        sdf_cond : "B == 1\'b0";',
+     "are not the arc's sensitising states"),
+])
+def test_a_planted_group_breaks_the_rule(old, new, fault):
+    text = (ROOT / "lib" / "op12_ss_125C_1v60.lib").read_text()
+    start = text.index("cell (op12_ha_1)")
+    assert old in text[start:]
+    faults, _ = group_faults(text[:start] + text[start:].replace(old, new, 1))
+    assert any(fault in found for found in faults)
+
+
+def test_half_adder_sum_rise_in_both_states_against_a_plain_deck(tmp_path):
+    """op12_ha_1's A to SUM rise at ss, slew 0.1224 ns and 3.5 fF, with B low (A rises) and B high (A falls), in a
+    deck of its own: two instances of the extracted cell side by side, each output loaded as the characteriser
+    loads it, and the delays measured by ngspice from 50 % to 50 %."""
+    corner, spot = corners()["ss_125C_1v60"], (3, 2)
+    slew, load = liberty.SLEWS[spot[0]], liberty.LOADS[spot[1]]
+    extracted = ROOT / "build" / "extracted" / "op12_ha_1.spice"
+    ports = subckt_ports(extracted, "op12_ha_1")
+    ramp, start = slew / 0.6, 1e-9
+
+    def instance(name, a, b):
+        nodes = {"A": a, "B": b, "COUT": f"cout_{name}", "SUM": f"sum_{name}", "VPWR": "vpwr", "VGND": "0",
+                 "VPB": "vpwr", "VNB": "0"}
+        return [f"x{name} {' '.join(nodes[port] for port in ports)} op12_ha_1",
+                f"c{name}s sum_{name} 0 {load:g}", f"c{name}c cout_{name} 0 {load:g}"]
+
+    lines = ["* op12_ha_1 A to SUM rise in both side states", kit_models(corner),
+             f'.include "{extracted}"', f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
+             "vpwr vpwr 0 {vdd}", "vhigh high 0 {vdd}",
+             f"vrise arise 0 pwl(0 0 {start:g} 0 {start + ramp:g} {{vdd}})",
+             f"vfall afall 0 pwl(0 {{vdd}} {start:g} {{vdd}} {start + ramp:g} 0)"]
+    lines += instance("low", "arise", "0") + instance("high", "afall", "high")
+    lines += [".options klu", f".tran 1p {start + 4e-9:g}",
+              ".meas tran in_rise when v(arise)={vdd/2} rise=1",
+              ".meas tran in_fall when v(afall)={vdd/2} fall=1",
+              ".meas tran out_low when v(sum_low)={vdd/2} rise=1",
+              ".meas tran out_high when v(sum_high)={vdd/2} rise=1", ".end", ""]
+    (tmp_path / "ha.sp").write_text("\n".join(lines))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+    done = subprocess.run(["ngspice", "-b", "ha.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    measured = dict(re.findall(r"^(\w+)\s*=\s*([-+\d.eE]+)", done.stdout, re.M))
+    assert {"in_rise", "in_fall", "out_low", "out_high"} <= set(measured), done.stdout[-2000:]
+    simulated = {"!B": float(measured["out_low"]) - float(measured["in_rise"]),
+                 "B": float(measured["out_high"]) - float(measured["in_fall"])}
+
+    cell = only(liberty.parse((ROOT / "lib" / "op12_ss_125C_1v60.lib").read_text()), "cell", "op12_ha_1")
+    tables = {group["attributes"]["when"]: liberty.table_values(only(group, "cell_rise"))[2][spot[0]][spot[1]] * 1e-9
+              for group in groups_of(cell, "SUM", "A")}
+    assert set(tables) == {"!B", "B"}
+    print("\nop12_ha_1 A to SUM rise at ss: " + ", ".join(f"{state} {simulated[state] * 1e9:.4f} ns in the deck, "
+                                                      f"{tables[state] * 1e9:.4f} ns in Liberty" for state in tables))
+    for state, delay in simulated.items():
+        assert tables[state] == pytest.approx(delay, rel=0.03), state
+    assert abs(simulated["B"] - simulated["!B"]) > 0.1 * simulated["!B"]
+
+
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_datasheet_reads_the_slowest_group_of_an_arc(tmp_path, order):
+    from optal.report import datasheet
+    path = liberty.write(corners()[TYPICAL], [half_adder(order)], tmp_path / "ha.lib")
+    library = liberty.parse(path.read_text())
+    delay = datasheet.liberty_delay(library, "op12_ha_1", "A", "SUM", "rise", liberty.SLEWS[0], liberty.LOADS[0])
+    assert delay == pytest.approx(150e-12)

@@ -34,11 +34,20 @@ class CellResult:
     name: str
     corner: str
     arcs: list
-    timing: dict  # (output, input, edge): Timing
+    timing: dict  # (output, input, edge): Timing, the envelope over side states
     capacitance: dict  # input: {"rise": F, "fall": F}
     leakage: dict  # vector as a tuple of (input, level): W
     transients: int = 0
     seconds: float = 0.0  # of ngspice sessions, added up
+    states: dict = field(default_factory=dict)  # (output, input, edge, side state as ((input, level), ...)): Timing
+
+    def state_timing(self, pin, related, edge, state):
+        """The tables of one side state of an arc; a state that was not simulated fails."""
+        key = (pin, related, edge, tuple(sorted(dict(state).items())))
+        if key not in self.states:
+            raise CharError(f"{self.name} at {self.corner}: no {edge} tables from {related} to {pin} with "
+                            f"{dict(key[3])}")
+        return self.states[key]
 
     def heaviest(self, pin, transition):
         """The largest load at which no arc into pin, from any input slew, gives a slower output slew than
@@ -108,9 +117,9 @@ def simulate_part(name, corner, folder, trials, vectors, netlist_path=None):
 
 
 def gather(name, corner, parts):
-    """Keep, for every arc and table point, the slowest side state."""
+    """Keep the tables of every side state of every arc, and their envelope."""
     netlist, _, found, trials, vectors = plan(name, corner)
-    timing, capacitance = {}, {pin: {"rise": [], "fall": []} for pin in netlist.inputs}
+    timing, states, capacitance = {}, {}, {pin: {"rise": [], "fall": []} for pin in netlist.inputs}
     leakage, seconds = {}, sum(part[2] for part in parts)
     for measured, leaks, _ in parts:
         for trial, results in measured:
@@ -118,6 +127,8 @@ def gather(name, corner, parts):
             for (switching, drawn), direction in zip(results, ("rise", "fall")):
                 for pin, (edge, delay, slew, energy) in switching.items():
                     slowest(timing, (pin, trial.related, edge), spot, delay, slew, energy, dict(trial.side))
+                    slowest(states, (pin, trial.related, edge, tuple(sorted(trial.side))), spot, delay, slew, energy,
+                            dict(trial.side))
                 if spot == CAPACITANCE_POINT:
                     capacitance[trial.related][direction].append(drawn)
         if leaks and not leakage:
@@ -126,7 +137,7 @@ def gather(name, corner, parts):
         raise CharError(f"{name}: no trial at the capacitance point {CAPACITANCE_POINT} of the grid")
     return CellResult(name, corner.name, found, timing,
                       {pin: {edge: sum(values) / len(values) for edge, values in edges_.items() if values}
-                       for pin, edges_ in capacitance.items()}, leakage, len(trials), seconds)
+                       for pin, edges_ in capacitance.items()}, leakage, len(trials), seconds, states)
 
 
 def characterise(name, corner, folder, netlist_path=None):

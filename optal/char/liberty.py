@@ -1,6 +1,7 @@
 import re
 from pathlib import Path
 
+from ..logic import evaluate
 from .grid import LOADS, SLEWS
 from .simulate import ABSTOL
 
@@ -66,6 +67,59 @@ def condition(vector):
     return "&".join(pin if level else f"!{pin}" for pin, level in vector) or "1"
 
 
+def read_condition(text, inputs):
+    """{input: level} of a when string such as "A&!B"; a term that is no input, or a garbled one, fails."""
+    found = {}
+    for term in text.split("&"):
+        match = re.fullmatch(r"\s*(!?)\s*(\w+)\s*", term)
+        if not match or match.group(2) not in inputs or match.group(2) in found:
+            raise LibertyError(f"when {text!r} is not a product of distinct inputs of {', '.join(inputs)}")
+        found[match.group(2)] = 0 if match.group(1) else 1
+    return found
+
+
+def sdf_condition(vector):
+    return " && ".join(f"{pin} == 1'b{level}" for pin, level in vector)
+
+
+def state_sense(function, related, state):
+    """The timing sense that an output takes from related with the other inputs at state; a state that leaves
+    the output unmoved is refused."""
+    low, high = (evaluate(function, dict(state) | {related: level}) for level in (0, 1))
+    if low == high:
+        raise LibertyError(f"{function} does not pass {related} with {condition(sorted(dict(state).items()))}")
+    return "positive_unate" if high else "negative_unate"
+
+
+def state_groups(pin, arc, result, function):
+    """One timing and one internal power group of an arc for each side state, with its when and sdf_cond; an arc
+    of one state keeps one group with no condition."""
+    lines = []
+    for state, sense in zip(arc.states, arc.senses):
+        vector = sorted(state.items())
+        if state_sense(function, arc.related, vector) != f"{sense}_unate":
+            raise LibertyError(f"{pin} from {arc.related} with {condition(vector)} is not {sense}_unate")
+        if len(arc.states) == 1:
+            found = {edge: result.timing.get((pin, arc.related, edge)) for edge in ("rise", "fall")}
+            conditions = []
+        else:
+            found = {edge: result.state_timing(pin, arc.related, edge, vector) for edge in ("rise", "fall")}
+            conditions = [f'        when : "{condition(vector)}";', f'        sdf_cond : "{sdf_condition(vector)}";']
+        if None in found.values():
+            raise LibertyError(f"{result.name}: no tables from {arc.related} to {pin}")
+        lines += ["      timing () {", f'        related_pin : "{arc.related}";', *conditions,
+                  f"        timing_sense : {sense}_unate;", "        timing_type : combinational;"]
+        for edge in ("rise", "fall"):
+            lines += table(f"cell_{edge}", "delay_7x7", found[edge].delay, 1e9, 8)
+            lines += table(f"{edge}_transition", "delay_7x7", found[edge].slew, 1e9, 8)
+        lines.append("      }")
+        lines += ["      internal_power () {", f'        related_pin : "{arc.related}";', *conditions[:1]]
+        for edge in ("rise", "fall"):
+            lines += table(f"{edge}_power", "energy_7x7", found[edge].energy, 1e12, 8)
+        lines.append("      }")
+    return lines
+
+
 def cell_group(name, area, ports, inputs, outputs, functions, result, kind, floor):
     lines = [f"  cell ({name}) {{", f"    area : {area:.4f};"]
     if kind == "welltap":
@@ -94,17 +148,7 @@ def cell_group(name, area, ports, inputs, outputs, functions, result, kind, floo
                   f"      max_capacitance : {heaviest(result, pin) * 1e12:.6g};", '      related_power_pin : "VPWR";',
                   '      related_ground_pin : "VGND";']
         for arc in (arc for arc in (result.arcs if result else []) if arc.pin == pin):
-            rise, fall = result.timing.get((pin, arc.related, "rise")), result.timing.get((pin, arc.related, "fall"))
-            lines += ["      timing () {", f'        related_pin : "{arc.related}";',
-                      f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
-            for edge, found in (("rise", rise), ("fall", fall)):
-                lines += table(f"cell_{edge}", "delay_7x7", found.delay, 1e9, 8)
-                lines += table(f"{edge}_transition", "delay_7x7", found.slew, 1e9, 8)
-            lines.append("      }")
-            lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
-            for edge, found in (("rise", rise), ("fall", fall)):
-                lines += table(f"{edge}_power", "energy_7x7", found.energy, 1e12, 8)
-            lines.append("      }")
+            lines += state_groups(pin, arc, result, functions[pin])
         lines.append("    }")
     lines.append("  }")
     return lines
@@ -220,13 +264,20 @@ def delays(path, slew_index, load_index):
                     if not (0 <= slew_index < len(slews) and 0 <= load_index < len(loads)):
                         raise LibertyError(f"table point ({slew_index}, {load_index}) is outside the table")
                     entries[edge] = rows[slew_index][load_index]
-                arcs[related, pin["name"]] = (entries["rise"], entries["fall"])
+                before = arcs.get((related, pin["name"]), (entries["rise"], entries["fall"]))
+                arcs[related, pin["name"]] = (max(before[0], entries["rise"]), max(before[1], entries["fall"]))
     return found
 
 
 def senses(path):
-    """{cell: {(input, output): timing_sense}}"""
+    """{cell: {(input, output): timing_sense}}, non_unate where the groups of one arc differ."""
     library = parse(Path(path).read_text())
-    return {cell["name"]: {(timing["attributes"].get("related_pin"), pin["name"]): timing["attributes"].get("timing_sense")
-                           for pin in children(cell, "pin") for timing in children(pin, "timing")}
-            for cell in children(library, "cell")}
+    found = {}
+    for cell in children(library, "cell"):
+        arcs = found.setdefault(cell["name"], {})
+        for pin in children(cell, "pin"):
+            for timing in children(pin, "timing"):
+                key = (timing["attributes"].get("related_pin"), pin["name"])
+                sense = timing["attributes"].get("timing_sense")
+                arcs[key] = sense if arcs.get(key, sense) == sense else "non_unate"
+    return found

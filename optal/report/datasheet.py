@@ -186,7 +186,8 @@ def interpolate(slews, loads, rows, slew, load):
 
 
 def liberty_delay(library, name, related, output, edge, slew, load):
-    """Delay in s of one arc at a slew (s) and load (F)."""
+    """Delay in s of one arc at a slew (s) and load (F), the slowest of its timing groups."""
+    found = []
     for pin in children(liberty_cell(library, name), "pin"):
         if pin["name"] != output:
             continue
@@ -196,8 +197,10 @@ def liberty_delay(library, name, related, output, edge, slew, load):
                 if len(tables) != 1:
                     raise LibertyError(f"{name} {related} to {output}: no single cell_{edge}")
                 slews, loads, rows = table_values(tables[0])
-                return interpolate(slews, loads, rows, slew * 1e9, load * 1e12) * 1e-9
-    raise LibertyError(f"{name} has no arc from {related} to {output}")
+                found.append(interpolate(slews, loads, rows, slew * 1e9, load * 1e12) * 1e-9)
+    if not found:
+        raise LibertyError(f"{name} has no arc from {related} to {output}")
+    return max(found)
 
 
 # MEASUREMENT

@@ -47,7 +47,7 @@ and met1 jumpers are as `make cells` printed them at 4012a4b and at ff9398c. Del
 the same two commits, and are the slowest arc into a fanout-of-4 load at tt, 1.80 V and 27 C.
 
 | cell | sites before | sites now | kit sites | met1 jumpers before | met1 jumpers now | slowest delay before (ps) | slowest delay now (ps) | kit slowest delay (ps) |
-|---|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|---|
 | op12_inv_1 | 3 | 3 | 3 | 0 | 0 | 118.0 | 118.2 | 111.7 |
 | op12_a21oi_1 | 5 | 4 | 4 | 0 | 2 | 263.2 | 254.4 | 242.0 |
 | op12_maj3_1 | 8 | 7 | 8 | 3 | 9 | 293.1 | 294.2 | 447.7 |
@@ -67,7 +67,7 @@ GRANT and sky130_fd_sc_hd__or2_1 for KILL_OUT, and its KILL_IN, which drives thr
 4.8 fF against 2.1 fF for REQ.
 
 | cell | sites, ours / kit | slowest delay (ps), ours / kit | largest internal energy (fJ), ours / kit | leakage at 125 C (nW), ours / kit |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | op12_inv_4 | 5 / 5 | 111.2 / 108.5 | 26.3 / 25.4 | 0.248 / 0.246 |
 | op12_buf_2 | 5 / 4 | 129.2 / 144.4 | 21.6 / 17.7 | 0.200 / 0.177 |
 | op12_ha_1 | 10 / 10 | 449.3 / 362.3 | 21.0 / 15.8 | 0.276 / 0.248 |
@@ -104,8 +104,11 @@ Every cell is simulated by ngspice on the netlist that `signoff extract` writes,
 | ff_n40C_1v95 | ff | 1.95 V | -40 C |
 
 The input is a straight ramp. Delays are taken at 50 % and slews from 20 % to 80 %, on 7 slews (0.01 to 1.5 ns) by
-7 loads (0.0005 to 0.176 pF). Every side state that lets an input through to an output is simulated, and each
-figure of a table is the largest over those states, taken on its own, so no arc needs a `when`. In each transient
+7 loads (0.0005 to 0.176 pF). Every side state that lets an input through to an output is simulated. An arc with
+one such state has one timing group. An arc with more has one timing group and one internal power group for each
+state, with its `when`, its `sdf_cond` and the timing sense that the output takes in that state, as below for
+op12_ha_1's SUM from A. `signoff`'s arcs check holds each group to the slowest state that its `when` allows. In
+each transient
 the input rises and then falls, and every output carries the same load. Internal energy is the supply energy of an
 edge less leakage and less the energy the load gained where the output rises. Pin capacitance is the charge that
 the input draws up to the next edge, over its swing, at 0.0531 ns and 0.0005 pF. An output's max_capacitance is
@@ -114,7 +117,17 @@ none does. An output that no timing arc reaches (HI and LO of op12_conb_1) has n
 max_capacitance is the table's largest load, 0.176 pF. Leakage is the DC operating point of every input vector.
 The operating point meets each supply current only to ngspice's abstol (1 pA), so a reading under abstol times
 VPWR (1.8 pW at tt) is written as that floor. The Verilog specify delays are the typical table's entries at 0.0531
-ns and 0.0035 pF.
+ns and 0.0035 pF, the slowest of an arc's groups there.
+
+| `when` | `sdf_cond` | timing sense | SUM rise at ss, 0.1224 ns, 0.0035 pF (Liberty) | the same in a deck of its own |
+|---|---|---|---|---|
+| `!B` | `B == 1'b0` | positive_unate | 0.2948 ns | 0.2944 ns |
+| `B` | `B == 1'b1` | negative_unate | 0.6036 ns | 0.6080 ns |
+
+The deck of its own (`tests/test_char.py`) places two extracted op12_ha_1 side by side, one with B low and A rising
+and one with B high and A falling, and lets ngspice measure each delay. The library now holds 42 timing groups for
+23 arcs, where it held one for each arc, and `signoff`'s arcs check simulates 666 items at the three corners, where
+it simulated 438, in `signoff run` on the tree of the landing of the per-state groups.
 
 A cell's trials run in ngspice sessions of up to 300 transients, each session in its own folder with one thread.
 Between trials the session alters the input sources and the loads in place, since a `reset` would parse the kit's
@@ -192,7 +205,7 @@ The chain below was written and proved by `make proof` on the tree of the landin
 block is a wire for that bit.
 
 | block | stage 1 | W (bits) | checking on | stage-2 cells | instances | area by LEF (um2) | aligned transition of its In |
-|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|
 | op12_block_0 | op12_buf_2, In[1], In[2] | 3 | Out[0] | 0 | 1 | 9.4 | 101 to 100 |
 | op12_block_1 | op12_inv_1, In[1], In[2] | 3 | Out[0] | 1 | 2 | 11.3 | 100 to 101 |
 | op12_block_2 | op12_inv_4, In[1], In[2] | 3 | Out[0] | 1 | 2 | 15.0 | 111 to 110 |
@@ -250,16 +263,17 @@ the last crossing of its changed In bit to the last of its Out bit, and the bloc
 corner's schedule, or a walk without the aligned transition makes the script fail, and a step whose Out is still
 moving at its end gives no delay.
 
-The figures below are from `signoff run` on the tree of the landing commit of the generator rules (one checking
-bit, no Out net in its own stage 2, the arranged order), on this 8-core machine with each corner on one thread
-(eight blocks, seven maps and the last, 82 cells).
+The figures below are from `signoff run` on the tree of the landing commit of the per-state Liberty groups, on
+this 8-core machine with each corner on one thread (eight blocks, seven maps and the last, 82 cells). The columns
+before them are from the same chain with one group for each arc, in `signoff run` on the tree of the landing of
+the generator rules (b395cb7).
 
-| corner | vectors missed | ngspice delay | OpenSTA delay | error | OpenSTA along the aligned transition | time points |
-|---|---|---|---|---|---|---|---|
-| ss_125C_1v60 | 0 | 8.020 ns | 9.358 ns | 16.7 % | 8.767 ns | 9,503 |
-| ff_n40C_1v95 | 0 | 3.796 ns | 4.524 ns | 19.2 % | 4.051 ns | 4,677 |
+| corner | vectors missed | ngspice delay | OpenSTA delay, one group an arc | OpenSTA delay, a group a state | error, one group an arc | error, a group a state | OpenSTA along the aligned transition, a group a state |
+|---|---|---|---|---|---|---|---|---|
+| ss_125C_1v60 | 0 | 8.020 ns | 9.358 ns | 9.067 ns | 16.7 % | 13.1 % | 8.594 ns |
+| ff_n40C_1v95 | 0 | 3.796 ns | 4.524 ns | 4.210 ns | 19.2 % | 10.9 % | 4.004 ns |
 
-The spec check took 109 s with the two corners side by side. The same run's per-block table, for the aligned
+The spec check took 117 s with the two corners side by side. The same run's per-block table, for the aligned
 transition 101 to 100 of In (ns):
 
 | block | cell | bit | OpenSTA ss | ngspice ss | alone ss | OpenSTA ff | ngspice ff | alone ff |
@@ -267,23 +281,27 @@ transition 101 to 100 of In (ns):
 | block0 | op12_buf_2 | 0 | 0.185 | 0.185 | 0.183 | 0.120 | 0.116 | 0.120 |
 | block1 | op12_inv_1 | 0 | 0.126 | 0.137 | 0.225 | 0.068 | 0.075 | 0.134 |
 | block2 | op12_inv_4 | 0 | 0.109 | 0.116 | 0.127 | 0.052 | 0.054 | 0.078 |
-| block3 | op12_a21oi_1 | 0 | 1.911 | 1.740 | 1.303 | 0.907 | 0.868 | 0.611 |
-| block4 | op12_maj3_1 | 0 | 1.874 | 1.827 | 1.787 | 0.855 | 0.823 | 0.888 |
+| block3 | op12_a21oi_1 | 0 | 1.772 | 1.740 | 1.303 | 0.883 | 0.868 | 0.611 |
+| block4 | op12_maj3_1 | 0 | 1.842 | 1.827 | 1.787 | 0.834 | 0.823 | 0.888 |
 | block5 | op12_fa_1 | 2 | 2.069 | 1.862 | 1.855 | 0.897 | 0.810 | 0.818 |
 | block6 | op12_pri_1 | 1 | 0.663 | 0.673 | 0.645 | 0.310 | 0.323 | 0.319 |
 | block7 | op12_ha_1 | 1 | 1.190 | 0.834 | 0.851 | 0.496 | 0.375 | 0.408 |
 
-The aligned transition is the slowest step of the walk at both corners, and along it OpenSTA is 9.3 % over the
-simulation at ss and 6.7 % at ff. The op12_ha_1 block takes the most (0.36 ns at ss), then op12_fa_1 (0.21 ns) and
-op12_a21oi_1 (0.17 ns). OpenSTA's longest path runs through the same stage-1 cells, but from In[0] rising where the
-aligned transition falls, and it leaves the aligned bits inside the op12_maj3_1 and op12_ha_1 blocks, which adds
-0.59 ns at ss. The error therefore stays over the specification's 10 % and open in `signoff/pending`. The alone
-column of op12_block_3 is 0.44 ns under its delay in the chain: it was ranked on the loads of the first aligned
-chain, whose order the arrangement then changed (design review M4).
+The aligned transition is the slowest step of the walk at both corners. Along it OpenSTA is 7.2 % over the
+simulation at ss and 5.5 % at ff, and the per-state groups brought the a21oi and maj3 blocks within 0.04 ns of the
+simulation. The op12_ha_1 block still takes 0.36 ns more in OpenSTA at ss. Its stage 2 is built of op12_ha_1 SUM
+gates, and where the other input of such a gate is no constant OpenSTA takes the slower of its states, a likely
+cause that was not measured here. OpenSTA's longest path runs through
+the same stage-1 cells as the aligned one, from In[0] rising where the aligned transition falls, and leaves the
+aligned bit in the op12_ha_1 block for Out[2] (0.47 ns at ss). The error stays over the specification's 10 % at
+both corners, at ff by 0.9 points, and open in `signoff/pending`. The alone column of op12_block_3 is 0.44 ns under
+its delay in the chain: it was ranked on the loads of the first aligned chain, whose order the arrangement then
+changed (design review M4).
 
-Earlier chains, each from `signoff run` in a CI run: the aligned chain of f432f6f (132 cells) gave 20.2 % at ss and
-25.0 % at ff, the chain without maps of 5ff86ee (119 cells) 30.7 % and 34.8 %, and the first chain, of four blocks
-and 72 cells with stage 2's XOR on op12_fa_1, 65.3 % and 68.2 %.
+Earlier chains, each from `signoff run` in a CI run: the chain of the generator rules of b395cb7 with one group an
+arc gave 16.7 % at ss and 19.2 % at ff, the aligned chain of f432f6f (132 cells) 20.2 % and 25.0 %, the chain
+without maps of 5ff86ee (119 cells) 30.7 % and 34.8 %, and the first chain, of four blocks and 72 cells with stage
+2's XOR on op12_fa_1, 65.3 % and 68.2 %.
 
 ## Sign-off
 
@@ -327,22 +345,22 @@ runs below were pinned to two cores with `taskset`, each on a clean clone with a
 machine on 2026-12-20. The first is of d48dd62, with all eleven cells, the second of 75708a7, which made the
 characterisation cheaper, the third of 5ff86ee, which added the datasheet bench to `make test`, the tap check to
 the flow and the far_taps fault, the fourth of ff0164c, which added the NPC check and its fault, let `make test`
-read what `make` built, and let a fault that patches one cell remake that cell only, and the fifth of f432f6f, the
-first aligned chain.
+read what `make` built, and let a fault that patches one cell remake that cell only, the fifth of f432f6f, the
+first aligned chain, and the sixth of b395cb7, the chain of 82 cells with the generator rules.
 
-| step | d48dd62 | 75708a7 | 5ff86ee | ff0164c | f432f6f |
-|---|---|---|---|---|---|
-| setup (venv and pip) | 39 s | 36 s | 42 s | 30 s | 30 s |
-| `make`, all steps | 2,693 s | 1,787 s | 1,706 s | 1,294 s | 1,251 s |
-| of which `make lib` (tt and ss, 3,234 transients) | 1,093 s | 392 s | 440 s | 357 s | 328 s |
-| of which `make lib-ff` (1,617 transients) | 482 s | 224 s | 238 s | 189 s | 168 s |
-| of which `make block-routed` | 41 s | 44 s | 41 s | 35 s | 31 s |
-| of which `make chain` | 4 s | 6 s | 1 s | 1 s | 2 s |
-| of which `signoff run` | 957 s | 1,001 s | 865 s (faults 631 s) | 606 s (faults 388 s, 7 faults) | 633 s (faults 409 s, spec 219 s) |
-| `make test` | 767 s (683 tests) | 848 s (689 tests) | 1,053 s (693 tests) | 836 s (714 tests) | 826 s (752 tests) |
-| of which the datasheet bench | | | 354 s | 285 s | 299 s |
-| of which pytest | | | 541 s | 540 s | 518 s |
-| whole run | about 58 minutes | about 45 minutes | 46 minutes 41 s from clone to the last line | 36 minutes 0 s | 35 minutes 7 s |
+| step | d48dd62 | 75708a7 | 5ff86ee | ff0164c | f432f6f | b395cb7 |
+|---|---|---|---|---|---|---|
+| setup (venv and pip) | 39 s | 36 s | 42 s | 30 s | 30 s | 32 s |
+| `make`, all steps | 2,693 s | 1,787 s | 1,706 s | 1,294 s | 1,251 s | 1,033 s |
+| of which `make lib` (tt and ss, 3,234 transients) | 1,093 s | 392 s | 440 s | 357 s | 328 s | 329 s |
+| of which `make lib-ff` (1,617 transients) | 482 s | 224 s | 238 s | 189 s | 168 s | 199 s |
+| of which `make block-routed` | 41 s | 44 s | 41 s | 35 s | 31 s | 24 s |
+| of which `make chain` | 4 s | 6 s | 1 s | 1 s | 2 s | 1 s |
+| of which `signoff run` | 957 s | 1,001 s | 865 s (faults 631 s) | 606 s (faults 388 s, 7 faults) | 633 s (faults 409 s, spec 219 s) | 380 s (faults 206 s, spec 160 s) |
+| `make test` | 767 s (683 tests) | 848 s (689 tests) | 1,053 s (693 tests) | 836 s (714 tests) | 826 s (752 tests) | 766 s (771 tests) |
+| of which the datasheet bench | | | 354 s | 285 s | 299 s | 273 s |
+| of which pytest | | | 541 s | 540 s | 518 s | 485 s |
+| whole run | about 58 minutes | about 45 minutes | 46 minutes 41 s from clone to the last line | 36 minutes 0 s | 35 minutes 7 s | 30 minutes 31 s |
 
 The first run passed our 50 minutes. The characterisation then kept every side state and
 corner but stopped resetting ngspice between trials (a `reset` parses the kit's models again), took up to 300
@@ -352,4 +370,5 @@ slew (design review D4). `signoff run` is the largest step. Its faults group too
 each fault rebuilt every cell or routed the block in a copy, and the chain fault simulates the chain at both corners
 again. In the run of ff0164c the three faults that patch one cell remake only that cell, and `make test` no longer
 builds the cells, extracts them or places and routes the chain again. That run, with the NPC fault added, was 10
-minutes 41 s shorter than the run of 5ff86ee (design review N2).
+minutes 41 s shorter than the run of 5ff86ee (design review N2). The chain of 82 cells of b395cb7 took the chain
+bench's spec check and the chain fault down again, to 30 minutes 31 s in all.
