@@ -1278,3 +1278,55 @@ A12) found six more faults, each in a run named in its row.
      - ``signoff run`` spec and the per-block table (the maj3 block aligns
        010 to 011)
      - built
+
+
+Letting folded fingers part and building the cells that users write brought
+three more findings, each from the run named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - W1
+     - The placer kept a folded device's fingers side by side. o21ai_2's
+       pull-ups run Y to VPWR, VPWR to pa and pa to Y, two fingers each;
+       each pair ends where it began, so the pairs could not join without
+       a break (8 sites), though one Euler circuit through all six fingers
+       needs none (7 sites).
+     - major
+     - Fingers are separate edges, laid in index order but not side by
+       side; the brute-force count follows the same rule.
+     - ``tests/test_place.py``: o21ai_2 with no break and its pull-up
+       fingers apart; ``tests/test_breaks.py``: every netlist of up to ten
+       devices against the brute force
+     - built
+   * - W2
+     - With fingers free to part, the brute force over every pairing of n
+       and p fingers took over 120 s for xnor2 alone, past what CI can
+       give it.
+     - minor
+     - The brute force runs over the set of fingers laid and pairs them as
+       it lays them: 26 netlists in 97 s on one core.
+     - ``tests/test_breaks.py``, with the planted extra break
+     - built
+   * - W3
+     - Ten cells are built wider than the template's count: op12_fa_1,
+       op12_buf_2 and the cases a21oi_2, buf, nand2_2, nor2, nor3, o21ai,
+       o21ai_2 and o22ai. More rip-up passes do not help (op12_buf_2 after
+       40, op12_fa_1 after 24). nor2's Y routes at 3 sites until its input
+       pins ask for a way out of the block router's via pad; with any of
+       the 16 reservations either Y finds no path or a pin keeps no way
+       out.
+     - major
+     - None yet. Each miss is listed with its errors; met1 across the cell,
+       a net order chosen by the router, pins chosen with the routes and a
+       second li1 crossing at a break are not tried.
+     - ``build/report/width_misses.txt`` and ``widths.txt``, written by
+       ``tests/test_width.py`` and printed by CI
+     - open (width list)

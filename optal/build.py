@@ -46,7 +46,9 @@ def make_layout(netlist, template, kind="core"):
             failures.append(str(error))
     if not routed:
         raise RouteError(f"{netlist.name}: no placement routed: {'; '.join(failures[-3:])}")
-    return best_routed(routed)
+    best = best_routed(routed)
+    best.narrow_failures = failures if best.placement.crossings else []
+    return best
 
 
 def routed_placements(fingers, template):

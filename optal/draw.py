@@ -30,6 +30,7 @@ class Cell:
     route_passes: int = 0
     fills: list = field(default_factory=list)
     gates: dict = field(default_factory=dict)  # position: x of each gate column as drawn
+    narrow_failures: list = field(default_factory=list)  # why no placement routed at the template's width
 
     @property
     def boundary(self):

@@ -127,20 +127,18 @@ def least_breaks(fingers):
 
 @dataclass
 class _Walk:
-    """Where one network's trail stands: the node it ends on, the finger width there, its column, and the finger
-    that must follow (the next finger of a folded device)."""
+    """Where one network's trail stands: the node it ends on, the finger width there and its column."""
 
     node: str | None = None
     width: int = 0
     position: int = -10
-    follows: int | None = None
 
 
 @dataclass
 class _Search:
     fingers: list
-    starts: dict  # polarity: ids of fingers that start a device
-    following: dict  # id: id of the next finger of its device
+    order: dict  # polarity: ids of its fingers
+    earlier: dict  # id: id of the finger before it in its device
     ends: list  # id: the (net, width) nodes at its two ends
     masks: dict  # polarity: mask of its fingers
     gap: int
@@ -172,14 +170,14 @@ def place(fingers, gap=1, limit=200_000, ties=1):
         return [empty] if ties > 1 else empty
     fingers = list(fingers)
     ids = {(finger.device, finger.index): number for number, finger in enumerate(fingers)}
-    starts = {polarity: [number for number, finger in enumerate(fingers)
-                         if finger.polarity == polarity and finger.index == 0] for polarity in "np"}
-    following = {number: ids[finger.device, finger.index + 1] for number, finger in enumerate(fingers)
-                 if finger.index + 1 < finger.count}
+    order = {polarity: [number for number, finger in enumerate(fingers) if finger.polarity == polarity]
+             for polarity in "np"}
+    earlier = {number: ids[finger.device, finger.index - 1] for number, finger in enumerate(fingers)
+               if finger.index > 0}
     ends = [((finger.source, finger.width), (finger.drain, finger.width)) for finger in fingers]
     masks = {polarity: sum(1 << number for number, finger in enumerate(fingers) if finger.polarity == polarity)
              for polarity in "np"}
-    search = _Search(fingers, starts, following, ends, masks, gap, limit, ties)
+    search = _Search(fingers, order, earlier, ends, masks, gap, limit, ties)
     narrowest = max(sum(1 for finger in fingers if finger.polarity == polarity) for polarity in "np")
     for breaks in range(least_breaks(fingers), len(fingers)):
         for width in range(narrowest + gap * breaks, len(fingers) * (2 + gap) + 1):
@@ -240,11 +238,11 @@ def _breaks_ahead(search, polarity, used, walk):
 
 
 def _edges(search, polarity, walk, used):
-    """Fingers that may come next in one network: the following finger of a folded device, else the first finger
-    of every device not yet laid, edges from the trail's end node first."""
-    if walk.follows is not None:
-        return [walk.follows]
-    free = [number for number in search.starts[polarity] if not used >> number & 1]
+    """Fingers that may come next in one network: every finger not yet laid whose device's earlier fingers are
+    laid, edges from the trail's end node first. The fingers of a folded device are one device's equal edges, so
+    laying them in index order loses no placement, but they need not stand side by side."""
+    free = [number for number in search.order[polarity] if not used >> number & 1
+            and (search.earlier.get(number) is None or used >> search.earlier[number] & 1)]
     fingers = search.fingers
     return sorted(free, key=lambda number: walk.node not in (fingers[number].source, fingers[number].drain))
 
@@ -252,8 +250,6 @@ def _edges(search, polarity, walk, used):
 def _flips(finger, walk):
     if finger is None:
         return [None]
-    if finger.index > 0:
-        return [flip for flip in (False, True) if Placed(finger, flip).left == walk.node]
     return sorted((False, True), key=lambda flip: Placed(finger, flip).left != walk.node)
 
 
@@ -269,7 +265,7 @@ def _extend(search, columns, used, walks, breaks):
         if width <= search.width:
             search.found.append(Placement(list(columns), breaks, width))
         return
-    key = (used, breaks, position, *((walk.node, walk.width, position - walk.position, walk.follows,
+    key = (used, breaks, position, *((walk.node, walk.width, position - walk.position,
                                       walk.position in search.pinned) for walk in walks.values()))
     if key in search.failed:
         return
@@ -285,8 +281,6 @@ def _extend(search, columns, used, walks, breaks):
     for n in _edges(search, "n", walks["n"], used) + [None]:
         for p in _edges(search, "p", walks["p"], used) + [None]:
             if (n is None and p is None) or (n is not None and p is not None and fingers[n].gate != fingers[p].gate):
-                continue
-            if n is None and walks["n"].follows is not None or p is None and walks["p"].follows is not None:
                 continue
             options.append((n, p))
     options.sort(key=lambda pair: pair[0] is None or pair[1] is None)
@@ -317,8 +311,7 @@ def _try(search, columns, used, walks, breaks, rows, numbers):
     saved = dict(walks)
     for polarity, placed in rows.items():
         if placed:
-            walks[polarity] = _Walk(placed.right, placed.finger.width, position,
-                                    search.following.get(numbers[polarity]))
+            walks[polarity] = _Walk(placed.right, placed.finger.width, position)
     columns.append(Column(position, gate, rows["n"], rows["p"]))
     if pinned:
         search.pinned.add(position)

@@ -22,73 +22,55 @@ def side(finger, flipped):
     return (finger.drain, finger.source) if flipped else (finger.source, finger.drain)
 
 
-def columnings(fingers):
-    """Every way to put the fingers into columns: n and p fingers of one gate paired, or alone."""
-    by_gate = {}
-    for finger in fingers:
-        by_gate.setdefault(finger.gate, {"n": [], "p": []})[finger.polarity].append(finger)
-
-    def pairings(ns, ps):
-        if not ns:
-            yield [(None, p) for p in ps]
-            return
-        first, rest = ns[0], ns[1:]
-        for rest_columns in pairings(rest, ps):
-            yield [(first, None)] + rest_columns
-        for index, p in enumerate(ps):
-            for rest_columns in pairings(rest, ps[:index] + ps[index + 1:]):
-                yield [(first, p)] + rest_columns
-
-    for choice in itertools.product(*(list(pairings(rows["n"], rows["p"])) for rows in by_gate.values())):
-        yield [column for columns in choice for column in columns]
-
-
 def brute_force(fingers, gap):
-    """The least (breaks, columns) over every columning, order and orientation, by dynamic programming over the
-    set of columns still to lay. A folded device's fingers must follow each other in index order."""
-    best = None
-    for columns in columnings(fingers):
-        columns = tuple(columns)
+    """The least (breaks, columns) over every order, pairing and orientation of the fingers, by dynamic programming
+    over the set of fingers laid. A column holds an n finger, a p finger of the same gate, or both. A folded
+    device's fingers are laid in index order, which loses nothing since they are equal, but need not stand side by
+    side."""
+    fingers = list(fingers)
+    place_of = {(finger.device, finger.index): number for number, finger in enumerate(fingers)}
+    earlier = {number: place_of[finger.device, finger.index - 1] for number, finger in enumerate(fingers)
+               if finger.index > 0}
+    everything = (1 << len(fingers)) - 1
 
-        @functools.cache
-        def rest(left, ends):
-            if not left:
-                return 0, int(any(end is not None and end[2] == 1 and end[4] for end in ends))
-            found = None
-            for index in left:
-                n, p = columns[index]
+    @functools.cache
+    def rest(used, ends):
+        if used == everything:
+            return 0, int(any(end is not None and end[2] == 1 and end[3] for end in ends))
+        ready = [number for number in range(len(fingers)) if not used >> number & 1
+                 and (number not in earlier or used >> earlier[number] & 1)]
+        found = None
+        for n in [number for number in ready if fingers[number].polarity == "n"] + [None]:
+            for p in [number for number in ready if fingers[number].polarity == "p"] + [None]:
+                if n is None and p is None or n is not None and p is not None and fingers[n].gate != fingers[p].gate:
+                    continue
+                laid = used | (0 if n is None else 1 << n) | (0 if p is None else 1 << p)
                 for flips in itertools.product((False, True), repeat=2):
-                    step = lay(ends, n, p, flips, gap)
+                    step = lay(ends, None if n is None else fingers[n], None if p is None else fingers[p], flips, gap)
                     if step is None:
                         continue
                     broke, advance, after = step
-                    more = rest(left - {index}, after)
+                    more = rest(laid, after)
                     if more is not None:
                         total = (broke + more[0], advance + more[1])
                         found = total if found is None or total < found else found
-            return found
+        return found
 
-        result = rest(frozenset(range(len(columns))), (None, None))
-        if result is not None and (best is None or result < best):
-            best = result
-    return best
+    return rest(0, (None, None))
 
 
 def lay(ends, n, p, flips, gap):
-    """Lay one column after the row ends (net, width, columns back, finger, gate moves right): (break, columns
-    added, new ends). A break leaves gap empty columns, one more after a gate that moves right, and a gate one
-    break from the diffusion before it, or first in the cell, moves right."""
+    """Lay one column after the row ends (net, width, columns back, gate moves right): (break, columns added, new
+    ends). A break leaves gap empty columns, one more after a gate that moves right, and a gate one break from the
+    diffusion before it, or first in the cell, moves right."""
     advance, broke, broken = 1, 0, []
     for slot, (finger, flip) in enumerate(((n, flips[0]), (p, flips[1]))):
         end = ends[slot]
         if finger is None:
             continue
         left, right = side(finger, flip)
-        if finger.index > 0 and not (end and end[3] == (finger.device, finger.index - 1) and end[0] == left
-                                    and end[2] == 1):
-            return None
         if end and (end[0] != left or end[1] != finger.width):
-            advance, broke = max(advance, gap + 2 - end[2] + end[4]), 1
+            advance, broke = max(advance, gap + 2 - end[2] + end[3]), 1
             broken.append(end)
     pinned = ends == (None, None) or any(end[2] - 1 + advance == 1 + gap for end in broken)
     after = list(ends)
@@ -96,13 +78,13 @@ def lay(ends, n, p, flips, gap):
         end = ends[slot]
         if finger is None:
             if end is not None:
-                after[slot] = (end[0], end[1], end[2] + advance, end[3], end[4])
+                after[slot] = (end[0], end[1], end[2] + advance, end[3])
             continue
-        after[slot] = (side(finger, flip)[1], finger.width, 1, (finger.device, finger.index), pinned)
+        after[slot] = (side(finger, flip)[1], finger.width, 1, pinned)
     for slot in (0, 1):
         end = after[slot]
         if end is not None and end[2] > gap + 2:
-            after[slot] = (end[0], end[1], gap + 2, end[3], end[4])
+            after[slot] = (end[0], end[1], gap + 2, end[3])
     return broke, advance, tuple(after)
 
 

@@ -45,13 +45,27 @@ def test_neighbours_share_diffusion_or_keep_a_break(path, template):
 
 
 @pytest.mark.parametrize("path", NETLISTS, ids=lambda path: path.stem)
-def test_fingers_of_a_device_are_neighbours(path, template):
+def test_fingers_of_a_device_come_in_index_order(path, template):
     _, _, placement = placed(path, template)
     for polarity in "np":
         row = [column.row(polarity) for column in placement.columns if column.row(polarity)]
-        for left, right in zip(row, row[1:]):
-            if left.finger.device == right.finger.device:
-                assert right.finger.index == left.finger.index + 1 and left.right == right.left
+        seen = {}
+        for placed_finger in row:
+            finger = placed_finger.finger
+            assert seen.get(finger.device, -1) == finger.index - 1, (path.stem, finger.device)
+            seen[finger.device] = finger.index
+
+
+def test_fingers_part_where_that_saves_a_break(template):
+    # o21ai_2's pull-ups run Y to VPWR, VPWR to pa and pa to Y, two fingers each. Side by side each device's pair
+    # ends where it began, so the three pairs cannot join without a break; one Euler circuit through all six takes
+    # the fingers apart.
+    path = next(path for path in LOGIC_CASES if path.stem == "o21ai_2")
+    _, fingers, placement = placed(path, template)
+    assert (placement.breaks, placement.width) == (0, 6)
+    p_row = [column.row("p").finger.device for column in placement.columns if column.row("p")]
+    assert any(p_row[index] != p_row[index + 1] for index in range(0, len(p_row), 2))
+    assert least_breaks(fingers) == 0
 
 
 def test_inverter_and_buffer_take_two_columns(template):

@@ -47,7 +47,7 @@ and met1 jumpers are as `make cells` printed them at 4012a4b and at ff9398c. Del
 the same two commits, and are the slowest arc into a fanout-of-4 load at tt, 1.80 V and 27 C.
 
 | cell | sites before | sites now | kit sites | met1 jumpers before | met1 jumpers now | slowest delay before (ps) | slowest delay now (ps) | kit slowest delay (ps) |
-|---|---|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|---|---|
 | op12_inv_1 | 3 | 3 | 3 | 0 | 0 | 118.0 | 118.2 | 111.7 |
 | op12_a21oi_1 | 5 | 4 | 4 | 0 | 2 | 263.2 | 254.4 | 242.0 |
 | op12_maj3_1 | 8 | 7 | 8 | 3 | 9 | 293.1 | 294.2 | 447.7 |
@@ -67,7 +67,7 @@ GRANT and sky130_fd_sc_hd__or2_1 for KILL_OUT, and its KILL_IN, which drives thr
 4.8 fF against 2.1 fF for REQ.
 
 | cell | sites, ours / kit | slowest delay (ps), ours / kit | largest internal energy (fJ), ours / kit | leakage at 125 C (nW), ours / kit |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | op12_inv_4 | 5 / 5 | 111.2 / 108.5 | 26.3 / 25.4 | 0.248 / 0.246 |
 | op12_buf_2 | 5 / 4 | 129.2 / 144.4 | 21.6 / 17.7 | 0.200 / 0.177 |
 | op12_ha_1 | 10 / 10 | 449.3 / 362.3 | 21.0 / 15.8 | 0.276 / 0.248 |
@@ -83,6 +83,66 @@ op12_fa_1 misses the template's 16 sites. None of the placements of the least wi
 because the cell side and the second column of a break no longer give li1 a track through the gate contact
 channel, so the build widens its break by one column (design review, T3). `tests/test_width.py` lists the miss in
 `build/report/width_misses.txt`, which CI prints.
+
+### Widths of the library and of cells that users write
+
+The fingers of a folded device are separate edges of the placement graph. They are laid in index order, which
+loses nothing since they are equal, but they need not stand side by side. o21ai_2's pull-ups, Y to VPWR, VPWR to
+pa and pa to Y, two fingers each, then take one trail with no break, and its template's count is 7 sites, where
+keeping each pair together cost a break and 8 sites (the router still builds it at 8, below). The brute-force count of breaks, which the placer must meet for every netlist of up to ten
+devices, follows the same rule, and it now runs over the set of fingers laid instead of over every pairing of n and
+p fingers, so the 26 netlists take 97 s on one core and none is a miss.
+
+`tests/cases/logic/` holds netlists that users write, each from its logic: series stacks of three (nand3, nor3),
+AOI and OAI cells with two and three inputs a group (a31oi, aoi22, o21ai, o22ai, o31ai), an XOR and an XNOR in two
+stages, a 2:1 inverting mux and folded _2 versions (a21oi_2, nand2_2, nor2_2, o21ai_2). The table gives every library
+cell and every case as built on the tree of the landing of this change, from `build/report/widths.txt`, which the
+tests write and CI prints, beside the kit's cell of the same function in its own sites of 0.46 um.
+
+| cell | template's count | built | met1 jumpers | kit |
+|---|---|---|---|---|
+| op12_inv_1 | 3 | 3 | 0 | 3 (inv_1) |
+| op12_a21oi_1 | 4 | 4 | 2 | 4 (a21oi_1) |
+| op12_maj3_1 | 7 | 7 | 9 | 8 (maj3_1) |
+| op12_fa_1 | 16 | 17 | 23 | 16 (fa_1) |
+| op12_inv_4 | 5 | 5 | 5 | 5 (inv_4) |
+| op12_buf_2 | 4 | 5 | 4 | 4 (buf_2) |
+| op12_conb_1 | 3 | 3 | 0 | 3 (conb_1) |
+| op12_ha_1 | 10 | 10 | 25 | 10 (ha_1) |
+| op12_pri_1 | 7 | 7 | 10 | none |
+| op12_tap_1, op12_fill_1 | 1 | 1 | 0 | 1 (tap_1, fill_1) |
+| a21oi | 4 | 4 | 2 | 4 (a21oi_1) |
+| a21oi_2 | 7 | 8 | 12 | 7 (a21oi_2) |
+| a31oi | 5 | 5 | 2 | 5 (a31oi_1) |
+| and2 | 6 | 6 | 1 | 5 (and2_1) |
+| aoi22 | 5 | 5 | 6 | 6 (a22oi_1) |
+| buf | 3 | 4 | 4 | 3 (buf_1) |
+| inv_nand2 | 6 | 6 | 0 | none |
+| inv_wide | 5 | 5 | 5 | 5 (inv_4) |
+| mux2i | 9 | 9 | 2 | 8 (mux2i_1) |
+| nand2 | 3 | 3 | 2 | 3 (nand2_1) |
+| nand2_2 | 5 | 6 | 0 | 5 (nand2_2) |
+| nand3 | 4 | 4 | 2 | 4 (nand3_1) |
+| nor2 | 3 | 4 | 0 | 3 (nor2_1) |
+| nor2_2 | 5 | 5 | 4 | 5 (nor2_2) |
+| nor3 | 4 | 5 | 0 | 4 (nor3_1) |
+| o21ai | 4 | 5 | 2 | 4 (o21ai_1) |
+| o21ai_2 | 7 | 8 | 5 | 7 (o21ai_2) |
+| o22ai | 5 | 6 | 0 | 5 (o22ai_1) |
+| o31ai | 5 | 5 | 2 | 6 (o31ai_1) |
+| xnor2 | 7 | 7 | 4 | 7 (xnor2_1) |
+| xor2 | 8 | 8 | 10 | 7 (xor2_1) |
+
+Ten cells are built wider than the template's count, and `build/report/width_misses.txt` lists each with the
+errors of its placements at that count. The router did not learn to route them. What was tried: more rip-up passes
+(op12_buf_2 still crowds after 40, op12_fa_1 after 24), and for nor2 every one of the 16 ways to reserve the escape
+of its two input pins. nor2's Y routes at 3 sites once no way out is asked for its pins, but with any reservation
+either Y finds no path or a pin is left without a way out of the block router's via pad, because Y's met1 jumper
+crosses the channel one site from each input pin. The ways that the plan names and that were not tried are met1
+across the cell on the horizontal tracks, a net order chosen by the router, pins chosen with the routes (an input
+pin moved along its gate's track), and a second li1 crossing at a break. No library cell changed, so the routed
+block and the datasheets are those of the chain's landing (7 rows of 64 sites, 85.7 % with taps, the detailed
+router's violations 115, 51, 56, 0).
 
 The build checks NPC itself. Magic reads GDS with NPC ignored, and the kit's KLayout deck checks NPC around poly
 contacts only inside areaid.ce, so `signoff` drc would pass a cell whose NPC misses its gate contacts (design
@@ -205,7 +265,7 @@ The chain below was written and proved by `make proof` on the tree of the landin
 block is a wire for that bit.
 
 | block | stage 1 | W (bits) | checking on | stage-2 cells | instances | area by LEF (um2) | aligned transition of its In |
-|---|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|---|
 | op12_block_0 | op12_buf_2, In[1], In[2] | 3 | Out[0] | 0 | 1 | 9.4 | 101 to 100 |
 | op12_block_1 | op12_inv_1, In[1], In[2] | 3 | Out[0] | 1 | 2 | 11.3 | 100 to 101 |
 | op12_block_2 | op12_inv_4, In[1], In[2] | 3 | Out[0] | 1 | 2 | 15.0 | 111 to 110 |
@@ -269,7 +329,7 @@ before them are from the same chain with one group for each arc, in `signoff run
 the generator rules (b395cb7).
 
 | corner | vectors missed | ngspice delay | OpenSTA delay, one group an arc | OpenSTA delay, a group a state | error, one group an arc | error, a group a state | OpenSTA along the aligned transition, a group a state |
-|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|
 | ss_125C_1v60 | 0 | 8.020 ns | 9.358 ns | 9.067 ns | 16.7 % | 13.1 % | 8.594 ns |
 | ff_n40C_1v95 | 0 | 3.796 ns | 4.524 ns | 4.210 ns | 19.2 % | 10.9 % | 4.004 ns |
 
@@ -277,7 +337,7 @@ The spec check took 117 s with the two corners side by side. The same run's per-
 transition 101 to 100 of In (ns):
 
 | block | cell | bit | OpenSTA ss | ngspice ss | alone ss | OpenSTA ff | ngspice ff | alone ff |
-|---|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|---|
 | block0 | op12_buf_2 | 0 | 0.185 | 0.185 | 0.183 | 0.120 | 0.116 | 0.120 |
 | block1 | op12_inv_1 | 0 | 0.126 | 0.137 | 0.225 | 0.068 | 0.075 | 0.134 |
 | block2 | op12_inv_4 | 0 | 0.109 | 0.116 | 0.127 | 0.052 | 0.054 | 0.078 |
@@ -346,21 +406,22 @@ machine on 2026-12-20. The first is of d48dd62, with all eleven cells, the secon
 characterisation cheaper, the third of 5ff86ee, which added the datasheet bench to `make test`, the tap check to
 the flow and the far_taps fault, the fourth of ff0164c, which added the NPC check and its fault, let `make test`
 read what `make` built, and let a fault that patches one cell remake that cell only, the fifth of f432f6f, the
-first aligned chain, and the sixth of b395cb7, the chain of 82 cells with the generator rules.
+first aligned chain, the sixth of b395cb7, the chain of 82 cells with the generator rules, and the seventh of
+8d14359, with one Liberty group for each side state.
 
-| step | d48dd62 | 75708a7 | 5ff86ee | ff0164c | f432f6f | b395cb7 |
-|---|---|---|---|---|---|---|
-| setup (venv and pip) | 39 s | 36 s | 42 s | 30 s | 30 s | 32 s |
-| `make`, all steps | 2,693 s | 1,787 s | 1,706 s | 1,294 s | 1,251 s | 1,033 s |
-| of which `make lib` (tt and ss, 3,234 transients) | 1,093 s | 392 s | 440 s | 357 s | 328 s | 329 s |
-| of which `make lib-ff` (1,617 transients) | 482 s | 224 s | 238 s | 189 s | 168 s | 199 s |
-| of which `make block-routed` | 41 s | 44 s | 41 s | 35 s | 31 s | 24 s |
-| of which `make chain` | 4 s | 6 s | 1 s | 1 s | 2 s | 1 s |
-| of which `signoff run` | 957 s | 1,001 s | 865 s (faults 631 s) | 606 s (faults 388 s, 7 faults) | 633 s (faults 409 s, spec 219 s) | 380 s (faults 206 s, spec 160 s) |
-| `make test` | 767 s (683 tests) | 848 s (689 tests) | 1,053 s (693 tests) | 836 s (714 tests) | 826 s (752 tests) | 766 s (771 tests) |
-| of which the datasheet bench | | | 354 s | 285 s | 299 s | 273 s |
-| of which pytest | | | 541 s | 540 s | 518 s | 485 s |
-| whole run | about 58 minutes | about 45 minutes | 46 minutes 41 s from clone to the last line | 36 minutes 0 s | 35 minutes 7 s | 30 minutes 31 s |
+| step | d48dd62 | 75708a7 | 5ff86ee | ff0164c | f432f6f | b395cb7 | 8d14359 |
+|---|---|---|---|---|---|---|---|
+| setup (venv and pip) | 39 s | 36 s | 42 s | 30 s | 30 s | 32 s | 28 s |
+| `make`, all steps | 2,693 s | 1,787 s | 1,706 s | 1,294 s | 1,251 s | 1,033 s | 1,072 s |
+| of which `make lib` (tt and ss, 3,234 transients) | 1,093 s | 392 s | 440 s | 357 s | 328 s | 329 s | 345 s |
+| of which `make lib-ff` (1,617 transients) | 482 s | 224 s | 238 s | 189 s | 168 s | 199 s | 213 s |
+| of which `make block-routed` | 41 s | 44 s | 41 s | 35 s | 31 s | 24 s | 27 s |
+| of which `make chain` | 4 s | 6 s | 1 s | 1 s | 2 s | 1 s | 2 s |
+| of which `signoff run` | 957 s | 1,001 s | 865 s (faults 631 s) | 606 s (faults 388 s, 7 faults) | 633 s (faults 409 s, spec 219 s) | 380 s (faults 206 s, spec 160 s) | 406 s (faults 255 s, arcs 149 s) |
+| `make test` | 767 s (683 tests) | 848 s (689 tests) | 1,053 s (693 tests) | 836 s (714 tests) | 826 s (752 tests) | 766 s (771 tests) | 713 s (792 tests) |
+| of which the datasheet bench | | | 354 s | 285 s | 299 s | 273 s | 252 s |
+| of which pytest | | | 541 s | 540 s | 518 s | 485 s | 453 s |
+| whole run | about 58 minutes | about 45 minutes | 46 minutes 41 s from clone to the last line | 36 minutes 0 s | 35 minutes 7 s | 30 minutes 31 s | 30 minutes 13 s |
 
 The first run passed our 50 minutes. The characterisation then kept every side state and
 corner but stopped resetting ngspice between trials (a `reset` parses the kit's models again), took up to 300
