@@ -42,7 +42,7 @@ MACRO op12_a21oi_1
     PORT
       LAYER li1 ;
         POLYGON 1.005 1.105 1.005 1.615 0.835 1.615 0.835 0.935 1.065 0.935 1.065 0.265 1.235 0.265 1.235 1.105 ;
-        POLYGON 1.695 3.810 1.495 3.810 1.495 2.800 1.465 2.800 1.465 2.635 1.295 2.635 1.295 2.045 1.465 2.045 1.465 2.375 1.525 2.375 1.525 2.465 1.695 2.465 ;
+        POLYGON 1.695 2.295 1.695 3.715 1.495 3.715 1.495 2.705 1.525 2.705 1.525 2.465 1.295 2.465 1.295 2.045 1.465 2.045 1.465 2.295 ;
       LAYER met1 ;
         POLYGON 1.080 1.800 1.450 1.800 1.450 2.065 1.495 2.065 1.495 2.355 1.265 2.355 1.265 2.065 1.220 2.065 1.220 1.940 0.850 1.940 0.850 1.675 0.805 1.675 0.805 1.385 1.035 1.385 1.035 1.675 1.080 1.675 ;
     END
@@ -84,9 +84,9 @@ MACRO op12_a21oi_1
   OBS
       LAYER li1 ;
         POLYGON 0.145 0.085 0.000 0.085 0.000 -0.085 1.840 -0.085 1.840 0.085 1.695 0.085 1.695 0.935 1.495 0.935 1.495 0.265 1.525 0.265 1.525 0.085 0.315 0.085 0.315 0.265 0.345 0.265 0.345 0.935 0.145 0.935 ;
-        POLYGON 0.775 2.800 0.775 3.995 1.840 3.995 1.840 4.165 0.000 4.165 0.000 3.995 0.605 3.995 0.605 2.800 ;
-        RECT 0.145 2.800 0.345 3.810 ;
-        RECT 1.065 2.800 1.235 3.810 ;
+        POLYGON 0.775 2.705 0.775 3.995 1.840 3.995 1.840 4.165 0.000 4.165 0.000 3.995 0.605 3.995 0.605 2.705 ;
+        RECT 0.145 2.705 0.345 3.715 ;
+        RECT 1.065 2.705 1.235 3.715 ;
       LAYER met1 ;
         POLYGON 1.035 2.745 1.265 2.745 1.265 3.035 1.035 3.035 1.035 2.960 0.345 2.960 0.345 3.035 0.115 3.035 0.115 2.745 0.345 2.745 0.345 2.820 1.035 2.820 ;
   END

@@ -23,7 +23,7 @@ MACRO op12_buf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 1.695 2.635 1.695 3.810 1.525 3.810 1.525 2.805 1.295 2.805 1.295 2.045 1.465 2.045 1.465 2.635 ;
+        POLYGON 1.695 2.635 1.695 3.715 1.525 3.715 1.525 2.805 1.295 2.805 1.295 2.045 1.465 2.045 1.465 2.635 ;
         RECT 1.525 0.265 1.695 0.935 ;
       LAYER met1 ;
         POLYGON 1.450 1.600 1.450 2.065 1.495 2.065 1.495 2.355 1.265 2.355 1.265 2.065 1.310 2.065 1.310 1.460 1.540 1.460 1.540 0.995 1.495 0.995 1.495 0.705 1.725 0.705 1.725 0.995 1.680 0.995 1.680 1.600 ;
@@ -66,8 +66,8 @@ MACRO op12_buf_2
   OBS
       LAYER li1 ;
         POLYGON 0.000 0.085 0.000 -0.085 2.300 -0.085 2.300 0.085 2.155 0.085 2.155 0.935 1.955 0.935 1.955 0.265 1.985 0.265 1.985 0.085 0.775 0.085 0.775 0.935 0.605 0.935 0.605 0.085 ;
-        POLYGON 0.775 2.800 0.775 3.995 1.985 3.995 1.985 3.810 1.955 3.810 1.955 2.800 2.155 2.800 2.155 3.995 2.300 3.995 2.300 4.165 0.000 4.165 0.000 3.995 0.605 3.995 0.605 2.800 ;
-        POLYGON 1.465 1.615 1.925 1.615 1.925 2.250 1.755 2.250 1.755 1.920 1.695 1.920 1.695 1.785 1.005 1.785 1.005 2.465 0.545 2.465 0.545 2.635 0.375 2.635 0.375 2.800 0.345 2.800 0.345 3.810 0.145 3.810 0.145 2.465 0.375 2.465 0.375 2.295 0.835 2.295 0.835 1.615 1.065 1.615 1.065 0.765 1.235 0.765 1.235 1.275 1.295 1.275 1.295 1.385 1.465 1.385 ;
+        POLYGON 0.775 2.705 0.775 3.995 1.985 3.995 1.985 3.715 1.955 3.715 1.955 2.705 2.155 2.705 2.155 3.995 2.300 3.995 2.300 4.165 0.000 4.165 0.000 3.995 0.605 3.995 0.605 2.705 ;
+        POLYGON 1.465 1.615 1.925 1.615 1.925 2.250 1.755 2.250 1.755 1.920 1.695 1.920 1.695 1.785 1.005 1.785 1.005 2.465 0.315 2.465 0.315 2.705 0.345 2.705 0.345 3.715 0.145 3.715 0.145 2.295 0.835 2.295 0.835 1.615 1.065 1.615 1.065 0.765 1.235 0.765 1.235 1.275 1.295 1.275 1.295 1.385 1.465 1.385 ;
         RECT 0.145 0.265 0.345 0.935 ;
       LAYER met1 ;
         POLYGON 1.035 0.705 1.265 0.705 1.265 0.995 1.035 0.995 1.035 0.920 0.345 0.920 0.345 0.995 0.115 0.995 0.115 0.705 0.345 0.705 0.345 0.780 1.035 0.780 ;

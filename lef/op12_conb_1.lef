@@ -14,7 +14,7 @@ MACRO op12_conb_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 0.775 2.635 0.775 3.760 0.605 3.760 0.605 2.805 0.375 2.805 0.375 1.385 0.545 1.385 0.545 2.635 ;
+        POLYGON 0.775 2.635 0.775 3.665 0.605 3.665 0.605 2.805 0.375 2.805 0.375 1.385 0.545 1.385 0.545 2.635 ;
     END
   END HI
   PIN LO
@@ -62,7 +62,7 @@ MACRO op12_conb_1
   OBS
       LAYER li1 ;
         POLYGON 0.145 0.085 0.000 0.085 0.000 -0.085 1.380 -0.085 1.380 0.085 0.315 0.085 0.315 0.320 0.345 0.320 0.345 0.650 0.145 0.650 ;
-        POLYGON 1.035 3.760 1.035 3.430 1.235 3.430 1.235 3.995 1.380 3.995 1.380 4.165 0.000 4.165 0.000 3.995 1.065 3.995 1.065 3.760 ;
+        POLYGON 1.035 3.665 1.035 3.335 1.235 3.335 1.235 3.995 1.380 3.995 1.380 4.165 0.000 4.165 0.000 3.995 1.065 3.995 1.065 3.665 ;
   END
 END op12_conb_1
 

@@ -51,7 +51,7 @@ MACRO op12_fa_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 6.525 1.105 6.525 2.465 6.755 2.465 6.755 3.810 6.585 3.810 6.585 2.635 6.355 2.635 6.355 0.935 6.585 0.935 6.585 0.265 6.755 0.265 6.755 1.105 ;
+        POLYGON 6.525 1.105 6.525 2.465 6.755 2.465 6.755 3.715 6.585 3.715 6.585 2.705 6.525 2.705 6.525 2.635 6.355 2.635 6.355 0.935 6.585 0.935 6.585 0.265 6.755 0.265 6.755 1.105 ;
     END
   END COUT
   PIN SUM
@@ -60,9 +60,9 @@ MACRO op12_fa_1
     PORT
       LAYER li1 ;
         POLYGON 7.445 1.695 7.275 1.695 7.275 1.275 7.505 1.275 7.505 0.935 7.475 0.935 7.475 0.265 7.675 0.265 7.675 1.445 7.445 1.445 ;
-        POLYGON 7.475 3.810 7.475 2.800 7.445 2.800 7.445 2.635 7.275 2.635 7.275 2.465 7.675 2.465 7.675 3.810 ;
+        POLYGON 7.475 3.715 7.475 2.705 7.505 2.705 7.505 2.465 7.675 2.465 7.675 3.715 ;
       LAYER met1 ;
-        POLYGON 7.475 2.405 7.475 2.695 7.245 2.695 7.245 2.405 7.290 2.405 7.290 1.675 7.245 1.675 7.245 1.385 7.475 1.385 7.475 1.675 7.430 1.675 7.430 2.405 ;
+        POLYGON 7.705 2.405 7.705 2.695 7.475 2.695 7.475 2.405 7.520 2.405 7.520 1.800 7.475 1.800 7.475 1.675 7.245 1.675 7.245 1.385 7.475 1.385 7.475 1.460 7.660 1.460 7.660 2.405 ;
     END
   END SUM
   PIN VPWR
@@ -102,20 +102,21 @@ MACRO op12_fa_1
   OBS
       LAYER li1 ;
         POLYGON 0.145 0.085 0.000 0.085 0.000 -0.085 7.820 -0.085 7.820 0.085 7.215 0.085 7.215 0.935 7.045 0.935 7.045 0.085 5.375 0.085 5.375 0.650 5.205 0.650 5.205 0.085 3.075 0.085 3.075 0.650 2.905 0.650 2.905 0.085 2.155 0.085 2.155 0.650 1.985 0.650 1.985 0.085 0.315 0.085 0.315 0.320 0.345 0.320 0.345 0.650 0.145 0.650 ;
-        POLYGON 0.345 3.430 0.345 3.760 0.315 3.760 0.315 3.995 0.145 3.995 0.145 3.430 ;
+        POLYGON 0.345 3.335 0.345 3.665 0.315 3.665 0.315 3.995 0.145 3.995 0.145 3.335 ;
         POLYGON 1.005 0.765 1.005 1.615 0.835 1.615 0.835 0.595 1.065 0.595 1.065 0.320 1.235 0.320 1.235 0.765 ;
-        POLYGON 3.075 3.430 3.075 3.995 5.205 3.995 5.205 3.430 5.375 3.430 5.375 3.995 7.045 3.995 7.045 2.800 7.215 2.800 7.215 3.995 7.820 3.995 7.820 4.165 0.000 4.165 0.000 3.995 2.905 3.995 2.905 3.430 ;
         POLYGON 3.365 0.935 3.365 0.320 3.535 0.320 3.535 1.105 2.445 1.105 2.445 0.320 2.615 0.320 2.615 0.935 ;
-        POLYGON 3.365 3.760 3.365 2.975 2.615 2.975 2.615 3.760 2.445 3.760 2.445 2.805 3.535 2.805 3.535 3.760 ;
+        POLYGON 3.365 3.665 3.365 2.975 2.615 2.975 2.615 3.665 2.445 3.665 2.445 2.805 3.535 2.805 3.535 3.665 ;
         POLYGON 4.225 2.465 5.605 2.465 5.605 2.635 3.995 2.635 3.995 2.975 3.825 2.975 3.825 2.295 3.595 2.295 3.595 1.920 3.765 1.920 3.765 2.125 4.225 2.125 ;
-        POLYGON 4.915 0.935 5.605 0.935 5.605 1.105 6.065 1.105 6.065 2.805 6.295 2.805 6.295 3.315 6.125 3.315 6.125 2.975 4.915 2.975 4.915 3.145 4.685 3.145 4.685 3.485 3.995 3.485 3.995 3.760 3.825 3.760 3.825 3.315 4.515 3.315 4.515 2.975 4.745 2.975 4.745 2.805 5.895 2.805 5.895 1.275 5.435 1.275 5.435 1.105 4.745 1.105 4.745 0.765 3.825 0.765 3.825 0.320 3.995 0.320 3.995 0.595 4.915 0.595 ;
+        POLYGON 4.915 0.935 5.605 0.935 5.605 1.105 6.065 1.105 6.065 2.805 6.295 2.805 6.295 3.315 6.125 3.315 6.125 2.975 4.915 2.975 4.915 3.145 4.685 3.145 4.685 3.485 3.995 3.485 3.995 3.665 3.825 3.665 3.825 3.315 4.515 3.315 4.515 2.975 4.745 2.975 4.745 2.805 5.895 2.805 5.895 1.275 5.435 1.275 5.435 1.105 4.745 1.105 4.745 0.765 3.825 0.765 3.825 0.320 3.995 0.320 3.995 0.595 4.915 0.595 ;
+        POLYGON 5.375 3.335 5.375 3.995 7.045 3.995 7.045 2.705 7.215 2.705 7.215 3.995 7.820 3.995 7.820 4.165 0.000 4.165 0.000 3.995 5.205 3.995 5.205 3.335 ;
         POLYGON 5.895 0.935 5.895 0.765 5.665 0.765 5.665 0.320 5.835 0.320 5.835 0.595 6.065 0.595 6.065 0.935 ;
-        POLYGON 7.275 2.250 7.275 2.125 6.985 2.125 6.985 2.295 6.815 2.295 6.815 1.955 7.275 1.955 7.275 1.920 7.445 1.920 7.445 2.250 ;
-        RECT 1.065 3.145 1.235 3.760 ;
+        POLYGON 7.215 2.250 7.215 2.295 6.815 2.295 6.815 2.125 7.045 2.125 7.045 1.955 7.275 1.955 7.275 1.920 7.445 1.920 7.445 2.250 ;
+        RECT 1.065 3.145 1.235 3.665 ;
         RECT 1.525 0.320 1.695 0.935 ;
-        RECT 1.525 3.145 1.695 3.760 ;
-        RECT 1.985 3.430 2.155 3.995 ;
-        RECT 5.665 3.145 5.835 3.760 ;
+        RECT 1.525 3.145 1.695 3.665 ;
+        RECT 1.985 3.335 2.155 3.995 ;
+        RECT 2.905 3.335 3.075 3.995 ;
+        RECT 5.665 3.145 5.835 3.665 ;
         RECT 6.815 1.385 6.985 1.715 ;
       LAYER met1 ;
         POLYGON 0.530 1.940 0.530 2.480 2.370 2.480 2.370 2.820 3.795 2.820 3.795 2.745 4.025 2.745 4.025 3.035 3.795 3.035 3.795 2.960 2.230 2.960 2.230 2.620 1.220 2.620 1.220 3.085 1.265 3.085 1.265 3.375 1.035 3.375 1.035 3.085 1.080 3.085 1.080 2.620 0.390 2.620 0.390 1.800 0.760 1.800 0.760 1.675 0.805 1.675 0.805 1.385 1.035 1.385 1.035 1.675 0.990 1.675 0.990 1.940 ;

@@ -23,7 +23,7 @@ MACRO op12_inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 0.775 2.125 0.775 3.810 0.605 3.810 0.605 2.465 0.545 2.465 0.545 2.375 0.375 2.375 0.375 1.955 0.835 1.955 0.835 1.105 0.605 1.105 0.605 0.265 0.775 0.265 0.775 0.935 1.005 0.935 1.005 2.125 ;
+        POLYGON 0.775 2.125 0.775 3.715 0.605 3.715 0.605 2.465 0.545 2.465 0.545 2.375 0.375 2.375 0.375 1.955 0.835 1.955 0.835 1.105 0.605 1.105 0.605 0.265 0.775 0.265 0.775 0.935 1.005 0.935 1.005 2.125 ;
     END
   END Y
   PIN VPWR
@@ -63,7 +63,7 @@ MACRO op12_inv_1
   OBS
       LAYER li1 ;
         POLYGON 0.145 0.085 0.000 0.085 0.000 -0.085 1.380 -0.085 1.380 0.085 0.315 0.085 0.315 0.265 0.345 0.265 0.345 0.935 0.145 0.935 ;
-        POLYGON 0.345 2.800 0.345 3.810 0.315 3.810 0.315 3.995 1.380 3.995 1.380 4.165 0.000 4.165 0.000 3.995 0.145 3.995 0.145 2.800 ;
+        POLYGON 0.345 2.705 0.345 3.715 0.315 3.715 0.315 3.995 1.380 3.995 1.380 4.165 0.000 4.165 0.000 3.995 0.145 3.995 0.145 2.705 ;
   END
 END op12_inv_1
 

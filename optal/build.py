@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 from . import ROOT
@@ -13,6 +14,9 @@ from .views import gds, lef
 
 PLACEMENTS_SEARCHED = 64  # placements of the best score that are collected
 PLACEMENTS_TRIED = 4  # the ones of least spread among them that are routed, to compare their met1 jumpers
+PASSES = 8  # rip-up passes of the router
+MORE_PASSES = 24  # for a placement that left no more than CLOSE nets crowding, where none routed with PASSES
+CLOSE = 4
 BUILD = ROOT / "build"
 
 
@@ -32,10 +36,19 @@ def make_layout(netlist, template, kind="core"):
     """Fold, place, draw and route a netlist: the best of the placements that route."""
     fingers = fold(netlist, template)
     placements, crossings = routed_placements(fingers, template)
-    routed, failures = [], []
+    routed, failures, close = [], [], []
     for placement in placements:
         try:
-            routed.append(route_cell(draw(netlist, fingers, placement, template, kind), template))
+            routed.append(route_cell(draw(netlist, fingers, placement, template, kind), template, PASSES))
+        except RouteError as error:
+            failures.append(str(error))
+            crowding = re.search(r"nets (.*) still crowd each other", str(error))
+            if crowding and len(crowding.group(1).split(", ")) <= CLOSE:
+                close.append(placement)
+    # More passes cost time on every placement, so they go only to those that came close.
+    for placement in [] if routed else close:
+        try:
+            routed.append(route_cell(draw(netlist, fingers, placement, template, kind), template, MORE_PASSES))
         except RouteError as error:
             failures.append(str(error))
     for placement in [] if routed else crossings:

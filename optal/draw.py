@@ -207,7 +207,7 @@ def full_width_layers(cell, template, tap=False, high_threshold=False):
     # The nwell overhangs both sides, since a diffusion ends half of difftap.3 from the side, under difftap.8.
     cell.add("nwell", Box(-overhang, edge, width + overhang, height + overhang))
     if high_threshold or tap:
-        cell.add("hvtp", Box(0, edge, width, height))
+        cell.add("hvtp", Box(0, edge, width, template.hvtp_top))
     if tap:
         # The tap's implants stop an implant spacing short of the row's border, so that no two corners of one
         # implant meet diagonally across a neighbour's.

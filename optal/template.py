@@ -86,7 +86,15 @@ class Template:
 
     @property
     def p_top(self):
-        return self.height - self.n_bottom
+        """The p band ends where an hvtp band that keeps half of hvtp.2 off the row border still encloses it by
+        hvtp.3, so that cells with and without hvtp abut across the border."""
+        return min(self.height - self.n_bottom, self.hvtp_top - self.rules.nm("hvtp.3"))
+
+    @property
+    def hvtp_top(self):
+        """Top of the hvtp band: half of hvtp.2 under the row border, so that no two bands of neighbouring rows
+        meet, whatever cells stand beside them."""
+        return self.height - self.rules.nm("hvtp.2") // 2
 
     @property
     def n_top(self):
@@ -267,8 +275,12 @@ def check(template):
                       "centre")
     if template.n_bottom - template.strap_half < rules.nm("li.3"):
         faults.append("drain straps come within li.3 of the rail strap")
-    if min(template.p_bottom - template.well_edge, template.height - template.p_top) < rules.nm("hvtp.3"):
+    if min(template.p_bottom - template.well_edge, template.hvtp_top - template.p_top) < rules.nm("hvtp.3"):
         faults.append("the hvtp band encloses the p gates by less than hvtp.3")
+    if template.hvtp_top - template.well_edge < rules.nm("hvtp.1"):
+        faults.append("the hvtp band is narrower than hvtp.1")
+    if 2 * (template.height - template.hvtp_top) < rules.nm("hvtp.2"):
+        faults.append("hvtp bands of neighbouring rows come under hvtp.2 of each other")
     npc_low, npc_high = template.npc_band
     if npc_high - npc_low < rules.nm("npc.1"):
         faults.append("npc band under npc.1")

@@ -17,7 +17,7 @@ SS, FF = mapping.CORNERS
 
 @pytest.fixture(scope="module")
 def blocks(tmp_path_factory):
-    order = [block.stage1 for block in mapping.read_maps().blocks]
+    order = [block.stage1.split()[0] for block in mapping.read_maps().blocks]
     return generate.generate(read_library(), tmp_path_factory.mktemp("align"), order)
 
 
@@ -343,8 +343,8 @@ def test_arrange_keeps_the_one_input_cells_ahead():
 
 def test_the_generator_refuses_an_order_that_puts_a_wider_cell_first(tmp_path):
     library = read_library()
-    order = sorted(library, key=lambda name: (len(library[name].inputs) == 1, name))
+    order = sorted(generate.functions(library), key=lambda name: (len(library[name].inputs) == 1, name))
     with pytest.raises(BlockError, match="puts a cell of two or more inputs ahead of one of one input"):
         generate.generate(library, tmp_path, order)
-    with pytest.raises(BlockError, match="is not the library's cells with logic"):
+    with pytest.raises(BlockError, match="is not the library's functions"):
         generate.generate(library, tmp_path, order[1:])

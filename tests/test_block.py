@@ -197,14 +197,13 @@ def test_an_unended_module_fails(tmp_path):
 
 # HAND CHECK
 
-# The inverter's block worked out by hand: W = (!In[0], In[1], In[2]), and stage 2 must give In back.
-INVERTER_WORDS = {
-    0b000: (1, 0, 0), 0b001: (0, 0, 0), 0b010: (1, 1, 0), 0b011: (0, 1, 0),
-    0b100: (1, 0, 1), 0b101: (0, 0, 1), 0b110: (1, 1, 1), 0b111: (0, 1, 1),
-}
+# The inverters' block worked out by hand: its four drives side by side, W = (!In[0] four times, In[1], In[2]), and
+# stage 2 must give In back.
+INVERTER_WORDS = {value: (1 - (value & 1),) * 4 + (value >> 1 & 1, value >> 2 & 1) for value in range(8)}
 
 
 def test_the_inverter_block_against_a_table_written_by_hand(chain, functions):
+    assert INVERTER_WORDS[0b000] == (1, 1, 1, 1, 0, 0) and INVERTER_WORDS[0b101] == (0, 0, 0, 0, 0, 1)
     blocks, modules = chain
     block = next(block for block in blocks if block.units[0].name == "s1_op12_inv_1")
     module = modules[block.name]
@@ -214,8 +213,8 @@ def test_the_inverter_block_against_a_table_written_by_hand(chain, functions):
     # one flipped bit of W, simulated on the netlist with the stage-1 output forced
     circuit = proof.Circuit(module, functions)
     for value, word in INVERTER_WORDS.items():
-        for flip in range(3):
-            leaves = {f"W[{bit}]": word[bit] ^ (bit == flip) for bit in range(3)}
+        for flip in range(len(word)):
+            leaves = {f"W[{bit}]": word[bit] ^ (bit == flip) for bit in range(len(word))}
             out = sum(circuit.value(f"Out[{bit}]", leaves) << bit for bit in range(WIDTH))
             assert out != value, (value, flip)
 
@@ -269,8 +268,8 @@ def test_a_copied_block_computes_what_it_did(chain, functions, tmp_path):
 def test_each_block_checks_on_one_bit_where_its_cell_allows(chain):
     blocks, _ = chain
     found = {block.units[0].cell.name: block.check for block in blocks}
-    assert found == {"op12_buf_2": (0,), "op12_inv_1": (0,), "op12_inv_4": (0,), "op12_fa_1": (0,),
-                     "op12_ha_1": (0,), "op12_pri_1": (2,), "op12_a21oi_1": (0, 1, 2), "op12_maj3_1": (0, 1, 2)}
+    assert found == {"op12_buf_2": (1,), "op12_inv_1": (0,), "op12_fa_1": (0,), "op12_ha_1": (0,),
+                     "op12_pri_1": (2,), "op12_a21oi_1": (0, 1, 2), "op12_maj3_1": (0, 1, 2)}
 
 
 @pytest.mark.parametrize("name", ["op12_a21oi_1", "op12_maj3_1"])
@@ -298,3 +297,33 @@ def test_a_checked_table_moves_only_its_check_bit_off_the_wires(library, name, t
         for bit, index in passing.items():
             if bit != check:
                 assert value >> bit & 1 == wrong >> index & 1, (wrong, value)
+
+
+# DRIVES OF ONE FUNCTION IN ONE BLOCK
+
+def test_drives_of_one_function_share_a_block(library):
+    groups = generate.functions(library)
+    assert groups["op12_inv_1"] == ["op12_inv_1", "op12_inv_2", "op12_inv_4", "op12_inv_8"]
+    assert groups["op12_buf_2"] == ["op12_buf_2", "op12_buf_4"]
+    assert all(len(names) == 1 for first, names in groups.items() if first not in ("op12_inv_1", "op12_buf_2"))
+
+
+def test_a_wrong_output_of_either_of_two_drives_is_caught(library, functions, tmp_path):
+    block = generate.choose_check(generate.group("op12_block_0", library["op12_inv_1"], library["op12_inv_2"]),
+                                  tmp_path / "yosys")
+    generate.map_stage2(block, generate.synthesise(block, block.table, tmp_path / "yosys"))
+    path = tmp_path / "two.v"
+    path.write_text("\n".join(generate.block_verilog(block)))
+    module = proof.read_netlist(path)[block.name]
+    assert proof.prove_block(module, functions) == []
+    units = [name for name, _ in proof.Circuit(module, functions).units()]
+    assert {"s1_op12_inv_1", "s1_op12_inv_2"} <= set(units)
+
+    # A stage 2 that reads the first drive's W bit wherever it read the second's never sees the second go wrong.
+    second = next(nets[0] for name, nets in proof.Circuit(module, functions).units() if name == "s1_op12_inv_2")
+    first = next(nets[0] for name, nets in proof.Circuit(module, functions).units() if name == "s1_op12_inv_1")
+    blind = proof.Module(module.name, [(cell, instance, {pin: first if net == second and not instance.startswith("s1_")
+                                                         else net for pin, net in wiring.items()})
+                                       for cell, instance, wiring in module.instances], module.assigns)
+    faults = proof.prove_block(blind, functions)
+    assert any("with s1_op12_inv_2 wrong" in fault for fault in faults)

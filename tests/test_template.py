@@ -61,7 +61,7 @@ def test_break_pitch_from_rules(template):
 
 def test_bands_from_rules(template):
     assert template.n_bottom == 275
-    assert template.p_top == template.height - 275
+    assert template.p_top == template.hvtp_top - template.rules.nm("hvtp.3")
     low, high = template.gate_rows
     assert (low, high) == (1550, 2085)
     assert template.strap_clearance == 170  # li.3 diagonal to a strap 30 nm beside a landing
@@ -84,8 +84,12 @@ def with_rule(template, name, value):
     ("poly.2", 0.22, 0.225, "widened gate pad"),
     # pads of neighbouring columns that both moved towards each other, 150 nm across and 155 nm up
     ("licon.8a", 0.105, 0.11, "gate pads of neighbouring columns"),
-    ("li.3", 0.18, 0.185, "landings"),  # li.3 moves both bands inward, so the landings meet it at 0.183 um
+    # li.3 raises the n band, and with it the lower gate row, into the upper one at 0.1875 um
+    ("li.3", 0.185, 0.19, "landings"),
     ("difftap.9", 0.95, 0.955, "nwell edge"),  # room for the nwell edge in the gate channel
+    # the p band ends hvtp.3 under the hvtp band, and a lower p band pushes the upper gate row onto the lower
+    ("hvtp.3", 0.215, 0.22, "landings"),
+    ("hvtp.2", 0.45, 0.46, "landings"),  # half of hvtp.2 under the row border, the same way
 ])
 def test_check_refuses_just_past_each_limit(template, rule, fits, breaks, message):
     check(with_rule(template, rule, fits))
@@ -117,7 +121,7 @@ def test_check_refuses_a_garbled_rule_table(tmp_path):
 
 def broken_rules(tmp_path):
     """The rule table with li.3 just past the width that the gate landings leave."""
-    lines = [line if not line.startswith("li.3,") else "li.3,0.185,planted" for line in
+    lines = [line if not line.startswith("li.3,") else "li.3,0.19,planted" for line in
              RULES_PATH.read_text().splitlines()]
     path = tmp_path / "rules.csv"
     path.write_text("\n".join(lines) + "\n")
@@ -142,3 +146,12 @@ def test_cell_build_checks_the_template(tmp_path, monkeypatch):
     finally:
         module.load.cache_clear()
     assert not (tmp_path / "build" / "gds").exists()
+
+
+def test_hvtp_band_from_rules(template):
+    rules = template.rules
+    assert template.hvtp_top == template.height - rules.nm("hvtp.2") // 2 == 3890
+    assert template.p_top == template.hvtp_top - rules.nm("hvtp.3") == 3710
+    assert 2 * (template.height - template.hvtp_top) >= rules.nm("hvtp.2")
+    assert template.hvtp_top - template.well_edge >= rules.nm("hvtp.1")
+    assert template.p_bottom == template.p_top - round(template.settings["widest_finger"]["p"] * 1000)

@@ -17,8 +17,11 @@ from .conftest import LOGIC_CASES
 # gate columns and six nodes of odd degree in its n network, so two breaks; op12_pri_1 has five gate columns and one
 # break between its 0.42 um and 0.65 um n fingers.
 EXPECTED = {"op12_inv_1": 3, "op12_a21oi_1": 4, "op12_maj3_1": 7, "op12_fa_1": 16, "op12_conb_1": 3, "op12_tap_1": 1,
-            "op12_fill_1": 1, "op12_inv_4": 5, "op12_buf_2": 4, "op12_ha_1": 10, "op12_pri_1": 7}
+            "op12_fill_1": 1, "op12_inv_4": 5, "op12_buf_2": 4, "op12_ha_1": 10, "op12_pri_1": 7,
+            "op12_inv_2": 3, "op12_inv_8": 9, "op12_buf_4": 6}
 LISTED_MISSES = {
+    "op12_buf_4": "at 6 sites X and ab still crowd each other after 8 rip-up passes and after 24, as in op12_buf_2, "
+                  "so the build widens the cell by a column",
     "op12_buf_2": "at 4 sites the router leaves X and ab crowding each other after 8 rip-up passes, and after 40, "
                   "because ab runs from the diffusion at the cell side to both output gates around X's contact, so "
                   "the build widens the cell by a column",
@@ -33,7 +36,8 @@ KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" 
 # The kit's cell of the same function and drive, where it has one.
 KIT = {"op12_inv_1": "inv_1", "op12_a21oi_1": "a21oi_1", "op12_maj3_1": "maj3_1", "op12_fa_1": "fa_1",
        "op12_conb_1": "conb_1", "op12_tap_1": "tap_1", "op12_fill_1": "fill_1", "op12_inv_4": "inv_4",
-       "op12_buf_2": "buf_2", "op12_ha_1": "ha_1", "a21oi": "a21oi_1", "a21oi_2": "a21oi_2", "a31oi": "a31oi_1",
+       "op12_buf_2": "buf_2", "op12_ha_1": "ha_1", "op12_inv_2": "inv_2", "op12_inv_8": "inv_8",
+       "op12_buf_4": "buf_4", "a21oi": "a21oi_1", "a21oi_2": "a21oi_2", "a31oi": "a31oi_1",
        "and2": "and2_1", "aoi22": "a22oi_1", "buf": "buf_1", "inv_wide": "inv_4", "mux2i": "mux2i_1",
        "nand2": "nand2_1", "nand2_2": "nand2_2", "nand3": "nand3_1", "nor2": "nor2_1", "nor2_2": "nor2_2",
        "nor3": "nor3_1", "o21ai": "o21ai_1", "o21ai_2": "o21ai_2", "o22ai": "o22ai_1", "o31ai": "o31ai_1",

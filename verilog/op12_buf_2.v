@@ -20,7 +20,7 @@ module op12_buf_2 (
   assign X = A;
 
   specify
-    (A +=> X) = (0.0861, 0.1128);
+    (A +=> X) = (0.0858, 0.1123);
   endspecify
 endmodule
 `endcelldefine

@@ -23,10 +23,10 @@ module op12_ha_1 (
   assign SUM = A^B;
 
   specify
-    (A +=> COUT) = (0.1587, 0.2039);
-    (B +=> COUT) = (0.1635, 0.2224);
-    (A *> SUM) = (0.3501, 0.2856);
-    (B *> SUM) = (0.3612, 0.2907);
+    (A +=> COUT) = (0.1689, 0.2196);
+    (B +=> COUT) = (0.1685, 0.2295);
+    (A *> SUM) = (0.3758, 0.3058);
+    (B *> SUM) = (0.3774, 0.3054);
   endspecify
 endmodule
 `endcelldefine

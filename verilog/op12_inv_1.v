@@ -20,7 +20,7 @@ module op12_inv_1 (
   assign Y = ~A;
 
   specify
-    (A -=> Y) = (0.0679, 0.0400);
+    (A -=> Y) = (0.0678, 0.0400);
   endspecify
 endmodule
 `endcelldefine

@@ -20,7 +20,7 @@ module op12_inv_4 (
   assign Y = ~A;
 
   specify
-    (A -=> Y) = (0.0444, 0.0251);
+    (A -=> Y) = (0.0442, 0.0250);
   endspecify
 endmodule
 `endcelldefine

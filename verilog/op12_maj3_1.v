@@ -22,9 +22,9 @@ module op12_maj3_1 (
   assign X = (A&B)|(B&C)|(A&C);
 
   specify
-    (A +=> X) = (0.1370, 0.2077);
-    (B +=> X) = (0.1377, 0.2160);
-    (C +=> X) = (0.1284, 0.1842);
+    (A +=> X) = (0.1358, 0.2063);
+    (B +=> X) = (0.1365, 0.2146);
+    (C +=> X) = (0.1271, 0.1826);
   endspecify
 endmodule
 `endcelldefine

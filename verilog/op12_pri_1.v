@@ -23,10 +23,10 @@ module op12_pri_1 (
   assign KILL_OUT = KILL_IN|REQ;
 
   specify
-    (REQ +=> GRANT) = (0.1836, 0.2852);
-    (KILL_IN -=> GRANT) = (0.1329, 0.0463);
-    (REQ +=> KILL_OUT) = (0.1288, 0.2783);
-    (KILL_IN +=> KILL_OUT) = (0.1355, 0.2641);
+    (REQ +=> GRANT) = (0.1794, 0.2744);
+    (KILL_IN -=> GRANT) = (0.1342, 0.0468);
+    (REQ +=> KILL_OUT) = (0.1257, 0.2680);
+    (KILL_IN +=> KILL_OUT) = (0.1338, 0.2617);
   endspecify
 endmodule
 `endcelldefine

@@ -146,7 +146,7 @@ def path_timing(corner, chain=CHAIN, folder=None):
     """OpenSTA's paths from each In bit to each Out bit of every block of the chain alone, with the chain's input
     slew and a load of LOAD on every Out bit, and the delays of op12_inv_1 and op12_buf_2 at that load."""
     modules = {name: module for name, module in read_netlist(chain).items() if name.startswith("op12_block_")}
-    cells = {name: next(cell for cell, instance, _ in module.instances if instance.startswith("s1_"))
+    cells = {name: " ".join(cell for cell, instance, _ in module.instances if instance.startswith("s1_"))
              for name, module in modules.items()}
     folder = Path(folder or ROOT / "build" / "align")
     folder.mkdir(parents=True, exist_ok=True)
@@ -193,11 +193,12 @@ def main(argv=None):
         transitions, found = {}, {}
         for cell, instance in order:
             stage1, digest, checking, wired = modules[cell]
+            first = library[stage1.split()[0]]  # drives of one function switch alike
             transitions[stage1] = choose(ranks[instance], CORNERS, instance,
-                                         alignable(library[stage1], aligned_bits(checking, wired))).transition
+                                         alignable(first, aligned_bits(checking, wired))).transition
             found[stage1] = (digest, ranks[instance])
         timings = {corner: path_timing(corner) for corner in CORNERS}
-        one_input = {name for name in found if len(library[name].inputs) == 1}
+        one_input = {name for name in found if len(library[name.split()[0]].inputs) == 1}
         cells = sorted(found, key=lambda name: (name not in one_input, name))
         arranged, between_maps, figures = arrange(cells, one_input, timings, transitions)
         blocks = [Choice(f"op12_block_{index}", cell, found[cell][0], transitions[cell], found[cell][1],

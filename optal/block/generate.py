@@ -103,10 +103,10 @@ def check_injective(name, units):
     return block
 
 
-def group(name, cell):
-    """The cell under test with the fewest pass-through bits that make the word injective, the lowest bits first
-    among sets of one size."""
-    units = [under_test(cell)]
+def group(name, cell, *drives):
+    """The cell under test, and the other drives of its function beside it on the same bits, with the fewest
+    pass-through bits that make the word injective, the lowest bits first among sets of one size."""
+    units = [under_test(each) for each in (cell, *drives)]
     for count in range(WIDTH + 1):
         for bits in itertools.combinations(range(WIDTH), count):
             try:
@@ -476,23 +476,37 @@ def block_modules(text):
 
 
 
+def functions(library):
+    """{first cell: [every cell of its function]}: drives of one function, the same inputs and the same output
+    functions, share a block, named for the first of them by name."""
+    found = {}
+    for name in sorted(library):
+        cell = library[name]
+        key = (cell.inputs, tuple(sorted(cell.functions.items())))
+        found.setdefault(key, []).append(name)
+    return {names[0]: names for names in found.values()}
+
+
 def generate(library=None, folder=None, order=None):
-    """One block for each row cell with logic, in the order given (the committed maps') or with the cells of one
-    input first and then by name: [Block], mapped."""
+    """One block for each function of the row cells with logic, its drives side by side in stage 1, in the order
+    given (the committed maps', by the first cell of each function) or with the one-input functions first and then
+    by name: [Block], mapped."""
     library = library or read_library()
     check_gates(library)
     folder = Path(folder or CHAIN.parent)
-    single = {name for name in library if len(library[name].inputs) == 1}
-    order = list(order or sorted(library, key=lambda name: (name not in single, name)))
-    if sorted(order) != sorted(library):
-        raise BlockError(f"the chain's order ({', '.join(order)}) is not the library's cells with logic "
-                         f"({', '.join(sorted(library))}); make maps chooses it again")
+    groups = functions(library)
+    single = {name for name in groups if len(library[name].inputs) == 1}
+    order = list(order or sorted(groups, key=lambda name: (name not in single, name)))
+    if sorted(order) != sorted(groups):
+        raise BlockError(f"the chain's order ({', '.join(order)}) is not the library's functions "
+                         f"({', '.join(sorted(groups))}); make maps chooses it again")
     if [name for name in order if name in single] != order[:len(single)]:
         raise BlockError(f"the chain's order ({', '.join(order)}) puts a cell of two or more inputs ahead of one of "
                          "one input")
     blocks = []
     for index, name in enumerate(order):
-        block = choose_check(group(f"op12_block_{index}", library[name]), folder / "yosys")
+        cells = [library[each] for each in groups[name]]
+        block = choose_check(group(f"op12_block_{index}", *cells), folder / "yosys")
         blocks.append(copy_out_readers(map_stage2(block, synthesise(block, block.table, folder / "yosys"))))
     return blocks
 
@@ -528,7 +542,7 @@ def main(argv=None):
     started = time.monotonic()
     library = read_library()
     try:
-        order = None if args.maps == "none" else [block.stage1 for block in read_maps(args.maps).blocks]
+        order = None if args.maps == "none" else [block.stage1.split()[0] for block in read_maps(args.maps).blocks]
         blocks = generate(library, Path(args.out).parent, order)
         maps = None if args.maps == "none" else aligned(blocks, args.maps)
     except BlockError as error:
