@@ -956,9 +956,17 @@ faults of the landed release that it found besides A2 and A3.
        samples only.
      - major
      - hvtp only in cells whose pull-ups are all hvt, with its edges kept
-       off the row border.
-     - ``signoff run`` abutment with a standard-Vt drive in the library
-     - open (release2:higher_drives)
+       off the row border. Built: the band stops half of hvtp.2 under the
+       border and runs the full cell width, and the p band ends hvtp.3
+       under the band (3.71 um, widest p finger 1.305 um), which moved
+       every p finger down by 95 nm.
+     - ``signoff run`` abutment and drc with op12_inv_8 (pfet_01v8) beside
+       every hvt cell, on the tree of ea297d7; ``tests/test_hvtp.py``: the
+       band of every built cell, three planted bands that could not abut,
+       and two rows' bands hvtp.2 apart and not 1 nm nearer;
+       ``tests/test_template.py``: the band from the rule table, and hvtp.2
+       and hvtp.3 just past the limits they set
+     - built
    * - A5
      - OpenSTA with case analysis cannot rank a block's transitions. In a
        transition that flips every bit only the ties stay constant, so
@@ -1330,3 +1338,40 @@ three more findings, each from the run named in its row.
      - ``build/report/width_misses.txt`` and ``widths.txt``, written by
        ``tests/test_width.py`` and printed by CI
      - open (width list)
+
+
+The first drives of the second release (op12_inv_2, op12_inv_8 with
+pfet_01v8 pull-ups, op12_buf_4) and the hvtp fix of A4 brought two more
+findings, from the runs named in their rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - X1
+     - With the p band 95 nm lower, no placement of op12_ha_1 routed at its
+       10 sites in 8 rip-up passes; the build widened it to 11. With 24
+       passes one placement routes.
+     - major
+     - A placement that leaves no more than four nets crowding after 8
+       passes is routed again with 24; op12_fa_1, whose placements leave
+       six to eight nets crowding, is not, which keeps its build time.
+     - ``tests/test_width.py``: op12_ha_1 at 10 sites
+     - built
+   * - X2
+     - Drives of one function in one block leave the one-input blocks a
+       stage 2 that tells a wrong drive, and their aligned bit runs through
+       it (0.79 and 1.13 ns at ss against 0.19 and 0.14 ns for the single
+       cells). With the new drives the chain's error rose from 13.1 % to
+       15.4 % at ss and from 10.9 % to 12.7 % at ff (``signoff run`` on the
+       tree of ea297d7).
+     - major
+     - None yet; the block rule is the plan's, and the error stays open.
+     - ``signoff run`` spec, chain_sta_error, and the per-block table
+     - open (op12:spec:chain_sta_error)

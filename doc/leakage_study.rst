@@ -58,6 +58,45 @@ op12_conb_1 is left out of the table because its two devices both conduct. Both 
 is 2.2e-17 W with pfet_01v8 pull-ups (commit 11f03f3) and -1.1e-17 W with pfet_01v8_hvt (commit ffaac60). Both are
 residue of the DC solution rather than leakage.
 
+Drives of the second release
+----------------------------
+
+The new drives were measured once each, with the pull-ups they have, in the datasheet run at ea297d7 (tt, 1.80 V,
+125 C for leakage, 27 C for delay, fanout-of-4 loads), beside the kit cell of the same name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pull-ups
+     - leakage (nW)
+     - leakage, kit (nW)
+     - slowest delay (ps)
+     - slowest delay, kit (ps)
+   * - op12_inv_2
+     - pfet_01v8_hvt
+     - 0.134
+     - 0.123
+     - 114.1
+     - 106.3
+   * - op12_inv_8
+     - pfet_01v8
+     - 207
+     - 0.492
+     - 85.8
+     - 108.5
+   * - op12_buf_4
+     - pfet_01v8_hvt
+     - 0.340
+     - 0.322
+     - 162.1
+     - 150.7
+
+op12_inv_2 and op12_buf_4 keep hvt pull-ups, and their leakage stays within 10 % of the kit's, as the cells of the
+first release do. op12_inv_8 keeps the specification's default pfet_01v8 pull-ups, which need no justification: it
+leaks 421 times the kit's hvt inv_8 at 125 C and is 21 % faster on its slower edge. A designer who places it pays
+that leakage for the speed. The hvt version of op12_inv_8 was not simulated.
+
 Runs
 ----
 

@@ -47,7 +47,7 @@ and met1 jumpers are as `make cells` printed them at 4012a4b and at ff9398c. Del
 the same two commits, and are the slowest arc into a fanout-of-4 load at tt, 1.80 V and 27 C.
 
 | cell | sites before | sites now | kit sites | met1 jumpers before | met1 jumpers now | slowest delay before (ps) | slowest delay now (ps) | kit slowest delay (ps) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | op12_inv_1 | 3 | 3 | 3 | 0 | 0 | 118.0 | 118.2 | 111.7 |
 | op12_a21oi_1 | 5 | 4 | 4 | 0 | 2 | 263.2 | 254.4 | 242.0 |
 | op12_maj3_1 | 8 | 7 | 8 | 3 | 9 | 293.1 | 294.2 | 447.7 |
@@ -67,7 +67,7 @@ GRANT and sky130_fd_sc_hd__or2_1 for KILL_OUT, and its KILL_IN, which drives thr
 4.8 fF against 2.1 fF for REQ.
 
 | cell | sites, ours / kit | slowest delay (ps), ours / kit | largest internal energy (fJ), ours / kit | leakage at 125 C (nW), ours / kit |
-|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|
 | op12_inv_4 | 5 / 5 | 111.2 / 108.5 | 26.3 / 25.4 | 0.248 / 0.246 |
 | op12_buf_2 | 5 / 4 | 129.2 / 144.4 | 21.6 / 17.7 | 0.200 / 0.177 |
 | op12_ha_1 | 10 / 10 | 449.3 / 362.3 | 21.0 / 15.8 | 0.276 / 0.248 |
@@ -83,6 +83,37 @@ op12_fa_1 misses the template's 16 sites. None of the placements of the least wi
 because the cell side and the second column of a break no longer give li1 a track through the gate contact
 channel, so the build widens its break by one column (design review, T3). `tests/test_width.py` lists the miss in
 `build/report/width_misses.txt`, which CI prints.
+
+### Drives and the hvtp band
+
+op12_inv_2, op12_inv_8 and op12_buf_4 are the first drives of the second release. Each is its own CDL, written from
+its logic, whose wide devices the folder splits into fingers of n 0.65 um and p 1.0 um. op12_buf_4 keeps the _1
+input inverter, so its input loads its driver about as op12_buf_2's does. op12_inv_8 keeps the specification's
+default pfet_01v8 pull-ups, because a high drive is where speed counts, and the others use pfet_01v8_hvt as the rest
+of the library does (see the leakage study). The figures are from the datasheet run at ea297d7 (tt, 1.80 V, 27 C,
+fanout-of-4 loads, leakage at 125 C), each beside the kit cell of the same name.
+
+| cell | pull-ups | sites, ours / kit | slowest delay (ps), ours / kit | largest internal energy (fJ), ours / kit | leakage at 125 C (nW), ours / kit |
+|---|---|---|---|---|---|
+| op12_inv_2 | pfet_01v8_hvt | 3 / 3 | 114.1 / 106.3 | 14.6 / 12.3 | 0.134 / 0.123 |
+| op12_inv_8 | pfet_01v8 | 9 / 9 | 85.8 / 108.5 | 53.5 / 51.1 | 207 / 0.492 |
+| op12_buf_4 | pfet_01v8_hvt | 7 / 6 | 162.1 / 150.7 | 34.9 / 30.9 | 0.340 / 0.322 |
+
+op12_buf_4 is one site wider than its template count of 6, for the reason that keeps op12_buf_2 wide, and is listed in
+`build/report/width_misses.txt`.
+
+A cell with pfet_01v8 pull-ups draws no hvtp. The hvtp band of the other cells used to reach the row border, and
+corner to corner across the border such a band met the band of a cell in the next row beside a cell without one
+(design review A4). The band now stops half of hvtp.2 (0.19 um) under the border, so the bands of two rows always
+stand hvtp.2 apart, and it still runs the full width of the cell, so bands of neighbours in one row merge. Because
+the band must enclose the p gates by hvtp.3 (0.18 um), the p band now ends at 3.71 um instead of 3.805 um and the
+widest p finger is 1.305 um instead of 1.4 um. No cell had a finger wider than 1.0 um, but every p finger moved down
+by 95 nm, so every cell was rebuilt and characterised again. After the move op12_ha_1 routed at its 10 sites only with
+more rip-up passes, so a placement that leaves no more than four nets crowding after 8 passes is routed again with 24.
+In the datasheet run at ea297d7 the slowest delays moved from -0.9 % (op12_fa_1 and op12_inv_4) to +3.4 % (op12_pri_1's KILL_IN to
+GRANT rise, 372.2 to 385.0 ps) against the run at 5ff86ee, and op12_ha_1's by +2.8 % (449.3 to 461.7 ps). A cell
+that mixes the two pfet kinds is refused with a message, since its band would cover every pfet. `signoff`'s
+abutment passes with op12_inv_8 beside every hvt cell in every flip, in `signoff run` on the tree of ea297d7.
 
 ### Widths of the library and of cells that users write
 
@@ -260,25 +291,26 @@ block's netlist, so that `make block` refuses maps that were chosen for other bl
 routing and so the loads, so the ranking was made twice: first on the chain without maps, then on the first
 aligned chain, as the plan asks.
 
-The chain below was written and proved by `make proof` on the tree of the landing commit, with the maps of
-`flow/chain_maps.toml`, and the areas are those that `make block` printed. Where a block's Out bit is a wire, the
-block is a wire for that bit.
+The chain below was written and proved by `make proof` on the tree of ea297d7, with the maps of
+`flow/chain_maps.toml`, and the areas are those that `make block` printed. Drives of one function stand side by side
+in one stage 1 on the same bits (the paper's stage 1 holds every cell under test in parallel), and stage 2 must
+give an Out other than In for a wrong output of any one of them, so the chain grows with the library's functions and
+not with its drives. Where a block's Out bit is a wire, the block is a wire for that bit.
 
 | block | stage 1 | W (bits) | checking on | stage-2 cells | instances | area by LEF (um2) | aligned transition of its In |
-|---|---|---|---|---|---|---|---|---|---|---|
-| op12_block_0 | op12_buf_2, In[1], In[2] | 3 | Out[0] | 0 | 1 | 9.4 | 101 to 100 |
-| op12_block_1 | op12_inv_1, In[1], In[2] | 3 | Out[0] | 1 | 2 | 11.3 | 100 to 101 |
-| op12_block_2 | op12_inv_4, In[1], In[2] | 3 | Out[0] | 1 | 2 | 15.0 | 111 to 110 |
-| op12_block_3 | op12_a21oi_1, In[0], In[1], In[2] | 4 | every bit | 13 | 15 | 129.5 | 010 to 011 |
-| op12_block_4 | op12_maj3_1, In[0], In[1], In[2] | 4 | every bit | 18 | 20 | 170.8 | 010 to 011 |
-| op12_block_5 | op12_fa_1, In[0], In[1] | 4 | Out[0] | 14 | 16 | 148.3 | 100 to 000 |
-| op12_block_6 | op12_pri_1, In[0], In[2] | 4 | Out[2] | 7 | 9 | 78.8 | 110 to 100 |
-| op12_block_7 | op12_ha_1, In[0], In[2] | 4 | Out[0] | 4 | 6 | 75.1 | 110 to 100 |
-| seven maps and the last | | | | | 11 | 65.7 | |
-| chain | | | | | 82 | 703.8 | |
+|---|---|---|---|---|---|---|---|---|
+| op12_block_0 | op12_buf_2, op12_buf_4, In[1], In[2] | 4 | Out[1] | 4 | 7 | 78.8 | 000 to 001 |
+| op12_block_1 | op12_inv_1, op12_inv_2, op12_inv_4, op12_inv_8, In[1], In[2] | 6 | Out[0] | 12 | 17 | 127.6 | 000 to 001 |
+| op12_block_2 | op12_pri_1, In[0], In[2] | 4 | Out[2] | 7 | 9 | 78.8 | 110 to 100 |
+| op12_block_3 | op12_ha_1, In[0], In[2] | 4 | Out[0] | 4 | 6 | 75.1 | 110 to 100 |
+| op12_block_4 | op12_maj3_1, In[0], In[1], In[2] | 4 | every bit | 18 | 20 | 170.8 | 100 to 101 |
+| op12_block_5 | op12_a21oi_1, In[0], In[1], In[2] | 4 | every bit | 13 | 15 | 129.5 | 010 to 011 |
+| op12_block_6 | op12_fa_1, In[0], In[1] | 4 | Out[0] | 14 | 16 | 148.3 | 100 to 000 |
+| six maps and the last | | | | | 12 | 75.1 | |
+| chain | | | | | 102 | 884.0 | |
 
-The chain holds 38 op12_a21oi_1, 24 op12_inv_1, 9 op12_ha_1, 5 op12_conb_1, 2 op12_buf_2 and one of each other row
-cell with logic. Checking on one bit made it 82 cells, against 132 for the aligned chain of the earlier rule.
+The chain holds 48 op12_a21oi_1, 26 op12_inv_1, 11 op12_ha_1, 7 op12_conb_1, 3 op12_buf_2 and one of each other row
+cell with logic. The chain of 82 cells of b395cb7 had a block for each of op12_inv_1 and op12_inv_4.
 
 ## Routed block
 
@@ -287,9 +319,9 @@ site, with op12_fill_1 in every gap and the proved netlist kept exactly. `tapcel
 27.6 um in a row, with neighbouring rows offset by 13.8 um. After placement the flow measures every cell's diffusion
 against LU.2 and LU.3 (15 um from a tap contact on the same well) and stops past them, since `signoff run --early`
 does not take a library. KLayout merges our cells' GDS into the block, and `signoff run`'s routed check takes its DRC
-and LVS. At the default 85 % the aligned chain of the landing commit is 7 rows of 64 sites, its farthest diffusion
-lies 13.895 um from a tap, and it routes with no violation left (the chain of 5ff86ee without maps was 8 rows of 76
-sites). The densest block of that chain that routed clean was 94.6 %, and a denser one failed detailed placement,
+and LVS. At the default 85 % the chain of ea297d7 is 8 rows of 70 sites, its farthest diffusion lies 13.895 um from
+a tap, and it routes with no violation left (the chain of 5ff86ee without maps was 8 rows of 76 sites). The densest
+block of that chain that routed clean was 94.6 %, and a denser one failed detailed placement,
 not routing. `flow/README.md` gives the figures of each run.
 
 ## Chain bench
@@ -323,45 +355,37 @@ the last crossing of its changed In bit to the last of its Out bit, and the bloc
 corner's schedule, or a walk without the aligned transition makes the script fail, and a step whose Out is still
 moving at its end gives no delay.
 
-The figures below are from `signoff run` on the tree of the landing commit of the per-state Liberty groups, on
-this 8-core machine with each corner on one thread (eight blocks, seven maps and the last, 82 cells). The columns
-before them are from the same chain with one group for each arc, in `signoff run` on the tree of the landing of
-the generator rules (b395cb7).
+The figures below are from `signoff run` on the tree of ea297d7, with the new drives in their functions' blocks, on
+this 8-core machine with each corner on one thread (seven blocks, six maps and the last, 102 cells).
 
-| corner | vectors missed | ngspice delay | OpenSTA delay, one group an arc | OpenSTA delay, a group a state | error, one group an arc | error, a group a state | OpenSTA along the aligned transition, a group a state |
+| corner | vectors missed | ngspice delay | OpenSTA delay | error | OpenSTA along the aligned transition | time points |
+|---|---|---|---|---|---|---|
+| ss_125C_1v60 | 0 | 8.997 ns | 10.381 ns | 15.4 % | 9.763 ns | 10,528 |
+| ff_n40C_1v95 | 0 | 4.270 ns | 4.811 ns | 12.7 % | 4.577 ns | 4,988 |
+
+The same run's per-block table, for the aligned transition 000 to 001 of In (ns):
+
+| block | cells | bit | OpenSTA ss | ngspice ss | alone ss | OpenSTA ff | ngspice ff | alone ff |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_125C_1v60 | 0 | 8.020 ns | 9.358 ns | 9.067 ns | 16.7 % | 13.1 % | 8.594 ns |
-| ff_n40C_1v95 | 0 | 3.796 ns | 4.524 ns | 4.210 ns | 19.2 % | 10.9 % | 4.004 ns |
+| block0 | op12_buf_2, op12_buf_4 | 0 | 0.781 | 0.788 | 0.753 | 0.463 | 0.488 | 0.449 |
+| block1 | op12_inv_1, _2, _4, _8 | 0 | 1.181 | 1.126 | 1.006 | 0.548 | 0.499 | 0.514 |
+| block2 | op12_pri_1 | 1 | 0.608 | 0.617 | 0.610 | 0.285 | 0.293 | 0.301 |
+| block3 | op12_ha_1 | 1 | 1.246 | 0.851 | 0.890 | 0.514 | 0.394 | 0.424 |
+| block4 | op12_maj3_1 | 0 | 1.907 | 1.737 | 1.428 | 0.918 | 0.830 | 0.673 |
+| block5 | op12_a21oi_1 | 0 | 1.461 | 1.444 | 1.300 | 0.675 | 0.653 | 0.612 |
+| block6 | op12_fa_1 | 2 | 1.999 | 1.858 | 1.837 | 0.865 | 0.797 | 0.812 |
 
-The spec check took 117 s with the two corners side by side. The same run's per-block table, for the aligned
-transition 101 to 100 of In (ns):
+The aligned transition is the slowest step of the walk at both corners. Along it OpenSTA is 8.5 % over the
+simulation at ss and 7.2 % at ff, most of it in the op12_ha_1 block (0.40 ns at ss) and the op12_maj3_1 block
+(0.17 ns). OpenSTA's longest path leaves the aligned path for 0.62 ns more at ss. Since the one-input blocks now hold
+several drives, their aligned bit runs through the stage-2 logic that tells a wrong drive (0.79 and 1.13 ns at ss,
+against 0.19 and 0.14 ns for the single cells of b395cb7), which adds OpenSTA's overestimate of those gates to the
+path. The error stays over the specification's 10 % at both corners and open in `signoff/pending`.
 
-| block | cell | bit | OpenSTA ss | ngspice ss | alone ss | OpenSTA ff | ngspice ff | alone ff |
-|---|---|---|---|---|---|---|---|---|---|---|
-| block0 | op12_buf_2 | 0 | 0.185 | 0.185 | 0.183 | 0.120 | 0.116 | 0.120 |
-| block1 | op12_inv_1 | 0 | 0.126 | 0.137 | 0.225 | 0.068 | 0.075 | 0.134 |
-| block2 | op12_inv_4 | 0 | 0.109 | 0.116 | 0.127 | 0.052 | 0.054 | 0.078 |
-| block3 | op12_a21oi_1 | 0 | 1.772 | 1.740 | 1.303 | 0.883 | 0.868 | 0.611 |
-| block4 | op12_maj3_1 | 0 | 1.842 | 1.827 | 1.787 | 0.834 | 0.823 | 0.888 |
-| block5 | op12_fa_1 | 2 | 2.069 | 1.862 | 1.855 | 0.897 | 0.810 | 0.818 |
-| block6 | op12_pri_1 | 1 | 0.663 | 0.673 | 0.645 | 0.310 | 0.323 | 0.319 |
-| block7 | op12_ha_1 | 1 | 1.190 | 0.834 | 0.851 | 0.496 | 0.375 | 0.408 |
-
-The aligned transition is the slowest step of the walk at both corners. Along it OpenSTA is 7.2 % over the
-simulation at ss and 5.5 % at ff, and the per-state groups brought the a21oi and maj3 blocks within 0.04 ns of the
-simulation. The op12_ha_1 block still takes 0.36 ns more in OpenSTA at ss. Its stage 2 is built of op12_ha_1 SUM
-gates, and where the other input of such a gate is no constant OpenSTA takes the slower of its states, a likely
-cause that was not measured here. OpenSTA's longest path runs through
-the same stage-1 cells as the aligned one, from In[0] rising where the aligned transition falls, and leaves the
-aligned bit in the op12_ha_1 block for Out[2] (0.47 ns at ss). The error stays over the specification's 10 % at
-both corners, at ff by 0.9 points, and open in `signoff/pending`. The alone column of op12_block_3 is 0.44 ns under
-its delay in the chain: it was ranked on the loads of the first aligned chain, whose order the arrangement then
-changed (design review M4).
-
-Earlier chains, each from `signoff run` in a CI run: the chain of the generator rules of b395cb7 with one group an
-arc gave 16.7 % at ss and 19.2 % at ff, the aligned chain of f432f6f (132 cells) 20.2 % and 25.0 %, the chain
-without maps of 5ff86ee (119 cells) 30.7 % and 34.8 %, and the first chain, of four blocks and 72 cells with stage
-2's XOR on op12_fa_1, 65.3 % and 68.2 %.
+Earlier chains, each from `signoff run` in a CI run: with one Liberty group for each side state, the chain of 82
+cells of 8d14359 gave 13.1 % at ss and 10.9 % at ff; with one group an arc, the chain of b395cb7 16.7 % and 19.2 %;
+the aligned chain of f432f6f (132 cells) 20.2 % and 25.0 %; the chain without maps of 5ff86ee (119 cells) 30.7 % and
+34.8 %; and the first chain, of four blocks and 72 cells with stage 2's XOR on op12_fa_1, 65.3 % and 68.2 %.
 
 ## Sign-off
 
@@ -406,22 +430,23 @@ machine on 2026-12-20. The first is of d48dd62, with all eleven cells, the secon
 characterisation cheaper, the third of 5ff86ee, which added the datasheet bench to `make test`, the tap check to
 the flow and the far_taps fault, the fourth of ff0164c, which added the NPC check and its fault, let `make test`
 read what `make` built, and let a fault that patches one cell remake that cell only, the fifth of f432f6f, the
-first aligned chain, the sixth of b395cb7, the chain of 82 cells with the generator rules, and the seventh of
-8d14359, with one Liberty group for each side state.
+first aligned chain, the sixth of b395cb7, the chain of 82 cells with the generator rules, the seventh of
+8d14359, with one Liberty group for each side state, and the eighth of e931f09, with folded fingers free to part and
+eleven more logic cases.
 
-| step | d48dd62 | 75708a7 | 5ff86ee | ff0164c | f432f6f | b395cb7 | 8d14359 |
-|---|---|---|---|---|---|---|---|
-| setup (venv and pip) | 39 s | 36 s | 42 s | 30 s | 30 s | 32 s | 28 s |
-| `make`, all steps | 2,693 s | 1,787 s | 1,706 s | 1,294 s | 1,251 s | 1,033 s | 1,072 s |
-| of which `make lib` (tt and ss, 3,234 transients) | 1,093 s | 392 s | 440 s | 357 s | 328 s | 329 s | 345 s |
-| of which `make lib-ff` (1,617 transients) | 482 s | 224 s | 238 s | 189 s | 168 s | 199 s | 213 s |
-| of which `make block-routed` | 41 s | 44 s | 41 s | 35 s | 31 s | 24 s | 27 s |
-| of which `make chain` | 4 s | 6 s | 1 s | 1 s | 2 s | 1 s | 2 s |
-| of which `signoff run` | 957 s | 1,001 s | 865 s (faults 631 s) | 606 s (faults 388 s, 7 faults) | 633 s (faults 409 s, spec 219 s) | 380 s (faults 206 s, spec 160 s) | 406 s (faults 255 s, arcs 149 s) |
-| `make test` | 767 s (683 tests) | 848 s (689 tests) | 1,053 s (693 tests) | 836 s (714 tests) | 826 s (752 tests) | 766 s (771 tests) | 713 s (792 tests) |
-| of which the datasheet bench | | | 354 s | 285 s | 299 s | 273 s | 252 s |
-| of which pytest | | | 541 s | 540 s | 518 s | 485 s | 453 s |
-| whole run | about 58 minutes | about 45 minutes | 46 minutes 41 s from clone to the last line | 36 minutes 0 s | 35 minutes 7 s | 30 minutes 31 s | 30 minutes 13 s |
+| step | d48dd62 | 75708a7 | 5ff86ee | ff0164c | f432f6f | b395cb7 | 8d14359 | e931f09 |
+|---|---|---|---|---|---|---|---|---|
+| setup (venv and pip) | 39 s | 36 s | 42 s | 30 s | 30 s | 32 s | 28 s | 33 s |
+| `make`, all steps | 2,693 s | 1,787 s | 1,706 s | 1,294 s | 1,251 s | 1,033 s | 1,072 s | 1,135 s |
+| of which `make lib` (tt and ss, 3,234 transients) | 1,093 s | 392 s | 440 s | 357 s | 328 s | 329 s | 345 s | 420 s |
+| of which `make lib-ff` (1,617 transients) | 482 s | 224 s | 238 s | 189 s | 168 s | 199 s | 213 s | 191 s |
+| of which `make block-routed` | 41 s | 44 s | 41 s | 35 s | 31 s | 24 s | 27 s | 24 s |
+| of which `make chain` | 4 s | 6 s | 1 s | 1 s | 2 s | 1 s | 2 s | 1 s |
+| of which `signoff run` | 957 s | 1,001 s | 865 s (faults 631 s) | 606 s (faults 388 s, 7 faults) | 633 s (faults 409 s, spec 219 s) | 380 s (faults 206 s, spec 160 s) | 406 s (faults 255 s, arcs 149 s) | 377 s (faults 228 s, spec 147 s) |
+| `make test` | 767 s (683 tests) | 848 s (689 tests) | 1,053 s (693 tests) | 836 s (714 tests) | 826 s (752 tests) | 766 s (771 tests) | 713 s (792 tests) | 827 s (861 tests) |
+| of which the datasheet bench | | | 354 s | 285 s | 299 s | 273 s | 252 s | 307 s |
+| of which pytest | | | 541 s | 540 s | 518 s | 485 s | 453 s | 511 s |
+| whole run | about 58 minutes | about 45 minutes | 46 minutes 41 s from clone to the last line | 36 minutes 0 s | 35 minutes 7 s | 30 minutes 31 s | 30 minutes 13 s | 33 minutes 15 s |
 
 The first run passed our 50 minutes. The characterisation then kept every side state and
 corner but stopped resetting ngspice between trials (a `reset` parses the kit's models again), took up to 300
@@ -432,4 +457,6 @@ each fault rebuilt every cell or routed the block in a copy, and the chain fault
 again. In the run of ff0164c the three faults that patch one cell remake only that cell, and `make test` no longer
 builds the cells, extracts them or places and routes the chain again. That run, with the NPC fault added, was 10
 minutes 41 s shorter than the run of 5ff86ee (design review N2). The chain of 82 cells of b395cb7 took the chain
-bench's spec check and the chain fault down again, to 30 minutes 31 s in all.
+bench's spec check and the chain fault down again, to 30 minutes 31 s in all. The runs from f432f6f on shared this 8-core machine with other
+work on its other six cores, which is the likely cause of e931f09's slower characterisation (420 s for `make lib`
+against 329 s for the same cells at b395cb7).

@@ -1,4 +1,4 @@
-<!-- written by python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC -->
+<!-- written by python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC -->
 # op12_a21oi_1
 
 2-input AND into 2-input NOR: Y = !((A1&A2)|B1). We compare it with sky130_fd_sc_hd__a21oi_1, the kit cell of the same name.
@@ -7,9 +7,9 @@
 
 | pin | direction | capacitance (fF) |
 |---|---|---|
-| A1 | input | 2.67 |
-| A2 | input | 2.50 |
-| B1 | input | 2.65 |
+| A1 | input | 2.65 |
+| A2 | input | 2.49 |
+| B1 | input | 2.63 |
 | Y | output | |
 | VPWR | power | |
 | VGND | ground | |
@@ -24,31 +24,31 @@ Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, t
 |---|---|---|---|
 | 1.84 | 4.08 | 4 | 7.51 |
 
-Read from the LEF view (build/lef/op12_a21oi_1.lef) in the run `python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC`.
+Read from the LEF view (build/lef/op12_a21oi_1.lef) in the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`.
 
 ## Beside sky130_fd_sc_hd__a21oi_1
 
 | figure | corner | op12_a21oi_1 | sky130_fd_sc_hd__a21oi_1 | ratio |
 |---|---|---|---|---|
 | area (um2) | LEF | 7.51 | 5.00 | 1.50 |
-| FO4 load, 4 x C(A1) (fF) | tt, 1.80 V, 27 C | 10.68 | 10.39 | |
-| FO4 load, 4 x C(A2) (fF) | tt, 1.80 V, 27 C | 10.01 | 9.46 | |
-| FO4 load, 4 x C(B1) (fF) | tt, 1.80 V, 27 C | 10.60 | 10.27 | |
-| delay A1 to Y rise (ps) | tt, 1.80 V, 27 C | 246.7 | 239.1 | 1.03 |
-| delay A1 to Y fall (ps) | tt, 1.80 V, 27 C | 103.7 | 101.0 | 1.03 |
-| delay A2 to Y rise (ps) | tt, 1.80 V, 27 C | 254.4 | 242.0 | 1.05 |
-| delay A2 to Y fall (ps) | tt, 1.80 V, 27 C | 102.9 | 98.4 | 1.05 |
-| delay B1 to Y rise (ps) | tt, 1.80 V, 27 C | 244.3 | 236.6 | 1.03 |
-| delay B1 to Y fall (ps) | tt, 1.80 V, 27 C | 64.5 | 62.8 | 1.03 |
-| internal energy A1 to Y rise (fJ) | tt, 1.80 V, 27 C | 11.39 | 10.71 | 1.06 |
-| internal energy A1 to Y fall (fJ) | tt, 1.80 V, 27 C | 2.14 | 2.06 | 1.03 |
-| internal energy A2 to Y rise (fJ) | tt, 1.80 V, 27 C | 13.80 | 13.07 | 1.06 |
-| internal energy A2 to Y fall (fJ) | tt, 1.80 V, 27 C | 2.17 | 2.06 | 1.05 |
-| internal energy B1 to Y rise (fJ) | tt, 1.80 V, 27 C | 11.71 | 11.01 | 1.06 |
-| internal energy B1 to Y fall (fJ) | tt, 1.80 V, 27 C | -0.10 | -0.07 |  |
+| FO4 load, 4 x C(A1) (fF) | tt, 1.80 V, 27 C | 10.61 | 10.39 | |
+| FO4 load, 4 x C(A2) (fF) | tt, 1.80 V, 27 C | 9.95 | 9.46 | |
+| FO4 load, 4 x C(B1) (fF) | tt, 1.80 V, 27 C | 10.53 | 10.27 | |
+| delay A1 to Y rise (ps) | tt, 1.80 V, 27 C | 245.3 | 239.1 | 1.03 |
+| delay A1 to Y fall (ps) | tt, 1.80 V, 27 C | 103.2 | 101.0 | 1.02 |
+| delay A2 to Y rise (ps) | tt, 1.80 V, 27 C | 253.1 | 242.0 | 1.05 |
+| delay A2 to Y fall (ps) | tt, 1.80 V, 27 C | 102.4 | 98.4 | 1.04 |
+| delay B1 to Y rise (ps) | tt, 1.80 V, 27 C | 243.0 | 236.6 | 1.03 |
+| delay B1 to Y fall (ps) | tt, 1.80 V, 27 C | 64.2 | 62.8 | 1.02 |
+| internal energy A1 to Y rise (fJ) | tt, 1.80 V, 27 C | 11.35 | 10.71 | 1.06 |
+| internal energy A1 to Y fall (fJ) | tt, 1.80 V, 27 C | 2.11 | 2.06 | 1.02 |
+| internal energy A2 to Y rise (fJ) | tt, 1.80 V, 27 C | 13.75 | 13.07 | 1.05 |
+| internal energy A2 to Y fall (fJ) | tt, 1.80 V, 27 C | 2.15 | 2.06 | 1.04 |
+| internal energy B1 to Y rise (fJ) | tt, 1.80 V, 27 C | 11.66 | 11.01 | 1.06 |
+| internal energy B1 to Y fall (fJ) | tt, 1.80 V, 27 C | -0.11 | -0.07 |  |
 | leakage, mean of 8 input states (nW) | tt, 1.80 V, 125 C | 0.0968 | 0.0965 | 1.00 |
 
-Every figure in this table comes from the run `python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
+Every figure in this table comes from the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
 
 The slowest side state of each arc, which sets its delay:
 

@@ -1,4 +1,4 @@
-<!-- written by python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC -->
+<!-- written by python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC -->
 # op12_ha_1
 
 Half adder, the incrementer bit: COUT = A&B, SUM = A^B. We compare it with sky130_fd_sc_hd__ha_1, the kit cell of the same name.
@@ -7,8 +7,8 @@ Half adder, the incrementer bit: COUT = A&B, SUM = A^B. We compare it with sky13
 
 | pin | direction | capacitance (fF) |
 |---|---|---|
-| A | input | 3.44 |
-| B | input | 3.88 |
+| A | input | 3.78 |
+| B | input | 3.77 |
 | COUT | output | |
 | SUM | output | |
 | VPWR | power | |
@@ -24,34 +24,34 @@ Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, t
 |---|---|---|---|
 | 4.60 | 4.08 | 10 | 18.77 |
 
-Read from the LEF view (build/lef/op12_ha_1.lef) in the run `python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC`.
+Read from the LEF view (build/lef/op12_ha_1.lef) in the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`.
 
 ## Beside sky130_fd_sc_hd__ha_1
 
 | figure | corner | op12_ha_1 | sky130_fd_sc_hd__ha_1 | ratio |
 |---|---|---|---|---|
 | area (um2) | LEF | 18.77 | 12.51 | 1.50 |
-| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 13.75 | 13.02 | |
-| FO4 load, 4 x C(B) (fF) | tt, 1.80 V, 27 C | 15.53 | 12.19 | |
-| delay A to COUT rise (ps) | tt, 1.80 V, 27 C | 240.3 | 223.7 | 1.07 |
-| delay A to COUT fall (ps) | tt, 1.80 V, 27 C | 257.4 | 248.6 | 1.04 |
-| delay A to SUM rise (ps) | tt, 1.80 V, 27 C | 425.1 | 362.3 | 1.17 |
-| delay A to SUM fall (ps) | tt, 1.80 V, 27 C | 329.9 | 346.1 | 0.95 |
-| delay B to COUT rise (ps) | tt, 1.80 V, 27 C | 259.1 | 213.2 | 1.22 |
-| delay B to COUT fall (ps) | tt, 1.80 V, 27 C | 285.7 | 226.6 | 1.26 |
-| delay B to SUM rise (ps) | tt, 1.80 V, 27 C | 449.3 | 345.0 | 1.30 |
-| delay B to SUM fall (ps) | tt, 1.80 V, 27 C | 341.9 | 329.9 | 1.04 |
-| internal energy A to COUT rise (fJ) | tt, 1.80 V, 27 C | 11.63 | 8.58 | 1.36 |
-| internal energy A to COUT fall (fJ) | tt, 1.80 V, 27 C | 18.39 | 14.41 | 1.28 |
-| internal energy A to SUM rise (fJ) | tt, 1.80 V, 27 C | 18.39 | 14.41 | 1.28 |
-| internal energy A to SUM fall (fJ) | tt, 1.80 V, 27 C | 19.92 | 15.83 | 1.26 |
-| internal energy B to COUT rise (fJ) | tt, 1.80 V, 27 C | 11.19 | 8.78 | 1.27 |
-| internal energy B to COUT fall (fJ) | tt, 1.80 V, 27 C | 18.97 | 13.98 | 1.36 |
-| internal energy B to SUM rise (fJ) | tt, 1.80 V, 27 C | 18.97 | 13.98 | 1.36 |
-| internal energy B to SUM fall (fJ) | tt, 1.80 V, 27 C | 20.98 | 15.50 | 1.35 |
+| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 15.11 | 13.02 | |
+| FO4 load, 4 x C(B) (fF) | tt, 1.80 V, 27 C | 15.11 | 12.19 | |
+| delay A to COUT rise (ps) | tt, 1.80 V, 27 C | 262.0 | 223.7 | 1.17 |
+| delay A to COUT fall (ps) | tt, 1.80 V, 27 C | 282.1 | 248.6 | 1.13 |
+| delay A to SUM rise (ps) | tt, 1.80 V, 27 C | 460.2 | 362.3 | 1.27 |
+| delay A to SUM fall (ps) | tt, 1.80 V, 27 C | 357.0 | 346.1 | 1.03 |
+| delay B to COUT rise (ps) | tt, 1.80 V, 27 C | 261.7 | 213.2 | 1.23 |
+| delay B to COUT fall (ps) | tt, 1.80 V, 27 C | 293.7 | 226.6 | 1.30 |
+| delay B to SUM rise (ps) | tt, 1.80 V, 27 C | 461.7 | 345.0 | 1.34 |
+| delay B to SUM fall (ps) | tt, 1.80 V, 27 C | 356.8 | 329.9 | 1.08 |
+| internal energy A to COUT rise (fJ) | tt, 1.80 V, 27 C | 12.68 | 8.58 | 1.48 |
+| internal energy A to COUT fall (fJ) | tt, 1.80 V, 27 C | 18.74 | 14.41 | 1.30 |
+| internal energy A to SUM rise (fJ) | tt, 1.80 V, 27 C | 18.74 | 14.41 | 1.30 |
+| internal energy A to SUM fall (fJ) | tt, 1.80 V, 27 C | 21.37 | 15.83 | 1.35 |
+| internal energy B to COUT rise (fJ) | tt, 1.80 V, 27 C | 12.11 | 8.78 | 1.38 |
+| internal energy B to COUT fall (fJ) | tt, 1.80 V, 27 C | 18.84 | 13.98 | 1.35 |
+| internal energy B to SUM rise (fJ) | tt, 1.80 V, 27 C | 18.84 | 13.98 | 1.35 |
+| internal energy B to SUM fall (fJ) | tt, 1.80 V, 27 C | 21.41 | 15.50 | 1.38 |
 | leakage, mean of 4 input states (nW) | tt, 1.80 V, 125 C | 0.276 | 0.248 | 1.12 |
 
-Every figure in this table comes from the run `python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
+Every figure in this table comes from the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
 
 The slowest side state of each arc, which sets its delay:
 

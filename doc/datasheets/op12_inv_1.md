@@ -1,4 +1,4 @@
-<!-- written by python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC -->
+<!-- written by python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC -->
 # op12_inv_1
 
 Inverter: Y = !A. We compare it with sky130_fd_sc_hd__inv_1, the kit cell of the same name.
@@ -7,7 +7,7 @@ Inverter: Y = !A. We compare it with sky130_fd_sc_hd__inv_1, the kit cell of the
 
 | pin | direction | capacitance (fF) |
 |---|---|---|
-| A | input | 2.60 |
+| A | input | 2.58 |
 | Y | output | |
 | VPWR | power | |
 | VGND | ground | |
@@ -22,21 +22,21 @@ Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, t
 |---|---|---|---|
 | 1.38 | 4.08 | 3 | 5.63 |
 
-Read from the LEF view (build/lef/op12_inv_1.lef) in the run `python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC`.
+Read from the LEF view (build/lef/op12_inv_1.lef) in the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`.
 
 ## Beside sky130_fd_sc_hd__inv_1
 
 | figure | corner | op12_inv_1 | sky130_fd_sc_hd__inv_1 | ratio |
 |---|---|---|---|---|
 | area (um2) | LEF | 5.63 | 3.75 | 1.50 |
-| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 10.39 | 9.70 | |
-| delay A to Y rise (ps) | tt, 1.80 V, 27 C | 118.2 | 111.7 | 1.06 |
-| delay A to Y fall (ps) | tt, 1.80 V, 27 C | 61.7 | 58.8 | 1.05 |
-| internal energy A to Y rise (fJ) | tt, 1.80 V, 27 C | 7.50 | 6.93 | 1.08 |
-| internal energy A to Y fall (fJ) | tt, 1.80 V, 27 C | -0.55 | -0.50 |  |
+| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 10.32 | 9.70 | |
+| delay A to Y rise (ps) | tt, 1.80 V, 27 C | 117.5 | 111.7 | 1.05 |
+| delay A to Y fall (ps) | tt, 1.80 V, 27 C | 61.4 | 58.8 | 1.04 |
+| internal energy A to Y rise (fJ) | tt, 1.80 V, 27 C | 7.45 | 6.93 | 1.07 |
+| internal energy A to Y fall (fJ) | tt, 1.80 V, 27 C | -0.54 | -0.50 |  |
 | leakage, mean of 2 input states (nW) | tt, 1.80 V, 125 C | 0.0761 | 0.0757 | 1.00 |
 
-Every figure in this table comes from the run `python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
+Every figure in this table comes from the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
 
 ## Bench
 

@@ -1,4 +1,4 @@
-<!-- written by python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC -->
+<!-- written by python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC -->
 # op12_inv_4
 
 Inverter, 4x drive: Y = !A. We compare it with sky130_fd_sc_hd__inv_4, the kit cell of the same name.
@@ -7,7 +7,7 @@ Inverter, 4x drive: Y = !A. We compare it with sky130_fd_sc_hd__inv_4, the kit c
 
 | pin | direction | capacitance (fF) |
 |---|---|---|
-| A | input | 9.93 |
+| A | input | 9.83 |
 | Y | output | |
 | VPWR | power | |
 | VGND | ground | |
@@ -22,21 +22,21 @@ Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, t
 |---|---|---|---|
 | 2.30 | 4.08 | 5 | 9.38 |
 
-Read from the LEF view (build/lef/op12_inv_4.lef) in the run `python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC`.
+Read from the LEF view (build/lef/op12_inv_4.lef) in the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`.
 
 ## Beside sky130_fd_sc_hd__inv_4
 
 | figure | corner | op12_inv_4 | sky130_fd_sc_hd__inv_4 | ratio |
 |---|---|---|---|---|
 | area (um2) | LEF | 9.38 | 6.26 | 1.50 |
-| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 39.75 | 38.44 | |
-| delay A to Y rise (ps) | tt, 1.80 V, 27 C | 111.2 | 108.5 | 1.03 |
-| delay A to Y fall (ps) | tt, 1.80 V, 27 C | 58.6 | 57.5 | 1.02 |
-| internal energy A to Y rise (fJ) | tt, 1.80 V, 27 C | 26.26 | 25.36 | 1.04 |
+| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 39.34 | 38.44 | |
+| delay A to Y rise (ps) | tt, 1.80 V, 27 C | 110.2 | 108.5 | 1.02 |
+| delay A to Y fall (ps) | tt, 1.80 V, 27 C | 58.2 | 57.5 | 1.01 |
+| internal energy A to Y rise (fJ) | tt, 1.80 V, 27 C | 25.97 | 25.36 | 1.02 |
 | internal energy A to Y fall (fJ) | tt, 1.80 V, 27 C | -4.77 | -4.56 | 1.05 |
 | leakage, mean of 2 input states (nW) | tt, 1.80 V, 125 C | 0.248 | 0.246 | 1.01 |
 
-Every figure in this table comes from the run `python -m optal.report.datasheet at 5ff86ee, 2026-12-20 17:07 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
+Every figure in this table comes from the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
 
 ## Bench
 

@@ -1,0 +1,52 @@
+<!-- written by python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC -->
+# op12_buf_4
+
+Buffer, 4x drive: X = A. We compare it with sky130_fd_sc_hd__buf_4, the kit cell of the same name.
+
+## Pins
+
+| pin | direction | capacitance (fF) |
+|---|---|---|
+| A | input | 2.75 |
+| X | output | |
+| VPWR | power | |
+| VGND | ground | |
+| VPB | n-well | |
+| VNB | p-well | |
+
+Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, tt, 1.80 V, 27 C), written by `python -m optal lib`.
+
+## Size
+
+| width (um) | height (um) | sites | area (um2) |
+|---|---|---|---|
+| 3.22 | 4.08 | 7 | 13.14 |
+
+Read from the LEF view (build/lef/op12_buf_4.lef) in the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`.
+
+## Beside sky130_fd_sc_hd__buf_4
+
+| figure | corner | op12_buf_4 | sky130_fd_sc_hd__buf_4 | ratio |
+|---|---|---|---|---|
+| area (um2) | LEF | 13.14 | 7.51 | 1.75 |
+| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 11.00 | 10.33 | |
+| delay A to X rise (ps) | tt, 1.80 V, 27 C | 117.0 | 108.3 | 1.08 |
+| delay A to X fall (ps) | tt, 1.80 V, 27 C | 162.1 | 150.7 | 1.08 |
+| internal energy A to X rise (fJ) | tt, 1.80 V, 27 C | 25.91 | 22.74 | 1.14 |
+| internal energy A to X fall (fJ) | tt, 1.80 V, 27 C | 34.91 | 30.85 | 1.13 |
+| leakage, mean of 2 input states (nW) | tt, 1.80 V, 125 C | 0.34 | 0.322 | 1.06 |
+
+Every figure in this table comes from the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
+
+## Bench
+
+- Every cell is simulated from its extracted netlist (build/extracted/op12_buf_4.spice and build/extracted/kit/sky130_fd_sc_hd__buf_4.spice), written by `signoff extract signoff/op12.toml`, with the tt section of the kit's combined model library.
+- The input is a straight ramp of 50 ps from 20 % to 80 % of the supply, and delay is taken from the input's 50 % crossing to the output's.
+- Each output is loaded with four times the capacitance of the switching input of the same cell. That capacitance is measured on this bench as charge over swing at a 0.5 fF load, as the Liberty does.
+- The load lies within 10 % of four times the input's capacitance in the typical Liberty, or the run fails.
+- Up to 4 side states are tried for each arc, and the slowest is kept.
+- Internal energy is the supply energy of an edge less the DC power of the input states around it and less the load's C V^2 where the output rises. Where one input edge moves two outputs, the energy is split between them. The largest over the side states is given.
+- The time step is at most 5 ps.
+- An output that has not settled to within 0.5 % of the supply by the end of its window is run again with 3 times the time to settle its load, at most 2 times.
+- Leakage is the supply power at the DC operating point of every input state, averaged.
+- Each ngspice session runs on one thread in a folder of its own under build/report/.
