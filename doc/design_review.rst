@@ -498,7 +498,7 @@ its own in ngspice on the kit's models.
        characterisation was made cheaper with every side state and corner
        kept. Trials alter the input sources and loads in place, since a
        ``reset`` parses the kit's models again (about 65 ms a trial), a
-       session holds up to 300 trials, and the largest step also grows to a
+       session holds up to 600 one-edge transients, and the largest step grows to a
        hundredth of the time given to settle the load, kept when a trial
        runs again with a wider window. On op12_fa_1 and op12_a21oi_1 at ss
        this took 0.43 of the time, and every table entry of the three
@@ -537,6 +537,13 @@ its own in ngspice on the kit's models.
      - ``tests/test_char.py`` reads max_capacitance back from all three
        Liberty files, and one ngspice run of op12_inv_1 at its ss
        max_capacitance gives an output slew within 5 % of 1.5 ns
+     - built
+   * - C5
+     - Input-falling edges started a few ns after the rising one, leaving
+       stack-node charge: op12_maj3_1 A to X was 9.5 % fast.
+     - major
+     - Each edge starts from its own DC operating point.
+     - ``tests/test_char.py`` held-input deck
      - built
 
 The review also measured one case that is not a fault. Two kit fa_1 SUM arcs

@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import time
 from concurrent.futures.process import BrokenProcessPool
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -17,9 +18,11 @@ from optal.cells import describe
 from optal.char import liberty
 from optal.char.arcs import arcs
 from optal.char.characterise import CellResult, Timing, slowest
-from optal.char.measure import SETTLED, Unsettled, crossing, edges
+from optal.char.measure import SETTLED, Unsettled, crossing, measured_edge
 from optal.char.simulate import OPTIONS, PULL, CharError, Trial, corners, deck, read_leakage, read_trial, run
 from optal.char.simulate import kit_models, subckt_ports
+from optal.logic import evaluate
+from optal.netlist import read_cdl
 
 PROBES = ["v(A)", "v(Y)", "i(vVPWR)", "i(vVGND)", "i(vVPB)", "i(vVNB)", "i(vA)"]
 TYPICAL = "tt_027C_1v80"
@@ -104,15 +107,15 @@ def test_crossing_takes_the_last_of_several(name):
 
 
 # SETTLING
-def settling_waves(ramp, times, vdd, fall=0.0, rise=0.0):
-    """An inverter whose output falls after the first input edge and rises after the second, each ending short
-    of its rail by the given share of vdd."""
-    first, second, end = times
+def settling_waves(ramp, times, vdd, edge, share=0.0):
+    """An inverter whose input moves once, held before at the level it leaves, and whose output follows and ends
+    short of its rail by the given share of vdd."""
+    at, end = times
     time = np.linspace(0.0, end, 4001)
-    source = np.interp(time, [0, first - ramp / 2, first + ramp / 2, second - ramp / 2, second + ramp / 2, end],
-                       [0, 0, vdd, vdd, 0, 0])
-    output = np.interp(time, [0, first, first + 0.2e-9, second, second + 0.2e-9, end],
-                       [vdd, vdd, fall * vdd, fall * vdd, (1 - rise) * vdd, (1 - rise) * vdd])
+    held, moved = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    source = np.interp(time, [0, at - ramp / 2, at + ramp / 2, end], [held, held, moved, moved])
+    final = share * vdd if edge == "rise" else (1 - share) * vdd
+    output = np.interp(time, [0, at, at + 0.2e-9, end], [vdd - held, vdd - held, final, final])
     quiet = np.zeros_like(time)
     waves = {"v(A)": source, "v(Y)": output, "i(vVPWR)": quiet, "i(vVGND)": quiet, "i(vVPB)": quiet,
              "i(vVNB)": quiet, "i(vA)": quiet}
@@ -120,16 +123,17 @@ def settling_waves(ramp, times, vdd, fall=0.0, rise=0.0):
 
 
 def short_edge(edge, share):
-    trial = Trial("A", (), 0.0531e-9, 0.0005e-12)
-    time, waves = settling_waves(trial.ramp, trial.times, VDD, **{edge: share})
-    return edges(trial, time, waves, VDD, {"Y": "!A"}, ["A"])
+    """The output edge of an inverter that ends short of its rail by share."""
+    trial = Trial("A", (), 0.0531e-9, 0.0005e-12, edge="rise" if edge == "fall" else "fall")
+    time, waves = settling_waves(trial.ramp, trial.times, VDD, trial.edge, share)
+    return measured_edge(trial, time, waves, VDD, {"Y": "!A"}, ["A"])
 
 
 @pytest.mark.parametrize("edge", ["fall", "rise"])
 def test_output_just_inside_its_rail_has_settled(edge):
     assert SETTLED == 0.005
-    (falling, _), (rising, _) = short_edge(edge, 0.004)
-    assert falling["Y"][0] == "fall" and rising["Y"][0] == "rise"
+    found, _ = short_edge(edge, 0.004)
+    assert found["Y"][0] == edge
 
 
 @pytest.mark.parametrize("edge", ["fall", "rise"])
@@ -139,16 +143,17 @@ def test_output_just_outside_its_rail_has_not_settled(edge):
 
 
 def requested_trials(deck):
-    """[(ramp, t1, t2, stop)] of every transient in a characterisation deck, in order, from the source of
-    input A, whose edges are centred on t1 and t2."""
+    """[(ramp, t1, stop, input edge)] of every transient in a characterisation deck, in order, from the source of
+    input A, whose one edge is centred on t1."""
     found, points = [], None
     for line in deck.read_text().splitlines():
         if line.startswith("alter @vA[pwl] = [ "):
             points = [float(word) for word in line.split("[ ")[1].rstrip(" ]").split()]
         elif line.startswith("tran "):
-            times = points[0::2]
-            found.append((times[2] - times[1], (times[1] + times[2]) / 2, (times[3] + times[4]) / 2,
-                          float(line.split()[2])))
+            times, levels = points[0::2], points[1::2]
+            assert len(times) == 3 and times[0] == 0 and levels[0] == levels[1] != levels[2]
+            found.append((times[2] - times[1], (times[1] + times[2]) / 2, float(line.split()[2]),
+                          "rise" if levels[2] > levels[0] else "fall"))
     return found
 
 
@@ -164,9 +169,8 @@ def stand_in_runs(monkeypatch):
         return "leak0 = 3e-12\nleak1 = 5e-10\n"
 
     def read_trial(folder, index, probes):
-        ramp, first, second, end = requested[-1][2][index]
-        share = shortfall.get(len(requested) - 1, 0.01)
-        return settling_waves(ramp, (first, second, end), VDD, share, share)
+        ramp, first, end, edge = requested[-1][2][index]
+        return settling_waves(ramp, (first, end), VDD, edge, shortfall.get(len(requested) - 1, 0.01))
 
     monkeypatch.setattr("optal.char.simulate.kit_models", lambda corner: "* models left out of a stand-in run")
     monkeypatch.setattr(characteriser, "run", run)
@@ -176,7 +180,7 @@ def stand_in_runs(monkeypatch):
 
 def stand_in_part(tmp_path):
     corner = corners()[TYPICAL]
-    trial = Trial("A", (), liberty.SLEWS[2], liberty.LOADS[0], PULL[corner.process])
+    trial = Trial("A", (), liberty.SLEWS[2], liberty.LOADS[0], PULL[corner.process], edge="fall")
     netlist = tmp_path / "op12_inv_1.spice"
     netlist.write_text("* stand-in\n")
     return trial, lambda: characteriser.simulate_part("op12_inv_1", corner, tmp_path / "run", [trial],
@@ -193,11 +197,11 @@ def test_unsettled_trial_runs_again_longer_then_fails(tmp_path, stand_in_runs):
         ("attempt0", 1, 1), ("attempt1", 1, 1), ("attempt2", 1, 1)]
     # Only the window's time to settle the load, pull * (load + 5 fF), grows threefold, not the whole window.
     settling = trial.pull * (trial.load + 5e-15)
-    for attempt, (_, _, [(ramp, first, second, stop)]) in enumerate(requested):
+    for attempt, (_, _, [(ramp, first, stop, edge)]) in enumerate(requested):
         window = 0.5e-9 + 2 * trial.ramp + settling * 3 ** attempt
-        assert ramp == pytest.approx(trial.ramp, rel=1e-5)
+        assert (ramp, edge) == (pytest.approx(trial.ramp, rel=1e-5), "fall")
         assert first == pytest.approx(trial.times[0], rel=1e-5)
-        assert (second - first, stop - second) == (pytest.approx(window, rel=1e-5), pytest.approx(window, rel=1e-5))
+        assert stop - first == pytest.approx(window, rel=1e-5)
 
 
 def test_trial_that_settles_when_run_again_is_kept(tmp_path, stand_in_runs):
@@ -207,28 +211,28 @@ def test_trial_that_settles_when_run_again_is_kept(tmp_path, stand_in_runs):
     measured, leaks, _ = simulate()
     assert [folder for folder, _, _ in requested] == ["attempt0", "attempt1"]
     assert leaks == [3e-12, 5e-10]
-    [(kept, [(falling, _), (rising, _)])] = measured
-    assert (kept.pull, kept.wider, kept.step) == (trial.pull, 3, trial.step)
+    [(kept, (found, _))] = measured
+    assert (kept.pull, kept.wider, kept.step, kept.edge) == (trial.pull, 3, trial.step, "fall")
     assert kept.window - trial.window == pytest.approx(2 * trial.pull * (trial.load + 5e-15))
     assert (kept.slew, kept.load) == (trial.slew, trial.load)
-    assert set(falling) == set(rising) == {"Y"}
+    assert found["Y"][0] == "rise"
 
 
 # TIME STEP
 # At 45 kohm the time to settle, pull * (load + 5 fF), is a hundred 5 ps steps at a load of 6.11 fF.
 @pytest.mark.parametrize("load, expected", [(6.0e-15, 5e-12), (6.2e-15, 45e3 * 11.2e-15 / 100)])
 def test_step_grows_with_the_time_to_settle_just_past_5_ps(load, expected):
-    assert Trial("A", (), 0.01e-9, load, 45e3).step == pytest.approx(expected, rel=1e-9, abs=0)
+    assert Trial("A", (), 0.01e-9, load, 45e3, edge="rise").step == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("slew, load, expected", [(1.5e-9, 0.0005e-12, 1.5e-9 / 0.6 / 50),
                                                   (0.01e-9, 0.176e-12, 45e3 * 0.181e-12 / 100)])
 def test_step_takes_the_longer_of_ramp_and_settling(slew, load, expected):
-    assert Trial("A", (), slew, load, 45e3).step == pytest.approx(expected, rel=1e-9, abs=0)
+    assert Trial("A", (), slew, load, 45e3, edge="fall").step == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_wider_window_keeps_the_step():
-    trial = Trial("A", (), 0.0531e-9, 0.0662e-12, 45e3)
+    trial = Trial("A", (), 0.0531e-9, 0.0662e-12, 45e3, edge="rise")
     wider = dataclasses.replace(trial, wider=3)
     assert wider.step == trial.step
     assert wider.window - trial.window == pytest.approx(2 * trial.settling)
@@ -237,19 +241,36 @@ def test_wider_window_keeps_the_step():
 def test_deck_alters_sources_and_loads_without_reset(tmp_path, monkeypatch):
     monkeypatch.setattr("optal.char.simulate.kit_models", lambda corner: "* models left out")
     corner = corners()[TYPICAL]
-    trials = [Trial("A", (("B", 1),), slew, 0.0094e-12, PULL[corner.process]) for slew in (0.01e-9, 0.6514e-9)]
+    trials = [Trial("A", (("B", 1),), slew, 0.0094e-12, PULL[corner.process], edge=edge)
+              for slew, edge in ((0.01e-9, "rise"), (0.6514e-9, "fall"))]
     path, _ = deck("op12_nand", ["A", "B", "Y"], ["A", "B"], ["Y"], tmp_path / "cell.spice", corner, trials, tmp_path,
                    vectors=[{"A": 0, "B": 0}])
     text = path.read_text()
     trial_part, vector_part = text.split("\nop\n", 1)[0].rsplit("destroy all", 1)
     assert "reset" not in trial_part.split(".control")[1] and "alterparam" not in trial_part.split(".control")[1]
     assert "alterparam" in vector_part and "reset" in vector_part
-    assert [(ramp, first, second) for ramp, first, second, _ in requested_trials(path)] == [
+    assert requested_trials(path) == [
         (pytest.approx(trial.ramp, rel=1e-5), pytest.approx(trial.times[0], rel=1e-5),
-         pytest.approx(trial.times[1], rel=1e-5)) for trial in trials]
+         pytest.approx(trial.times[1], rel=1e-5), trial.edge) for trial in trials]
     held = [line for line in text.splitlines() if line.startswith("alter @vB[pwl]")]
     assert held and all(set(line.split("[ ")[1].rstrip(" ]").split()[1::2]) == {"1.8"} for line in held)
     assert text.count("alter cY = 9.4e-15") == 2
+    # each transient starts from its own DC operating point: no uic, no initial condition
+    assert "uic" not in text and ".ic" not in text
+
+
+def test_a_trial_names_its_input_edge():
+    with pytest.raises(TypeError):
+        Trial("A", (), 0.01e-9, 0.0005e-12)
+    with pytest.raises(CharError, match="rise or fall"):
+        Trial("A", (), 0.01e-9, 0.0005e-12, edge="up")
+
+
+def test_every_table_point_has_a_trial_of_each_input_edge():
+    _, _, found, trials, _ = characteriser.plan("op12_a21oi_1", corners()[TYPICAL])
+    points = {(trial.related, trial.side, trial.slew, trial.load) for trial in trials}
+    assert len(trials) == 2 * len(points) == 2 * 5 * len(liberty.SLEWS) * len(liberty.LOADS)
+    assert {trial.edge for trial in trials} == {"rise", "fall"}
 
 
 # SLOWEST SIDE STATE
@@ -883,7 +904,7 @@ def test_inverter_result_shape(inverter):
     assert [arc.sense for arc in result.arcs] == ["negative_unate"]
     assert set(result.timing) == {("Y", "A", "rise"), ("Y", "A", "fall")}
     assert set(result.leakage) == {(("A", 0),), (("A", 1),)}
-    assert result.transients == len(SLEWS) * len(LOADS)
+    assert result.transients == 2 * len(SLEWS) * len(LOADS)  # one transient for each input edge
     assert all(math.isfinite(value) for timing in result.timing.values() for table in (timing.delay, timing.slew,
                timing.energy) for value in table.values())
 
@@ -1026,30 +1047,24 @@ def test_specify_delays_are_the_stated_table_entry():
 
 def test_energy_of_a_load_that_falls_short_of_its_rail_is_zero_inside():
     """A supply that only charges the load gives no internal energy, even where the window ends 0.4 % short."""
-    from optal.char.measure import edges
-    from optal.char.simulate import Trial
-    trial = Trial("A", (), 0.05e-9, 20e-15)
-    first, second, end = trial.times
+    trial = Trial("A", (), 0.05e-9, 20e-15, edge="fall")
+    at, end = trial.times
     time = np.linspace(0, end, 20001)
-    rise = np.clip((time - first) / 0.3e-9, 0, 1) * 0.996 * VDD
-    fall = np.clip((time - second) / 0.3e-9, 0, 1) * 0.996 * VDD
-    output = np.where(time < second - trial.ramp / 2, VDD - rise, VDD * 0.004 + np.maximum(0, fall - VDD * 0.004))
-    output = np.where(time < first, VDD, output)
-    ramp_in = np.clip((time - first + trial.ramp / 2) / trial.ramp, 0, 1) - np.clip((time - second + trial.ramp / 2) / trial.ramp, 0, 1)
-    supply = -trial.load * np.gradient(np.maximum(output, 0), time)
-    supply = np.where(np.gradient(output, time) > 0, supply, 0.0)
-    waves = {"v(A)": ramp_in * VDD, "v(Y)": output, "i(vVPWR)": supply, "i(vVGND)": 0 * time,
+    output = np.clip((time - at) / 0.3e-9, 0, 1) * 0.996 * VDD
+    source = (1 - np.clip((time - at + trial.ramp / 2) / trial.ramp, 0, 1)) * VDD
+    supply = -trial.load * np.gradient(output, time)
+    waves = {"v(A)": source, "v(Y)": output, "i(vVPWR)": supply, "i(vVGND)": 0 * time,
              "i(vVPB)": 0 * time, "i(vVNB)": 0 * time, "i(vA)": 0 * time}
     standing = {(("A", 0),): 0.0, (("A", 1),): 0.0}
-    (falling, _), (rising, _) = edges(trial, time, waves, VDD, {"Y": "!A"}, ["A"], standing)
-    assert rising["Y"][0] == "rise" and falling["Y"][0] == "fall"
+    rising, _ = measured_edge(trial, time, waves, VDD, {"Y": "!A"}, ["A"], standing)
+    assert rising["Y"][0] == "rise"
     assert abs(rising["Y"][3]) < 0.001 * trial.load * VDD ** 2  # a full CV2 taken off would leave -0.8 %
     leaky = {(("A", 0),): 1e-6, (("A", 1),): 3e-6}  # their mean, 2 uW over the window, comes off the energy
-    (_, _), (found, _) = edges(trial, time, waves, VDD, {"Y": "!A"}, ["A"], leaky)
-    span = trial.times[2] - (trial.times[1] - trial.ramp / 2)
+    found, _ = measured_edge(trial, time, waves, VDD, {"Y": "!A"}, ["A"], leaky)
+    span = end - (at - trial.ramp / 2)
     assert found["Y"][3] == pytest.approx(rising["Y"][3] - 2e-6 * span, abs=1e-18)
     with pytest.raises(CharError, match="no leakage"):
-        edges(trial, time, waves, VDD, {"Y": "!A"}, ["A"], {(("A", 0),): 0.0})
+        measured_edge(trial, time, waves, VDD, {"Y": "!A"}, ["A"], {(("A", 0),): 0.0})
 
 
 # ONE TIMING GROUP FOR EACH SIDE STATE
@@ -1233,3 +1248,150 @@ def test_a_datasheet_reads_the_slowest_group_of_an_arc(tmp_path, order):
     library = liberty.parse(path.read_text())
     delay = datasheet.liberty_delay(library, "op12_ha_1", "A", "SUM", "rise", liberty.SLEWS[0], liberty.LOADS[0])
     assert delay == pytest.approx(150e-12)
+
+
+# HELD INPUTS
+# A table entry is the delay of an edge from a settled input: an input held at its level for any time leaves every
+# internal node at its DC level. Each point is simulated again in a plain deck: one instance of the extracted cell
+# for each point, at the group's side state, every output loaded with the table's load, the related input a
+# straight ramp from the DC operating point of its held level, and ngspice's own measures from 50 % to 50 % and of
+# the 20 % to 80 % output transition. One deck holds many points, since ngspice takes about 10 s to read the kit's
+# models.
+HELD_POINTS = [
+    # cell, related input, side state, output, output edge, slew index, load index; the group is the one whose
+    # when is the side state, or the arc's only group, which has no when
+    ("op12_maj3_1", "A", "B&!C", "X", "fall", 0, 0),
+    ("op12_fa_1", "A", "B&!CIN", "COUT", "fall", 0, 0),
+    ("op12_a21oi_1", "A1", "A2&!B1", "Y", "rise", 0, 0),
+]
+
+
+@dataclass(frozen=True)
+class HeldPoint:
+    name: str
+    related: str
+    side: tuple  # ((input, level), ...)
+    output: str
+    edge: str  # of the output
+    slew: float  # s, 20 % to 80 %
+    load: float  # F, on every output
+
+    @property
+    def input_edge(self):
+        """The edge of the related input that gives the output's edge in the side state."""
+        function, side = describe(self.name).functions[self.output], dict(self.side)
+        after = [level for level in (0, 1) if evaluate(function, side | {self.related: level}) == (self.edge == "rise")]
+        if len(after) != 1:
+            raise CharError(f"{self.related} does not move {self.output} of {self.name} with {side}")
+        return "rise" if after[0] == 1 else "fall"
+
+
+HELD_START = 1e-9  # s, where every related input's ramp begins
+
+
+def held_input_deck(points, corner):
+    """Deck lines for points, instance k with its nodes suffixed _k, its stop and its largest step: the stop lies
+    past the slowest output's settling at every corner, and the step is the least point's two-hundredth of its
+    ramp or 25 ohms times its load, at least 1 ps."""
+    names = sorted({point.name for point in points})
+    lines = [f"* {len(points)} edges from held inputs at {corner.name}", kit_models(corner)]
+    lines += [f'.include "{ROOT / "build" / "extracted" / f"{name}.spice"}"' for name in names]
+    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", "vpwr vpwr 0 {vdd}"]
+    ports = {name: subckt_ports(ROOT / "build" / "extracted" / f"{name}.spice", name) for name in names}
+    netlists = {name: read_cdl(ROOT / "cells" / name / f"{name}.cdl") for name in names}
+    stop, step = 0.0, math.inf
+    for index, point in enumerate(points):
+        nodes = {port: f"{port.lower()}_{index}" for port in ports[point.name]}
+        nodes |= {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+        lines.append(f"x{index} {' '.join(nodes[port] for port in ports[point.name])} {point.name}")
+        ramp, side = point.slew / 0.6, dict(point.side)
+        for pin in netlists[point.name].inputs:
+            if pin == point.related:
+                first, last = ("0", "{vdd}") if point.input_edge == "rise" else ("{vdd}", "0")
+                lines.append(f"v{pin.lower()}_{index} {nodes[pin]} 0 pwl(0 {first} {HELD_START:g} {first} "
+                             f"{HELD_START + ramp:g} {last})")
+            else:
+                lines.append(f"v{pin.lower()}_{index} {nodes[pin]} 0 {{{'vdd' if side[pin] else 0}}}")
+        lines += [f"c{pin.lower()}_{index} {nodes[pin]} 0 {point.load:g}" for pin in netlists[point.name].outputs]
+        stop = max(stop, HELD_START + 2 * ramp + 2e-9 + 100e3 * point.load)
+        step = min(step, max(1e-12, ramp / 200, 25 * point.load))
+        into, out = nodes[point.related], nodes[point.output]
+        low, high = ("0.2", "0.8") if point.edge == "rise" else ("0.8", "0.2")
+        lines += [f".meas tran delay_{index} trig v({into}) val={{vdd/2}} {point.input_edge}=1 targ v({out}) "
+                  f"val={{vdd/2}} {point.edge}=1",
+                  f".meas tran transition_{index} trig v({out}) val={{{low}*vdd}} {point.edge}=1 targ v({out}) "
+                  f"val={{{high}*vdd}} {point.edge}=1"]
+    return lines + [".options klu", f".tran 0.1p {stop:g} 0 {step:g}", ".end", ""]
+
+
+def held_input_edges(folder, points, corner):
+    """[(delay, transition)] in s of each point's output after its related input moves once from a held level."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "held.sp").write_text("\n".join(held_input_deck(points, corner)))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+    done = subprocess.run(["ngspice", "-b", "held.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
+    measured = {(kind, int(index)): float(value) for kind, index, value in
+                re.findall(r"^(delay|transition)_(\d+)\s*=\s*([-+\d.eE]+)", done.stdout, re.M)}
+    wanted = {(kind, index) for kind in ("delay", "transition") for index in range(len(points))}
+    if done.returncode != 0 or set(measured) != wanted:
+        raise CharError(f"{folder / 'held.sp'} measured {len(measured)} of {len(wanted)} values: "
+                        f"{done.stdout[-1000:]}{done.stderr[-1000:]}")
+    return [(measured["delay", index], measured["transition", index]) for index in range(len(points))]
+
+
+def held_input_miss(simulated, table):
+    """|simulated - table| over 5 % of simulated or 2 ps, whichever is larger: 1 is the limit."""
+    return abs(simulated - table) / max(0.05 * simulated, 2e-12)
+
+
+@pytest.mark.parametrize("miss, expected", [
+    ((100e-12, 105.1e-12), 1.02), ((100e-12, 94.9e-12), 1.02), ((20e-12, 22.1e-12), 1.05), ((20e-12, 17.9e-12), 1.05),
+    ((100e-12, 104.9e-12), 0.98), ((100e-12, 95.1e-12), 0.98), ((20e-12, 21.9e-12), 0.95)])
+def test_held_input_miss_around_its_limits(miss, expected):
+    assert held_input_miss(*miss) == pytest.approx(expected, abs=0.011)
+
+
+def held_group(name, related, when, output):
+    cell = only(liberty.parse((ROOT / "lib" / f"op12_{TYPICAL}.lib").read_text()), "cell", name)
+    (group,) = [group for group in groups_of(cell, output, related) if group["attributes"].get("when", when) == when]
+    return group
+
+
+@pytest.fixture(scope="module")
+def held_edges(tmp_path_factory):
+    """The three points of HELD_POINTS, simulated in one deck at tt."""
+    points = [HeldPoint(name, related, tuple(sorted(side_state(when).items())), output, edge, liberty.SLEWS[slew],
+                        liberty.LOADS[load]) for name, related, when, output, edge, slew, load in HELD_POINTS]
+    return held_input_edges(tmp_path_factory.mktemp("held"), points, corners()[TYPICAL])
+
+
+def side_state(when):
+    return {word.lstrip("!"): 0 if word.startswith("!") else 1 for word in when.split("&")}
+
+
+@pytest.mark.parametrize("index", range(len(HELD_POINTS)))
+def test_a_table_entry_is_the_delay_from_a_held_input(held_edges, index):
+    name, related, when, output, edge, slew, load = HELD_POINTS[index]
+    group = held_group(name, related, when, output)
+    delay, transition = held_edges[index]
+    table_delay = liberty.table_values(only(group, f"cell_{edge}"))[2][slew][load] * 1e-9
+    table_transition = liberty.table_values(only(group, f"{edge}_transition"))[2][slew][load] * 1e-9
+    print(f"\n{name} {related} to {output} {edge} when {when}: delay {delay * 1e12:.2f} ps from a held input, "
+          f"{table_delay * 1e12:.2f} ps in Liberty; transition {transition * 1e12:.2f} and "
+          f"{table_transition * 1e12:.2f} ps")
+    assert held_input_miss(delay, table_delay) <= 1
+    assert held_input_miss(transition, table_transition) <= 1
+
+
+def test_a_point_whose_input_moves_no_output_is_refused():
+    with pytest.raises(CharError, match="does not move"):
+        HeldPoint("op12_a21oi_1", "A1", (("A2", 0), ("B1", 0)), "Y", "rise", 1e-11, 5e-16).input_edge
+
+
+def test_a_missing_measure_fails_the_held_input_deck(tmp_path, monkeypatch):
+    stand_in_ngspice(tmp_path / "bin", monkeypatch, ["delay_0 = 1.2e-10", "transition_0 = 3e-11", "delay_1 = 2e-10"])
+    points = [HeldPoint(name, related, tuple(sorted(side_state(when).items())), output, edge, liberty.SLEWS[slew],
+                        liberty.LOADS[load]) for name, related, when, output, edge, slew, load in HELD_POINTS[:2]]
+    with pytest.raises(CharError, match="measured 3 of 4"):
+        held_input_edges(tmp_path / "run", points, corners()[TYPICAL])

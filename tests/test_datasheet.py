@@ -34,12 +34,12 @@ KIT_MISSES = ROOT / "build" / "report" / "datasheet_misses.txt"
 LISTED_MISSES = {(KIT_INVERTER, "rise")}
 
 
-def trial(related="A", side=(), slew=datasheet.SLEW, load=10e-15):
-    return datasheet.BenchTrial(related, side, slew, load)
+def trial(related="A", side=(), slew=datasheet.SLEW, load=10e-15, edge="rise"):
+    return datasheet.BenchTrial(related, side, slew, load, edge=edge)
 
 
 def switched(delay, output="Y", edge="fall"):
-    return [({output: (edge, delay, 20e-12, 0.0)}, 2e-15), ({}, 2e-15)]
+    return {output: (edge, delay, 20e-12, 0.0)}, 2e-15
 
 
 def ramp(time, start, stop, low, high):
@@ -47,21 +47,21 @@ def ramp(time, start, stop, low, high):
 
 
 def inverter_waves(run, vdd=1.8):
-    """Rows of an ideal inverter whose output moves as a ramp of the input's own length, DELAY after it."""
-    first, second, end = run.times
+    """Rows of an ideal inverter whose input moves once, held before at the level it leaves, and whose output
+    moves as a ramp of the input's own length, DELAY after it."""
+    at, end = run.times
     time = np.arange(0, end + 1e-12, 1e-12)
     half = run.ramp / 2
-    into = np.where(time < second - half, ramp(time, first - half, first + half, 0, vdd),
-                    ramp(time, second - half, second + half, vdd, 0))
-    out = np.where(time < second - half + DELAY, ramp(time, first - half + DELAY, first + half + DELAY, vdd, 0),
-                   ramp(time, second - half + DELAY, second + half + DELAY, 0, vdd))
+    held, moved = (0, vdd) if run.edge == "rise" else (vdd, 0)
+    into = ramp(time, at - half, at + half, held, moved)
+    out = ramp(time, at - half + DELAY, at + half + DELAY, vdd - held, vdd - moved)
     zero = np.zeros_like(time)
     return np.column_stack([time, into, out, zero, zero, zero, zero, zero])
 
 
-def write_waves(folder, rows, header=None):
+def write_waves(folder, rows, header=None, index=0):
     lines = [header or " ".join(["time"] + PROBES)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
-    (folder / "trial0.txt").write_text("\n".join(lines) + "\n")
+    (folder / f"trial{index}.txt").write_text("\n".join(lines) + "\n")
 
 
 # LIMITS
@@ -80,9 +80,11 @@ def test_bench_slew_keeps_the_five_picosecond_step():
 @pytest.mark.parametrize("load", [20e-15, 176e-15])
 def test_a_heavy_load_keeps_the_five_picosecond_step(load):
     # at 25 kohm the characteriser's step passes 5 ps above 15 fF, and the bench's must not follow it
-    [run] = datasheet.plan(INVERTER, {"A": load})
-    assert run.load == load and run.step == 5e-12
-    assert Trial(run.related, run.side, run.slew, run.load, run.pull).step > 5e-12
+    runs = datasheet.plan(INVERTER, {"A": load})
+    assert sorted(run.edge for run in runs) == ["fall", "rise"]
+    for run in runs:
+        assert run.load == load and run.step == 5e-12
+        assert Trial(run.related, run.side, run.slew, run.load, run.pull, edge=run.edge).step > 5e-12
 
 
 @pytest.mark.parametrize("slew", [149e-12, 151e-12])
@@ -90,24 +92,26 @@ def test_a_slow_input_keeps_the_five_picosecond_step(slew):
     assert trial(slew=slew).step == 5e-12
 
 
+def both_edges(charges):
+    """Measured trials of input A, a rising and a falling one at each level of B, drawing the given charges."""
+    return [(trial(side=(("B", level),), edge=edge), ({}, charge))
+            for level, pair in enumerate(charges) for edge, charge in zip(("rise", "fall"), pair)]
+
+
 def test_capacitance_floor():
     floor = datasheet.LEAST_CAPACITANCE
-    assert datasheet.pin_capacitance([(trial(), [({}, floor * 1.01), ({}, floor * 1.01)])])["A"] > floor
+    assert datasheet.pin_capacitance(both_edges([(floor * 1.01, floor * 1.01)]))["A"] > floor
     with pytest.raises(ReportError):
-        datasheet.pin_capacitance([(trial(), [({}, floor * 0.99), ({}, floor * 0.99)])])
+        datasheet.pin_capacitance(both_edges([(floor * 0.99, floor * 0.99)]))
 
 
 @pytest.mark.parametrize("rises, falls", [((3e-15, 5e-15), (2e-15, 2e-15)), ((2e-15, 2e-15), (3e-15, 5e-15))])
 def test_capacitance_keeps_the_larger_edge_in_either_order(rises, falls):
-    measured = [(trial(side=(("B", level),)), [({}, rise), ({}, fall)])
-                for level, (rise, fall) in enumerate(zip(rises, falls))]
-    assert datasheet.pin_capacitance(measured)["A"] == pytest.approx(4e-15)
+    assert datasheet.pin_capacitance(both_edges(list(zip(rises, falls))))["A"] == pytest.approx(4e-15)
 
 
 def test_capacitance_keeps_the_larger_edge_mean():
-    measured = [(trial(side=(("B", 0),)), [({}, 2e-15), ({}, 3e-15)]),
-                (trial(side=(("B", 1),)), [({}, 4e-15), ({}, 3e-15)])]
-    assert datasheet.pin_capacitance(measured)["A"] == pytest.approx(3e-15)
+    assert datasheet.pin_capacitance(both_edges([(2e-15, 3e-15), (4e-15, 3e-15)]))["A"] == pytest.approx(3e-15)
     assert datasheet.fanout_loads({"A": 3e-15})["A"] == pytest.approx(12e-15)
 
 
@@ -149,9 +153,10 @@ def test_slowest_state_wins_in_either_order(order):
 # NGSPICE OUTPUT
 
 def test_ideal_inverter_waves_give_the_delay(tmp_path):
-    run = trial()
-    write_waves(tmp_path, inverter_waves(run))
-    measured, leakage = datasheet.read_session(tmp_path, "", INVERTER, datasheet.TIMING, [run], PROBES, 0)
+    runs = [trial(edge="rise"), trial(edge="fall")]
+    for index, run in enumerate(runs):
+        write_waves(tmp_path, inverter_waves(run), index=index)
+    measured, leakage = datasheet.read_session(tmp_path, "", INVERTER, datasheet.TIMING, runs, PROBES, 0)
     found = datasheet.slowest(measured)
     assert found[("Y", "A", "fall")][0] == pytest.approx(DELAY, abs=0.5e-12)
     assert found[("Y", "A", "rise")][0] == pytest.approx(DELAY, abs=0.5e-12)
@@ -186,9 +191,9 @@ def test_garbled_waves_fail(tmp_path, damage):
 
 
 def unsettled_waves(run):
-    """The ideal inverter whose rising output stops 2 % short of the supply."""
+    """The ideal inverter whose output stops 2 % short of its rail."""
     rows = inverter_waves(run)
-    rows[:, 2] = np.minimum(rows[:, 2], 0.98 * 1.8)
+    rows[:, 2] = np.clip(rows[:, 2], 0.02 * 1.8, 0.98 * 1.8)
     return rows
 
 
@@ -213,7 +218,7 @@ def test_unsettled_trial_runs_again_with_a_longer_window(tmp_path, monkeypatch):
     assert wider.window - first.window == pytest.approx(2 * first.settling)
     assert {line.split()[-1] for line in (tmp_path / "run" / "wider1" / "char.sp").read_text().splitlines()
             if line.startswith("tran ")} == {"5e-12"}
-    assert datasheet.slowest(measured)[("Y", "A", "rise")][0] == pytest.approx(DELAY, abs=0.5e-12)
+    assert datasheet.slowest(measured)[("Y", "A", "fall")][0] == pytest.approx(DELAY, abs=0.5e-12)
 
 
 def test_trial_that_never_settles_fails(tmp_path, monkeypatch):
@@ -397,7 +402,7 @@ def test_run_name_of_this_tree():
 
 @pytest.mark.parametrize("order", [(2e-15, 5e-15), (5e-15, 2e-15)])
 def test_largest_energy_wins_in_either_order(order):
-    measured = [(trial(side=((("B", level),))), [({"Y": ("fall", 30e-12, 20e-12, energy)}, 2e-15), ({}, 2e-15)])
+    measured = [(trial(side=((("B", level),))), ({"Y": ("fall", 30e-12, 20e-12, energy)}, 2e-15))
                 for level, energy in enumerate(order)]
     assert datasheet.largest_energy(measured)[("Y", "A", "fall")] == 5e-15
 
@@ -405,7 +410,7 @@ def test_largest_energy_wins_in_either_order(order):
 @pytest.mark.parametrize("energy", [None, math.nan])
 def test_missing_energy_fails(energy):
     with pytest.raises(ReportError, match="no energy"):
-        datasheet.largest_energy([(trial(), [({"Y": ("fall", 30e-12, 20e-12, energy)}, 2e-15), ({}, 2e-15)])])
+        datasheet.largest_energy([(trial(), ({"Y": ("fall", 30e-12, 20e-12, energy)}, 2e-15))])
 
 
 # AGAINST THE LIBERTY AND AN OWN OPERATING POINT
@@ -437,22 +442,27 @@ def test_inverter_edge_energy_against_c_v_squared(inverter_bench):
     """The rising output's supply energy, integrated here from the bench's waves, lies between the load's C V^2
     and 1.35 times it, since the cell adds only its own output capacitance and some crowbar current. The bench's
     internal energy plus the load's C V^2 must match it within 3 %, and the falling output must draw under a tenth
-    of C V^2, so that a factor of 2 or a swapped edge fails."""
+    of C V^2, so that a factor of 2 or a swapped edge fails. The bench's first trial raises the input and its
+    second lowers it, each once from a held level."""
     figures, folder = inverter_bench
     vdd = datasheet.TIMING.vdd
     load_energy = figures.load["A"] * vdd ** 2
 
-    lines = (folder / "delay" / "trial0.txt").read_text().splitlines()
-    columns = dict(zip(lines[0].split(), np.array([line.split() for line in lines[1:] if line.strip()], float).T))
-    time, into = columns["time"], columns["v(A)"]
-    crossings = time[np.nonzero(np.diff((into > vdd / 2).astype(int)))[0]]
-    assert len(crossings) == 2, "the input does not rise and fall once"
-    after = time >= crossings.mean()
-    supply = np.trapezoid(-(columns["i(vVPWR)"] + columns["i(vVPB)"])[after] * vdd, time[after])
+    supplied = {}
+    for index, (edge, output) in enumerate((("rise", "fall"), ("fall", "rise"))):
+        lines = (folder / "delay" / f"trial{index}.txt").read_text().splitlines()
+        columns = dict(zip(lines[0].split(), np.array([line.split() for line in lines[1:] if line.strip()], float).T))
+        time, into = columns["time"], columns["v(A)"]
+        crossings = time[np.nonzero(np.diff((into > vdd / 2).astype(int)))[0]]
+        assert len(crossings) == 1, f"the input does not move once in trial {index}"
+        assert (into[0] < vdd / 2) == (edge == "rise"), f"trial {index} does not start with A held {edge}"
+        after = time >= crossings[0]
+        supplied[output] = np.trapezoid(-(columns["i(vVPWR)"] + columns["i(vVPB)"])[after] * vdd, time[after])
 
-    assert load_energy < supply < 1.35 * load_energy
-    assert figures.energy[("Y", "A", "rise")] + load_energy == pytest.approx(supply, rel=0.03)
+    assert load_energy < supplied["rise"] < 1.35 * load_energy
+    assert figures.energy[("Y", "A", "rise")] + load_energy == pytest.approx(supplied["rise"], rel=0.03)
     assert abs(figures.energy[("Y", "A", "fall")]) < 0.1 * load_energy
+    assert abs(supplied["fall"]) < 0.1 * load_energy
 
 
 def operating_point_leakage(netlist, name, vdd, temperature, folder):

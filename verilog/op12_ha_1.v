@@ -23,10 +23,10 @@ module op12_ha_1 (
   assign SUM = A^B;
 
   specify
-    (A +=> COUT) = (0.1689, 0.2196);
-    (B +=> COUT) = (0.1685, 0.2295);
-    (A *> SUM) = (0.3758, 0.3058);
-    (B *> SUM) = (0.3774, 0.3054);
+    (A +=> COUT) = (0.1689, 0.2194);
+    (B +=> COUT) = (0.1685, 0.2294);
+    (A *> SUM) = (0.3783, 0.3058);
+    (B *> SUM) = (0.3773, 0.3054);
   endspecify
 endmodule
 `endcelldefine

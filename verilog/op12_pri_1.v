@@ -24,9 +24,9 @@ module op12_pri_1 (
 
   specify
     (REQ +=> GRANT) = (0.1794, 0.2744);
-    (KILL_IN -=> GRANT) = (0.1342, 0.0468);
+    (KILL_IN -=> GRANT) = (0.1368, 0.0468);
     (REQ +=> KILL_OUT) = (0.1257, 0.2680);
-    (KILL_IN +=> KILL_OUT) = (0.1338, 0.2617);
+    (KILL_IN +=> KILL_OUT) = (0.1338, 0.2628);
   endspecify
 endmodule
 `endcelldefine

@@ -12,7 +12,7 @@ from ..cells import describe
 from ..netlist import read_cdl
 from .arcs import arcs
 from .grid import CAPACITANCE_POINT, LOADS, SLEWS
-from .measure import Unsettled, edges
+from .measure import Unsettled, measured_edge
 from .simulate import PULL, CharError, Trial, corners, deck, read_leakage, read_trial, run, stop_on
 
 EXTRACTED = ROOT / "build" / "extracted"
@@ -68,8 +68,9 @@ def plan(name, corner):
     netlist = read_cdl(ROOT / "cells" / name / f"{name}.cdl")
     found = arcs(list(netlist.inputs), description.functions)
     pull = PULL[corner.process]
-    trials = [Trial(arc.related, tuple(sorted(state.items())), slew, load, pull)
-              for arc in found for state in arc.states for slew in SLEWS for load in LOADS]
+    trials = [Trial(arc.related, tuple(sorted(state.items())), slew, load, pull, edge=edge)
+              for arc in found for state in arc.states for edge in ("rise", "fall") for slew in SLEWS
+              for load in LOADS]
     trials = list(dict.fromkeys(trials))
     vectors = [dict(zip(netlist.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(netlist.inputs))]
     return netlist, description, found, trials, vectors
@@ -104,8 +105,8 @@ def simulate_part(name, corner, folder, trials, vectors, netlist_path=None):
         for index, trial in enumerate(waiting):
             time, waves = read_trial(path.parent, index, probes)
             try:
-                measured.append((trial, edges(trial, time, waves, corner.vdd, description.functions, netlist.inputs,
-                                              standing)))
+                measured.append((trial, measured_edge(trial, time, waves, corner.vdd, description.functions,
+                                                      netlist.inputs, standing)))
             except Unsettled as error:
                 if attempt == RETRIES:
                     raise CharError(f"{name} at {corner.name}: {error}") from None
@@ -122,15 +123,14 @@ def gather(name, corner, parts):
     timing, states, capacitance = {}, {}, {pin: {"rise": [], "fall": []} for pin in netlist.inputs}
     leakage, seconds = {}, sum(part[2] for part in parts)
     for measured, leaks, _ in parts:
-        for trial, results in measured:
+        for trial, (switching, drawn) in measured:
             spot = (SLEWS.index(trial.slew), LOADS.index(trial.load))
-            for (switching, drawn), direction in zip(results, ("rise", "fall")):
-                for pin, (edge, delay, slew, energy) in switching.items():
-                    slowest(timing, (pin, trial.related, edge), spot, delay, slew, energy, dict(trial.side))
-                    slowest(states, (pin, trial.related, edge, tuple(sorted(trial.side))), spot, delay, slew, energy,
-                            dict(trial.side))
-                if spot == CAPACITANCE_POINT:
-                    capacitance[trial.related][direction].append(drawn)
+            for pin, (edge, delay, slew, energy) in switching.items():
+                slowest(timing, (pin, trial.related, edge), spot, delay, slew, energy, dict(trial.side))
+                slowest(states, (pin, trial.related, edge, tuple(sorted(trial.side))), spot, delay, slew, energy,
+                        dict(trial.side))
+            if spot == CAPACITANCE_POINT:
+                capacitance[trial.related][trial.edge].append(drawn)
         if leaks and not leakage:
             leakage = {tuple(vector.items()): watts for vector, watts in zip(vectors, leaks)}
     if any(not found_edges["rise"] or not found_edges["fall"] for found_edges in capacitance.values()):
@@ -151,7 +151,7 @@ def simulate_job(corner, name, folder, trials, vectors):
     return simulate_part(name, corner, folder, trials, vectors)
 
 
-def characterise_all(names, corner_names, out, workers=1, part_size=300):
+def characterise_all(names, corner_names, out, workers=1, part_size=600):
     """Every cell at every corner. A cell's trials are split into sessions of up to part_size, each in a folder
     of its own, so that the workers share the long cells. The first session that fails stops the others."""
     every = corners()

@@ -41,40 +41,37 @@ def internal_energy(time, waves, vdd, load, vectors, span, switching):
                         for pin, value in switching.items() if value == 1)
 
 
-def edges(trial, time, waves, vdd, functions, inputs, leakage=None):
-    """For both edges of the related input: {output: (edge, delay, slew, internal energy)} of each output that
+def measured_edge(trial, time, waves, vdd, functions, inputs, leakage=None):
+    """For the related input's one edge: {output: (edge, delay, slew, internal energy)} of each output that
     switches, and the input's charge over swing. leakage gives the DC power of each input vector, keyed as
     ((input, level), ...) in input order; without it no energy is given."""
-    ramp, (first, second, end) = trial.ramp, trial.times
+    ramp, (at, stop) = trial.ramp, trial.times
+    start, level = at - ramp / 2, 1 if trial.edge == "rise" else 0
     side = dict(trial.side)
-    results = []
-    for at, stop, level in ((first, second - ramp / 2, 1), (second, end, 0)):
-        start = at - ramp / 2
-        before = side | {trial.related: 1 - level}
-        after = side | {trial.related: level}
-        switching = {pin: evaluate(expression, after) for pin, expression in functions.items()
-                     if evaluate(expression, before) != evaluate(expression, after)}
-        if not switching:
-            raise CharError(f"{trial.related} moves no output from {before}")
-        energy = None
-        if leakage is not None:
-            standing = [leakage.get(tuple((pin, vector[pin]) for pin in inputs)) for vector in (before, after)]
-            if None in standing:
-                raise CharError(f"no leakage is known for the vectors around {trial.related} moving from {before}")
-            energy = internal_energy(time, waves, vdd, trial.load, standing, (start, stop), switching) / len(switching)
-        found = {}
-        for pin, value in switching.items():
-            volts = waves[f"v({pin})"]
-            rising = value == 1
-            middle = crossing(time, volts, MIDDLE * vdd, rising, start, stop)
-            lower = crossing(time, volts, LOWER * vdd, rising, start, stop)
-            upper = crossing(time, volts, UPPER * vdd, rising, start, stop)
-            if None in (middle, lower, upper):
-                raise Unsettled(f"{pin} does not cross its thresholds after {trial.related} moves from {before}")
-            settled = level_at(time, volts, stop)
-            if abs(settled - value * vdd) > SETTLED * vdd:
-                raise Unsettled(f"{pin} settles at {settled:.3f} V after {trial.related} moves from {before}")
-            found[pin] = ("rise" if rising else "fall", middle - at, abs(upper - lower), energy)
-        drawn = -charge(time, waves[f"i(v{trial.related})"], start, stop)
-        results.append((found, abs(drawn) / vdd))
-    return results
+    before = side | {trial.related: 1 - level}
+    after = side | {trial.related: level}
+    switching = {pin: evaluate(expression, after) for pin, expression in functions.items()
+                 if evaluate(expression, before) != evaluate(expression, after)}
+    if not switching:
+        raise CharError(f"{trial.related} moves no output from {before}")
+    energy = None
+    if leakage is not None:
+        standing = [leakage.get(tuple((pin, vector[pin]) for pin in inputs)) for vector in (before, after)]
+        if None in standing:
+            raise CharError(f"no leakage is known for the vectors around {trial.related} moving from {before}")
+        energy = internal_energy(time, waves, vdd, trial.load, standing, (start, stop), switching) / len(switching)
+    found = {}
+    for pin, value in switching.items():
+        volts = waves[f"v({pin})"]
+        rising = value == 1
+        middle = crossing(time, volts, MIDDLE * vdd, rising, start, stop)
+        lower = crossing(time, volts, LOWER * vdd, rising, start, stop)
+        upper = crossing(time, volts, UPPER * vdd, rising, start, stop)
+        if None in (middle, lower, upper):
+            raise Unsettled(f"{pin} does not cross its thresholds after {trial.related} moves from {before}")
+        settled = level_at(time, volts, stop)
+        if abs(settled - value * vdd) > SETTLED * vdd:
+            raise Unsettled(f"{pin} settles at {settled:.3f} V after {trial.related} moves from {before}")
+        found[pin] = ("rise" if rising else "fall", middle - at, abs(upper - lower), energy)
+    drawn = -charge(time, waves[f"i(v{trial.related})"], start, stop)
+    return found, abs(drawn) / vdd

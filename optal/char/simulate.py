@@ -4,7 +4,7 @@ import re
 import subprocess
 import time
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -48,7 +48,8 @@ def corners(path=LIMITS):
 
 @dataclass(frozen=True)
 class Trial:
-    """One transient: the related input rises at t1 and falls at t2 while the others hold."""
+    """One transient: the related input, held at the level it leaves since the DC operating point, moves once
+    at times[0] while the others hold, so that every internal node starts where a held input leaves it."""
 
     related: str
     side: tuple  # ((input, level), ...)
@@ -56,6 +57,11 @@ class Trial:
     load: float  # F, on every output
     pull: float = 25e3  # ohms
     wider: float = 1.0  # how much more time to settle a trial is given when run again
+    edge: str = field(kw_only=True)  # "rise" or "fall", of the related input
+
+    def __post_init__(self):
+        if self.edge not in ("rise", "fall"):
+            raise CharError(f"a trial's input edge is rise or fall, not {self.edge!r}")
 
     @property
     def ramp(self):
@@ -71,8 +77,9 @@ class Trial:
 
     @property
     def times(self):
+        """The middle of the input edge and the end of the transient."""
         first = SETTLE + self.ramp
-        return first, first + self.window, first + 2 * self.window
+        return first, first + self.window
 
     @property
     def step(self):
@@ -103,7 +110,8 @@ def kit_models(corner):
 
 def deck(name, ports, inputs, outputs, netlist, corner, trials, folder, start=None, vectors=()):
     """An ngspice deck that runs every trial in one session, altering the input sources and loads in place, then
-    the DC operating point of every input vector, stepping parameters with alterparam and reset."""
+    the DC operating point of every input vector, stepping parameters with alterparam and reset. Each trial's
+    transient starts from its own DC operating point, with the related input at the level it leaves."""
     lines = [f"* {name} characterisation at {corner.name}", kit_models(corner), f'.include "{netlist}"',
              f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ".param ramp=1e-10 t1=1e-9 t2=2e-9 cl=1e-15"]
     lines += [f".param low_{pin}=0 high_{pin}=0" for pin in inputs]
@@ -122,13 +130,15 @@ def deck(name, ports, inputs, outputs, netlist, corner, trials, folder, start=No
     # Trials alter the sources and loads in place rather than take alterparam and reset, because reset parses
     # the kit's models again, which costs about 65 ms a trial. Edge times keep six digits, as the stop time does.
     for index, trial in enumerate(trials):
-        ramp, first, second, end = (float(f"{value:.6g}") for value in (trial.ramp, *trial.times))
+        ramp, first, end = (float(f"{value:.6g}") for value in (trial.ramp, *trial.times))
         levels = dict(trial.side)
         half = ramp / 2
         for pin in inputs:
-            low = 0 if pin == trial.related else levels[pin] * corner.vdd
-            high = corner.vdd if pin == trial.related else low
-            points = (0, low, first - half, low, first + half, high, second - half, high, second + half, low)
+            if pin == trial.related:
+                held, moved = (0, corner.vdd) if trial.edge == "rise" else (corner.vdd, 0)
+            else:
+                held = moved = levels[pin] * corner.vdd
+            points = (0, held, first - half, held, first + half, moved)
             lines.append(f"alter @v{pin}[pwl] = [ {' '.join(repr(value) for value in points)} ]")
         lines += [f"alter c{pin} = {trial.load:.6g}" for pin in outputs]
         lines += [f"tran 1e-12 {end:.6g} 0 {trial.step:.4g}", f"wrdata trial{index}.txt {' '.join(probes)}",

@@ -18,7 +18,7 @@ from ..char.arcs import arcs
 from ..char.characterise import RETRIES, WIDER
 from ..char.grid import LOADS
 from ..char.liberty import LibertyError, children, parse, table_values
-from ..char.measure import SETTLED, Unsettled, edges
+from ..char.measure import SETTLED, Unsettled, measured_edge
 from ..char.simulate import (MAX_STEP, PULL, CharError, Corner, Trial, deck, read_leakage, read_trial, run,
                              subckt_ports)
 from ..netlist import read_cdl
@@ -298,8 +298,8 @@ def plan(side, loads=None):
     """Trials at the bench slew: at the probe load when loads is None, else at each input's own load."""
     found = arcs(list(side.inputs), side.functions)
     trials = [BenchTrial(arc.related, tuple(sorted(state.items())), SLEW,
-                         PROBE_LOAD if loads is None else loads[arc.related], PULL[TIMING.process])
-              for arc in found for state in sensitising(arc)]
+                         PROBE_LOAD if loads is None else loads[arc.related], PULL[TIMING.process], edge=edge)
+              for arc in found for state in sensitising(arc) for edge in ("rise", "fall")]
     return list(dict.fromkeys(trials))
 
 
@@ -319,8 +319,8 @@ def read_session(folder, log, side, corner, trials, probes, count, unsettled=Non
     for index, trial in enumerate(trials):
         time, waves = read_trial(folder, index, probes)
         try:
-            measured.append((trial, edges(trial, time, waves, corner.vdd, side.functions, list(side.inputs),
-                                          standing)))
+            measured.append((trial, measured_edge(trial, time, waves, corner.vdd, side.functions,
+                                                  list(side.inputs), standing)))
         except Unsettled:
             if unsettled is None:
                 raise
@@ -350,9 +350,8 @@ def session(side, corner, trials, folder, count=0):
 def pin_capacitance(measured):
     """{input: F}: charge over swing, averaged over trials for each input edge, the larger edge kept."""
     drawn = {}
-    for trial, results in measured:
-        for direction, (_, charge) in zip(("rise", "fall"), results):
-            drawn.setdefault(trial.related, {}).setdefault(direction, []).append(charge)
+    for trial, (_, charge) in measured:
+        drawn.setdefault(trial.related, {}).setdefault(trial.edge, []).append(charge)
     found = {}
     for pin, by_edge in drawn.items():
         value = max(sum(values) / len(values) for values in by_edge.values())
@@ -382,27 +381,25 @@ def check_fanout(name, loads, liberty_caps):
 def slowest(measured):
     """{(output, input, edge): (delay, side state)}, the slowest state kept for every arc and output edge."""
     found = {}
-    for trial, results in measured:
-        for switching, _ in results:
-            for output, (edge, delay, *_) in switching.items():
-                if not math.isfinite(delay) or delay <= 0:
-                    raise ReportError(f"{trial.related} to {output} {edge} gives a delay of {delay * 1e12:.3g} ps")
-                key = (output, trial.related, edge)
-                if key not in found or delay > found[key][0]:
-                    found[key] = (delay, dict(trial.side))
+    for trial, (switching, _) in measured:
+        for output, (edge, delay, *_) in switching.items():
+            if not math.isfinite(delay) or delay <= 0:
+                raise ReportError(f"{trial.related} to {output} {edge} gives a delay of {delay * 1e12:.3g} ps")
+            key = (output, trial.related, edge)
+            if key not in found or delay > found[key][0]:
+                found[key] = (delay, dict(trial.side))
     return found
 
 
 def largest_energy(measured):
     """{(output, input, edge): J}, the largest internal energy over side states for every arc and output edge."""
     found = {}
-    for trial, results in measured:
-        for switching, _ in results:
-            for output, (edge, _, _, energy) in switching.items():
-                if energy is None or not math.isfinite(energy):
-                    raise ReportError(f"{trial.related} to {output} {edge} gives no energy")
-                key = (output, trial.related, edge)
-                found[key] = max(energy, found.get(key, -math.inf))
+    for trial, (switching, _) in measured:
+        for output, (edge, _, _, energy) in switching.items():
+            if energy is None or not math.isfinite(energy):
+                raise ReportError(f"{trial.related} to {output} {edge} gives no energy")
+            key = (output, trial.related, edge)
+            found[key] = max(energy, found.get(key, -math.inf))
     return found
 
 

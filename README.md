@@ -198,11 +198,12 @@ The input is a straight ramp. Delays are taken at 50 % and slews from 20 % to 80
 7 loads (0.0005 to 0.176 pF). Every side state that lets an input through to an output is simulated. An arc with
 one such state has one timing group. An arc with more has one timing group and one internal power group for each
 state, with its `when`, its `sdf_cond` and the timing sense that the output takes in that state, as below for
-op12_ha_1's SUM from A. `signoff`'s arcs check holds each group to the slowest state that its `when` allows. In
-each transient
-the input rises and then falls, and every output carries the same load. Internal energy is the supply energy of an
-edge less leakage and less the energy the load gained where the output rises. Pin capacitance is the charge that
-the input draws up to the next edge, over its swing, at 0.0531 ns and 0.0005 pF. An output's max_capacitance is
+op12_ha_1's SUM from A. `signoff`'s arcs check holds each group to the slowest state that its `when` allows. Each
+transient starts from the DC operating point with the related input at the level it leaves and moves that input
+once, so that every internal node starts where an input held for any time leaves it, and every output carries the
+same load. Internal energy is the supply energy of an edge less leakage and less the energy the load gained where
+the output rises. Pin capacitance is the charge that the input draws over its edge's transient, over its swing, at
+0.0531 ns and 0.0005 pF. An output's max_capacitance is
 the load at which its slowest output slew reaches the 1.5 ns maximum transition, or the table's largest load where
 none does. An output that no timing arc reaches (HI and LO of op12_conb_1) has no slew to limit, so its
 max_capacitance is the table's largest load, 0.176 pF. Leakage is the DC operating point of every input vector.
@@ -220,7 +221,7 @@ and one with B high and A falling, and lets ngspice measure each delay. The libr
 23 arcs, where it held one for each arc, and `signoff`'s arcs check simulates 666 items at the three corners, where
 it simulated 438, in `signoff run` on the tree of the landing of the per-state groups.
 
-A cell's trials run in ngspice sessions of up to 300 transients, each session in its own folder with one thread.
+A cell's trials run in ngspice sessions of up to 600 transients, each session in its own folder with one thread.
 Between trials the session alters the input sources and the loads in place, since a `reset` would parse the kit's
 models again. The largest time step is 5 ps, a fiftieth of the input ramp, or a hundredth of the time given to
 settle the load, whichever is longest. A window whose output has not settled within 0.5 % of its rail runs again
