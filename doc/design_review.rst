@@ -523,8 +523,8 @@ its own in ngspice on the kit's models.
      - Pin capacitance taken over the input ramp alone misses the Miller
        charge that flows after it (-14 % on a falling edge).
      - minor
-     - Already so: the charge is taken over the whole window up to the next
-       edge, after the output has settled.
+     - Already so: the charge is taken over the edge's whole transient,
+       which ends after the output has settled.
      - ``tests/test_char.py`` against the gate area; ``signoff run`` arcs
      - built
    * - D6

@@ -1290,9 +1290,10 @@ HELD_START = 1e-9  # s, where every related input's ramp begins
 
 
 def held_input_deck(points, corner):
-    """Deck lines for points, instance k with its nodes suffixed _k, its stop and its largest step: the stop lies
-    past the slowest output's settling at every corner, and the step is the least point's two-hundredth of its
-    ramp or 25 ohms times its load, at least 1 ps."""
+    """Deck lines for points, instance k with its nodes suffixed _k: the stop lies past the slowest output's
+    settling at every corner, and the largest step is 1 ps, or 25 ohms times the least load where that is longer.
+    A step of a two-hundredth of a 1.5 ns input's ramp (12.5 ps) made op12_ha_1's SUM transition at ff and
+    0.0005 pF 43.0 ps, where 1 ps and 0.25 ps give 39.8 ps."""
     names = sorted({point.name for point in points})
     lines = [f"* {len(points)} edges from held inputs at {corner.name}", kit_models(corner)]
     lines += [f'.include "{ROOT / "build" / "extracted" / f"{name}.spice"}"' for name in names]
@@ -1314,23 +1315,32 @@ def held_input_deck(points, corner):
                 lines.append(f"v{pin.lower()}_{index} {nodes[pin]} 0 {{{'vdd' if side[pin] else 0}}}")
         lines += [f"c{pin.lower()}_{index} {nodes[pin]} 0 {point.load:g}" for pin in netlists[point.name].outputs]
         stop = max(stop, HELD_START + 2 * ramp + 2e-9 + 100e3 * point.load)
-        step = min(step, max(1e-12, ramp / 200, 25 * point.load))
+        step = min(step, max(1e-12, 25 * point.load))
         into, out = nodes[point.related], nodes[point.output]
         low, high = ("0.2", "0.8") if point.edge == "rise" else ("0.8", "0.2")
         lines += [f".meas tran delay_{index} trig v({into}) val={{vdd/2}} {point.input_edge}=1 targ v({out}) "
                   f"val={{vdd/2}} {point.edge}=1",
                   f".meas tran transition_{index} trig v({out}) val={{{low}*vdd}} {point.edge}=1 targ v({out}) "
                   f"val={{{high}*vdd}} {point.edge}=1"]
-    return lines + [".options klu", f".tran 0.1p {stop:g} 0 {step:g}", ".end", ""]
+    return lines + [".options klu method=gear", f".tran 0.1p {stop:.6g} 0 {step:g}", ".end", ""]
 
 
 def held_input_edges(folder, points, corner):
-    """[(delay, transition)] in s of each point's output after its related input moves once from a held level."""
+    """[(delay, transition)] in s of each point's output after its related input moves once from a held level.
+    ngspice can end a deck on a time step too small (1.25e-24 s) at the stop itself, as two decks of 90 points did
+    at tt and 0.0035 pF; such a deck runs once more with its stop 0.3 ps later."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "held.sp").write_text("\n".join(held_input_deck(points, corner)))
+    lines = held_input_deck(points, corner)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
-    done = subprocess.run(["ngspice", "-b", "held.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
+    for nudge in (0.0, 0.3e-12):
+        tran = lines[-3].split()
+        (folder / "held.sp").write_text("\n".join(lines[:-3] + [
+            " ".join(tran[:2] + [f"{float(tran[2]) + nudge:.7g}"] + tran[3:])] + lines[-2:]))
+        done = subprocess.run(["ngspice", "-b", "held.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=3600)
+        if "Timestep too small" not in done.stdout + done.stderr:
+            break
     measured = {(kind, int(index)): float(value) for kind, index, value in
                 re.findall(r"^(delay|transition)_(\d+)\s*=\s*([-+\d.eE]+)", done.stdout, re.M)}
     wanted = {(kind, index) for kind in ("delay", "transition") for index in range(len(points))}
@@ -1341,13 +1351,15 @@ def held_input_edges(folder, points, corner):
 
 
 def held_input_miss(simulated, table):
-    """|simulated - table| over 5 % of simulated or 2 ps, whichever is larger: 1 is the limit."""
-    return abs(simulated - table) / max(0.05 * simulated, 2e-12)
+    """|simulated - table| over 5 % of |simulated| or 2 ps, whichever is larger: 1 is the limit. A slow input
+    into a strong cell gives a negative delay."""
+    return abs(simulated - table) / max(0.05 * abs(simulated), 2e-12)
 
 
 @pytest.mark.parametrize("miss, expected", [
     ((100e-12, 105.1e-12), 1.02), ((100e-12, 94.9e-12), 1.02), ((20e-12, 22.1e-12), 1.05), ((20e-12, 17.9e-12), 1.05),
-    ((100e-12, 104.9e-12), 0.98), ((100e-12, 95.1e-12), 0.98), ((20e-12, 21.9e-12), 0.95)])
+    ((100e-12, 104.9e-12), 0.98), ((100e-12, 95.1e-12), 0.98), ((20e-12, 21.9e-12), 0.95),
+    ((-100e-12, -105.1e-12), 1.02), ((-100e-12, -94.9e-12), 1.02), ((-96.2e-12, -94.2e-12), 0.42)])
 def test_held_input_miss_around_its_limits(miss, expected):
     assert held_input_miss(*miss) == pytest.approx(expected, abs=0.011)
 
@@ -1395,3 +1407,15 @@ def test_a_missing_measure_fails_the_held_input_deck(tmp_path, monkeypatch):
                         liberty.LOADS[load]) for name, related, when, output, edge, slew, load in HELD_POINTS[:2]]
     with pytest.raises(CharError, match="measured 3 of 4"):
         held_input_edges(tmp_path / "run", points, corners()[TYPICAL])
+
+
+def test_a_deck_that_ends_on_a_tiny_step_runs_once_more_then_fails(tmp_path, monkeypatch):
+    count = tmp_path / "count"
+    stand_in_ngspice(tmp_path / "bin", monkeypatch, [f"x' >> {count} ; echo 'doAnalyses: TRAN:  Timestep too small"])
+    points = [HeldPoint(name, related, tuple(sorted(side_state(when).items())), output, edge, liberty.SLEWS[slew],
+                        liberty.LOADS[load]) for name, related, when, output, edge, slew, load in HELD_POINTS[:1]]
+    with pytest.raises(CharError, match="measured 0 of 2"):
+        held_input_edges(tmp_path / "run", points, corners()[TYPICAL])
+    assert count.read_text().split() == ["x", "x"]
+    stop = float((tmp_path / "run" / "held.sp").read_text().split(".tran ")[1].split()[1])
+    assert stop - float(held_input_deck(points, corners()[TYPICAL])[-3].split()[2]) == pytest.approx(0.3e-12)

@@ -213,13 +213,19 @@ ns and 0.0035 pF, the slowest of an arc's groups there.
 
 | `when` | `sdf_cond` | timing sense | SUM rise at ss, 0.1224 ns, 0.0035 pF (Liberty) | the same in a deck of its own |
 |---|---|---|---|---|
-| `!B` | `B == 1'b0` | positive_unate | 0.2948 ns | 0.2944 ns |
-| `B` | `B == 1'b1` | negative_unate | 0.6036 ns | 0.6080 ns |
+| `!B` | `B == 1'b0` | positive_unate | 0.3005 ns | 0.3001 ns |
+| `B` | `B == 1'b1` | negative_unate | 0.6526 ns | 0.6523 ns |
 
 The deck of its own (`tests/test_char.py`) places two extracted op12_ha_1 side by side, one with B low and A rising
-and one with B high and A falling, and lets ngspice measure each delay. The library now holds 42 timing groups for
-23 arcs, where it held one for each arc, and `signoff`'s arcs check simulates 666 items at the three corners, where
-it simulated 438, in `signoff run` on the tree of the landing of the per-state groups.
+and one with B high and A falling, and lets ngspice measure each delay; the figures are from that test on the tree
+of ce2165f. Another deck of the same file simulates op12_maj3_1 A to X when B&!C, op12_fa_1 A to COUT when B&!CIN
+and op12_a21oi_1 A1 to Y at tt, 0.01 ns and 0.0005 pF, each from the DC operating point of its held input, and holds
+the typical Liberty to 5 % or 2 ps there. In these cells a series-stack node that one edge leaves floating keeps its
+charge for about a microsecond, so a table taken soon after the opposite edge comes out fast. The datasheet bench
+starts its edges the same way, and in its run at ce2165f the slowest fanout-of-4 delays moved by at most +2.0 %
+against the run at ea297d7 (op12_a21oi_1, 253.1 to 258.2 ps, and the kit's a21oi_1 by as much, 242.0 to 246.8
+ps). The library holds 45 timing groups for 26 arcs, and `signoff`'s arcs check simulated 753 items at the three
+corners, all passed, in `signoff run` in the CI run of ce2165f.
 
 A cell's trials run in ngspice sessions of up to 600 transients, each session in its own folder with one thread.
 Between trials the session alters the input sources and the loads in place, since a `reset` would parse the kit's
@@ -356,37 +362,41 @@ the last crossing of its changed In bit to the last of its Out bit, and the bloc
 corner's schedule, or a walk without the aligned transition makes the script fail, and a step whose Out is still
 moving at its end gives no delay.
 
-The figures below are from `signoff run` on the tree of ea297d7, with the new drives in their functions' blocks, on
-this 8-core machine with each corner on one thread (seven blocks, six maps and the last, 102 cells).
+The figures below are from `signoff run` in the CI run of ce2165f, whose Liberty takes every edge from a held input,
+with the new drives in their functions' blocks (seven blocks, six maps and the last, 102 cells).
 
 | corner | vectors missed | ngspice delay | OpenSTA delay | error | OpenSTA along the aligned transition | time points |
 |---|---|---|---|---|---|---|
-| ss_125C_1v60 | 0 | 8.997 ns | 10.381 ns | 15.4 % | 9.763 ns | 10,528 |
-| ff_n40C_1v95 | 0 | 4.270 ns | 4.811 ns | 12.7 % | 4.577 ns | 4,988 |
+| ss_125C_1v60 | 0 | 8.997 ns | 10.477 ns | 16.4 % | 9.843 ns | 10,627 |
+| ff_n40C_1v95 | 0 | 4.270 ns | 4.842 ns | 13.4 % | 4.605 ns | 5,002 |
 
 The same run's per-block table, for the aligned transition 000 to 001 of In (ns):
 
 | block | cells | bit | OpenSTA ss | ngspice ss | alone ss | OpenSTA ff | ngspice ff | alone ff |
 |---|---|---|---|---|---|---|---|---|---|
-| block0 | op12_buf_2, op12_buf_4 | 0 | 0.781 | 0.788 | 0.753 | 0.463 | 0.488 | 0.449 |
-| block1 | op12_inv_1, _2, _4, _8 | 0 | 1.181 | 1.126 | 1.006 | 0.548 | 0.499 | 0.514 |
-| block2 | op12_pri_1 | 1 | 0.608 | 0.617 | 0.610 | 0.285 | 0.293 | 0.301 |
+| block0 | op12_buf_2, op12_buf_4 | 0 | 0.781 | 0.788 | 0.753 | 0.464 | 0.488 | 0.449 |
+| block1 | op12_inv_1, _2, _4, _8 | 0 | 1.209 | 1.126 | 1.006 | 0.558 | 0.499 | 0.514 |
+| block2 | op12_pri_1 | 1 | 0.610 | 0.617 | 0.610 | 0.286 | 0.293 | 0.301 |
 | block3 | op12_ha_1 | 1 | 1.246 | 0.851 | 0.890 | 0.514 | 0.394 | 0.424 |
-| block4 | op12_maj3_1 | 0 | 1.907 | 1.737 | 1.428 | 0.918 | 0.830 | 0.673 |
-| block5 | op12_a21oi_1 | 0 | 1.461 | 1.444 | 1.300 | 0.675 | 0.653 | 0.612 |
-| block6 | op12_fa_1 | 2 | 1.999 | 1.858 | 1.837 | 0.865 | 0.797 | 0.812 |
+| block4 | op12_maj3_1 | 0 | 1.917 | 1.737 | 1.428 | 0.921 | 0.830 | 0.673 |
+| block5 | op12_a21oi_1 | 0 | 1.476 | 1.444 | 1.300 | 0.680 | 0.653 | 0.612 |
+| block6 | op12_fa_1 | 2 | 2.024 | 1.858 | 1.837 | 0.874 | 0.797 | 0.812 |
 
-The aligned transition is the slowest step of the walk at both corners. Along it OpenSTA is 8.5 % over the
-simulation at ss and 7.2 % at ff, most of it in the op12_ha_1 block (0.40 ns at ss) and the op12_maj3_1 block
-(0.17 ns). OpenSTA's longest path leaves the aligned path for 0.62 ns more at ss. Since the one-input blocks now hold
-several drives, their aligned bit runs through the stage-2 logic that tells a wrong drive (0.79 and 1.13 ns at ss,
-against 0.19 and 0.14 ns for the single cells of b395cb7), which adds OpenSTA's overestimate of those gates to the
-path. The error stays over the specification's 10 % at both corners and open in `signoff/pending`.
+The alone columns are each block simulated alone in ngspice when the maps were chosen at ea297d7, as
+`flow/chain_maps.toml` records them; the chain was not changed for the new tables. The aligned transition is the
+slowest step of the walk at both corners. Along it OpenSTA is 9.4 % over the simulation at ss and 7.8 % at ff, most
+of it in the op12_ha_1 block (0.40 ns at ss) and the op12_maj3_1 block (0.18 ns). OpenSTA's longest path leaves the
+aligned path for 0.63 ns more at ss. Since the one-input blocks now hold several drives, their aligned bit runs
+through the stage-2 logic that tells a wrong drive (0.79 and 1.13 ns at ss, against 0.19 and 0.14 ns for the single
+cells of b395cb7), which adds OpenSTA's overestimate of those gates to the path. The error stays over the
+specification's 10 % at both corners and open in `signoff/pending`.
 
-Earlier chains, each from `signoff run` in a CI run: with one Liberty group for each side state, the chain of 82
-cells of 8d14359 gave 13.1 % at ss and 10.9 % at ff; with one group an arc, the chain of b395cb7 16.7 % and 19.2 %;
-the aligned chain of f432f6f (132 cells) 20.2 % and 25.0 %; the chain without maps of 5ff86ee (119 cells) 30.7 % and
-34.8 %; and the first chain, of four blocks and 72 cells with stage 2's XOR on op12_fa_1, 65.3 % and 68.2 %.
+Earlier chains: the same chain with the tables of ea297d7, whose input-falling edges followed the rising ones by a
+few ns, gave 15.4 % at ss and 12.7 % at ff in `signoff run` on that tree. Each of the following is from `signoff
+run` in a CI run: with one Liberty group for each side state, the chain of 82 cells of 8d14359 gave 13.1 % at ss and
+10.9 % at ff; with one group an arc, the chain of b395cb7 16.7 % and 19.2 %; the aligned chain of f432f6f (132
+cells) 20.2 % and 25.0 %; the chain without maps of 5ff86ee (119 cells) 30.7 % and 34.8 %; and the first chain, of
+four blocks and 72 cells with stage 2's XOR on op12_fa_1, 65.3 % and 68.2 %.
 
 ## Sign-off
 
@@ -432,22 +442,24 @@ characterisation cheaper, the third of 5ff86ee, which added the datasheet bench 
 the flow and the far_taps fault, the fourth of ff0164c, which added the NPC check and its fault, let `make test`
 read what `make` built, and let a fault that patches one cell remake that cell only, the fifth of f432f6f, the
 first aligned chain, the sixth of b395cb7, the chain of 82 cells with the generator rules, the seventh of
-8d14359, with one Liberty group for each side state, and the eighth of e931f09, with folded fingers free to part and
-eleven more logic cases.
+8d14359, with one Liberty group for each side state, the eighth of e931f09, with folded fingers free to part and
+eleven more logic cases, and the ninth of ce2165f, on 2026-12-21, with the drives of ea297d7 and every edge
+characterised from a held input (3,528 transients a corner, where the eighth had 1,617). While the ninth ran, a
+one-off held-input simulation took three of the machine's other cores.
 
-| step | d48dd62 | 75708a7 | 5ff86ee | ff0164c | f432f6f | b395cb7 | 8d14359 | e931f09 |
-|---|---|---|---|---|---|---|---|---|
-| setup (venv and pip) | 39 s | 36 s | 42 s | 30 s | 30 s | 32 s | 28 s | 33 s |
-| `make`, all steps | 2,693 s | 1,787 s | 1,706 s | 1,294 s | 1,251 s | 1,033 s | 1,072 s | 1,135 s |
-| of which `make lib` (tt and ss, 3,234 transients) | 1,093 s | 392 s | 440 s | 357 s | 328 s | 329 s | 345 s | 420 s |
-| of which `make lib-ff` (1,617 transients) | 482 s | 224 s | 238 s | 189 s | 168 s | 199 s | 213 s | 191 s |
-| of which `make block-routed` | 41 s | 44 s | 41 s | 35 s | 31 s | 24 s | 27 s | 24 s |
-| of which `make chain` | 4 s | 6 s | 1 s | 1 s | 2 s | 1 s | 2 s | 1 s |
-| of which `signoff run` | 957 s | 1,001 s | 865 s (faults 631 s) | 606 s (faults 388 s, 7 faults) | 633 s (faults 409 s, spec 219 s) | 380 s (faults 206 s, spec 160 s) | 406 s (faults 255 s, arcs 149 s) | 377 s (faults 228 s, spec 147 s) |
-| `make test` | 767 s (683 tests) | 848 s (689 tests) | 1,053 s (693 tests) | 836 s (714 tests) | 826 s (752 tests) | 766 s (771 tests) | 713 s (792 tests) | 827 s (861 tests) |
-| of which the datasheet bench | | | 354 s | 285 s | 299 s | 273 s | 252 s | 307 s |
-| of which pytest | | | 541 s | 540 s | 518 s | 485 s | 453 s | 511 s |
-| whole run | about 58 minutes | about 45 minutes | 46 minutes 41 s from clone to the last line | 36 minutes 0 s | 35 minutes 7 s | 30 minutes 31 s | 30 minutes 13 s | 33 minutes 15 s |
+| step | d48dd62 | 75708a7 | 5ff86ee | ff0164c | f432f6f | b395cb7 | 8d14359 | e931f09 | ce2165f |
+|---|---|---|---|---|---|---|---|---|---|
+| setup (venv and pip) | 39 s | 36 s | 42 s | 30 s | 30 s | 32 s | 28 s | 33 s | 46 s |
+| `make`, all steps | 2,693 s | 1,787 s | 1,706 s | 1,294 s | 1,251 s | 1,033 s | 1,072 s | 1,135 s | 1,821 s |
+| of which `make lib` (tt and ss) | 1,093 s | 392 s | 440 s | 357 s | 328 s | 329 s | 345 s | 420 s | 529 s |
+| of which `make lib-ff` | 482 s | 224 s | 238 s | 189 s | 168 s | 199 s | 213 s | 191 s | 294 s |
+| of which `make block-routed` | 41 s | 44 s | 41 s | 35 s | 31 s | 24 s | 27 s | 24 s | 41 s |
+| of which `make chain` | 4 s | 6 s | 1 s | 1 s | 2 s | 1 s | 2 s | 1 s | 2 s |
+| of which `signoff run` | 957 s | 1,001 s | 865 s (faults 631 s) | 606 s (faults 388 s, 7 faults) | 633 s (faults 409 s, spec 219 s) | 380 s (faults 206 s, spec 160 s) | 406 s (faults 255 s, arcs 149 s) | 377 s (faults 228 s, spec 147 s) | 772 s (faults 482 s, arcs 288 s) |
+| `make test` | 767 s (683 tests) | 848 s (689 tests) | 1,053 s (693 tests) | 836 s (714 tests) | 826 s (752 tests) | 766 s (771 tests) | 713 s (792 tests) | 827 s (861 tests) | 1,121 s (912 tests) |
+| of which the datasheet bench | | | 354 s | 285 s | 299 s | 273 s | 252 s | 307 s | 443 s |
+| of which pytest | | | 541 s | 540 s | 518 s | 485 s | 453 s | 511 s | 666 s |
+| whole run | about 58 minutes | about 45 minutes | 46 minutes 41 s from clone to the last line | 36 minutes 0 s | 35 minutes 7 s | 30 minutes 31 s | 30 minutes 13 s | 33 minutes 15 s | 49 minutes 48 s |
 
 The first run passed our 50 minutes. The characterisation then kept every side state and
 corner but stopped resetting ngspice between trials (a `reset` parses the kit's models again), took up to 300

@@ -1,7 +1,7 @@
-<!-- written by python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC -->
+<!-- written by python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC -->
 # Datasheets
 
-One page for each OPTAL cell with devices, beside the nearest sky130_fd_sc_hd cell. The figures come from the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`.
+One page for each OPTAL cell with devices, beside the nearest sky130_fd_sc_hd cell. The figures come from the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`.
 
 | cell | function | kit cell |
 |---|---|---|

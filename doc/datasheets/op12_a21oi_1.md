@@ -1,4 +1,4 @@
-<!-- written by python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC -->
+<!-- written by python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC -->
 # op12_a21oi_1
 
 2-input AND into 2-input NOR: Y = !((A1&A2)|B1). We compare it with sky130_fd_sc_hd__a21oi_1, the kit cell of the same name.
@@ -7,7 +7,7 @@
 
 | pin | direction | capacitance (fF) |
 |---|---|---|
-| A1 | input | 2.65 |
+| A1 | input | 2.67 |
 | A2 | input | 2.49 |
 | B1 | input | 2.63 |
 | Y | output | |
@@ -24,31 +24,31 @@ Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, t
 |---|---|---|---|
 | 1.84 | 4.08 | 4 | 7.51 |
 
-Read from the LEF view (build/lef/op12_a21oi_1.lef) in the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`.
+Read from the LEF view (build/lef/op12_a21oi_1.lef) in the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`.
 
 ## Beside sky130_fd_sc_hd__a21oi_1
 
 | figure | corner | op12_a21oi_1 | sky130_fd_sc_hd__a21oi_1 | ratio |
 |---|---|---|---|---|
 | area (um2) | LEF | 7.51 | 5.00 | 1.50 |
-| FO4 load, 4 x C(A1) (fF) | tt, 1.80 V, 27 C | 10.61 | 10.39 | |
+| FO4 load, 4 x C(A1) (fF) | tt, 1.80 V, 27 C | 10.68 | 10.49 | |
 | FO4 load, 4 x C(A2) (fF) | tt, 1.80 V, 27 C | 9.95 | 9.46 | |
 | FO4 load, 4 x C(B1) (fF) | tt, 1.80 V, 27 C | 10.53 | 10.27 | |
-| delay A1 to Y rise (ps) | tt, 1.80 V, 27 C | 245.3 | 239.1 | 1.03 |
-| delay A1 to Y fall (ps) | tt, 1.80 V, 27 C | 103.2 | 101.0 | 1.02 |
-| delay A2 to Y rise (ps) | tt, 1.80 V, 27 C | 253.1 | 242.0 | 1.05 |
+| delay A1 to Y rise (ps) | tt, 1.80 V, 27 C | 251.4 | 245.3 | 1.02 |
+| delay A1 to Y fall (ps) | tt, 1.80 V, 27 C | 103.5 | 101.6 | 1.02 |
+| delay A2 to Y rise (ps) | tt, 1.80 V, 27 C | 258.2 | 246.8 | 1.05 |
 | delay A2 to Y fall (ps) | tt, 1.80 V, 27 C | 102.4 | 98.4 | 1.04 |
-| delay B1 to Y rise (ps) | tt, 1.80 V, 27 C | 243.0 | 236.6 | 1.03 |
+| delay B1 to Y rise (ps) | tt, 1.80 V, 27 C | 242.9 | 236.5 | 1.03 |
 | delay B1 to Y fall (ps) | tt, 1.80 V, 27 C | 64.2 | 62.8 | 1.02 |
-| internal energy A1 to Y rise (fJ) | tt, 1.80 V, 27 C | 11.35 | 10.71 | 1.06 |
-| internal energy A1 to Y fall (fJ) | tt, 1.80 V, 27 C | 2.11 | 2.06 | 1.02 |
-| internal energy A2 to Y rise (fJ) | tt, 1.80 V, 27 C | 13.75 | 13.07 | 1.05 |
-| internal energy A2 to Y fall (fJ) | tt, 1.80 V, 27 C | 2.15 | 2.06 | 1.04 |
+| internal energy A1 to Y rise (fJ) | tt, 1.80 V, 27 C | 11.65 | 11.03 | 1.06 |
+| internal energy A1 to Y fall (fJ) | tt, 1.80 V, 27 C | 2.12 | 2.07 | 1.02 |
+| internal energy A2 to Y rise (fJ) | tt, 1.80 V, 27 C | 14.05 | 13.38 | 1.05 |
+| internal energy A2 to Y fall (fJ) | tt, 1.80 V, 27 C | 2.16 | 2.07 | 1.04 |
 | internal energy B1 to Y rise (fJ) | tt, 1.80 V, 27 C | 11.66 | 11.01 | 1.06 |
 | internal energy B1 to Y fall (fJ) | tt, 1.80 V, 27 C | -0.11 | -0.07 |  |
 | leakage, mean of 8 input states (nW) | tt, 1.80 V, 125 C | 0.0968 | 0.0965 | 1.00 |
 
-Every figure in this table comes from the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
+Every figure in this table comes from the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
 
 The slowest side state of each arc, which sets its delay:
 

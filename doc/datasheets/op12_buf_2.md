@@ -1,4 +1,4 @@
-<!-- written by python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC -->
+<!-- written by python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC -->
 # op12_buf_2
 
 Buffer, 2x drive: X = A. We compare it with sky130_fd_sc_hd__buf_2, the kit cell of the same name.
@@ -22,21 +22,21 @@ Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, t
 |---|---|---|---|
 | 2.30 | 4.08 | 5 | 9.38 |
 
-Read from the LEF view (build/lef/op12_buf_2.lef) in the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`.
+Read from the LEF view (build/lef/op12_buf_2.lef) in the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`.
 
 ## Beside sky130_fd_sc_hd__buf_2
 
 | figure | corner | op12_buf_2 | sky130_fd_sc_hd__buf_2 | ratio |
 |---|---|---|---|---|
 | area (um2) | LEF | 9.38 | 5.00 | 1.87 |
-| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 10.49 | 7.69 | |
+| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 10.48 | 7.69 | |
 | delay A to X rise (ps) | tt, 1.80 V, 27 C | 112.0 | 112.9 | 0.99 |
-| delay A to X fall (ps) | tt, 1.80 V, 27 C | 128.6 | 144.4 | 0.89 |
+| delay A to X fall (ps) | tt, 1.80 V, 27 C | 128.5 | 144.4 | 0.89 |
 | internal energy A to X rise (fJ) | tt, 1.80 V, 27 C | 12.86 | 11.67 | 1.10 |
 | internal energy A to X fall (fJ) | tt, 1.80 V, 27 C | 21.51 | 17.69 | 1.22 |
 | leakage, mean of 2 input states (nW) | tt, 1.80 V, 125 C | 0.2 | 0.177 | 1.13 |
 
-Every figure in this table comes from the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
+Every figure in this table comes from the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
 
 ## Bench
 

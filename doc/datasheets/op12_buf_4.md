@@ -1,4 +1,4 @@
-<!-- written by python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC -->
+<!-- written by python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC -->
 # op12_buf_4
 
 Buffer, 4x drive: X = A. We compare it with sky130_fd_sc_hd__buf_4, the kit cell of the same name.
@@ -22,7 +22,7 @@ Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, t
 |---|---|---|---|
 | 3.22 | 4.08 | 7 | 13.14 |
 
-Read from the LEF view (build/lef/op12_buf_4.lef) in the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`.
+Read from the LEF view (build/lef/op12_buf_4.lef) in the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`.
 
 ## Beside sky130_fd_sc_hd__buf_4
 
@@ -36,7 +36,7 @@ Read from the LEF view (build/lef/op12_buf_4.lef) in the run `python -m optal.re
 | internal energy A to X fall (fJ) | tt, 1.80 V, 27 C | 34.91 | 30.85 | 1.13 |
 | leakage, mean of 2 input states (nW) | tt, 1.80 V, 125 C | 0.34 | 0.322 | 1.06 |
 
-Every figure in this table comes from the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
+Every figure in this table comes from the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
 
 ## Bench
 

@@ -1,4 +1,4 @@
-<!-- written by python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC -->
+<!-- written by python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC -->
 # op12_conb_1
 
 Constant high and low: HI = 1, LO = 0. We compare it with sky130_fd_sc_hd__conb_1, the kit cell of the same name.
@@ -20,7 +20,7 @@ Constant high and low: HI = 1, LO = 0. We compare it with sky130_fd_sc_hd__conb_
 |---|---|---|---|
 | 1.38 | 4.08 | 3 | 5.63 |
 
-Read from the LEF view (build/lef/op12_conb_1.lef) in the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`.
+Read from the LEF view (build/lef/op12_conb_1.lef) in the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`.
 
 ## Beside sky130_fd_sc_hd__conb_1
 
@@ -31,7 +31,7 @@ The cell has no inputs, so only its area and leakage are compared.
 | area (um2) | LEF | 5.63 | 3.75 | 1.50 |
 | leakage (nW) | tt, 1.80 V, 125 C | < 0.001 | < 0.001 |  |
 
-Every figure in this table comes from the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
+Every figure in this table comes from the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
 
 Our cell is built from nfet_01v8 and pfet_01v8_hvt devices, the kit cell from res_generic_po (sky130_fd_pr models).
 

@@ -1,4 +1,4 @@
-<!-- written by python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC -->
+<!-- written by python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC -->
 # op12_fa_1
 
 Full adder (mirror): COUT = (A&B)|(A&CIN)|(B&CIN), SUM = A^B^CIN. We compare it with sky130_fd_sc_hd__fa_1, the kit cell of the same name.
@@ -25,43 +25,43 @@ Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, t
 |---|---|---|---|
 | 7.82 | 4.08 | 17 | 31.91 |
 
-Read from the LEF view (build/lef/op12_fa_1.lef) in the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`.
+Read from the LEF view (build/lef/op12_fa_1.lef) in the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`.
 
 ## Beside sky130_fd_sc_hd__fa_1
 
 | figure | corner | op12_fa_1 | sky130_fd_sc_hd__fa_1 | ratio |
 |---|---|---|---|---|
 | area (um2) | LEF | 31.91 | 20.02 | 1.59 |
-| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 26.81 | 29.46 | |
-| FO4 load, 4 x C(B) (fF) | tt, 1.80 V, 27 C | 30.83 | 25.54 | |
-| FO4 load, 4 x C(CIN) (fF) | tt, 1.80 V, 27 C | 23.05 | 19.58 | |
-| delay A to COUT rise (ps) | tt, 1.80 V, 27 C | 376.3 | 380.9 | 0.99 |
-| delay A to COUT fall (ps) | tt, 1.80 V, 27 C | 666.0 | 609.0 | 1.09 |
-| delay A to SUM rise (ps) | tt, 1.80 V, 27 C | 857.0 | 778.4 | 1.10 |
-| delay A to SUM fall (ps) | tt, 1.80 V, 27 C | 685.9 | 649.9 | 1.06 |
-| delay B to COUT rise (ps) | tt, 1.80 V, 27 C | 410.8 | 342.9 | 1.20 |
-| delay B to COUT fall (ps) | tt, 1.80 V, 27 C | 695.4 | 561.2 | 1.24 |
-| delay B to SUM rise (ps) | tt, 1.80 V, 27 C | 896.7 | 719.7 | 1.25 |
-| delay B to SUM fall (ps) | tt, 1.80 V, 27 C | 715.1 | 612.2 | 1.17 |
-| delay CIN to COUT rise (ps) | tt, 1.80 V, 27 C | 333.0 | 293.5 | 1.13 |
-| delay CIN to COUT fall (ps) | tt, 1.80 V, 27 C | 559.4 | 499.7 | 1.12 |
-| delay CIN to SUM rise (ps) | tt, 1.80 V, 27 C | 735.5 | 644.7 | 1.14 |
-| delay CIN to SUM fall (ps) | tt, 1.80 V, 27 C | 683.4 | 579.9 | 1.18 |
+| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 26.80 | 29.46 | |
+| FO4 load, 4 x C(B) (fF) | tt, 1.80 V, 27 C | 30.82 | 25.54 | |
+| FO4 load, 4 x C(CIN) (fF) | tt, 1.80 V, 27 C | 23.04 | 19.51 | |
+| delay A to COUT rise (ps) | tt, 1.80 V, 27 C | 376.2 | 380.9 | 0.99 |
+| delay A to COUT fall (ps) | tt, 1.80 V, 27 C | 665.4 | 611.5 | 1.09 |
+| delay A to SUM rise (ps) | tt, 1.80 V, 27 C | 859.2 | 782.7 | 1.10 |
+| delay A to SUM fall (ps) | tt, 1.80 V, 27 C | 685.9 | 658.5 | 1.04 |
+| delay B to COUT rise (ps) | tt, 1.80 V, 27 C | 410.8 | 342.8 | 1.20 |
+| delay B to COUT fall (ps) | tt, 1.80 V, 27 C | 697.3 | 561.2 | 1.24 |
+| delay B to SUM rise (ps) | tt, 1.80 V, 27 C | 899.4 | 719.8 | 1.25 |
+| delay B to SUM fall (ps) | tt, 1.80 V, 27 C | 726.6 | 623.8 | 1.16 |
+| delay CIN to COUT rise (ps) | tt, 1.80 V, 27 C | 333.0 | 293.0 | 1.14 |
+| delay CIN to COUT fall (ps) | tt, 1.80 V, 27 C | 559.2 | 499.4 | 1.12 |
+| delay CIN to SUM rise (ps) | tt, 1.80 V, 27 C | 737.4 | 644.9 | 1.14 |
+| delay CIN to SUM fall (ps) | tt, 1.80 V, 27 C | 693.1 | 579.6 | 1.20 |
 | internal energy A to COUT rise (fJ) | tt, 1.80 V, 27 C | 13.28 | 9.29 | 1.43 |
-| internal energy A to COUT fall (fJ) | tt, 1.80 V, 27 C | 23.24 | 19.85 | 1.17 |
-| internal energy A to SUM rise (fJ) | tt, 1.80 V, 27 C | 23.24 | 19.85 | 1.17 |
-| internal energy A to SUM fall (fJ) | tt, 1.80 V, 27 C | 24.06 | 24.58 | 0.98 |
-| internal energy B to COUT rise (fJ) | tt, 1.80 V, 27 C | 12.17 | 9.47 | 1.28 |
-| internal energy B to COUT fall (fJ) | tt, 1.80 V, 27 C | 23.73 | 19.50 | 1.22 |
-| internal energy B to SUM rise (fJ) | tt, 1.80 V, 27 C | 23.73 | 19.50 | 1.22 |
-| internal energy B to SUM fall (fJ) | tt, 1.80 V, 27 C | 26.06 | 22.76 | 1.15 |
-| internal energy CIN to COUT rise (fJ) | tt, 1.80 V, 27 C | 11.58 | 10.59 | 1.09 |
-| internal energy CIN to COUT fall (fJ) | tt, 1.80 V, 27 C | 18.96 | 18.03 | 1.05 |
-| internal energy CIN to SUM rise (fJ) | tt, 1.80 V, 27 C | 18.96 | 18.03 | 1.05 |
-| internal energy CIN to SUM fall (fJ) | tt, 1.80 V, 27 C | 22.75 | 20.92 | 1.09 |
+| internal energy A to COUT fall (fJ) | tt, 1.80 V, 27 C | 22.90 | 19.99 | 1.15 |
+| internal energy A to SUM rise (fJ) | tt, 1.80 V, 27 C | 22.90 | 19.99 | 1.15 |
+| internal energy A to SUM fall (fJ) | tt, 1.80 V, 27 C | 24.04 | 24.74 | 0.97 |
+| internal energy B to COUT rise (fJ) | tt, 1.80 V, 27 C | 12.06 | 9.47 | 1.27 |
+| internal energy B to COUT fall (fJ) | tt, 1.80 V, 27 C | 23.73 | 19.42 | 1.22 |
+| internal energy B to SUM rise (fJ) | tt, 1.80 V, 27 C | 23.73 | 19.42 | 1.22 |
+| internal energy B to SUM fall (fJ) | tt, 1.80 V, 27 C | 26.36 | 23.08 | 1.14 |
+| internal energy CIN to COUT rise (fJ) | tt, 1.80 V, 27 C | 11.59 | 10.59 | 1.09 |
+| internal energy CIN to COUT fall (fJ) | tt, 1.80 V, 27 C | 19.04 | 17.99 | 1.06 |
+| internal energy CIN to SUM rise (fJ) | tt, 1.80 V, 27 C | 19.04 | 17.99 | 1.06 |
+| internal energy CIN to SUM fall (fJ) | tt, 1.80 V, 27 C | 25.34 | 20.91 | 1.21 |
 | leakage, mean of 8 input states (nW) | tt, 1.80 V, 125 C | 0.28 | 0.276 | 1.01 |
 
-Every figure in this table comes from the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
+Every figure in this table comes from the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
 
 The slowest side state of each arc, which sets its delay:
 

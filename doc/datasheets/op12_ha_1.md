@@ -1,4 +1,4 @@
-<!-- written by python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC -->
+<!-- written by python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC -->
 # op12_ha_1
 
 Half adder, the incrementer bit: COUT = A&B, SUM = A^B. We compare it with sky130_fd_sc_hd__ha_1, the kit cell of the same name.
@@ -7,7 +7,7 @@ Half adder, the incrementer bit: COUT = A&B, SUM = A^B. We compare it with sky13
 
 | pin | direction | capacitance (fF) |
 |---|---|---|
-| A | input | 3.78 |
+| A | input | 3.76 |
 | B | input | 3.77 |
 | COUT | output | |
 | SUM | output | |
@@ -24,34 +24,34 @@ Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, t
 |---|---|---|---|
 | 4.60 | 4.08 | 10 | 18.77 |
 
-Read from the LEF view (build/lef/op12_ha_1.lef) in the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`.
+Read from the LEF view (build/lef/op12_ha_1.lef) in the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`.
 
 ## Beside sky130_fd_sc_hd__ha_1
 
 | figure | corner | op12_ha_1 | sky130_fd_sc_hd__ha_1 | ratio |
 |---|---|---|---|---|
 | area (um2) | LEF | 18.77 | 12.51 | 1.50 |
-| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 15.11 | 13.02 | |
-| FO4 load, 4 x C(B) (fF) | tt, 1.80 V, 27 C | 15.11 | 12.19 | |
-| delay A to COUT rise (ps) | tt, 1.80 V, 27 C | 262.0 | 223.7 | 1.17 |
-| delay A to COUT fall (ps) | tt, 1.80 V, 27 C | 282.1 | 248.6 | 1.13 |
-| delay A to SUM rise (ps) | tt, 1.80 V, 27 C | 460.2 | 362.3 | 1.27 |
-| delay A to SUM fall (ps) | tt, 1.80 V, 27 C | 357.0 | 346.1 | 1.03 |
-| delay B to COUT rise (ps) | tt, 1.80 V, 27 C | 261.7 | 213.2 | 1.23 |
-| delay B to COUT fall (ps) | tt, 1.80 V, 27 C | 293.7 | 226.6 | 1.30 |
-| delay B to SUM rise (ps) | tt, 1.80 V, 27 C | 461.7 | 345.0 | 1.34 |
-| delay B to SUM fall (ps) | tt, 1.80 V, 27 C | 356.8 | 329.9 | 1.08 |
+| FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 15.04 | 13.02 | |
+| FO4 load, 4 x C(B) (fF) | tt, 1.80 V, 27 C | 15.11 | 12.13 | |
+| delay A to COUT rise (ps) | tt, 1.80 V, 27 C | 261.5 | 223.7 | 1.17 |
+| delay A to COUT fall (ps) | tt, 1.80 V, 27 C | 281.6 | 248.5 | 1.13 |
+| delay A to SUM rise (ps) | tt, 1.80 V, 27 C | 462.2 | 362.2 | 1.28 |
+| delay A to SUM fall (ps) | tt, 1.80 V, 27 C | 356.8 | 349.3 | 1.02 |
+| delay B to COUT rise (ps) | tt, 1.80 V, 27 C | 261.7 | 212.7 | 1.23 |
+| delay B to COUT fall (ps) | tt, 1.80 V, 27 C | 293.6 | 226.2 | 1.30 |
+| delay B to SUM rise (ps) | tt, 1.80 V, 27 C | 461.5 | 346.4 | 1.33 |
+| delay B to SUM fall (ps) | tt, 1.80 V, 27 C | 356.8 | 329.6 | 1.08 |
 | internal energy A to COUT rise (fJ) | tt, 1.80 V, 27 C | 12.68 | 8.58 | 1.48 |
-| internal energy A to COUT fall (fJ) | tt, 1.80 V, 27 C | 18.74 | 14.41 | 1.30 |
-| internal energy A to SUM rise (fJ) | tt, 1.80 V, 27 C | 18.74 | 14.41 | 1.30 |
-| internal energy A to SUM fall (fJ) | tt, 1.80 V, 27 C | 21.37 | 15.83 | 1.35 |
+| internal energy A to COUT fall (fJ) | tt, 1.80 V, 27 C | 18.84 | 14.43 | 1.31 |
+| internal energy A to SUM rise (fJ) | tt, 1.80 V, 27 C | 18.84 | 14.43 | 1.31 |
+| internal energy A to SUM fall (fJ) | tt, 1.80 V, 27 C | 21.36 | 15.90 | 1.34 |
 | internal energy B to COUT rise (fJ) | tt, 1.80 V, 27 C | 12.11 | 8.78 | 1.38 |
-| internal energy B to COUT fall (fJ) | tt, 1.80 V, 27 C | 18.84 | 13.98 | 1.35 |
-| internal energy B to SUM rise (fJ) | tt, 1.80 V, 27 C | 18.84 | 13.98 | 1.35 |
-| internal energy B to SUM fall (fJ) | tt, 1.80 V, 27 C | 21.41 | 15.50 | 1.38 |
+| internal energy B to COUT fall (fJ) | tt, 1.80 V, 27 C | 18.87 | 14.06 | 1.34 |
+| internal energy B to SUM rise (fJ) | tt, 1.80 V, 27 C | 18.87 | 14.06 | 1.34 |
+| internal energy B to SUM fall (fJ) | tt, 1.80 V, 27 C | 21.50 | 15.49 | 1.39 |
 | leakage, mean of 4 input states (nW) | tt, 1.80 V, 125 C | 0.276 | 0.248 | 1.12 |
 
-Every figure in this table comes from the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
+Every figure in this table comes from the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
 
 The slowest side state of each arc, which sets its delay:
 

@@ -1,4 +1,4 @@
-<!-- written by python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC -->
+<!-- written by python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC -->
 # op12_inv_2
 
 Inverter, 2x drive: Y = !A. We compare it with sky130_fd_sc_hd__inv_2, the kit cell of the same name.
@@ -22,7 +22,7 @@ Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, t
 |---|---|---|---|
 | 1.38 | 4.08 | 3 | 5.63 |
 
-Read from the LEF view (build/lef/op12_inv_2.lef) in the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`.
+Read from the LEF view (build/lef/op12_inv_2.lef) in the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`.
 
 ## Beside sky130_fd_sc_hd__inv_2
 
@@ -36,7 +36,7 @@ Read from the LEF view (build/lef/op12_inv_2.lef) in the run `python -m optal.re
 | internal energy A to Y fall (fJ) | tt, 1.80 V, 27 C | -2.34 | -2.24 | 1.04 |
 | leakage, mean of 2 input states (nW) | tt, 1.80 V, 125 C | 0.134 | 0.123 | 1.09 |
 
-Every figure in this table comes from the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
+Every figure in this table comes from the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
 
 ## Bench
 

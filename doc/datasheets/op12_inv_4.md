@@ -1,4 +1,4 @@
-<!-- written by python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC -->
+<!-- written by python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC -->
 # op12_inv_4
 
 Inverter, 4x drive: Y = !A. We compare it with sky130_fd_sc_hd__inv_4, the kit cell of the same name.
@@ -22,7 +22,7 @@ Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, t
 |---|---|---|---|
 | 2.30 | 4.08 | 5 | 9.38 |
 
-Read from the LEF view (build/lef/op12_inv_4.lef) in the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`.
+Read from the LEF view (build/lef/op12_inv_4.lef) in the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`.
 
 ## Beside sky130_fd_sc_hd__inv_4
 
@@ -32,11 +32,11 @@ Read from the LEF view (build/lef/op12_inv_4.lef) in the run `python -m optal.re
 | FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 39.34 | 38.44 | |
 | delay A to Y rise (ps) | tt, 1.80 V, 27 C | 110.2 | 108.5 | 1.02 |
 | delay A to Y fall (ps) | tt, 1.80 V, 27 C | 58.2 | 57.5 | 1.01 |
-| internal energy A to Y rise (fJ) | tt, 1.80 V, 27 C | 25.97 | 25.36 | 1.02 |
+| internal energy A to Y rise (fJ) | tt, 1.80 V, 27 C | 25.97 | 25.37 | 1.02 |
 | internal energy A to Y fall (fJ) | tt, 1.80 V, 27 C | -4.77 | -4.56 | 1.05 |
 | leakage, mean of 2 input states (nW) | tt, 1.80 V, 125 C | 0.248 | 0.246 | 1.01 |
 
-Every figure in this table comes from the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
+Every figure in this table comes from the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
 
 ## Bench
 

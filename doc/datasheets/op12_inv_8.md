@@ -1,4 +1,4 @@
-<!-- written by python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC -->
+<!-- written by python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC -->
 # op12_inv_8
 
 Inverter, 8x drive: Y = !A. We compare it with sky130_fd_sc_hd__inv_8, the kit cell of the same name.
@@ -22,7 +22,7 @@ Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, t
 |---|---|---|---|
 | 4.14 | 4.08 | 9 | 16.89 |
 
-Read from the LEF view (build/lef/op12_inv_8.lef) in the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`.
+Read from the LEF view (build/lef/op12_inv_8.lef) in the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`.
 
 ## Beside sky130_fd_sc_hd__inv_8
 
@@ -36,7 +36,7 @@ Read from the LEF view (build/lef/op12_inv_8.lef) in the run `python -m optal.re
 | internal energy A to Y fall (fJ) | tt, 1.80 V, 27 C | -11.94 | -8.66 | 1.38 |
 | leakage, mean of 2 input states (nW) | tt, 1.80 V, 125 C | 207 | 0.492 | 421 |
 
-Every figure in this table comes from the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
+Every figure in this table comes from the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
 
 Our cell is built from nfet_01v8 and pfet_01v8 devices, the kit cell from nfet_01v8 and pfet_01v8_hvt (sky130_fd_pr models).
 

@@ -1,4 +1,4 @@
-<!-- written by python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC -->
+<!-- written by python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC -->
 # op12_maj3_1
 
 3-input majority: X = (A&B)|(B&C)|(A&C). We compare it with sky130_fd_sc_hd__maj3_1, the kit cell of the same name.
@@ -7,7 +7,7 @@
 
 | pin | direction | capacitance (fF) |
 |---|---|---|
-| A | input | 5.20 |
+| A | input | 5.21 |
 | B | input | 5.44 |
 | C | input | 2.61 |
 | X | output | |
@@ -24,7 +24,7 @@ Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, t
 |---|---|---|---|
 | 3.22 | 4.08 | 7 | 13.14 |
 
-Read from the LEF view (build/lef/op12_maj3_1.lef) in the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`.
+Read from the LEF view (build/lef/op12_maj3_1.lef) in the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`.
 
 ## Beside sky130_fd_sc_hd__maj3_1
 
@@ -32,23 +32,23 @@ Read from the LEF view (build/lef/op12_maj3_1.lef) in the run `python -m optal.r
 |---|---|---|---|---|
 | area (um2) | LEF | 13.14 | 10.01 | 1.31 |
 | FO4 load, 4 x C(A) (fF) | tt, 1.80 V, 27 C | 20.83 | 11.86 | |
-| FO4 load, 4 x C(B) (fF) | tt, 1.80 V, 27 C | 21.75 | 11.99 | |
+| FO4 load, 4 x C(B) (fF) | tt, 1.80 V, 27 C | 21.76 | 11.99 | |
 | FO4 load, 4 x C(C) (fF) | tt, 1.80 V, 27 C | 10.43 | 13.98 | |
 | delay A to X rise (ps) | tt, 1.80 V, 27 C | 265.8 | 222.5 | 1.19 |
-| delay A to X fall (ps) | tt, 1.80 V, 27 C | 280.9 | 427.7 | 0.66 |
-| delay B to X rise (ps) | tt, 1.80 V, 27 C | 273.0 | 224.5 | 1.22 |
-| delay B to X fall (ps) | tt, 1.80 V, 27 C | 292.6 | 393.6 | 0.74 |
+| delay A to X fall (ps) | tt, 1.80 V, 27 C | 280.9 | 430.2 | 0.65 |
+| delay B to X rise (ps) | tt, 1.80 V, 27 C | 273.1 | 224.5 | 1.22 |
+| delay B to X fall (ps) | tt, 1.80 V, 27 C | 294.8 | 400.3 | 0.74 |
 | delay C to X rise (ps) | tt, 1.80 V, 27 C | 179.2 | 239.6 | 0.75 |
-| delay C to X fall (ps) | tt, 1.80 V, 27 C | 216.0 | 447.7 | 0.48 |
-| internal energy A to X rise (fJ) | tt, 1.80 V, 27 C | 9.40 | 7.75 | 1.21 |
-| internal energy A to X fall (fJ) | tt, 1.80 V, 27 C | 26.72 | 21.37 | 1.25 |
-| internal energy B to X rise (fJ) | tt, 1.80 V, 27 C | 7.59 | 8.42 | 0.90 |
-| internal energy B to X fall (fJ) | tt, 1.80 V, 27 C | 28.19 | 19.36 | 1.46 |
-| internal energy C to X rise (fJ) | tt, 1.80 V, 27 C | 10.20 | 8.11 | 1.26 |
-| internal energy C to X fall (fJ) | tt, 1.80 V, 27 C | 20.14 | 22.14 | 0.91 |
+| delay C to X fall (ps) | tt, 1.80 V, 27 C | 216.0 | 447.5 | 0.48 |
+| internal energy A to X rise (fJ) | tt, 1.80 V, 27 C | 9.41 | 7.75 | 1.21 |
+| internal energy A to X fall (fJ) | tt, 1.80 V, 27 C | 26.72 | 21.49 | 1.24 |
+| internal energy B to X rise (fJ) | tt, 1.80 V, 27 C | 7.60 | 8.42 | 0.90 |
+| internal energy B to X fall (fJ) | tt, 1.80 V, 27 C | 28.32 | 19.42 | 1.46 |
+| internal energy C to X rise (fJ) | tt, 1.80 V, 27 C | 10.20 | 8.12 | 1.26 |
+| internal energy C to X fall (fJ) | tt, 1.80 V, 27 C | 20.14 | 22.19 | 0.91 |
 | leakage, mean of 8 input states (nW) | tt, 1.80 V, 125 C | 0.191 | 0.154 | 1.24 |
 
-Every figure in this table comes from the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
+Every figure in this table comes from the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`, at the corner in its row. Areas are read from the LEF views in the same run.
 
 The slowest side state of each arc, which sets its delay:
 

@@ -1,4 +1,4 @@
-<!-- written by python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC -->
+<!-- written by python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC -->
 # op12_pri_1
 
 Priority inhibit: GRANT = REQ&!KILL_IN, KILL_OUT = KILL_IN|REQ. We compare GRANT with sky130_fd_sc_hd__and2b_1 and KILL_OUT with sky130_fd_sc_hd__or2_1, each kit cell on its own pins.
@@ -8,7 +8,7 @@ Priority inhibit: GRANT = REQ&!KILL_IN, KILL_OUT = KILL_IN|REQ. We compare GRANT
 | pin | direction | capacitance (fF) |
 |---|---|---|
 | REQ | input | 1.89 |
-| KILL_IN | input | 4.97 |
+| KILL_IN | input | 4.99 |
 | GRANT | output | |
 | KILL_OUT | output | |
 | VPWR | power | |
@@ -24,7 +24,7 @@ Input capacitance is read from the typical Liberty (lib/op12_tt_027C_1v80.lib, t
 |---|---|---|---|
 | 3.22 | 4.08 | 7 | 13.14 |
 
-Read from the LEF view (build/lef/op12_pri_1.lef) in the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`.
+Read from the LEF view (build/lef/op12_pri_1.lef) in the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`.
 
 ## Beside sky130_fd_sc_hd__and2b_1 and sky130_fd_sc_hd__or2_1
 
@@ -48,26 +48,26 @@ Read from our LEF view (build/lef/op12_pri_1.lef) and the kit's (sky130_fd_sc_hd
 | figure | corner | op12_pri_1 | sky130_fd_sc_hd__and2b_1 | sky130_fd_sc_hd__or2_1 | ratio |
 |---|---|---|---|---|---|
 | FO4 load, 4 x C(REQ) (fF) | tt, 1.80 V, 27 C | 7.55 | 7.36 | 6.46 | |
-| FO4 load, 4 x C(KILL_IN) (fF) | tt, 1.80 V, 27 C | 19.92 | 7.22 | 6.48 | |
+| FO4 load, 4 x C(KILL_IN) (fF) | tt, 1.80 V, 27 C | 19.99 | 7.22 | 6.50 | |
 | delay REQ to GRANT rise (ps) | tt, 1.80 V, 27 C | 241.5 | 156.7 |  | 1.54 |
-| delay REQ to GRANT fall (ps) | tt, 1.80 V, 27 C | 300.3 | 179.2 |  | 1.68 |
+| delay REQ to GRANT fall (ps) | tt, 1.80 V, 27 C | 300.4 | 179.2 |  | 1.68 |
 | delay REQ to KILL_OUT rise (ps) | tt, 1.80 V, 27 C | 155.6 |  | 120.3 | 1.29 |
 | delay REQ to KILL_OUT fall (ps) | tt, 1.80 V, 27 C | 295.2 |  | 251.5 | 1.17 |
-| delay KILL_IN to GRANT rise (ps) | tt, 1.80 V, 27 C | 385.0 | 237.2 |  | 1.62 |
-| delay KILL_IN to GRANT fall (ps) | tt, 1.80 V, 27 C | 99.6 | 188.5 |  | 0.53 |
-| delay KILL_IN to KILL_OUT rise (ps) | tt, 1.80 V, 27 C | 255.2 |  | 124.3 | 2.05 |
-| delay KILL_IN to KILL_OUT fall (ps) | tt, 1.80 V, 27 C | 356.9 |  | 268.1 | 1.33 |
+| delay KILL_IN to GRANT rise (ps) | tt, 1.80 V, 27 C | 388.2 | 237.3 |  | 1.64 |
+| delay KILL_IN to GRANT fall (ps) | tt, 1.80 V, 27 C | 99.9 | 188.6 |  | 0.53 |
+| delay KILL_IN to KILL_OUT rise (ps) | tt, 1.80 V, 27 C | 255.7 |  | 124.4 | 2.05 |
+| delay KILL_IN to KILL_OUT fall (ps) | tt, 1.80 V, 27 C | 358.2 |  | 270.6 | 1.32 |
 | internal energy REQ to GRANT rise (fJ) | tt, 1.80 V, 27 C | 8.97 | 8.16 |  | 1.10 |
-| internal energy REQ to GRANT fall (fJ) | tt, 1.80 V, 27 C | 11.33 | 12.73 |  | 0.89 |
+| internal energy REQ to GRANT fall (fJ) | tt, 1.80 V, 27 C | 11.32 | 12.73 |  | 0.89 |
 | internal energy REQ to KILL_OUT rise (fJ) | tt, 1.80 V, 27 C | 8.97 |  | 7.35 | 1.22 |
-| internal energy REQ to KILL_OUT fall (fJ) | tt, 1.80 V, 27 C | 11.33 |  | 12.29 | 0.92 |
-| internal energy KILL_IN to GRANT rise (fJ) | tt, 1.80 V, 27 C | 14.50 | 17.02 |  | 0.85 |
-| internal energy KILL_IN to GRANT fall (fJ) | tt, 1.80 V, 27 C | -1.81 | 12.11 |  | -0.15 |
-| internal energy KILL_IN to KILL_OUT rise (fJ) | tt, 1.80 V, 27 C | 8.56 |  | 7.86 | 1.09 |
-| internal energy KILL_IN to KILL_OUT fall (fJ) | tt, 1.80 V, 27 C | 34.44 |  | 13.28 | 2.59 |
+| internal energy REQ to KILL_OUT fall (fJ) | tt, 1.80 V, 27 C | 11.32 |  | 12.29 | 0.92 |
+| internal energy KILL_IN to GRANT rise (fJ) | tt, 1.80 V, 27 C | 14.69 | 17.03 |  | 0.86 |
+| internal energy KILL_IN to GRANT fall (fJ) | tt, 1.80 V, 27 C | -1.85 | 12.11 |  | -0.15 |
+| internal energy KILL_IN to KILL_OUT rise (fJ) | tt, 1.80 V, 27 C | 8.57 |  | 7.86 | 1.09 |
+| internal energy KILL_IN to KILL_OUT fall (fJ) | tt, 1.80 V, 27 C | 34.42 |  | 13.34 | 2.58 |
 | leakage, mean of 4 input states (nW) | tt, 1.80 V, 125 C | 0.222 | 0.152 | 0.109 | 0.85 |
 
-Every figure in this table comes from the run `python -m optal.report.datasheet at ea297d7, 2026-12-21 01:02 UTC`, at the corner in its row. Leakage is set against the sum of the kit cells, which together do the work of ours. Where one input edge moves both of our outputs, our energy is split between them, while each kit cell's energy is the whole of its own.
+Every figure in this table comes from the run `python -m optal.report.datasheet at ce2165f, 2026-12-21 08:43 UTC`, at the corner in its row. Leakage is set against the sum of the kit cells, which together do the work of ours. Where one input edge moves both of our outputs, our energy is split between them, while each kit cell's energy is the whole of its own.
 
 The slowest side state of each arc, which sets its delay:
 
