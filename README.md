@@ -194,6 +194,9 @@ Every cell is simulated by ngspice on the netlist that `signoff extract` writes,
 | ss_125C_1v60 | ss | 1.60 V | 125 C |
 | ff_n40C_1v95 | ff | 1.95 V | -40 C |
 
+At 1.60 V a path of these cells can be slower at -40 C than at 125 C, so the ss_125C_1v60 view does not bound delay,
+slew or max_capacitance at -40 C. No shipped view covers the slow process at -40 C.
+
 The input is a straight ramp. Delays are taken at 50 % and slews from 20 % to 80 %, on 7 slews (0.01 to 1.5 ns) by
 7 loads (0.0005 to 0.176 pF). Every side state that lets an input through to an output is simulated. An arc with
 one such state has one timing group. An arc with more has one timing group and one internal power group for each
