@@ -448,22 +448,22 @@ first aligned chain, the sixth of b395cb7, the chain of 82 cells with the genera
 8d14359, with one Liberty group for each side state, the eighth of e931f09, with folded fingers free to part and
 eleven more logic cases, and the ninth of ce2165f, on 2026-12-21, with the drives of ea297d7 and every edge
 characterised from a held input (3,528 transients a corner, where the eighth had 1,617). While the ninth ran, a
-one-off held-input simulation took three of the machine's other cores. The tenth, of d98e229, which changed only
-the README after the ninth, ran with the other six cores idle.
+one-off held-input simulation took three of the machine's other cores. The tenth, of d98e229, and the eleventh,
+of a3bc971, each changed only the README after the one before, and both ran with the other six cores idle.
 
-| step | d48dd62 | 75708a7 | 5ff86ee | ff0164c | f432f6f | b395cb7 | 8d14359 | e931f09 | ce2165f | d98e229 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| setup (venv and pip) | 39 s | 36 s | 42 s | 30 s | 30 s | 32 s | 28 s | 33 s | 46 s | 40 s |
-| `make`, all steps | 2,693 s | 1,787 s | 1,706 s | 1,294 s | 1,251 s | 1,033 s | 1,072 s | 1,135 s | 1,821 s | 1,623 s |
-| of which `make lib` (tt and ss) | 1,093 s | 392 s | 440 s | 357 s | 328 s | 329 s | 345 s | 420 s | 529 s | 514 s |
-| of which `make lib-ff` | 482 s | 224 s | 238 s | 189 s | 168 s | 199 s | 213 s | 191 s | 294 s | 249 s |
-| of which `make block-routed` | 41 s | 44 s | 41 s | 35 s | 31 s | 24 s | 27 s | 24 s | 41 s | 38 s |
-| of which `make chain` | 4 s | 6 s | 1 s | 1 s | 2 s | 1 s | 2 s | 1 s | 2 s | 2 s |
-| of which `signoff run` | 957 s | 1,001 s | 865 s (faults 631 s) | 606 s (faults 388 s, 7 faults) | 633 s (faults 409 s, spec 219 s) | 380 s (faults 206 s, spec 160 s) | 406 s (faults 255 s, arcs 149 s) | 377 s (faults 228 s, spec 147 s) | 772 s (faults 482 s, arcs 288 s) | 649 s (faults 375 s, arcs 256 s) |
-| `make test` | 767 s (683 tests) | 848 s (689 tests) | 1,053 s (693 tests) | 836 s (714 tests) | 826 s (752 tests) | 766 s (771 tests) | 713 s (792 tests) | 827 s (861 tests) | 1,121 s (912 tests) | 918 s (916 tests) |
-| of which the datasheet bench | | | 354 s | 285 s | 299 s | 273 s | 252 s | 307 s | 443 s | 303 s |
-| of which pytest | | | 541 s | 540 s | 518 s | 485 s | 453 s | 511 s | 666 s | 604 s |
-| whole run | about 58 minutes | about 45 minutes | 46 minutes 41 s from clone to the last line | 36 minutes 0 s | 35 minutes 7 s | 30 minutes 31 s | 30 minutes 13 s | 33 minutes 15 s | 49 minutes 48 s | 43 minutes 1 s |
+| step | d48dd62 | 75708a7 | 5ff86ee | ff0164c | f432f6f | b395cb7 | 8d14359 | e931f09 | ce2165f | d98e229 | a3bc971 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| setup (venv and pip) | 39 s | 36 s | 42 s | 30 s | 30 s | 32 s | 28 s | 33 s | 46 s | 40 s | 41 s |
+| `make`, all steps | 2,693 s | 1,787 s | 1,706 s | 1,294 s | 1,251 s | 1,033 s | 1,072 s | 1,135 s | 1,821 s | 1,623 s | 1,750 s |
+| of which `make lib` (tt and ss) | 1,093 s | 392 s | 440 s | 357 s | 328 s | 329 s | 345 s | 420 s | 529 s | 514 s | 545 s |
+| of which `make lib-ff` | 482 s | 224 s | 238 s | 189 s | 168 s | 199 s | 213 s | 191 s | 294 s | 249 s | 279 s |
+| of which `make block-routed` | 41 s | 44 s | 41 s | 35 s | 31 s | 24 s | 27 s | 24 s | 41 s | 38 s | 43 s |
+| of which `make chain` | 4 s | 6 s | 1 s | 1 s | 2 s | 1 s | 2 s | 1 s | 2 s | 2 s | 2 s |
+| of which `signoff run` | 957 s | 1,001 s | 865 s (faults 631 s) | 606 s (faults 388 s, 7 faults) | 633 s (faults 409 s, spec 219 s) | 380 s (faults 206 s, spec 160 s) | 406 s (faults 255 s, arcs 149 s) | 377 s (faults 228 s, spec 147 s) | 772 s (faults 482 s, arcs 288 s) | 649 s (faults 375 s, arcs 256 s) | 712 s (faults 427 s, arcs 281 s) |
+| `make test` | 767 s (683 tests) | 848 s (689 tests) | 1,053 s (693 tests) | 836 s (714 tests) | 826 s (752 tests) | 766 s (771 tests) | 713 s (792 tests) | 827 s (861 tests) | 1,121 s (912 tests) | 918 s (916 tests) | 1,197 s (916 tests) |
+| of which the datasheet bench | | | 354 s | 285 s | 299 s | 273 s | 252 s | 307 s | 443 s | 303 s | 481 s |
+| of which pytest | | | 541 s | 540 s | 518 s | 485 s | 453 s | 511 s | 666 s | 604 s | 703 s |
+| whole run | about 58 minutes | about 45 minutes | 46 minutes 41 s from clone to the last line | 36 minutes 0 s | 35 minutes 7 s | 30 minutes 31 s | 30 minutes 13 s | 33 minutes 15 s | 49 minutes 48 s | 43 minutes 1 s | 49 minutes 48 s |
 
 The first run passed our 50 minutes. The characterisation then kept every side state and
 corner but stopped resetting ngspice between trials (a `reset` parses the kit's models again), took up to 300
@@ -476,5 +476,6 @@ builds the cells, extracts them or places and routes the chain again. That run, 
 minutes 41 s shorter than the run of 5ff86ee (design review N2). The chain of 82 cells of b395cb7 took the chain
 bench's spec check and the chain fault down again, to 30 minutes 31 s in all. The runs from f432f6f on shared this 8-core machine with other
 work on its other six cores, which is the likely cause of e931f09's slower characterisation (420 s for `make lib`
-against 329 s for the same cells at b395cb7). Taking every edge from a held input doubled the transients, and the run of d98e229, with
-the rest of the machine idle, took 43 minutes 1 s, 7 minutes inside the 50 we hold CI to.
+against 329 s for the same cells at b395cb7). Taking every edge from a held input doubled the transients. With the rest of the machine
+idle the run of d98e229 took 43 minutes 1 s and the run of a3bc971 49 minutes 48 s, 12 s inside the 50 we hold CI
+to, so the next step that adds work to CI must first take some out.
