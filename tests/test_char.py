@@ -1289,7 +1289,7 @@ class HeldPoint:
 HELD_START = 1e-9  # s, where every related input's ramp begins
 
 
-def held_input_deck(points, corner):
+def held_input_deck(points, corner, later=0.0):
     """Deck lines for points, instance k with its nodes suffixed _k: the stop lies past the slowest output's
     settling at every corner, and the largest step is 1 ps, or 25 ohms times the least load where that is longer.
     A step of a two-hundredth of a 1.5 ns input's ramp (12.5 ps) made op12_ha_1's SUM transition at ff and
@@ -1322,7 +1322,7 @@ def held_input_deck(points, corner):
                   f"val={{vdd/2}} {point.edge}=1",
                   f".meas tran transition_{index} trig v({out}) val={{{low}*vdd}} {point.edge}=1 targ v({out}) "
                   f"val={{{high}*vdd}} {point.edge}=1"]
-    return lines + [".options klu method=gear", f".tran 0.1p {stop:.6g} 0 {step:g}", ".end", ""]
+    return lines + [".options klu method=gear", f".tran 0.1p {stop + later:.7g} 0 {step:g}", ".end", ""]
 
 
 def held_input_edges(folder, points, corner):
@@ -1331,12 +1331,9 @@ def held_input_edges(folder, points, corner):
     at tt and 0.0035 pF; such a deck runs once more with its stop 0.3 ps later."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    lines = held_input_deck(points, corner)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
-    for nudge in (0.0, 0.3e-12):
-        tran = lines[-3].split()
-        (folder / "held.sp").write_text("\n".join(lines[:-3] + [
-            " ".join(tran[:2] + [f"{float(tran[2]) + nudge:.7g}"] + tran[3:])] + lines[-2:]))
+    for later in (0.0, 0.3e-12):
+        (folder / "held.sp").write_text("\n".join(held_input_deck(points, corner, later)))
         done = subprocess.run(["ngspice", "-b", "held.sp"], cwd=folder, capture_output=True, text=True,
                               timeout=3600)
         if "Timestep too small" not in done.stdout + done.stderr:
@@ -1373,13 +1370,14 @@ def held_group(name, related, when, output):
 @pytest.fixture(scope="module")
 def held_edges(tmp_path_factory):
     """The three points of HELD_POINTS, simulated in one deck at tt."""
-    points = [HeldPoint(name, related, tuple(sorted(side_state(when).items())), output, edge, liberty.SLEWS[slew],
+    points = [HeldPoint(name, related, tuple(sorted(side_state(name, when).items())), output, edge,
+                        liberty.SLEWS[slew],
                         liberty.LOADS[load]) for name, related, when, output, edge, slew, load in HELD_POINTS]
     return held_input_edges(tmp_path_factory.mktemp("held"), points, corners()[TYPICAL])
 
 
-def side_state(when):
-    return {word.lstrip("!"): 0 if word.startswith("!") else 1 for word in when.split("&")}
+def side_state(name, when):
+    return liberty.read_condition(when, list(read_cdl(ROOT / "cells" / name / f"{name}.cdl").inputs))
 
 
 @pytest.mark.parametrize("index", range(len(HELD_POINTS)))
@@ -1403,7 +1401,8 @@ def test_a_point_whose_input_moves_no_output_is_refused():
 
 def test_a_missing_measure_fails_the_held_input_deck(tmp_path, monkeypatch):
     stand_in_ngspice(tmp_path / "bin", monkeypatch, ["delay_0 = 1.2e-10", "transition_0 = 3e-11", "delay_1 = 2e-10"])
-    points = [HeldPoint(name, related, tuple(sorted(side_state(when).items())), output, edge, liberty.SLEWS[slew],
+    points = [HeldPoint(name, related, tuple(sorted(side_state(name, when).items())), output, edge,
+                        liberty.SLEWS[slew],
                         liberty.LOADS[load]) for name, related, when, output, edge, slew, load in HELD_POINTS[:2]]
     with pytest.raises(CharError, match="measured 3 of 4"):
         held_input_edges(tmp_path / "run", points, corners()[TYPICAL])
@@ -1412,7 +1411,8 @@ def test_a_missing_measure_fails_the_held_input_deck(tmp_path, monkeypatch):
 def test_a_deck_that_ends_on_a_tiny_step_runs_once_more_then_fails(tmp_path, monkeypatch):
     count = tmp_path / "count"
     stand_in_ngspice(tmp_path / "bin", monkeypatch, [f"x' >> {count} ; echo 'doAnalyses: TRAN:  Timestep too small"])
-    points = [HeldPoint(name, related, tuple(sorted(side_state(when).items())), output, edge, liberty.SLEWS[slew],
+    points = [HeldPoint(name, related, tuple(sorted(side_state(name, when).items())), output, edge,
+                        liberty.SLEWS[slew],
                         liberty.LOADS[load]) for name, related, when, output, edge, slew, load in HELD_POINTS[:1]]
     with pytest.raises(CharError, match="measured 0 of 2"):
         held_input_edges(tmp_path / "run", points, corners()[TYPICAL])
